@@ -1,0 +1,111 @@
+# pier-slope: builds and checks everything from source.
+#
+#   make demo     the main job: set-up, build, then one conversion of the whole
+#                 channel on transistors at the typical corner (channel_full
+#                 bench through signoff), printing the codes
+#   make test     set-up, build, unit tests, `signoff run` on each configuration
+#                 in signoff/, and signoff/pending printed (what .ci/run calls)
+#
+#   make setup    check the tools, install what is missing (scripts/setup.sh)
+#   make cosim    Verilated shared objects for ngspice's d_cosim device:
+#                 build/cosim/channel_logic_n4.so and channel_logic_n8.so
+#   make unit     logic self-check and reset test (Icarus), d_cosim demonstration
+#   make synth    counter and sequencer through Yosys (generic cells)
+#   make signoff  `signoff run` on each configuration in signoff/
+#
+# One compile job per object (JOBS); no host-specific code generation flags.
+
+SHELL       := bash
+RTL         := rtl/clock_gate.sv rtl/counter.sv rtl/sequencer.sv rtl/channel_logic.sv
+SHIM        := cosim/channel_shim.cpp
+NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)
+VERILATOR   ?= verilator
+IVERILOG    ?= iverilog
+VVP         ?= vvp
+YOSYS       ?= yosys
+NGSPICE     ?= ngspice
+SIGNOFF     ?= signoff
+JOBS        ?= 1
+COSIM_N     := 4 8
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+BUILD := build
+COSIM_SO := $(foreach n,$(COSIM_N),$(BUILD)/cosim/channel_logic_n$(n).so)
+
+REPLICA_SRC := ip/column.sp ip/colsink.sp ip/comparator.sp ip/preamp.sp ip/stage2.sp ip/ls_down.sp benches/lib/pixel.sp
+
+.PHONY: all setup replica cosim unit selfcheck reset logic_demo synth signoff pending demo test clean
+all: cosim replica unit
+
+setup:
+	bash scripts/setup.sh
+
+cosim: $(COSIM_SO)
+
+# The channel decks' replica groups (see ip/channel.sp).
+replica: $(BUILD)/bench/column_rep.sp
+$(BUILD)/bench/column_rep.sp: benches/lib/gen_replica.py $(REPLICA_SRC)
+	@mkdir -p $(BUILD)/bench
+	python3 benches/lib/gen_replica.py $@ $(REPLICA_SRC)
+
+# One object per column count N: vin is N + 17 bits, vout 16N + 9 bits.
+$(BUILD)/cosim/channel_logic_n%.so: $(RTL) $(SHIM) Makefile
+	@mkdir -p $(BUILD)/cosim
+	rm -rf $(BUILD)/cosim/obj_n$*
+	$(VERILATOR) --cc --exe --build -j $(JOBS) -Wall -Wno-DECLFILENAME \
+	  --Mdir $(BUILD)/cosim/obj_n$* --prefix Vlng --top-module channel_logic -GN=$* \
+	  -CFLAGS "-fPIC -I$(NGSPICE_SRC) -DCOSIM_IN_BITS=$$(($* + 17)) -DCOSIM_OUT_BITS=$$((16 * $* + 9))" \
+	  -LDFLAGS "-shared" -o channel_logic_n$*.so $(RTL) $(abspath $(SHIM)) \
+	  > $(BUILD)/cosim/build_n$*.log 2>&1 || (tail -30 $(BUILD)/cosim/build_n$*.log; exit 1)
+	cp $(BUILD)/cosim/obj_n$*/channel_logic_n$*.so $@
+
+unit: selfcheck reset logic_demo
+
+selfcheck: $(BUILD)/sim/tb_logic.vvp
+	$(VVP) -n $< | tee $(BUILD)/sim/tb_logic.log | tail -6
+	@grep -q "^failures = 0$$" $(BUILD)/sim/tb_logic.log
+
+reset: $(BUILD)/sim/tb_reset.vvp
+	$(VVP) -n $< | tee $(BUILD)/sim/tb_reset.log | tail -2
+	@grep -q "^unknown_bits = 0$$" $(BUILD)/sim/tb_reset.log
+
+$(BUILD)/sim/tb_%.vvp: tests/tb_%.sv $(RTL)
+	@mkdir -p $(BUILD)/sim
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ -s tb_$* $(RTL) $<
+
+logic_demo: $(BUILD)/cosim/channel_logic_n4.so
+	@mkdir -p $(BUILD)/sim
+	$(NGSPICE) -b benches/logic_demo.sp > $(BUILD)/sim/logic_demo.log 2>&1
+	@grep -E "^(win_edges|pre_ramp_edge|inv_edge|res[0-9]|demo_errors)" $(BUILD)/sim/logic_demo.log
+	@grep -q "^demo_errors = 0$$" $(BUILD)/sim/logic_demo.log
+
+# read_slang elaborates the whole file set from its top; --top names the module.
+synth:
+	@mkdir -p $(BUILD)/synth
+	for top in counter sequencer; do \
+	  $(YOSYS) -q -l $(BUILD)/synth/$$top.log \
+	    -p "read_slang --top $$top $(RTL); synth -top $$top; check -assert; stat" \
+	    > /dev/null || exit 1; \
+	  echo "$$top: $$(grep -E '^ +[0-9]+ cells$$' $(BUILD)/synth/$$top.log | tail -1 | tr -s ' ') (generic Yosys cells), 0 check problems"; \
+	done
+
+# `signoff run` whole on each configuration; its last line is the verdict
+# (only SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0 with every failure
+# on signoff/pending).
+signoff: cosim replica
+	@for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  $(SIGNOFF) run $$c || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending (unmet figures and parts not built yet)"
+	@cat signoff/pending
+
+demo: setup cosim replica
+	$(SIGNOFF) sim signoff/pier_slope.toml channel_full --corner tt
+
+test: setup cosim replica unit signoff pending
+
+clean:
+	rm -rf $(BUILD)

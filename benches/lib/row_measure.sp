@@ -1,0 +1,98 @@
+* pier-slope bench shell: the row measurement shared by the channel decks.
+* A .control block, included after the deck's transient and after
+* benches/lib/row8_read.sp (which sets res1 .. res8). The deck sets, before it:
+*   m_cms          M, the CMS factor of the row
+*   win_r, win_s   reset and signal window lengths in clocks
+*   slope_a, slope_b  counts after the first signal window opens between which
+*                  the ramp's slope is measured (inside the span)
+* It prints, per live column i: code<i> (res / M), expect<i> (the column line's
+* measured reset-minus-signal step over the ramp's measured volts per count),
+* and err<i>; then code_error_lsb (the worst |err|), d_lsb (the measured trip
+* reference: clocks from the first reset window's opening to the column's
+* level-shifter output edge, mean of the live columns), slope_v_per_ms and
+* windows (window openings seen; 2M when the logic ran). If the logic did not
+* run (too few windows), code_error_lsb prints as 9999 with the reason.
+.control
+let tclk = 1/120e6
+let nlive = 8
+let vth = v(vddl)[0] / 2
+let nw = 2 * m_cms
+let t_w = vector(nw)
+let k = 0
+while k lt nw
+  let tmp = -1
+  let kk = k + 1
+  meas tran tmp when v(win_a)=$&vth rise=$&kk
+  let t_w[k] = tmp
+  let k = k + 1
+end
+let windows = mean(t_w gt 0) * nw
+* column line levels: mean over the first reset window and the first signal window
+let ta_r = t_w[0]
+let tb_r = t_w[0] + win_r * tclk
+let ta_s = t_w[m_cms]
+let tb_s = t_w[m_cms] + win_s * tclk
+let colr = vector(nlive)
+let cols = vector(nlive)
+let tcr = vector(nlive)
+let i = 0
+foreach c col1 col2 col3 col4 col5 col6 col7 col8
+  let tmp = -1
+  meas tran tmp avg v($c) from=$&ta_r to=$&tb_r
+  let colr[i] = tmp
+  let tmp = -1
+  meas tran tmp avg v($c) from=$&ta_s to=$&tb_s
+  let cols[i] = tmp
+  let i = i + 1
+end
+* trip reference: first level-shifter edge after the first reset window opens
+let i = 0
+foreach o o1 o2 o3 o4 o5 o6 o7 o8
+  let tmp = -1
+  meas tran tmp when v($o)=$&vth rise=1 td=$&ta_r
+  let tcr[i] = tmp
+  let i = i + 1
+end
+let d_cnt = (tcr - ta_r) / tclk
+let d_lsb = mean(d_cnt)
+* ramp slope in the first signal window, volts per count
+let tsa = ta_s + slope_a * tclk
+let tsb = ta_s + slope_b * tclk
+let va = -1
+let vb = -1
+meas tran va find v(ramp) at=$&tsa
+meas tran vb find v(ramp) at=$&tsb
+let vpc = (vb - va) / (slope_b - slope_a)
+let slope_v_per_ms = vpc / tclk * 1e-3
+let res = vector(nlive)
+let res[0] = res1
+let res[1] = res2
+let res[2] = res3
+let res[3] = res4
+let res[4] = res5
+let res[5] = res6
+let res[6] = res7
+let res[7] = res8
+let code = res / m_cms
+let expect = (colr - cols) / vpc
+let err = code - expect
+let code_error_lsb = vecmax(abs(err))
+let i = 0
+while i lt nlive
+  let ii = i + 1
+  let c1 = code[i]
+  let e1 = expect[i]
+  let r1 = err[i]
+  let d1 = d_cnt[i]
+  echo "column $&ii: res = $&res[$&i] code = $&c1 expected = $&e1 error = $&r1 d = $&d1"
+  let i = i + 1
+end
+if windows ne nw
+  echo "row measurement: $&windows window openings seen, $&nw expected: the logic did not run"
+  let code_error_lsb = 9999
+end
+echo "windows = $&windows"
+echo "slope_v_per_ms = $&slope_v_per_ms"
+echo "d_lsb = $&d_lsb"
+echo "code_error_lsb = $&code_error_lsb"
+.endc

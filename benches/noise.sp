@@ -1,0 +1,105 @@
+pier-slope noise: input-referred noise of one reset-minus-signal result at M=1
+* AN ESTIMATE from .noise, labelled as one: ngspice has no periodic noise
+* analysis and its devices are silent in transient. The column (pixel source
+* follower, select, colsink, 2 pF line) and the comparator core sit at their
+* trip operating point: az1 and az2 low (switches off, junctions and overlaps
+* present), each auto-zero loop closed at DC only through a noiseless 1 TH
+* inductor across its switch, so the operating point is the auto-zero one
+* (the trip point) and the loops are open at every frequency that counts.
+* FD is held the same way (pix_rst and pix_tx off). The auto-zero kT/C is
+* sampled before both samples of a row and cancels in the result, so it is
+* not counted (specification, acceptance check).
+* Method: S(f) = output noise density at the comparator output over |H0|^2,
+* the gain from the column line to the output at 10 kHz (inside the band,
+* above the inductors' corners); the reset-minus-signal result weights it by
+* the CDS transfer 4 sin^2(pi f dT), dT the time between the reset and the
+* signal crossings (M = 1, mid-scale: about 850 clocks, 7.1 us).
+* Prints input_uv (the row noise), one_sample_uv, alpha (column-to-A gain),
+* tau_ns (the second stage's time constant, from its -3 dB frequency),
+* flicker_share (1/f part of the result's variance: K/f fitted at 10 kHz over
+* the white floor read at 1 MHz, shaped by the chain's gain), dt_us.
+Vdd vdd 0 {vdd}
+Iref vdd iref 1u
+XB iref vbn vbnc vbp vbpc vbt vb2 vdd 0 bias
+* ramp through the ramp generator's output impedance, about its integrating
+* capacitor (185 pF) at the trip level, fed from the bench
+Vr ramp0 0 1.25
+Rr ramp0 ramp 100
+Cramp ramp 0 185p
+* pixel: FD held at its reset level; the gates off
+Vfd fdx 0 2.75
+* AC stimulus for the gain, in series with the FD level (the column's signal path)
+Vac fd0 fdx dc 0 ac 1
+Vpr pr 0 0
+Vpt pt 0 0
+Xp col fd0 fd0 pr pt vdd 0 pixel
+Lfd fd0 xp.fd 1e12
+Xs col vbn vbnc 0 colsink
+Vaz1 az1 0 0
+Vaz2 az2 0 0
+XC ramp col out az1 az2 vbt vb2 vdd 0 comparator
+* the level shifter's input on out
+Xl out lsout vdd vddl 0 ls_down
+Vddl vddl 0 {vddl}
+* auto-zero loops closed at DC only (noiseless inductors across the switches)
+L1 xc.a xc.pout 1e12
+L2 xc.b xc.xpre.ob 1e12
+L3 xc.xst2.g out 1e12
+.include $ROOT/benches/lib/pixel.sp
+.control
+* gains: column line and node A against the FD stimulus
+ac dec 20 10 1g
+let h0 = v(out)/v(col)
+let hcol = mag(h0)
+let ha = mag(v(xc.a)/v(col))
+let hst = mag(v(out)/v(xc.pout))
+meas ac alpha find ha at=10e3
+meas ac g0 find hcol at=10e3
+meas ac gst0 find hst at=10e3
+let gst3 = gst0 / sqrt(2)
+meas ac f3st when hst=$&gst3 fall=1
+let tau_ns = 1e9 / (2 * pi * f3st)
+let h0mag = hcol
+* output noise, referred to the column line by the in-band gain
+noise v(out) Vac dec 20 10 1g
+setplot noise1
+let f = frequency
+let g0 = ac1.g0
+let s = onoise_spectrum^2 / g0^2
+let dt = 850 / 120e6
+let w = 4 * sin(pi * f * dt)^2
+let sw = s * w
+* white floor at 1 MHz, shaped by the chain's gain
+let gw = ac1.hcol / g0
+let i1m = mean(f lt 1e6) * length(f)
+let s1m = s[i1m]
+let gw1m = gw[i1m]
+* 1/f part: K/f with K from the density at 10 kHz less the white floor
+* there (the floor read at 1 MHz), shaped by the chain's gain
+let i10k = mean(f lt 1e4) * length(f)
+let s10k = s[i10k]
+let sw10k = s1m / gw1m^2 * gw[i10k]^2
+let kf = (s10k - sw10k) * 1e4
+let s_fl = kf / f * gw^2
+* one sample: from 1 kHz up (below it the auto-zero, about a row earlier,
+* takes the noise out; the DC-closing inductors shape the rest)
+let s_hi = s * (f ge 1e3)
+let v_one = sqrt(integ(s_hi))
+let v_cds = sqrt(integ(sw))
+let v_fl = sqrt(integ(s_fl * w))
+let nlast = length(f) - 1
+let one_sample_uv = v_one[nlast] * 1e6
+let input_uv = v_cds[nlast] * 1e6
+let flicker_share = (v_fl[nlast] / v_cds[nlast])^2
+let dt_us = dt * 1e6
+let alpha = ac1.alpha
+let tau_ns = ac1.tau_ns
+echo "alpha = $&alpha"
+echo "tau_ns = $&tau_ns"
+echo "gain_col_to_out = $&g0"
+echo "one_sample_uv = $&one_sample_uv"
+echo "flicker_share = $&flicker_share"
+echo "dt_us = $&dt_us"
+echo "input_uv = $&input_uv"
+.endc
+.end

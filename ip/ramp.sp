@@ -1,0 +1,74 @@
+* pier-slope: ramp generator (shared, one per 256 columns)
+*
+* A cascoded PMOS current source, mirrored from the bias lines vbp/vbpc, charges
+* a cap_cmim integrator; an NMOS switch (ramp_rst high = reset) holds the ramp
+* line at vrst between ramps. The source is never switched off: during reset its
+* current flows through the switch into vrst, so no start-up transient reaches
+* the ramp when the switch opens.
+*
+* Sizing (typical corner):
+*   slope S = 1 LSB per clock = 0.977 mV x 120 MHz = 117.2 V/ms
+*   I  = 20 PMOS units (W=4u L=2u, 1 uA each on vbp)   -> 21.6 uA as mirrored
+*        (the bias line and this mirror do not hold equal drain voltages, so
+*        the copy is not 1:1: a fixed gain, not a nonlinearity)
+*   C  = I / S = 184.6 pF: integrator 165.3 pF + one live column and the inputs
+*        of 255 more (about 18 pF) + Metal3 line (about 1 pF) + junctions
+*   INL from a current that changes linearly over the span is (dI/I) x 1.0 V / 8,
+*   so the 0.5 mV limit is the 0.4% current limit; the cascode keeps dI/I far below.
+*
+* vrst specification (the reference input; not part of this block)
+*   Level            1.20 V nominal (span top = vrst + 32 LSB + 1.0 V <= 2.3 V
+*                    needs vrst <= 1.268 V including the drop below).
+*   Current          sinks the ramp current continuously on average (21-22 uA
+*                    simulated over the corners, 25 uA allowed), plus the reset dump: up to 280 pC in a
+*                    few tens of ns after a full n_sig ramp (peak about 15 mA).
+*   Decoupling       external ceramic capacitor of at least 10 uF effective at
+*                    1.2 V, at the vrst pad, to the analog ground pad (ESR <= 0.1 ohm).
+*                    The source runs on through every reset, so the charge a
+*                    ramp takes from the pad's current while it runs (the pad
+*                    sags by I t / Cd, 26 uV for a full ramp) is what its reset
+*                    dump returns: the pad is back at each release whatever the
+*                    ramp heights. For any source impedance the deviation stays
+*                    below I t / Cd; Cd >= 5.8 uF keeps it under 0.05 LSB, and
+*                    10 uF leaves room for the capacitor's bias and heat loss.
+*   Source impedance the reference behind the capacitor: <= 100 ohm at DC (its
+*                    drop, <= 2.5 mV at 25 uA, is a fixed offset of vrst); no
+*                    bandwidth is required of it (any buffer or filtered divider).
+*   Path             pad to the reset switch: bond wire and on-chip metal
+*                    <= 2 ohm and <= 3 nH in total, so that switch plus path
+*                    stay within the 130 ohm reset path.
+*   On-chip          no cap_cmim on vrst is needed (the external capacitor is
+*                    the reservoir; the path is overdamped by the switch).
+*
+* Junction areas: W x 0.4 um drain/source stripes, perimeter 2(W + 0.4 um).
+* Wire load: the ramp line crosses 256 columns (about 5 mm of Metal3): about
+* 1 pF, modelled as a plain capacitor; its few ohms with the 19 pF of column
+* load delay the far end by about 0.1 ns (0.01 mV), so no resistor is modelled.
+.subckt ramp ramp vrst ramp_rst vbp vbpc vdd vss
+* current source: 20 PMOS units on vbp (the bias convention's unit, W=4u L=2u
+* per uA); 21.6 uA as mirrored at tt, into the integrator below, gives the
+* 117.2 V/ms slope
+XMP1 nc vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=20 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+* cascode: 20 units on vbpc; keeps the source's Vds near 0.3 V whatever the ramp
+* level, which raises the output resistance by gm x ro (current change over
+* the 1.0 V span well under 0.25%, 0.01% as simulated); the source's Vds sits
+* at 0.23-0.28 V, and the ramp's top (vdd - 0.6 V at ss) still sees < 0.02%
+XMP2 ramp vbpc nc vdd sg13_hv_pmos w=4u l=2u ng=1 m=20 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+* integrator: 44 x (50 um x 50 um) cap_cmim = 165.3 pF, set so that I / C_total
+* gives 117.2 V/ms at tt; it dominates the 19 pF of column and line load, so
+* column trips move the ramp little (plan review, finding on the shared ramp)
+XC1 ramp vss cap_cmim w=50u l=50u m=44
+* reset switch: W/L = 60/0.45 (minimum L, a switch, not an analog path);
+* at vdd 3.0 V, source at 1.2 V with body effect, the reset path measures
+* 46 ohm at ss_cold and 69 ohm at ss_hot (mobility), well inside 130 ohm, so
+* the ramp settles from its top to 0.1 LSB in 154 ns of the 267 ns (32
+* clocks); its drain junction (24 fF) is 0.01% of the ramp capacitance
+XMN1 ramp ramp_rst vrst vss sg13_hv_nmos w=60u l=0.45u ng=6 as=24p ad=24p ps=120.8u pd=120.8u
+* bias line decoupling: the 20x mirror copies the vbp diode's noise to every
+* column at once (row noise); 2 pF to vdd (36 um x 36 um) band-limits it to a
+* few MHz and holds the gates to the sources' own supply
+XCd1 vdd vbp cap_cmim w=36u l=36u
+XCd2 vdd vbpc cap_cmim w=36u l=36u
+* estimated wire load of the ramp line (5 mm of Metal3 across 256 columns)
+Cw_ramp ramp vss 1p
+.ends ramp
