@@ -24,7 +24,7 @@ let win_s = 128
 let slope_a = 8
 let slope_b = 120
 * the row: start at 60 ns, done at about 982 clocks after it (8.2 us)
-tran 0.25n 8.45u
+tran 1n 8.45u
 .endc
 .include $ROOT/benches/lib/row8_read.sp
 .include $ROOT/benches/lib/row_measure.sp

@@ -8,8 +8,9 @@
 *   vbp  : gate of a PMOS unit sg13_hv_pmos W=4u L=2u carrying 1 uA (ramp source)
 *   vbpc : cascode gate for PMOS units (bottom unit kept at |Vds| ~ 0.3 V)
 *   vbt  : same unit as vbp, a separate line for the 256 preamp tails
-*   vb2  : same unit as vbp, a separate line for the 256 second-stage loads
-* Each column line (vbt, vb2) gets its own diode and decoupling so that the
+*   vb2  : same unit as vbn, a separate line for the 256 second stages'
+*          local load references
+* Each column line (vbn, vbt, vb2) gets its own diode and decoupling so that the
 * columns' edges on one line do not reach the ramp's source or the other line.
 * Junction areas: W x 0.4 um drain/source stripes, perimeter 2(W + 0.4 um).
 * Wire loads: each line runs across 256 columns (about 5 mm of Metal2,
@@ -36,14 +37,17 @@ XMP5 vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.
 * vbt: its own PMOS unit diode at 1 uA for the preamp tails
 XMN6 vbt iref vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XMP6 vbt vbt vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-* vb2: its own PMOS unit diode at 1 uA for the second-stage loads
-XMN7 vb2 iref vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XMP7 vb2 vb2 vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-* decoupling to vdd on the column PMOS lines (cap_cmim, 4 pF each, 50x50 um):
-* a gate-referred line is held to its own supply so supply steps do not
-* move the bias; it also slows the kick of 255 columns' edges on the line
+* vb2: its own NMOS unit diode, fed 1 uA by a PMOS unit on vbp, for the
+* second stages' local load references (an NMOS line: each stage2 mirrors
+* it into its own PMOS diode, so no stage2 output edge reaches a shared
+* PMOS gate line)
+XMP7 vb2 vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XMN7 vb2 vb2 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+* decoupling of the column lines (cap_cmim, 4 pF each, 50x50 um), each to
+* the supply its gates are referred to (vbt to vdd, vb2 to vss), so supply
+* steps do not move the bias; it also slows the kick of 255 columns' edges
 XCvbt vdd vbt cap_cmim w=50u l=50u
-XCvb2 vdd vb2 cap_cmim w=50u l=50u
+XCvb2 vb2 vss cap_cmim w=50u l=50u
 * estimated wire loads of the lines (about 5 mm of Metal2 across 256 columns)
 Cw_vbn vbn vss 0.5p
 Cw_vbnc vbnc vss 0.5p

@@ -17,8 +17,12 @@
 * and the pair's offset is stored on A-B.
 * Junction areas: W x 0.4 um stripes, perimeter 2(W + 0.4 um).
 .subckt preamp a b out az1 vbt vdd vss
-* tail: 6 uA = 6 PMOS units (W=4u L=2u each) on vbt
-XMT t vbt vdd vdd sg13_hv_pmos w=24u l=2u ng=1 as=9.6p ad=9.6p ps=48.8u pd=48.8u
+* tail: 6 uA = 6 PMOS units (W=4u L=2u each) on vbt, under a cascode
+* (gate vc2): the tail node t follows the inputs (it drops ~0.4 V at a
+* 1.0 V pixel transfer and rises ~0.1 V at a trip), and without the
+* cascode the tail's gate-drain overlap put that on the shared vbt line
+XMT t0 vbt vdd vdd sg13_hv_pmos w=24u l=2u ng=1 as=9.6p ad=9.6p ps=48.8u pd=48.8u
+XMTC t vc2 t0 vdd sg13_hv_pmos w=12u l=1u ng=1 as=4.8p ad=4.8p ps=24.8u pd=24.8u
 * input pair: W/L = 8, moderate inversion at 3 uA (gm ~32 uS) for white
 * noise; 8 um2 of gate keeps the 1/f corner near 70 kHz while C_A stays
 * small for alpha; bulk on the tail node (no body effect, more headroom)
@@ -34,10 +38,14 @@ XMCB ob vcas db t sg13_hv_pmos w=8u l=1u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u
 XM3 ob ob vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 XM4 out ob vss vss sg13_hv_nmos w=3.5u l=4u ng=1 as=1.4p ad=1.4p ps=7.8u pd=7.8u
 XM6 out out vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-* cascode gate: 0.125 uA (W=1u L=4u on vbt, 1/8 of a unit) into a wide
-* NMOS diode in weak inversion: ~0.35 V below the load's Vgs, and both
-* are NMOS Vgs, so they track over corners
-XMVP vcas vbt vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* cascode gates: 0.125 uA (W=1u L=4u on vbt, 1/8 of a unit) through two
+* stacked NMOS diodes. vcas (bottom, wide, weak inversion): ~0.35 V below
+* the load's Vgs, both NMOS Vgs, so they track over corners. vc2 (top):
+* ~1.25 V, puts the tail cascode's source ~0.9 V below vdd (tail saturated
+* down to vdd = 3.0 V) and keeps the cascode saturated while t stays
+* below ~1.9 V
+XMVP vc2 vbt vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMVN2 vc2 vc2 vcas vss sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XMVN vcas vcas vss vss sg13_hv_nmos w=8u l=1u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u
 * clamp: once the pair has switched (A far above its trip) m4 would pull
 * out to 0 V; this follower (gate on db, ~1.5 V then) holds out near

@@ -1,0 +1,88 @@
+* pier-slope bench az_loops: loop gain of both auto-zero loops
+* The comparator sits in its auto-zero state (col at its reset level, ramp
+* at vrst). Each loop is opened at its auto-zero switch: the switch is held
+* off and a 0 V source (the probe) closes the loop outside it, so the DC
+* operating point is the auto-zero one. Middlebrook's double injection at
+* that probe (one .ac with a series voltage, one with a shunt current)
+* gives the loop gain T = (Tv*Ti - 1)/(Tv + Ti + 2), loading included.
+*   preamp loop: a -> pair -> pout -> (switch) -> a; probe from pout
+*                (driver side x) to a (load side y); B tied to its diode
+*                node ob by a plain 0 V source
+*   stage2 loop: g -> m2n -> out -> (switch) -> g; probe from out to g
+* az1 and az2 are low (all switches off, their junctions and overlaps
+* still there) and the probes close both loops, so each loop is measured
+* with the other one closed, as in auto-zero; the switches' on-resistance
+* (a few kOhm) is left out.
+* Prints pm_preamp_deg, pm_stage2_deg, ugf_preamp_mhz, ugf_stage2_mhz,
+* dc loop gains in dB.
+Vdd vdd 0 {vdd}
+Iref vdd iref 1u
+XB iref vbn vbnc vbp vbpc vbt vb2 vdd 0 bias
+* ramp and column through their source resistances (ideal-ish sources)
+Vr ramp0 0 1.2
+Rr ramp0 ramp 100
+Vc col0 0 1.7
+Rc col0 col 1k
+* level-shifted control levels
+Vaz1 az1 0 0
+Vaz2 az2 0 0
+XC ramp col out az1 az2 vbt vb2 vdd 0 comparator
+* a few fF of the level shifter's gate on out
+Cls out 0 3f
+* preamp loop probe: v(y) = v(x) + vz1, current injection into y
+Vz1 xc.a xc.pout dc 0 ac 0
+Iz1 0 xc.a dc 0 ac 0
+Vsb xc.b xc.xpre.ob dc 0
+* stage2 loop probe
+Vz2 xc.xst2.g out dc 0 ac 0
+Iz2 0 xc.xst2.g dc 0 ac 0
+.control
+* ---- preamp loop
+alter Vz1 acmag=1
+alter Iz1 acmag=0
+ac dec 20 1k 10g
+let tv = -v(xc.pout)/v(xc.a)
+alter Vz1 acmag=0
+alter Iz1 acmag=1
+ac dec 20 1k 10g
+let ti = i(Vz1)/(1 - i(Vz1))
+let tp = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tpm = mag(tp)
+let tpdb = db(tp)
+let tpph = 180/pi*cph(tp)
+meas ac ugf_p when tpm=1 fall=1
+meas ac ph_p find tpph when tpm=1 fall=1
+let pm_preamp_deg = 180 + ph_p
+let ugf_preamp_mhz = ugf_p/1e6
+let dc_preamp_db = tpdb[0]
+echo "pm_preamp_deg = $&pm_preamp_deg"
+echo "ugf_preamp_mhz = $&ugf_preamp_mhz"
+echo "loop_preamp_db = $&dc_preamp_db"
+* loop gain for the datasheet plot (not committed)
+wrdata loop_preamp.txt tpdb tpph
+* ---- stage2 loop
+alter Vz1 acmag=0
+alter Iz1 acmag=0
+alter Vz2 acmag=1
+alter Iz2 acmag=0
+ac dec 20 1k 10g
+let tv2 = -v(out)/v(xc.xst2.g)
+alter Vz2 acmag=0
+alter Iz2 acmag=1
+ac dec 20 1k 10g
+let ti2 = i(Vz2)/(1 - i(Vz2))
+let ts = (ac3.tv2*ti2 - 1)/(ac3.tv2 + ti2 + 2)
+let tsm = mag(ts)
+let tsdb = db(ts)
+let tsph = 180/pi*cph(ts)
+meas ac ugf_s when tsm=1 fall=1
+meas ac ph_s find tsph when tsm=1 fall=1
+let pm_stage2_deg = 180 + ph_s
+let ugf_stage2_mhz = ugf_s/1e6
+let dc_stage2_db = tsdb[0]
+echo "pm_stage2_deg = $&pm_stage2_deg"
+echo "ugf_stage2_mhz = $&ugf_stage2_mhz"
+echo "loop_stage2_db = $&dc_stage2_db"
+wrdata loop_stage2.txt tsdb tsph
+.endc
+.end

@@ -1,0 +1,156 @@
+* pier-slope bench cmp_kick: a live column's trip shift when the 255 others trip
+* just before it (the shared bias lines vbt and vb2 carry every column's kick)
+* One bias block feeds six live comparators and one replica group of 255
+* comparators (comparator_rep mult=255: every device of the core multiplied,
+* so the group loads and kicks vbt, vb2, az1, az2 and the ramp as 255 columns
+* that trip together, the worst case of a flat image). Ramp: bench PWL through
+* 100 Ohm, 1 LSB per clock; columns: bench sources through 1 kOhm.
+* One row, in clocks T = 8.33 ns: auto-zero 120 T (col 1.7 V, ramp at vrst);
+* pre-ramp (az1 falls at 24 T, az2 at 32 T, reset at 40 T); reset 32 T;
+* reset-level ramp 64 T; reset 32 T; pixel transfer (columns step in 100 ns);
+* settle 240 T; signal ramp 240 T; reset.
+* At the transfer the replicas fall by rfall LSB and live column k by
+* 100 + dk LSB, dk = 1, 2, 4, 8, 16, 32: so live column k crosses dk counts
+* after the replicas when rfall = 100 (run A), and before them when
+* rfall = 164 (run B: the replicas cross 32 counts after the last live one).
+* The two transfers differ by 64 LSB, which the lines forget in 240 T.
+* shift_k_lsb = (t_out_k(A) - t_out_k(B)) / T: the code shift of live column
+*   k (out rising through vdd/2) caused by the 255 trips before it
+* kick_shift_lsb = the largest |shift_k_lsb|
+* vb2_dip_mv, vbt_dip_mv = the largest move of each line from its level just
+*   before the replicas' crossing, over the next 64 T (run A)
+.param tc=8.333333333n lsb=0.9765625m vrst=1.2 vcr=1.7 rfall=100
+.param tpr={120*tc} taz1={tpr+24*tc} taz2={tpr+32*tc} tpe={tpr+40*tc}
+.param t1={tpe+32*tc} t1e={t1+64*tc} ttx={t1e+32*tc} t2={ttx+240*tc}
+.param t2e={t2+240*tc} tend={t2e+32*tc}
+.param tf=40n
+Vdd vdd 0 {vdd}
+Iref vdd iref 1u
+XB iref vbn vbnc vbp vbpc vbt vb2 vdd 0 bias
+Vr ramp0 0 pwl(0 {vrst} {tpr} {vrst} {tpe} {vrst+40*lsb} {tpe+tf} {vrst}
++ {t1} {vrst} {t1e} {vrst+64*lsb} {t1e+tf} {vrst}
++ {t2} {vrst} {t2e} {vrst+240*lsb} {t2e+tf} {vrst})
+Rr ramp0 ramp 100
+* control lines from the level shifters: 0/vdd, 1 ns edges, 500 Ohm
+Vaz1 az10 0 pwl(0 {vdd} {taz1} {vdd} {taz1+1n} 0)
+Raz1 az10 az1 500
+Vaz2 az20 0 pwl(0 {vdd} {taz2} {vdd} {taz2+1n} 0)
+Raz2 az20 az2 500
+* the 255 other columns, one group
+Vcr cr0 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr-rfall*lsb})
+Rcr cr0 colr 1k
+XR ramp colr outr az1 az2 vbt vb2 vdd 0 comparator_rep mult=255
+* their level shifters' gates and wires
+Clr outr 0 765f
+* live columns k1..k6
+Vc1 c10 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr-101*lsb})
+Rc1 c10 col1 1k
+X1 ramp col1 out1 az1 az2 vbt vb2 vdd 0 comparator
+Cl1 out1 0 3f
+Vc2 c20 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr-102*lsb})
+Rc2 c20 col2 1k
+X2 ramp col2 out2 az1 az2 vbt vb2 vdd 0 comparator
+Cl2 out2 0 3f
+Vc3 c30 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr-104*lsb})
+Rc3 c30 col3 1k
+X3 ramp col3 out3 az1 az2 vbt vb2 vdd 0 comparator
+Cl3 out3 0 3f
+Vc4 c40 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr-108*lsb})
+Rc4 c40 col4 1k
+X4 ramp col4 out4 az1 az2 vbt vb2 vdd 0 comparator
+Cl4 out4 0 3f
+Vc5 c50 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr-116*lsb})
+Rc5 c50 col5 1k
+X5 ramp col5 out5 az1 az2 vbt vb2 vdd 0 comparator
+Cl5 out5 0 3f
+Vc6 c60 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr-132*lsb})
+Rc6 c60 col6 1k
+X6 ramp col6 out6 az1 az2 vbt vb2 vdd 0 comparator
+Cl6 out6 0 3f
+.include $ROOT/build/bench/column_rep.sp
+.save v(vdd) v(ramp) v(vbt) v(vb2) v(outr) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6)
+.control
+* the signal ramp starts at t2 = (120+40+32+64+32+240) T = 528 T
+let tck = 8.333333333n
+let t2 = 528*tck
+let tw = t2 + 20*tck
+let tx0 = t2 + 120*tck
+let tx1 = t2 + 184*tck
+* ---- run A: the replicas cross first
+tran 0.2n 6.45u 0 2n
+meas tran vddv find v(vdd) at=1n
+let vhalf = vddv/2
+meas tran ra when v(outr)=$&vhalf rise=1 td=$&tw
+meas tran a1 when v(out1)=$&vhalf rise=1 td=$&tw
+meas tran a2 when v(out2)=$&vhalf rise=1 td=$&tw
+meas tran a3 when v(out3)=$&vhalf rise=1 td=$&tw
+meas tran a4 when v(out4)=$&vhalf rise=1 td=$&tw
+meas tran a5 when v(out5)=$&vhalf rise=1 td=$&tw
+meas tran a6 when v(out6)=$&vhalf rise=1 td=$&tw
+meas tran b2x find v(vb2) at=$&tx0
+meas tran b2lo min v(vb2) from=$&tx0 to=$&tx1
+meas tran b2hi max v(vb2) from=$&tx0 to=$&tx1
+meas tran btx find v(vbt) at=$&tx0
+meas tran btlo min v(vbt) from=$&tx0 to=$&tx1
+meas tran bthi max v(vbt) from=$&tx0 to=$&tx1
+let ta = vector(6)
+let ta[0] = a1
+let ta[1] = a2
+let ta[2] = a3
+let ta[3] = a4
+let ta[4] = a5
+let ta[5] = a6
+let vb2_dip_mv = 1000*max(abs(b2lo - b2x), abs(b2hi - b2x))
+let vbt_dip_mv = 1000*max(abs(btlo - btx), abs(bthi - btx))
+let t_rep_a = ra
+* the replicas must have crossed before every live column in run A
+let order_ok = (ra lt a1)
+* ---- run B: the replicas cross 32 counts after the last live column
+alterparam rfall = 164
+reset
+tran 0.2n 6.45u 0 2n
+* vectors made with let belong to the plot that was current: make them again
+let tck = 8.333333333n
+let tw = 548*tck
+meas tran vddv find v(vdd) at=1n
+let vhalf = vddv/2
+let order_ok = tran1.order_ok
+meas tran rb when v(outr)=$&vhalf rise=1 td=$&tw
+meas tran b1 when v(out1)=$&vhalf rise=1 td=$&tw
+meas tran bb2 when v(out2)=$&vhalf rise=1 td=$&tw
+meas tran b3 when v(out3)=$&vhalf rise=1 td=$&tw
+meas tran b4 when v(out4)=$&vhalf rise=1 td=$&tw
+meas tran b5 when v(out5)=$&vhalf rise=1 td=$&tw
+meas tran b6 when v(out6)=$&vhalf rise=1 td=$&tw
+let tb = vector(6)
+let tb[0] = b1
+let tb[1] = bb2
+let tb[2] = b3
+let tb[3] = b4
+let tb[4] = b5
+let tb[5] = b6
+let order_ok = order_ok * (rb gt b6)
+let sh = (tran1.ta - tb)/tck
+let s = sh[0]
+echo "shift_1_lsb = $&s"
+let s = sh[1]
+echo "shift_2_lsb = $&s"
+let s = sh[2]
+echo "shift_4_lsb = $&s"
+let s = sh[3]
+echo "shift_8_lsb = $&s"
+let s = sh[4]
+echo "shift_16_lsb = $&s"
+let s = sh[5]
+echo "shift_32_lsb = $&s"
+let kick_shift_lsb = vecmax(abs(sh))
+if order_ok lt 0.5
+  let kick_shift_lsb = 9999
+end
+let v2 = tran1.vb2_dip_mv
+let vt = tran1.vbt_dip_mv
+echo "kick_shift_lsb = $&kick_shift_lsb"
+echo "vb2_dip_mv = $&v2"
+echo "vbt_dip_mv = $&vt"
+.endc
+.end
