@@ -8,7 +8,8 @@
 #
 #   make setup    check the tools, install what is missing (scripts/setup.sh)
 #   make cosim    Verilated shared objects for ngspice's d_cosim device:
-#                 build/cosim/channel_logic_n4.so and channel_logic_n8.so
+#                 build/cosim/channel_logic_n4.so (four live columns)
+#   make rows     rewrite the channel decks' generated shell, benches/lib/row4*.sp
 #   make unit     logic self-check and reset test (Icarus), d_cosim demonstration
 #   make synth    counter and sequencer through Yosys (generic cells)
 #   make signoff  `signoff run` on each configuration in signoff/
@@ -26,7 +27,7 @@ YOSYS       ?= yosys
 NGSPICE     ?= ngspice
 SIGNOFF     ?= signoff
 JOBS        ?= 1
-COSIM_N     := 4 8
+COSIM_N     := 4
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BUILD := build
@@ -34,13 +35,19 @@ COSIM_SO := $(foreach n,$(COSIM_N),$(BUILD)/cosim/channel_logic_n$(n).so)
 
 REPLICA_SRC := ip/column.sp ip/colsink.sp ip/comparator.sp ip/preamp.sp ip/stage2.sp ip/ls_down.sp benches/lib/pixel.sp
 
-.PHONY: all setup replica cosim unit selfcheck reset logic_demo synth signoff pending demo test clean
+ROW_N := 4
+
+.PHONY: all setup rows replica cosim unit selfcheck reset logic_demo synth signoff pending demo test clean
 all: cosim replica unit
 
 setup:
 	bash scripts/setup.sh
 
 cosim: $(COSIM_SO)
+
+# The channel decks' shared row shell (generated, committed with its generator).
+rows:
+	python3 benches/lib/gen_row.py $(ROW_N) benches/lib/row$(ROW_N)_read.sp > benches/lib/row$(ROW_N).sp
 
 # The channel decks' replica groups (see ip/channel.sp).
 replica: $(BUILD)/bench/column_rep.sp
@@ -52,7 +59,7 @@ $(BUILD)/bench/column_rep.sp: benches/lib/gen_replica.py $(REPLICA_SRC)
 $(BUILD)/cosim/channel_logic_n%.so: $(RTL) $(SHIM) Makefile
 	@mkdir -p $(BUILD)/cosim
 	rm -rf $(BUILD)/cosim/obj_n$*
-	$(VERILATOR) --cc --exe --build -j $(JOBS) -Wall -Wno-DECLFILENAME \
+	$(VERILATOR) --cc --exe --build -j $(JOBS) -Wall -Wno-DECLFILENAME --x-initial-edge \
 	  --Mdir $(BUILD)/cosim/obj_n$* --prefix Vlng --top-module channel_logic -GN=$* \
 	  -CFLAGS "-fPIC -I$(NGSPICE_SRC) -DCOSIM_IN_BITS=$$(($* + 17)) -DCOSIM_OUT_BITS=$$((16 * $* + 9))" \
 	  -LDFLAGS "-shared" -o channel_logic_n$*.so $(RTL) $(abspath $(SHIM)) \

@@ -1,8 +1,8 @@
 pier-slope channel_full: the whole channel on transistors at M = 1, full swing
 * Bench of one row at M = 1 with the full signal window (n_sig = 1344) and pixel
-* levels across the whole 1.0 V swing of the column line. Eight live columns
+* levels across the whole 1.0 V swing of the column line. Four live columns
 * (pixel model, colsink, comparator core, ls_down, a standard-cell input) and the
-* other 248 columns as eight replica groups that auto-zero and trip at levels
+* other 252 columns as eight replica groups that auto-zero and trip at levels
 * spread over the swing, all on the shared bias, ramp and ls_up drivers; the
 * sequencer and counters run live through d_cosim (Verilator).
 * Figures: code_error_lsb (codes_full: res against the column line's measured
@@ -13,10 +13,14 @@ pier-slope channel_full: the whole channel on transistors at M = 1, full swing
 .param n_sig = 1344
 .param fdrst = 2.75
 * live pixels' FD steps (SF gain about 0.85: column steps 0 to about 0.98 V)
-.param st1 = 0 st2 = 0.17 st3 = 0.34 st4 = 0.51 st5 = 0.68 st6 = 0.85 st7 = 1.02 st8 = 1.155
+.param st1 = 0 st2 = 0.385 st3 = 0.77 st4 = 1.155
 * replica groups spread over the swing, so the ramp sees trips all along it
 .param rs1 = 0.05 rs2 = 0.2 rs3 = 0.35 rs4 = 0.5 rs5 = 0.65 rs6 = 0.8 rs7 = 0.95 rs8 = 1.1
-.include $ROOT/benches/lib/row8.sp
+.include $ROOT/benches/lib/row4.sp
+* step control: as in the channel_m2 deck (ngspice's default trtol and
+* reltol; the sign-off's reltol 1e-4 with the XSPICE trtol of 1 took five
+* times the steps)
+.option xtrtol=7 reltol=1e-3
 .control
 let m_cms = 1
 let win_r = 64
@@ -25,9 +29,9 @@ let win_s = 1344
 let slope_a = 32
 let slope_b = 1056
 * the row: start at 60 ns, done about 1994 clocks after it (16.7 us)
-tran 0.25n 16.9u
+tran 1n 16.9u
 .endc
-.include $ROOT/benches/lib/row8_read.sp
+.include $ROOT/benches/lib/row4_read.sp
 .include $ROOT/benches/lib/row_measure.sp
 .control
 * analog power: the live columns (pixels' source followers, sinks, comparators

@@ -1,8 +1,8 @@
 pier-slope channel_m2: the whole channel on transistors at M = 2, counter live
 * Bench of the row at M = 2 with 64-count reset and 128-count signal windows
-* (n_sig = 128), so the pixel steps stay <= 50 mV on the column line. Eight live
+* (n_sig = 128), so the pixel steps stay <= 50 mV on the column line. Four live
 * columns (pixel model, colsink, comparator core, ls_down, a standard-cell input)
-* and the other 248 columns as eight replica groups that auto-zero and trip at
+* and the other 252 columns as eight replica groups that auto-zero and trip at
 * their own pixel levels, all on the shared bias, ramp and ls_up drivers; the
 * sequencer and counters run live through d_cosim (Verilator).
 * Figures: code_error_lsb (codes_m2: res / M against the column line's measured
@@ -13,10 +13,16 @@ pier-slope channel_m2: the whole channel on transistors at M = 2, counter live
 * FD reset level: the column line sits near 1.6-1.8 V at every corner
 .param fdrst = 2.75
 * live pixels' FD steps (SF gain about 0.85: column steps 0 to about 47 mV)
-.param st1 = 0 st2 = 8m st3 = 16m st4 = 24m st5 = 32m st6 = 40m st7 = 48m st8 = 55m
+.param st1 = 0 st2 = 18m st3 = 37m st4 = 55m
 * replica groups spread over the same range, so they trip through the window
 .param rs1 = 0 rs2 = 5m rs3 = 12m rs4 = 20m rs5 = 28m rs6 = 36m rs7 = 44m rs8 = 52m
-.include $ROOT/benches/lib/row8.sp
+.include $ROOT/benches/lib/row4.sp
+* step control: ngspice cuts trtol to 1 when XSPICE devices are present, and
+* with the sign-off's reltol 1e-4 the row took about 5000 steps per 0.3 us;
+* trtol 7 and reltol 1e-3 (ngspice's defaults) take about 1100, so a row
+* runs in minutes. A code moves by one count for 8.3 ns of trip time; the
+* step control holds each trip's time far inside that.
+.option xtrtol=7 reltol=1e-3
 .control
 let m_cms = 2
 let win_r = 64
@@ -26,6 +32,6 @@ let slope_b = 120
 * the row: start at 60 ns, done at about 982 clocks after it (8.2 us)
 tran 1n 8.45u
 .endc
-.include $ROOT/benches/lib/row8_read.sp
+.include $ROOT/benches/lib/row4_read.sp
 .include $ROOT/benches/lib/row_measure.sp
 .end

@@ -1,6 +1,8 @@
 * pier-slope bench shell: the row measurement shared by the channel decks.
 * A .control block, included after the deck's transient and after
-* benches/lib/row8_read.sp (which sets res1 .. res8). The deck sets, before it:
+* the row shell's read fragment (benches/lib/rowN_read.sp: nlive, the result
+* vector res, and the lists cols and outs of the live columns' nodes). The deck
+* sets, before it:
 *   m_cms          M, the CMS factor of the row
 *   win_r, win_s   reset and signal window lengths in clocks
 *   slope_a, slope_b  counts after the first signal window opens between which
@@ -14,7 +16,6 @@
 * run (too few windows), code_error_lsb prints as 9999 with the reason.
 .control
 let tclk = 1/120e6
-let nlive = 8
 let vth = v(vddl)[0] / 2
 let nw = 2 * m_cms
 let t_w = vector(nw)
@@ -36,7 +37,7 @@ let colr = vector(nlive)
 let cols = vector(nlive)
 let tcr = vector(nlive)
 let i = 0
-foreach c col1 col2 col3 col4 col5 col6 col7 col8
+foreach c $cols
   let tmp = -1
   meas tran tmp avg v($c) from=$&ta_r to=$&tb_r
   let colr[i] = tmp
@@ -47,7 +48,7 @@ foreach c col1 col2 col3 col4 col5 col6 col7 col8
 end
 * trip reference: first level-shifter edge after the first reset window opens
 let i = 0
-foreach o o1 o2 o3 o4 o5 o6 o7 o8
+foreach o $outs
   let tmp = -1
   meas tran tmp when v($o)=$&vth rise=1 td=$&ta_r
   let tcr[i] = tmp
@@ -64,15 +65,6 @@ meas tran va find v(ramp) at=$&tsa
 meas tran vb find v(ramp) at=$&tsb
 let vpc = (vb - va) / (slope_b - slope_a)
 let slope_v_per_ms = vpc / tclk * 1e-3
-let res = vector(nlive)
-let res[0] = res1
-let res[1] = res2
-let res[2] = res3
-let res[3] = res4
-let res[4] = res5
-let res[5] = res6
-let res[6] = res7
-let res[7] = res8
 let code = res / m_cms
 let expect = (colr - cols) / vpc
 let err = code - expect
