@@ -28,7 +28,7 @@
 *   is printed as 999
 *   tau_ns: stage2's output time constant, from an .ac of a seventh
 *   comparator held at its trip point (A to pout, B to ob and g to out
-*   through 1e12 H: the auto-zero DC levels, both loops open at AC):
+*   through inductors: the auto-zero DC levels, both loops open at AC):
 *   1/(2 pi f3dB) of v(out)/v(pout); tau_pre_ns likewise of v(pout)/v(a)
 * Times in the .control block are the .param values below, in ns.
 .param tc=8.333333333n lsb=0.9765625m vrst=1.2 vcr=1.7
@@ -98,12 +98,14 @@ Rra rampa0 rampa 100
 Vca cola 0 dc {vcr}
 XA rampa cola outa 0 0 vbt vb2 vdd 0 comparator
 Cla outa 0 3f
-* the loops are closed at DC by 1e12 H (the auto-zero levels, as the
+* the loops are closed at DC by inductors (the auto-zero levels, as the
 * switches would set them; 1 TOhm resistors let junction leakage of a few pA
-* pull the operating point away) and open at every frequency of the .ac
-La1 xa.pout xa.a 1e12
-La2 xa.b xa.xpre.ob 1e12
-La3 outa xa.xst2.g 1e12
+* pull the operating point away): 1 pH through the transient (1e12 H there
+* stopped ngspice's first step at ss_cold), raised to 1e12 H before the .ac,
+* so they are open at every frequency of it
+La1 xa.pout xa.a 1e-12
+La2 xa.b xa.xpre.ob 1e-12
+La3 outa xa.xst2.g 1e-12
 .save v(rampo) v(outo) v(vdd) v(ramp) v(az2) v(outa) v(xa.pout) v(xa.a) v(outk1) v(outk2) v(outk3) v(outk4) v(outk5) v(outk6)
 .control
 tran 0.2n 25466.667n 0 2n
@@ -244,6 +246,9 @@ echo "delay_raw_ns = $&delay_raw_ns"
 echo "off_mv = $&off_mv"
 echo "recovery_ns = $&recovery_ns"
 * stage2 and preamp time constants at the trip point
+alter La1 = 1e12
+alter La2 = 1e12
+alter La3 = 1e12
 ac dec 50 10k 1g
 let g2 = mag(v(outa)/v(xa.pout))
 let gp = mag(v(xa.pout)/v(xa.a))

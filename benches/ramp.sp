@@ -45,12 +45,32 @@ Vrr rr_src 0 PWL(0 {vdd} {96*T} {vdd} {96*T+1n} 0
 + {3072*T} 0 {3072*T+1n} {vdd})
 Rrr rr_src ramp_rst 100
 
-* ---- LOAD PLACEHOLDER (to be replaced by comparator-input replicas) -----------
-* one live column plus the inputs of 255 more, as one linear capacitor
-Cload ramp 0 18p
-* ---- end of load placeholder ---------------------------------------------------
+* ---- load: one live column and the other 255 as one replica group ----------
+* comparator_rep mult=255 is the comparator core with every device multiplied
+* (build/bench/column_rep.sp, `make replica`), so the ramp sees 255 columns'
+* inputs that auto-zero, hold and trip together, not a linear capacitor.
+* Auto-zero during the first 96-clock reset; the 64-clock ramp after it is
+* the pre-ramp (az1 falls 24 clocks in, az2 32 clocks in). The columns sit at
+* their reset level (1.7 V) until then; in the reset after the pre-ramp they
+* step to 0.53 V (a trip 1230 counts into a ramp, past the span top at 1056),
+* and in the reset between the two full ramps the replicas step to 1.2 V (a
+* trip about 544 counts in: mid-span). So full ramp 1 runs with no trip in
+* its span, full ramp 2 with all 255 tripping at its middle.
+XB ramp colb outb az1 az2 vbt vb2 vdd 0 comparator_rep mult=255
+Cob outb 0 765f
+XL ramp coll outl az1 az2 vbt vb2 vdd 0 comparator
+Col outl 0 3f
+Vaz1 az10 0 PWL(0 {vdd} {120*T} {vdd} {120*T+1n} 0)
+Raz1 az10 az1 500
+Vaz2 az20 0 PWL(0 {vdd} {128*T} {vdd} {128*T+1n} 0)
+Raz2 az20 az2 500
+Vcb colb0 0 PWL(0 1.7 {170*T} 1.7 {170*T+100n} 0.53 {1545*T} 0.53 {1545*T+100n} 1.2)
+Rcb colb0 colb 1k
+Vcl coll0 0 PWL(0 1.7 {170*T} 1.7 {170*T+100n} 0.53)
+Rcl coll0 coll 1k
+.include $ROOT/build/bench/column_rep.sp
 
-.save v(ramp) v(vrst_ext) i(vm) v(xramp.nc) v(vdd)
+.save v(ramp) v(vrst_ext) i(vm) v(xramp.nc) v(vdd) v(outb)
 
 .control
 tran 1n 25.7u 0 2n
@@ -156,6 +176,37 @@ let span_top_v = sv[7] + 32*lsb + 1.0
 let slope_v_per_ms = smean/1000
 let vrst_held_v = sv[7]
 
+* ---- trip disturbance: each full ramp's rise from its start level to the
+* span top (start + 1056 counts); ramp 2 has the 255 replicas' trips in its
+* span, ramp 1 none. The difference is the code shift at full scale.
+let tq = vector(4)
+let tq[0] = rel[1] + tck
+let tq[1] = rel[1] + 1057*tck
+let tq[2] = rel[2] + tck
+let tq[3] = rel[2] + 1057*tck
+let sq = vector(4)
+let j = 0
+while j < 4
+  let c = tt ge tq[j]
+  let k = vecmin(c*idxv + (1 - c)*np)
+  let km = k - 1
+  let f = (tq[j] - tt[km])/(tt[k] - tt[km])
+  let sq[j] = vr[km] + f*(vr[k] - vr[km])
+  let j = j + 1
+end
+let trip_shift_lsb = ((sq[3] - sq[2]) - (sq[1] - sq[0]))/lsb
+let trip_disturbance_lsb = abs(trip_shift_lsb)
+* the replicas must have tripped in ramp 2's span and not in ramp 1's
+let vob = v(outb)
+let vhalf = v(vdd)[0]/2
+let m1 = (tt gt tq[0]) & (tt lt tq[1])
+let m2 = (tt gt tq[2]) & (tt lt tq[3])
+let trips_ok = (vecmax(vob*m1) lt vhalf) & (vecmax(vob*m2) gt vhalf)
+if trips_ok lt 0.5
+  echo "trip disturbance: the replicas did not trip as planned"
+  let trip_disturbance_lsb = 9999
+end
+
 * ---- ramp current (into vrst at the end of reset), capacitance, top -------
 let ramp_current_ua = si[7]*1e6
 let ramp_cap_pf = si[7]/smean*1e12
@@ -237,5 +288,7 @@ echo "cascode_vsd_top_v = $&cascode_vsd_top_v"
 echo "top_current_change_pct = $&top_current_change_pct"
 echo "vrst_pad_sag_uv = $&vrst_pad_sag_uv"
 echo "vrst_pad_return_uv = $&vrst_pad_return_uv"
+echo "trip_shift_lsb = $&trip_shift_lsb"
+echo "trip_disturbance_lsb = $&trip_disturbance_lsb"
 .endc
 .end

@@ -8,20 +8,27 @@
 *
 * Sizing (typical corner):
 *   slope S = 1 LSB per clock = 0.977 mV x 120 MHz = 117.2 V/ms
-*   I  = 20 PMOS units (W=4u L=2u, 1 uA each on vbp)   -> 21.6 uA as mirrored
+*   I  = 60 PMOS units (W=4u L=2u, 1 uA each on vbp)   -> about 65 uA as mirrored
 *        (the bias line and this mirror do not hold equal drain voltages, so
 *        the copy is not 1:1: a fixed gain, not a nonlinearity)
-*   C  = I / S = 184.6 pF: integrator 165.3 pF + one live column and the inputs
-*        of 255 more (about 18 pF) + Metal3 line (about 1 pF) + junctions
+*   C  = I / S = about 553 pF: integrator 537 pF + one live column and the
+*        inputs of 255 more (about 14 pF) + Metal3 line (about 1 pF) + junctions
+*   Why so large: each column's load on the ramp moves by about 4.4 fF between
+*        a summing node far below its trip (a bright pixel before the ramp
+*        reaches it: the pair's A side sits in triode under its cascode) and
+*        one near or past it. With a 184 pF ramp, 255 such columns moved the
+*        slope by 0.5-0.6% (ramp bench with replicas: INL 0.71-1.11 mV and
+*        current change 0.50-0.61% over the corners, both past their limits);
+*        three times the charge per volt cuts that to a third.
 *   INL from a current that changes linearly over the span is (dI/I) x 1.0 V / 8,
 *   so the 0.5 mV limit is the 0.4% current limit; the cascode keeps dI/I far below.
 *
 * vrst specification (the reference input; not part of this block)
 *   Level            1.20 V nominal (span top = vrst + 32 LSB + 1.0 V <= 2.3 V
 *                    needs vrst <= 1.268 V including the drop below).
-*   Current          sinks the ramp current continuously on average (21-22 uA
-*                    simulated over the corners, 25 uA allowed), plus the reset dump: up to 280 pC in a
-*                    few tens of ns after a full n_sig ramp (peak about 15 mA).
+*   Current          sinks the ramp current continuously on average (about
+*                    65 uA, 75 uA allowed), plus the reset dump: up to 840 pC
+*                    in a few tens of ns after a full n_sig ramp.
 *   Decoupling       external ceramic capacitor of at least 10 uF effective at
 *                    1.2 V, at the vrst pad, to the analog ground pad (ESR <= 0.1 ohm).
 *                    The source runs on through every reset, so the charge a
@@ -32,7 +39,7 @@
 *                    below I t / Cd; Cd >= 5.8 uF keeps it under 0.05 LSB, and
 *                    10 uF leaves room for the capacitor's bias and heat loss.
 *   Source impedance the reference behind the capacitor: <= 100 ohm at DC (its
-*                    drop, <= 2.5 mV at 25 uA, is a fixed offset of vrst); no
+*                    drop, <= 7.5 mV at 75 uA, is a fixed offset of vrst); no
 *                    bandwidth is required of it (any buffer or filtered divider).
 *   Path             pad to the reset switch: bond wire and on-chip metal
 *                    <= 2 ohm and <= 3 nH in total, so that switch plus path
@@ -45,25 +52,25 @@
 * 1 pF, modelled as a plain capacitor; its few ohms with the 19 pF of column
 * load delay the far end by about 0.1 ns (0.01 mV), so no resistor is modelled.
 .subckt ramp ramp vrst ramp_rst vbp vbpc vdd vss
-* current source: 20 PMOS units on vbp (the bias convention's unit, W=4u L=2u
-* per uA); 21.6 uA as mirrored at tt, into the integrator below, gives the
-* 117.2 V/ms slope
-XMP1 nc vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=20 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-* cascode: 20 units on vbpc; keeps the source's Vds near 0.3 V whatever the ramp
+* current source: 60 PMOS units on vbp (the bias convention's unit, W=4u L=2u
+* per uA); about 65 uA as mirrored at tt, into the integrator below, gives
+* the 117.2 V/ms slope
+XMP1 nc vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=60 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+* cascode: 60 units on vbpc; keeps the source's Vds near 0.3 V whatever the ramp
 * level, which raises the output resistance by gm x ro (current change over
 * the 1.0 V span well under 0.25%, 0.01% as simulated); the source's Vds sits
 * at 0.23-0.28 V, and the ramp's top (vdd - 0.6 V at ss) still sees < 0.02%
-XMP2 ramp vbpc nc vdd sg13_hv_pmos w=4u l=2u ng=1 m=20 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-* integrator: 44 x (50 um x 50 um) cap_cmim = 165.3 pF, set so that I / C_total
-* gives 117.2 V/ms at tt; it dominates the 19 pF of column and line load, so
-* column trips move the ramp little (plan review, finding on the shared ramp)
-XC1 ramp vss cap_cmim w=50u l=50u m=44
-* reset switch: W/L = 60/0.45 (minimum L, a switch, not an analog path);
-* at vdd 3.0 V, source at 1.2 V with body effect, the reset path measures
-* 46 ohm at ss_cold and 69 ohm at ss_hot (mobility), well inside 130 ohm, so
-* the ramp settles from its top to 0.1 LSB in 154 ns of the 267 ns (32
-* clocks); its drain junction (24 fF) is 0.01% of the ramp capacitance
-XMN1 ramp ramp_rst vrst vss sg13_hv_nmos w=60u l=0.45u ng=6 as=24p ad=24p ps=120.8u pd=120.8u
+XMP2 ramp vbpc nc vdd sg13_hv_pmos w=4u l=2u ng=1 m=60 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+* integrator: 143 x (50 um x 50 um) cap_cmim = 537 pF, set so that I / C_total
+* gives 117.2 V/ms at tt; it dominates the column and line load (38 times),
+* so the columns' changing load moves the ramp little (see 'Why so large')
+XC1 ramp vss cap_cmim w=50u l=50u m=143
+* reset switch: W/L = 180/0.45 (minimum L, a switch, not an analog path),
+* three times the first cut's 60/0.45, which measured 46 ohm at ss_cold and
+* 69 ohm at ss_hot: with three times the capacitance the time constant
+* stays near 15-25 ns, so the ramp settles from its top to 0.1 LSB within
+* the 267 ns (32 clocks); drain junction 72 fF, 0.01% of the ramp's C
+XMN1 ramp ramp_rst vrst vss sg13_hv_nmos w=180u l=0.45u ng=18 as=72p ad=72p ps=360.8u pd=360.8u
 * bias line decoupling: the 20x mirror copies the vbp diode's noise to every
 * column at once (row noise); 2 pF to vdd (36 um x 36 um) band-limits it to a
 * few MHz and holds the gates to the sources' own supply

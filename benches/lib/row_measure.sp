@@ -76,7 +76,9 @@ while i lt nlive
   let e1 = expect[i]
   let r1 = err[i]
   let d1 = d_cnt[i]
-  echo "column $&ii: res = $&res[$&i] code = $&c1 expected = $&e1 error = $&r1 d = $&d1"
+  let q1 = res[i]
+  let s1 = (colr[i] - cols[i]) * 1000
+  echo "column $&ii: res = $&q1 code = $&c1 expected = $&e1 error = $&r1 d = $&d1 step_mv = $&s1"
   let i = i + 1
 end
 if windows ne nw
