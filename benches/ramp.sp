@@ -51,11 +51,13 @@ Rrr rr_src ramp_rst 100
 * inputs that auto-zero, hold and trip together, not a linear capacitor.
 * Auto-zero during the first 96-clock reset; the 64-clock ramp after it is
 * the pre-ramp (az1 falls 24 clocks in, az2 32 clocks in). The columns sit at
-* their reset level (1.7 V) until then; in the reset after the pre-ramp they
-* step to 0.53 V (a trip 1230 counts into a ramp, past the span top at 1056),
-* and in the reset between the two full ramps the replicas step to 1.2 V (a
-* trip about 544 counts in: mid-span). So full ramp 1 runs with no trip in
-* its span, full ramp 2 with all 255 tripping at its middle.
+* their reset level (1.7 V) until then; 34 clocks into the pre-ramp (after
+* the az2 release) they step to 0.53 V in 100 ns (a trip 1230 counts into a
+* ramp, past the span top at 1056); 1262 counts into full ramp 1 (after that
+* trip) the replicas step to 1.2 V (a trip about 544 counts in: mid-span). So
+* full ramp 1 runs with no trip in its span, full ramp 2 with all 255
+* tripping at its middle, and no column moves within a 32-clock reset (a row
+* moves its columns 180 clocks before the first signal ramp).
 XB ramp colb outb az1 az2 vbt vb2 vdd 0 comparator_rep mult=255
 Cob outb 0 765f
 XL ramp coll outl az1 az2 vbt vb2 vdd 0 comparator
@@ -64,9 +66,9 @@ Vaz1 az10 0 PWL(0 {vdd} {120*T} {vdd} {120*T+1n} 0)
 Raz1 az10 az1 500
 Vaz2 az20 0 PWL(0 {vdd} {128*T} {vdd} {128*T+1n} 0)
 Raz2 az20 az2 500
-Vcb colb0 0 PWL(0 1.7 {170*T} 1.7 {170*T+100n} 0.53 {1545*T} 0.53 {1545*T+100n} 1.2)
+Vcb colb0 0 PWL(0 1.7 {130*T} 1.7 {130*T+100n} 0.53 {1454*T} 0.53 {1454*T+100n} 1.2)
 Rcb colb0 colb 1k
-Vcl coll0 0 PWL(0 1.7 {170*T} 1.7 {170*T+100n} 0.53)
+Vcl coll0 0 PWL(0 1.7 {130*T} 1.7 {130*T+100n} 0.53)
 Rcl coll0 coll 1k
 .include $ROOT/build/bench/column_rep.sp
 

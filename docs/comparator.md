@@ -11,8 +11,9 @@ Ports, in order:
 - `preamp a b out az1 vbt vdd vss`
 - `stage2 in out az2 vb2 vdd vss`
 
-az1 and az2 are 0/vdd levels, high = auto-zero. vbt and vb2 are the bias block's
-PMOS unit lines (W=4u L=2u at 1 uA).
+az1 and az2 are 0/vdd levels, high = auto-zero. vbt is the bias block's PMOS unit
+line (W=4u L=2u at 1 uA); vb2 its NMOS unit line (W=2u L=2u at 1 uA), which sets
+the current of each stage2's own load reference.
 
 All figures below come from the transistor schematics (sg13_hv devices, cap_cmim,
 junction areas on every MOS, estimated wire loads as plain C), one run per bench
@@ -32,8 +33,9 @@ from a layout (the core is not drawn yet).
   diode on the B side mirrored 7/8 into the output, with a 1/8 diode on the output:
   gain about 9.5, output pole about 10 ns, so the preamp stays linear near every
   crossing and every crossing sees the same trajectory.
-- Stage2: NMOS common source with a 2 uA PMOS load on vb2; its output node (ro of
-  both devices and about 14 fF) sets the band limit, tau about 35 ns.
+- Stage2: NMOS common source with a 2 uA PMOS load mirrored from the column's own
+  diode (1 uA from an NMOS unit on vb2); its output node (ro of both devices and
+  about 14 fF) sets the band limit, tau about 30 ns.
 - The summing node is back at its auto-zero level at every trip, whatever the pixel
   level: the delay is the same from dark to full scale.
 
@@ -46,13 +48,13 @@ from a layout (the core is not drawn yet).
 | XMA, XMB pair | W=8u L=1u, bulk on the tail node | moderate inversion (~32 uS each), 8 um2 keeps the 1/f share at 5-7 % and C_A small |
 | XMCA, XMCB cascodes | W=8u L=1u, gate vcas | hold the pair's drains ~0.45 V above out and ~0.2 V below the tail node |
 | XM3 / XM4 / XM6 load | W=4u / 3.5u / 0.5u, L=4u | B diode, 7/8 mirror, 1/8 output diode: gm-defined output, gain ~9.5; low gm against the pair (noise) |
-| XMVP, XMVN vcas | PMOS W=1u L=4u on vbt (0.125 uA), NMOS diode W=8u L=1u | cascode gate ~0.53 V, an NMOS Vgs like the load's, so it tracks over corners |
+| XMVP, XMVN2, XMVN | PMOS W=1u L=4u on vbt (0.125 uA) into two stacked NMOS diodes (W=2u L=1u, W=8u L=1u) | vcas ~0.53 V (an NMOS Vgs like the load's, so it tracks over corners) and vc2 ~1.25 V for the tail cascode |
 | XMCL clamp | NMOS W=1u L=2u, gate on the B-side cascode node | holds the preamp output near 0.35 V after a trip (notes/g-below-ground.md); off near a trip |
 | XSA, XSB az1 switches | NMOS W=0.3u L=0.45u | minimum charge, equal on A and B |
 | stage2 XCH1, XCH2 hold cap | 2 x cap_cmim 8u x 8u (~195 fF) | az2 charge and any gate leakage divided by C |
 | XM2N | NMOS W=0.8u L=0.8u | W/L = 1 at 2 uA; L sets ro, so gain ~50 and tau ~35 ns; small Miller load on the preamp |
-| XM2P | PMOS W=8u L=2u (2 units) on vb2 | 2 uA load |
-| XMIP, XMIN, XM2PD | inverter (W=0.3u, L=1u / 3u) and a PMOS W=7u L=2u on vb2 | replica load driven in antiphase: cancels the load's kick on vb2 (notes/vb2-kick.md); 1.75 uA only while out is high |
+| XM2P | PMOS W=8u L=2u (2 units) on the local gate lb | 2 uA load |
+| XM2R, XM2S | PMOS diode W=4u L=2u (1 unit) on lb; NMOS W=2u L=2u (1 unit) on vb2 | the column's own load reference at 1 uA: the load's gate-drain kick at each edge lands on lb, not on a line shared by 256 columns (notes/vb2-kick.md) |
 | XS2 az2 switch | NMOS W=0.3u L=0.45u | minimum charge on the stage2 gate |
 | Cw_* | 0.5-2 fF plain C | estimated wire loads |
 
@@ -61,21 +63,25 @@ auto-zero, 8.8 uA before a trip, 9.3 uA after it: about 30 uW at 3.3 V.
 
 ## Figures
 
+Runs: `signoff sim signoff/pier_slope.toml BENCH` (all four corners) on the
+schematics as they stand in ip/, benches cmp_delay, az_loops, offset (nominal
+devices: `--samples 0`), cmp_load and cmp_kick (tt unless a corner is named).
+
 cmp_delay (six columns on one ramp, from dark at -3 sigma to full scale; each
 conversion preceded by a full-height ramp and its reset):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit / target |
 |---|---|---|---|---|---|
-| spread_ns (after a full-height ramp) | 0.31 | 0.07 | 0.39 | 0.32 | 1.5 / 1.0 |
-| spread1_ns (after the 64-clock reset ramp) | 0.11 | 0.06 | 0.22 | 0.29 | |
-| delay_ns (decision delay, offset removed) | 46.4 | 41.2 | 50.5 | 52.3 | 60 |
-| delay_raw_ns (against the az2-release level) | 21.6 | 8.8 | 15.0 | 36.2 | |
-| off_mv (static trip against d, nominal) | -2.90 | -3.79 | -4.16 | -1.88 | |
-| recovery_ns | 44.9 | 39.0 | 53.9 | 52.7 | 100 |
-| tau_ns (stage2) | 34.7 | 32.5 | 42.4 | 36.2 | 25-45 |
-| tau_pre_ns (preamp) | 10.1 | 9.4 | 11.4 | 11.0 | |
-| gain_preamp | 9.52 | 9.53 | 9.62 | 9.45 | |
-| gain_stage2 | 51.6 | 54.6 | 51.5 | 46.9 | |
+| spread_ns (after a full-height ramp) | 0.17 | 0.14 | 0.19 | 0.28 | 1.5 / 1.0 |
+| spread1_ns (after the 64-clock reset ramp) | 0.12 | 0.08 | 0.11 | 0.16 | |
+| delay_ns (decision delay, offset removed) | 40.3 | 36.3 | 44.7 | 44.8 | 60 |
+| delay_raw_ns (against the az2-release level) | 15.1 | 3.5 | 8.8 | 28.3 | |
+| off_mv (static trip against d, nominal) | -2.95 | -3.84 | -4.21 | -1.93 | |
+| recovery_ns | 41.1 | 36.4 | 50.2 | 47.5 | 100 |
+| tau_ns (stage2) | 29.0 | 27.5 | 36.0 | 29.9 | 25-45 |
+| tau_pre_ns (preamp) | 10.9 | 10.3 | 12.4 | 12.0 | |
+| gain_preamp | 9.58 | 9.60 | 9.72 | 9.53 | |
+| gain_stage2 | 51.0 | 54.2 | 51.0 | 46.2 | |
 | alpha_ramp (ramp to A) | 0.463 | 0.466 | 0.467 | 0.459 | >= 0.4 |
 | d_lsb (ramp at az2 release) | 32.04 | 32.05 | 32.05 | 32.04 | |
 
@@ -83,36 +89,38 @@ az_loops (loop gain by double injection at each auto-zero switch):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit / target |
 |---|---|---|---|---|---|
-| pm_preamp_deg | 106.6 | 106.8 | 107.2 | 106.4 | 60 / 70 |
-| ugf_preamp_mhz | 6.88 | 6.66 | 5.44 | 7.00 | |
+| pm_preamp_deg | 106.1 | 106.3 | 106.7 | 105.8 | 60 / 70 |
+| ugf_preamp_mhz | 6.81 | 6.59 | 5.39 | 6.92 | |
 | loop_preamp_db | 15.5 | 15.3 | 15.6 | 15.6 | |
-| pm_stage2_deg | 102.6 | 102.1 | 103.2 | 103.0 | 60 / 70 |
-| ugf_stage2_mhz | 26.3 | 27.8 | 19.7 | 24.8 | |
-| loop_stage2_db | 35.1 | 35.6 | 35.0 | 34.3 | |
+| pm_stage2_deg | 102.7 | 102.2 | 103.3 | 103.1 | 60 / 70 |
+| ugf_stage2_mhz | 28.8 | 30.0 | 21.3 | 27.6 | |
+| loop_stage2_db | 35.0 | 35.5 | 34.9 | 34.2 | |
 
 offset (nominal devices at each corner; the hold is in the tripped state, past a
 full-height ramp):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit / target |
 |---|---|---|---|---|---|
-| offset_mv | -3.01 | -3.82 | -4.20 | -1.99 | |
-| droop_lsb_93us | 0.067 | 0.072 | 0.054 | 0.086 | 0.25 |
+| offset_mv | -3.05 | -3.85 | -4.23 | -2.03 | |
+| droop_lsb_93us | 0.067 | 0.073 | 0.056 | 0.084 | 0.25 |
 
-offset with the kit's mismatch, tt, 30 fixed-seed samples: mean -3.0 mV, sigma
-0.152 mV, |mean| + 3 sigma = 3.45 mV (limit 8, target 6). The mean is mostly the az2
-switch's charge on the stage2 gate (it pulls the gate down, an early trip) and the
-stage2 loop's lag while the ramp moves during az2.
+The offset row itself (30 fixed-seed samples with the kit's mismatch) is run by
+`signoff run`; its figure is in the README's results table.
 
-Ramp load of one column (tt, a scratch run with an ideal ramp; charge drawn from the
-ramp against its level): 96.7 fF while az1 holds A; 52.3 fF after the az1 release,
-before and just after a trip (52.26 / 52.31 fF); 52.5-53.1 fF further past the trip.
-The step of charge at the trip is below 0.01 fC; the drift from the linear load is
-0.13 fC at most over the following 0.3-1.2 V of ramp.
+cmp_kick (a live column tripping 1, 2, 4, 8, 16 and 32 counts after the other
+255, against the same column tripping before them):
 
-Noise (an estimate from .noise at the trip point, loops open at AC; not a bench
-here): 90.6 nV/rtHz white at the ramp, equivalent noise bandwidth 5.3 MHz, about
-295 uV rms for one reset-minus-signal result from white noise and 69-78 uV from 1/f
-(samples 3-12 us apart): 1/f is 5-7 % of the comparator's variance.
+| figure | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|
+| kick_shift_lsb (worst spacing) | 0.020 | 0.017 | 0.023 | 0.025 | 0.2 |
+| vb2_dip_mv | 0.14 | 0.14 | 0.15 | 0.15 | |
+
+cmp_load at tt: ramp load 104.1 fF while az1 holds A, 52.28 fF just before a trip
+and 52.31 fF just after; charge step at the trip -0.0006 fC; charge into vbt and
+vb2 per edge at most 0.0012 fC; supply current 10.1 uA in auto-zero and before a
+trip, 8.3 uA after it (about 33 uW at 3.3 V). The ramp load is not the same far
+from the trip: 56.2-56.6 fF while A sits more than about 0.1 V below its trip
+(the pair's A side in triode under its cascode; notes/ramp-column-load.md).
 
 ## Plots
 
@@ -124,13 +132,9 @@ here): 90.6 nV/rtHz white at the ramp, equivalent noise bandwidth 5.3 MHz, about
 
 ## What the channel must know
 
-- Each column kicks the shared bias lines when it switches (charge per column and
-  edge, tt): vbt about 0.36 fC at a trip or a ramp reset and 0.38 fC at a 1.0 V
-  pixel transfer (the tail node follows A); vb2 below 0.2 fC after the replica
-  cancellation (6 fC without it). The trip point moves by about -0.28 LSB per mV on
-  vbt and +0.20 LSB per mV on vb2. With 256 columns on the bias block's lines (4.5 pF,
-  1 uA diodes, about 450 ns to recover) vbt would move by about 20 mV when a row's
-  columns switch together: several LSB. The lines need far more capacitance per
-  column (about 0.5 pF per column per line keeps it near 0.25 LSB) or a much stiffer
-  driver; see the report to the lead.
-- The preamp draws 0.125 uA more from vbt's mirror for its cascode gate.
+- The ramp-side load of a column is 4.4 fF higher while its summing node sits
+  far below its trip (a bright pixel before the ramp reaches it) than near and
+  past the trip; the ramp is sized against it (ip/ramp.sp), and the rest is an
+  open item (docs/design-review.md, R1).
+- The preamp draws 0.125 uA more from vbt's mirror for its cascode gates, and
+  stage2 1 uA from vb2's for its own load reference.
