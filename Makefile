@@ -2,7 +2,7 @@
 #
 #   make demo     the main job: set-up, build, then one conversion of the whole
 #                 channel on transistors at the typical corner (channel_full
-#                 bench through signoff), printing the codes
+#                 bench through signoff, about 20 minutes), printing the codes
 #   make test     set-up, build, unit tests, `signoff run` on each configuration
 #                 in signoff/, and signoff/pending printed (what .ci/run calls)
 #
@@ -64,7 +64,7 @@ $(BUILD)/cosim/channel_logic_n%.so: $(RTL) $(SHIM) Makefile
 	  -CFLAGS "-fPIC -I$(NGSPICE_SRC) -DCOSIM_IN_BITS=$$(($* + 17)) -DCOSIM_OUT_BITS=$$((16 * $* + 9))" \
 	  -LDFLAGS "-shared" -o channel_logic_n$*.so $(RTL) $(abspath $(SHIM)) \
 	  > $(BUILD)/cosim/build_n$*.log 2>&1 || (tail -30 $(BUILD)/cosim/build_n$*.log; exit 1)
-	cp $(BUILD)/cosim/obj_n$*/channel_logic_n$*.so $@
+	cp $(BUILD)/cosim/obj_n$*/channel_logic_n$*.so $@.tmp && mv $@.tmp $@
 
 unit: selfcheck reset logic_demo
 
@@ -111,6 +111,8 @@ pending:
 
 demo: setup cosim replica
 	$(SIGNOFF) sim signoff/pier_slope.toml channel_full --corner tt
+	@grep -E "^(column [0-9]|code_error_lsb|d_lsb|slope_v_per_ms|analog_power_uw) " \
+	  $(BUILD)/signoff/pier_slope.sim.channel_full/spec/channel_full/tt/run.log
 
 test: setup cosim replica unit signoff pending
 

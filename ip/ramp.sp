@@ -33,11 +33,10 @@
 *                    1.2 V, at the vrst pad, to the analog ground pad (ESR <= 0.1 ohm).
 *                    The source runs on through every reset, so the charge a
 *                    ramp takes from the pad's current while it runs (the pad
-*                    sags by I t / Cd, 26 uV for a full ramp) is what its reset
+*                    sags by I t / Cd, 79 uV for a full ramp) is what its reset
 *                    dump returns: the pad is back at each release whatever the
 *                    ramp heights. For any source impedance the deviation stays
-*                    below I t / Cd; Cd >= 5.8 uF keeps it under 0.05 LSB, and
-*                    10 uF leaves room for the capacitor's bias and heat loss.
+*                    below I t / Cd: 86 uV (0.09 LSB) at 75 uA and 10 uF.
 *   Source impedance the reference behind the capacitor: <= 100 ohm at DC (its
 *                    drop, <= 7.5 mV at 75 uA, is a fixed offset of vrst); no
 *                    bandwidth is required of it (any buffer or filtered divider).

@@ -10,7 +10,7 @@ comes from the model (not built) or from an extracted layout (nothing is drawn).
 | id | finding, in short | where it stands | shown by |
 |---|---|---|---|
 | R1 | Column trips and loads disturb the shared ramp | Open. The trip itself moves under 0.01 fC per column (cmp_load, tt), but each column's load on the ramp is 4.4 fF higher while its summing node is far below its trip (the pair's A side in triode). Attempt 1: three times the ramp's charge per volt (537 pF, 65 uA). | ramp bench, 255 replicas tripping mid-span: trip_disturbance_lsb 1.25 at tt (budget 0.5): pending row ramp_disturbance; notes/ramp-column-load.md |
-| R2 | Column power over 130 uW with a synchronous counter | Ripple BWI chain with an ICG-gated upper part in rtl/counter.sv; the routed power is not measured yet | pending: counter_flow (power_counter, column_power_uw) |
+| R2 | Column power over 130 uW with a synchronous counter | Synchronous low nibble with ICG-gated upper 12 bits in rtl/counter.sv (docs/logic.md); the routed power is not measured yet | pending: counter_flow (power_counter, column_power_uw) |
 | R3 | Off by one; no per-row start | clr presets all ones; res = sum(Ds) - sum(Dr) exactly | tests/tb_logic.sv (`make unit`): back-to-back rows without reset, 129 checks, 0 failures; the logic_bench row itself needs the model's edges: pending |
 | R4 | n_sig = 1280 too short for a slope 20% low | n_sig = 1344 by default in rtl/sequencer.sv | the model sweep that reaches code 1023 at each corner: pending (model) |
 | R5 | Comparator not recovered when samples 2..M start | ramp_rst high 32 clocks; the crossed latch arms only after cmp is seen low in the window | cmp_delay recovery_ns 41.1 at tt (row recovery, max 100); channel_m2 at M = 2 (codes_m2) |

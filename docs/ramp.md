@@ -9,66 +9,72 @@ Ports, in order: `ramp vrst ramp_rst vbp vbpc vdd vss`.
 
 All figures below are from the transistor schematic (sg13_hv devices, cap_cmim,
 junction areas on every MOS, 1 pF estimated wire load), bench `ramp`
-(benches/ramp.sp), one run per corner with `make ramp`. The load is the bench's
-placeholder: one linear 18 pF capacitor for one live column and the inputs of 255
-more. Nothing here comes from the model or from a layout (the block is not drawn).
+(benches/ramp.sp), all four corners with `signoff sim signoff/pier_slope.toml ramp`.
+The ramp's load is one live comparator and the other 255 columns as one replica
+group (comparator_rep mult=255) that auto-zeroes in the first reset and trips
+past the span top in the first full ramp and mid-span in the second. Nothing here
+comes from the model or from a layout (the block is not drawn).
 
 ## Sizes
 
 | device | size | reason |
 |---|---|---|
-| XMP1 source | 20 x (W=4u L=2u), on vbp | 20 bias units: 21.6 uA at tt as mirrored |
-| XMP2 cascode | 20 x (W=4u L=2u), on vbpc | holds the source's Vds at 0.23-0.28 V; current change 0.01% over the span |
-| XC1 integrator | 44 x cap_cmim 50u x 50u = 165.3 pF | I / C_total = 117.2 V/ms at tt; 9x the column and line load |
-| XMN1 reset switch | W=60u L=0.45u, ng=6 | reset path 38-69 ohm over the corners (limit 130) |
+| XMP1 source | 60 x (W=4u L=2u), on vbp | 60 bias units: about 65 uA at tt as mirrored |
+| XMP2 cascode | 60 x (W=4u L=2u), on vbpc | holds the source's Vds at 0.23-0.29 V; keeps the current change far inside its limit |
+| XC1 integrator | 143 x cap_cmim 50u x 50u = 537 pF | I / C_total = 117.2 V/ms at tt; 38x the column and line load, against the columns' load that changes with the image (notes/ramp-column-load.md) |
+| XMN1 reset switch | W=180u L=0.45u, ng=18 | reset path 17-26 ohm over the corners; settles a full ramp to 0.1 LSB inside 32 clocks |
 | XCd1, XCd2 | cap_cmim 36u x 36u (about 2 pF) to vdd on vbp and vbpc | band-limit the bias diode's noise, which the mirror copies to all columns at once |
 | Cw_ramp | 1 pF (plain C) | estimated wire load: 5 mm of Metal3 across 256 columns |
 
-Measured ramp capacitance (current over slope, bench ramp): 184.5 pF at tt, 200.9 to
-201.0 pF at ss_cold and ss_hot (cap wcs), 168.0 pF at ff_hot (cap bcs).
+First cut (20 units, 165 pF): with the same replica load it gave ramp_inl
+0.71-1.11 mV and ramp_current 0.50-0.61% over the corners, both over their limits
+(notes/ramp-column-load.md).
 
 ## Figures (bench ramp)
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot | limit / target |
 |---|---|---|---|---|---|---|
-| inl_mv | mV | 0.00536 | 0.00612 | 0.00784 | 0.00549 | <= 0.5 (locked), 0.3 target |
-| current_change_pct | % | 0.0106 | 0.0103 | 0.0130 | 0.0121 | <= 0.4 (locked), 0.25 target |
-| span_top_v | V | 2.2343 | 2.2344 | 2.2348 | 2.2343 | <= 2.3 (locked) |
-| slope_v_per_ms | V/ms | 117.31 | 105.94 | 105.27 | 130.75 | 117.2 at tt |
-| ramp_current_ua | uA | 21.64 | 21.29 | 21.16 | 21.97 | 13-25 |
-| ramp_cap_pf | pF | 184.47 | 200.94 | 201.02 | 168.00 | 100-200 (integrator) |
-| ramp_top_v (after 1344 clocks) | V | 2.516 | 2.389 | 2.382 | 2.666 | past the span top |
-| top_current_change_pct (span bottom to ramp top) | % | 0.0123 | 0.0118 | 0.0154 | 0.0142 | no compliance loss |
-| source_vsd_v (span bottom) | V | 0.253 | 0.230 | 0.285 | 0.283 | about 0.3 |
-| cascode_vsd_top_v (span top) | V | 0.815 | 0.538 | 0.483 | 1.086 | |
-| vrst_held_v (ramp line at release) | V | 1.2030 | 1.2031 | 1.2036 | 1.2031 | 1.20 + drops |
-| reset_residue_lsb | LSB | 0.00079 | 0.00090 | 0.00081 | 0.00092 | <= 0.1 |
-| settle_ns (full ramp to 0.1 LSB) | ns | 78.3 | 108.8 | 153.7 | 66.9 | <= 266.7 (32 clocks) |
-| settle_margin_ns | ns | 188.3 | 157.9 | 112.9 | 199.7 | >= 0 |
-| reset_tau_ns | ns | 7.17 | 9.32 | 13.83 | 6.30 | |
-| reset_path_ohm (switch + path) | ohm | 38.9 | 46.4 | 68.8 | 37.5 | <= 130 |
-| vrst_pad_sag_uv (during a full ramp) | uV | 26.2 | 25.8 | 25.6 | 26.6 | |
-| vrst_pad_return_uv (pad back after the dump) | uV | 0.135 | 0.133 | 0.132 | 0.137 | |
+| inl_mv | mV | 0.241 | 0.227 | 0.246 | 0.365 | <= 0.5 (locked), 0.3 target |
+| current_change_pct | % | 0.195 | 0.174 | 0.157 | 0.133 | <= 0.4 (locked), 0.25 target |
+| span_top_v | V | 2.2387 | 2.2387 | 2.2392 | 2.2388 | <= 2.3 (locked) |
+| trip_disturbance_lsb (255 trips mid-span) | LSB | 1.24 | 1.06 | 1.10 | 1.36 | <= 0.5 (project row; open) |
+| reset_residue_lsb | LSB | 0.0040 | 0.0038 | 0.0039 | 0.0088 | <= 0.1 (project row) |
+| slope_v_per_ms | V/ms | 117.52 | 105.19 | 104.50 | 132.38 | 117.2 at tt |
+| ramp_current_ua | uA | 64.97 | 63.91 | 63.54 | 65.96 | |
+| ramp_cap_pf | pF | 552.9 | 607.5 | 608.0 | 498.3 | |
+| ramp_top_v (after 1344 clocks) | V | 2.523 | 2.385 | 2.378 | 2.689 | past the span top |
+| top_current_change_pct (span bottom to ramp top) | % | -0.130 | -0.084 | -0.099 | -0.145 | no compliance loss |
+| source_vsd_v (span bottom) | V | 0.257 | 0.233 | 0.288 | 0.288 | about 0.3 |
+| cascode_vsd_top_v (span top) | V | 0.811 | 0.534 | 0.480 | 1.082 | |
+| vrst_held_v (ramp line at release) | V | 1.2075 | 1.2075 | 1.2079 | 1.2075 | 1.20 + drops |
+| settle_ns (full ramp to 0.1 LSB) | ns | 101.0 | 129.5 | 170.9 | 87.9 | <= 266.7 (32 clocks) |
+| settle_margin_ns | ns | 165.7 | 137.2 | 95.8 | 178.8 | >= 0 |
+| reset_tau_ns | ns | 9.44 | 11.60 | 15.71 | 8.38 | |
+| reset_path_ohm (switch + path) | ohm | 17.1 | 19.1 | 25.8 | 16.8 | <= 130 |
+| vrst_pad_sag_uv (during a full ramp) | uV | 78.6 | 77.3 | 76.9 | 79.8 | |
+| vrst_pad_return_uv (pad back after the dump) | uV | 1.12 | 1.20 | 1.20 | 1.04 | |
 
-The weakest switch is at ss_hot (mobility), not at ss_cold: its path is 69 ohm and
-it settles from a full ramp to 0.1 LSB in 154 ns of the 267 ns.
+The INL and the current change now come from the columns' load, not from the
+source: the load is about 4.4 fF per column higher while a column's summing node
+is far below its trip, so the slope rises as the ramp reaches the replicas' level.
 
-How the bench measures: the sequence is reset 96, ramp 64, reset 32, ramp 1344,
-reset 32, ramp 1344, reset 32, ramp 64, reset 32, ramp 32 (clocks of 8.333 ns).
-The span runs from the held level + 32 LSB to 1.0 V above that; INL is the largest
-deviation from the line through the span's endpoints on both full ramps (every
-simulator point, at most 2 ns apart); the current change compares the slopes over
-20 mV windows at the two ends with the mean slope. Start levels are taken one clock
-after each release and compared with the first. Every figure is interpolated from
-the vectors in double precision. A run with reltol 1e-6 gave the same figures within
-1% (INL 0.00536 mV, current change 0.01056% at tt), so they are not simulator noise.
+How the bench measures: the sequence is reset 96, ramp 64 (the pre-ramp, with the
+auto-zero releases), reset 32, ramp 1344, reset 32, ramp 1344, reset 32, ramp 64,
+reset 32, ramp 32 (clocks of 8.333 ns). The span runs from the held level + 32 LSB
+to 1.0 V above that; INL is the largest deviation from the line through the span's
+endpoints on both full ramps (every simulator point, at most 2 ns apart); the
+current change compares the slopes over 20 mV windows at the two ends with the
+mean slope. Start levels are taken one clock after each release and compared with
+the first. The trip disturbance is the second full ramp's rise from its start to
+start + 1056 counts less the first one's. Every figure is interpolated from the
+vectors in double precision.
 
 ## vrst specification
 
 | item | value |
 |---|---|
 | level | 1.20 V nominal; span top = vrst + 32 LSB + 1.0 V <= 2.3 V needs vrst <= 1.268 V at the ramp line |
-| current | sinks the ramp current on average at all times (21-22 uA over the corners, 25 uA allowed), plus the reset dump: up to 280 pC in a few tens of ns after a full ramp (peak about 15 mA) |
+| current | sinks the ramp current on average at all times (64-66 uA over the corners, 75 uA allowed), plus the reset dump: up to 840 pC in a few tens of ns after a full ramp |
 | decoupling | external ceramic capacitor, at least 10 uF effective at 1.2 V, at the vrst pad to the analog ground (ESR <= 0.1 ohm) |
 | source impedance | the reference behind the capacitor: <= 100 ohm at DC; no bandwidth asked of it |
 | path | pad to the reset switch (bond wire, on-chip metal): <= 2 ohm and <= 3 nH |
@@ -77,17 +83,14 @@ the vectors in double precision. A run with reltol 1e-6 gave the same figures wi
 Why this holds successive starts within 0.1 LSB: the source runs through every
 reset, so all of its charge ends in vrst and the mean current into vrst is the ramp
 current whatever the ramp heights. While a ramp runs, the pad sags through the
-source impedance by I t / C_d (26 uV for a full ramp on 10 uF); the reset dump then
-returns the same charge C_ramp x dV = I t, so the pad is back within 0.14 uV at each
+source impedance by I t / C_d (79 uV for a full ramp on 10 uF); the reset dump then
+returns the same charge C_ramp x dV = I t, so the pad is back within 1.2 uV at each
 release (bench: vrst_pad_return_uv). The deviation is at most I t / C_d for any
-source impedance, so C_d >= 25 uA x 11.5 us / 50 uV = 5.8 uF keeps it within half
-the 0.1 LSB budget; 10 uF leaves margin for the capacitor's bias and temperature
-loss. The bench models the worst allowed values: 100 ohm, 10 uF with 0.1 ohm and
-1 nH, 3 nH and 2 ohm of path.
-A stiffer source is no worse: with 1 ohm (R C_d = 10 us, about one full ramp, the
-least favourable ratio) bench ramp at tt gives reset_residue_lsb = 0.0104
-(vrst_pad_return_uv = 7.3), and with 10 ohm 0.0030 (run with --at rs_vrst=1 and 10;
-the deck's parameter rs_vrst sets the source impedance).
+source impedance: 75 uA x 11.5 us / 10 uF = 86 uV (0.09 LSB), inside the 0.1 LSB
+budget. The bench models the worst allowed values: 100 ohm, 10 uF with 0.1 ohm and
+1 nH, 3 nH and 2 ohm of path. (With the first cut's 21 uA, a 1 ohm source, the least
+favourable R C_d, gave reset_residue_lsb 0.0104 at tt; that run has not been
+repeated with the present ramp.)
 
 ## Plots (bench ramp, all four corners)
 
@@ -97,7 +100,6 @@ the deck's parameter rs_vrst sets the source impedance).
 
 ## Not covered here
 
-- The trip disturbance: the bench's load is a linear capacitor. Comparator-input
-  replicas that auto-zero and trip replace it in the channel benches.
+- The trip disturbance is over its budget (pending row ramp_disturbance).
 - Noise of the ramp (row noise): no figure yet.
 - Layout: the block is not drawn.
