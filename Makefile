@@ -10,7 +10,8 @@
 #   make cosim    Verilated shared objects for ngspice's d_cosim device:
 #                 build/cosim/channel_logic_n4.so (four live columns)
 #   make rows     rewrite the channel decks' generated shell, benches/lib/row4*.sp
-#   make unit     logic self-check and reset test (Icarus), d_cosim demonstration
+#   make unit     logic self-check and reset test (Icarus), d_cosim demonstration,
+#                 known-answer cases of the row measurement
 #   make synth    counter and sequencer through Yosys (generic cells)
 #   make signoff  `signoff run` on each configuration in signoff/
 #
@@ -37,7 +38,7 @@ REPLICA_SRC := ip/column.sp ip/colsink.sp ip/comparator.sp ip/preamp.sp ip/stage
 
 ROW_N := 4
 
-.PHONY: all setup rows replica cosim unit selfcheck reset logic_demo synth signoff pending demo test clean
+.PHONY: all setup rows replica cosim unit selfcheck reset logic_demo measure_tests synth signoff pending demo test clean
 all: cosim replica unit
 
 setup:
@@ -66,7 +67,7 @@ $(BUILD)/cosim/channel_logic_n%.so: $(RTL) $(SHIM) Makefile
 	  > $(BUILD)/cosim/build_n$*.log 2>&1 || (tail -30 $(BUILD)/cosim/build_n$*.log; exit 1)
 	cp $(BUILD)/cosim/obj_n$*/channel_logic_n$*.so $@.tmp && mv $@.tmp $@
 
-unit: selfcheck reset logic_demo
+unit: selfcheck reset logic_demo measure_tests
 
 selfcheck: $(BUILD)/sim/tb_logic.vvp
 	$(VVP) -n $< | tee $(BUILD)/sim/tb_logic.log | tail -6
@@ -85,6 +86,19 @@ logic_demo: $(BUILD)/cosim/channel_logic_n4.so
 	$(NGSPICE) -b benches/logic_demo.sp > $(BUILD)/sim/logic_demo.log 2>&1
 	@grep -E "^(win_edges|pre_ramp_edge|inv_edge|res[0-9]|demo_errors)" $(BUILD)/sim/logic_demo.log
 	@grep -q "^demo_errors = 0$$" $(BUILD)/sim/logic_demo.log
+
+# Known-answer cases of the channel decks' row measurement (tests/cases/, written
+# by tests/gen_row_measure_cases.py): each prints case_result = pass or fail.
+MEASURE_CASES := $(wildcard tests/cases/row_measure_*.sp)
+measure_tests:
+	@mkdir -p $(BUILD)/sim
+	@test -n "$(MEASURE_CASES)" || { echo "measure_tests: no cases"; exit 1; }
+	@fail=0; for c in $(MEASURE_CASES); do \
+	  n=$$(basename $$c .sp); \
+	  $(NGSPICE) -b $$c > $(BUILD)/sim/$$n.log 2>&1; \
+	  if grep -q "^case_result = pass$$" $(BUILD)/sim/$$n.log; then echo "$$n: pass"; \
+	  else echo "$$n: FAIL (see $(BUILD)/sim/$$n.log)"; fail=1; fi; \
+	done; exit $$fail
 
 # read_slang elaborates the whole file set from its top; --top names the module.
 synth:

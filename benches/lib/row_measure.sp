@@ -85,6 +85,21 @@ if windows ne nw
   echo "row measurement: $&windows window openings seen, $&nw expected: the logic did not run"
   let code_error_lsb = 9999
 end
+* a column whose output never rose after the first reset window opened, or a
+* level that could not be averaged, leaves its value at -1: no figure
+if vecmin(tcr) lt 0
+  echo "row measurement: a column's output never rose after the first reset window"
+  let code_error_lsb = 9999
+  let d_lsb = 9999
+end
+if vecmin(colr) lt 0
+  echo "row measurement: a column's reset level could not be read"
+  let code_error_lsb = 9999
+end
+if vecmin(cols) lt 0
+  echo "row measurement: a column's signal level could not be read"
+  let code_error_lsb = 9999
+end
 echo "windows = $&windows"
 echo "slope_v_per_ms = $&slope_v_per_ms"
 echo "d_lsb = $&d_lsb"
