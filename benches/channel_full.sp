@@ -12,10 +12,9 @@ pier-slope channel_full: the whole channel on transistors at M = 1, full swing
 .param m_log2 = 0
 .param n_sig = 1344
 .param fdrst = 2.75
-* live pixels' FD steps: a column step of about 0.85 (st + 43 mV), as in the
-* channel_m2 deck (the pixel model's reset-gate charge on FD): about 0, 0.36,
-* 0.68 and 0.98 V
-.param st1 = -0.04 st2 = 0.38 st3 = 0.76 st4 = 1.12
+* live pixels' FD steps: column steps of about 0.84 st (the source follower's
+* gain), from dark to about 0.95 V; the deck prints each column's step
+.param st1 = 0 st2 = 0.37 st3 = 0.74 st4 = 1.12
 * replica groups spread over the swing, so the ramp sees trips all along it
 .param rs1 = 0.05 rs2 = 0.2 rs3 = 0.35 rs4 = 0.5 rs5 = 0.65 rs6 = 0.8 rs7 = 0.95 rs8 = 1.1
 .include $ROOT/benches/lib/row4.sp

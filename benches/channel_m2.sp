@@ -12,14 +12,11 @@ pier-slope channel_m2: the whole channel on transistors at M = 2, counter live
 .param n_sig = 128
 * FD reset level: the column line sits near 1.6-1.8 V at every corner
 .param fdrst = 2.75
-* live pixels' FD steps. The pixel model's reset gate leaves FD below its reset
-* level when it opens (its switch charge on 3 fF), and the transfer gate drives
-* FD to the signal level itself, so a pixel with FD step st shows a larger
-* column step than 0.85 st (run channel_m2 at tt, old ramp: st = -37 mV and
-* 8 mV gave 19.0 and 41.5 mV). The deck prints each column's step (step_mv).
-.param st1 = -60m st2 = -40m st3 = -18m st4 = 6m
+* live pixels' FD steps: column steps of about 0.84 st (the source follower's
+* gain), from dark to about 38 mV; the deck prints each column's step (step_mv)
+.param st1 = 0 st2 = 15m st3 = 30m st4 = 45m
 * replica groups spread over the same range, so they trip through the window
-.param rs1 = -60m rs2 = -51m rs3 = -42m rs4 = -33m rs5 = -24m rs6 = -15m rs7 = -6m rs8 = 3m
+.param rs1 = 0 rs2 = 6m rs3 = 12m rs4 = 18m rs5 = 24m rs6 = 30m rs7 = 36m rs8 = 42m
 .include $ROOT/benches/lib/row4.sp
 * step control: ngspice cuts trtol to 1 when XSPICE devices are present, and
 * with the sign-off's reltol 1e-4 the row took about 5000 steps per 0.3 us;

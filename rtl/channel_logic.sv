@@ -13,7 +13,7 @@
 module channel_logic #(
     parameter int N   = 4,             // live columns
     parameter int AZ1 = 24,            // sequencer: az1 release count
-    parameter int AZ2 = AZ1 + 8        // sequencer: az2 release count (sets d)
+    parameter int AZ2 = AZ1 + 5        // sequencer: az2 release count (sets d)
 ) (
     input  logic [N+16:0]   vin,
     output logic [16*N+8:0] vout

@@ -18,8 +18,13 @@ XRP fd rstb rst_lvl vdd sg13_hv_pmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 * transfer gate: FD <- sig_lvl
 XTN fd pix_tx sig_lvl vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XTP fd txb sig_lvl vdd sg13_hv_pmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-* floating diffusion capacitance (junction and wiring of a small pixel)
-Cfd fd vss 3f
+* floating diffusion capacitance: 100 fF, far more than a small pixel's few fF,
+* because the bench's switches are sg13_hv devices: with 3 fF the reset gate's
+* charge, when it opened, moved FD by +0.64 V at ss_cold (above vdd) and their
+* junction leakage moved it by tens of mV over a row at the hot corners, so a
+* dark pixel showed column steps from 0 to 100 mV depending on the corner
+* (notes/pixel-model-fd.md); at 100 fF both are below 20 mV
+Cfd fd vss 100f
 * source follower (W 2u L 0.5u, as in a small pixel) and row select (on)
 XSF sfs fd vdd vss sg13_hv_nmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XSEL col vdd sfs vss sg13_hv_nmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u

@@ -43,13 +43,13 @@ from a layout (the core is not drawn yet).
 
 | device | size | reason |
 |---|---|---|
-| XCR, XCP, XCB1, XCB2 | cap_cmim 8u x 8u (~97 fF) each | equal units: trip when ramp rise = column fall; Cb = Cr + Cp matches A's injection, kT/C and leakage; alpha 0.46 |
+| XCR, XCP, XCB1, XCB2 | cap_cmim 8u x 8u (~97 fF) each | equal units: trip when ramp rise = column fall; Cb = Cr + Cp matches A's injection, kT/C and leakage; alpha 0.48 |
 | preamp XMT tail | W=24u L=2u (6 units) on vbt | 6 uA |
-| XMA, XMB pair | W=8u L=1u, bulk on the tail node | moderate inversion (~32 uS each), 8 um2 keeps the 1/f share at 5-7 % and C_A small |
-| XMCA, XMCB cascodes | W=8u L=1u, gate vcas | hold the pair's drains ~0.45 V above out and ~0.2 V below the tail node |
-| XM3 / XM4 / XM6 load | W=4u / 3.5u / 0.5u, L=4u | B diode, 7/8 mirror, 1/8 output diode: gm-defined output, gain ~9.5; low gm against the pair (noise) |
-| XMVP, XMVN2, XMVN | PMOS W=1u L=4u on vbt (0.125 uA) into two stacked NMOS diodes (W=2u L=1u, W=8u L=1u) | vcas ~0.53 V (an NMOS Vgs like the load's, so it tracks over corners) and vc2 ~1.25 V for the tail cascode |
-| XMCL clamp | NMOS W=1u L=2u, gate on the B-side cascode node | holds the preamp output near 0.35 V after a trip (notes/g-below-ground.md); off near a trip |
+| XMA, XMB pair | W=6u L=0.5u, bulk on the tail node | W/L = 12 for white noise against the six load devices; 3 um2 of gate keeps the ramp-side load swing at a trip small (notes/preamp-a-triode.md) |
+| XM3A, XM5 / XM8, XM7 (A side; cascodes XMCA, XMCB removed) | NMOS diode + 1:1 mirror W=4u L=4u; PMOS diode + 1:1 mirror W=1u L=4u | each input drain on an NMOS diode, so A's device stays saturated over A's swing (notes/preamp-a-triode.md); A's current reaches out through two 1:1 mirrors |
+| XM3 / XM4 / XM6 load | W=4u / 3.5u / 0.5u, L=4u | B diode, 7/8 mirror, 1/8 output diode: gm-defined output, gain 11.6-12.1; low gm against the pair (noise) |
+| XMVP, XMVN2, XMVN | PMOS W=1u L=4u on vbt (0.125 uA) into two stacked NMOS diodes (W=2u L=1u, W=8u L=1u) | vc2 ~1.25 V for the tail cascode and the clamp |
+| XMCL clamp | NMOS W=4u L=1u, gate on vc2 | holds the preamp output at 0.40 V after a trip (tt, scratch run; notes/g-below-ground.md); off near a trip |
 | XSA, XSB az1 switches | NMOS W=0.3u L=0.45u | minimum charge, equal on A and B |
 | stage2 XCH1, XCH2 hold cap | 2 x cap_cmim 8u x 8u (~195 fF) | az2 charge and any gate leakage divided by C |
 | XM2N | NMOS W=0.8u L=0.8u | W/L = 1 at 2 uA; L sets ro, so gain ~50 and tau ~35 ns; small Miller load on the preamp |

@@ -30,7 +30,7 @@ Verilated top); none is from a routed netlist yet.
 
 ## sequencer (rtl/sequencer.sv), shared
 
-`sequencer #(T_PIX=60, T_SET1=120, AZ1=24, AZ2=AZ1+8, PRE_LEN=AZ2+8, T_GAP=32,
+`sequencer #(T_PIX=60, T_SET1=120, AZ1=24, AZ2=AZ1+5, PRE_LEN=AZ1+16, T_GAP=32,
 T_RWIN=64, T_TX=60, T_SET2=180, T_TAIL=4) (clk, rst_n, start, m_log2[2:0],
 n_sig[10:0], clr, pix_rst, pix_tx, ramp_rst, az1, az2, win, inv, done)`
 
@@ -42,7 +42,7 @@ holds until E + length; a window opened at edge b has window clocks b+1 .. b+W):
 | 0 | CLR, 1 | clr |
 | 1 | PIX_RST, 60 | pix_rst |
 | 61 | SETTLE1, 120 | - |
-| 181 | PRE, AZ2+8 = 40 | ramp_rst low; az1 high for 24 clocks, az2 for 32 |
+| 181 | PRE, AZ1+16 = 40 | ramp_rst low; az1 high for 24 clocks, az2 for 29 |
 | 221 | GAP, 32 | ramp_rst high |
 | 253 + 96 i | RWIN i (i = 0..M-1), 64 | ramp_rst low, win |
 | then | GAP, 32, after each reset window | ramp_rst high |
