@@ -26,13 +26,15 @@ from a layout (the core is not drawn yet).
 - Auto-zero: az1 ties A to the preamp output and B to the B-side mirror diode, so
   the pair's offset is stored on A - B. az2 ties the stage2 gate to its drain; the
   hold cap stores the preamp's output level, including its residual offset and the
-  charge of the az1 release (az2 falls 8 clocks after az1). The trip reference d is
+  charge of the az1 release (in the benches of this datasheet az2 falls 8 clocks
+  after az1; the sequencer releases it 5 clocks after, for d = 32 as measured). The trip reference d is
   the ramp level at the az2 release.
-- Preamp: the A-side drain sits under a PMOS cascode, so a trip moves it little and
-  A draws almost no charge from the ramp beyond its linear load. The NMOS load is a
-  diode on the B side mirrored 7/8 into the output, with a 1/8 diode on the output:
-  gain about 9.5, output pole about 10 ns, so the preamp stays linear near every
-  crossing and every crossing sees the same trajectory.
+- Preamp: each input drain sits on its own NMOS diode (no cascodes), so the
+  summing node's device stays saturated however far below its trip A sits, and
+  its drain moves little at a trip. B's diode is mirrored 7/8 into the output as
+  a sink, A's through two 1:1 mirrors as a source, with a 1/8 diode on the
+  output: gain about 12, output pole about 12 ns, so the preamp stays linear near
+  every crossing and every crossing sees the same trajectory.
 - Stage2: NMOS common source with a 2 uA PMOS load mirrored from the column's own
   diode (1 uA from an NMOS unit on vb2); its output node (ro of both devices and
   about 14 fF) sets the band limit, tau about 30 ns.
@@ -65,35 +67,35 @@ auto-zero, 8.8 uA before a trip, 9.3 uA after it: about 30 uW at 3.3 V.
 
 Runs: `signoff sim signoff/pier_slope.toml BENCH` (all four corners) on the
 schematics as they stand in ip/, benches cmp_delay, az_loops, offset (nominal
-devices: `--samples 0`), cmp_load and cmp_kick (tt unless a corner is named).
+devices: `--samples 0`), noise, cmp_kick and cmp_load (tt).
 
 cmp_delay (six columns on one ramp, from dark at -3 sigma to full scale; each
 conversion preceded by a full-height ramp and its reset):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit / target |
 |---|---|---|---|---|---|
-| spread_ns (after a full-height ramp) | 0.17 | 0.14 | 0.19 | 0.28 | 1.5 / 1.0 |
-| spread1_ns (after the 64-clock reset ramp) | 0.12 | 0.08 | 0.11 | 0.16 | |
-| delay_ns (decision delay, offset removed) | 40.3 | 36.3 | 44.7 | 44.8 | 60 |
-| delay_raw_ns (against the az2-release level) | 15.1 | 3.5 | 8.8 | 28.3 | |
-| off_mv (static trip against d, nominal) | -2.95 | -3.84 | -4.21 | -1.93 | |
-| recovery_ns | 41.1 | 36.4 | 50.2 | 47.5 | 100 |
+| spread_ns (after a full-height ramp) | 0.11 | 0.10 | 0.11 | 0.67 | 1.5 / 1.0 |
+| spread1_ns (after the 64-clock reset ramp) | 0.09 | 0.08 | 0.09 | 0.39 | |
+| delay_ns (decision delay, offset removed) | 41.7 | 38.0 | 46.1 | 46.0 | 60 |
+| delay_raw_ns (against the az2-release level) | 11.9 | 1.6 | 6.4 | 23.6 | |
+| off_mv (static trip against d, nominal) | -3.50 | -4.27 | -4.65 | -2.62 | |
+| recovery_ns | 49.6 | 44.9 | 59.2 | 56.2 | 100 |
 | tau_ns (stage2) | 29.0 | 27.5 | 36.0 | 29.9 | 25-45 |
-| tau_pre_ns (preamp) | 10.9 | 10.3 | 12.4 | 12.0 | |
-| gain_preamp | 9.58 | 9.60 | 9.72 | 9.53 | |
+| tau_pre_ns (preamp) | 12.2 | 11.4 | 13.8 | 13.3 | |
+| gain_preamp | 11.8 | 11.6 | 12.1 | 11.9 | |
 | gain_stage2 | 51.0 | 54.2 | 51.0 | 46.2 | |
-| alpha_ramp (ramp to A) | 0.463 | 0.466 | 0.467 | 0.459 | >= 0.4 |
-| d_lsb (ramp at az2 release) | 32.04 | 32.05 | 32.05 | 32.04 | |
+| alpha_ramp (ramp to A) | 0.479 | 0.481 | 0.482 | 0.477 | >= 0.4 |
+| d_lsb (ramp at az2 release) | 32.06 | 32.06 | 32.06 | 32.06 | |
 
 az_loops (loop gain by double injection at each auto-zero switch):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit / target |
 |---|---|---|---|---|---|
-| pm_preamp_deg | 106.1 | 106.3 | 106.7 | 105.8 | 60 / 70 |
-| ugf_preamp_mhz | 6.81 | 6.59 | 5.39 | 6.92 | |
-| loop_preamp_db | 15.5 | 15.3 | 15.6 | 15.6 | |
-| pm_stage2_deg | 102.7 | 102.2 | 103.3 | 103.1 | 60 / 70 |
-| ugf_stage2_mhz | 28.8 | 30.0 | 21.3 | 27.6 | |
+| pm_preamp_deg | 92.3 | 94.0 | 94.6 | 90.3 | 60 / 70 |
+| ugf_preamp_mhz | 7.89 | 7.53 | 6.28 | 8.10 | |
+| loop_preamp_db | 16.3 | 16.0 | 16.4 | 16.4 | |
+| pm_stage2_deg | 96.3 | 96.4 | 99.4 | 96.1 | 60 / 70 |
+| ugf_stage2_mhz | 35.7 | 36.8 | 26.9 | 34.5 | |
 | loop_stage2_db | 35.0 | 35.5 | 34.9 | 34.2 | |
 
 offset (nominal devices at each corner; the hold is in the tripped state, past a
@@ -101,26 +103,35 @@ full-height ramp):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit / target |
 |---|---|---|---|---|---|
-| offset_mv | -3.05 | -3.85 | -4.23 | -2.03 | |
-| droop_lsb_93us | 0.067 | 0.073 | 0.056 | 0.084 | 0.25 |
+| offset_mv | -3.59 | -4.27 | -4.65 | -2.70 | |
+| droop_lsb_93us | 0.015 | 0.016 | 0.013 | 0.023 | 0.25 |
 
 The offset row itself (30 fixed-seed samples with the kit's mismatch) is run by
-`signoff run`; its figure is in the README's results table.
+`signoff run`.
+
+noise (an estimate from .noise of column and comparator, one reset-minus-signal
+result at M = 1):
+
+| figure | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|
+| input_uv | 305.8 | 279.6 | 337.1 | 342.7 | 400 |
+| flicker_share | 0.147 | 0.154 | 0.158 | 0.138 | (plan: 0.2) |
 
 cmp_kick (a live column tripping 1, 2, 4, 8, 16 and 32 counts after the other
 255, against the same column tripping before them):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| kick_shift_lsb (worst spacing) | 0.020 | 0.017 | 0.023 | 0.025 | 0.2 |
-| vb2_dip_mv | 0.14 | 0.14 | 0.15 | 0.15 | |
+| kick_shift_lsb (worst spacing) | 0.023 | 0.019 | 0.022 | 0.025 | 0.2 |
+| vb2_dip_mv | 0.19 | 0.17 | 0.19 | 0.20 | |
 
-cmp_load at tt: ramp load 104.1 fF while az1 holds A, 52.28 fF just before a trip
-and 52.31 fF just after; charge step at the trip -0.0006 fC; charge into vbt and
-vb2 per edge at most 0.0012 fC; supply current 10.1 uA in auto-zero and before a
-trip, 8.3 uA after it (about 33 uW at 3.3 V). The ramp load is not the same far
-from the trip: 56.2-56.6 fF while A sits more than about 0.1 V below its trip
-(the pair's A side in triode under its cascode; notes/ramp-column-load.md).
+cmp_load at tt: ramp load 103.5 fF while az1 holds A, 50.65 fF just before a trip
+and 50.71 fF just after; charge step at the trip -0.0001 fC; charge into vbt and
+vb2 per edge at most 0.0021 fC; supply current 16.6 uA in auto-zero, 23.1 uA
+before a trip (A far below it: the A side's whole tail current through its
+mirrors) and 13.9 uA after it. The ramp-side load from far below the trip to past
+it moves by 1.6 fF (49.5 to 51.1 fF in a scratch run at tt;
+notes/preamp-a-triode.md), against 4.4 fF in the first cut.
 
 ## Plots
 
@@ -132,9 +143,8 @@ from the trip: 56.2-56.6 fF while A sits more than about 0.1 V below its trip
 
 ## What the channel must know
 
-- The ramp-side load of a column is 4.4 fF higher while its summing node sits
-  far below its trip (a bright pixel before the ramp reaches it) than near and
-  past the trip; the ramp is sized against it (ip/ramp.sp), and the rest is an
-  open item (docs/design-review.md, R1).
-- The preamp draws 0.125 uA more from vbt's mirror for its cascode gates, and
+- The ramp-side load of a column moves by 1.6 fF between far below its trip and
+  past it (from the pair's gate-source capacitance, bootstrapped far below the
+  trip and half as much near it); the ramp is sized against it (ip/ramp.sp).
+- The preamp draws 0.125 uA more from vbt's mirror for its tail cascode gate, and
   stage2 1 uA from vb2's for its own load reference.

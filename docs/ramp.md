@@ -26,37 +26,38 @@ comes from the model or from a layout (the block is not drawn).
 | XCd1, XCd2 | cap_cmim 36u x 36u (about 2 pF) to vdd on vbp and vbpc | band-limit the bias diode's noise, which the mirror copies to all columns at once |
 | Cw_ramp | 1 pF (plain C) | estimated wire load: 5 mm of Metal3 across 256 columns |
 
-First cut (20 units, 165 pF): with the same replica load it gave ramp_inl
-0.71-1.11 mV and ramp_current 0.50-0.61% over the corners, both over their limits
+First cut (20 units, 165 pF) with the first preamp: with the same replica load it
+gave ramp_inl 0.71-1.11 mV and ramp_current 0.50-0.61% over the corners, both
+over their limits, and a trip disturbance of 3.75 LSB at tt
 (notes/ramp-column-load.md).
 
 ## Figures (bench ramp)
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot | limit / target |
 |---|---|---|---|---|---|---|
-| inl_mv | mV | 0.241 | 0.227 | 0.246 | 0.365 | <= 0.5 (locked), 0.3 target |
-| current_change_pct | % | 0.195 | 0.174 | 0.157 | 0.133 | <= 0.4 (locked), 0.25 target |
-| span_top_v | V | 2.2387 | 2.2387 | 2.2392 | 2.2388 | <= 2.3 (locked) |
-| trip_disturbance_lsb (255 trips mid-span) | LSB | 1.24 | 1.06 | 1.10 | 1.36 | <= 0.5 (project row; open) |
-| reset_residue_lsb | LSB | 0.0040 | 0.0038 | 0.0039 | 0.0088 | <= 0.1 (project row) |
-| slope_v_per_ms | V/ms | 117.52 | 105.19 | 104.50 | 132.38 | 117.2 at tt |
+| inl_mv | mV | 0.098 | 0.097 | 0.086 | 0.115 | <= 0.5 (locked), 0.3 target |
+| current_change_pct | % | 0.090 | 0.079 | 0.086 | 0.103 | <= 0.4 (locked), 0.25 target |
+| span_top_v | V | 2.239 | 2.239 | 2.239 | 2.239 | <= 2.3 (locked) |
+| trip_disturbance_lsb (255 trips mid-span) | LSB | 0.345 | 0.337 | 0.229 | 0.157 | <= 0.5 (project row) |
+| reset_residue_lsb | LSB | 0.0055 | 0.0037 | 0.0043 | 0.0113 | <= 0.1 (project row) |
+| slope_v_per_ms | V/ms | 117.7 | 105.3 | 104.6 | 132.6 | 117.2 at tt |
 | ramp_current_ua | uA | 64.97 | 63.91 | 63.54 | 65.96 | |
-| ramp_cap_pf | pF | 552.9 | 607.5 | 608.0 | 498.3 | |
-| ramp_top_v (after 1344 clocks) | V | 2.523 | 2.385 | 2.378 | 2.689 | past the span top |
-| top_current_change_pct (span bottom to ramp top) | % | -0.130 | -0.084 | -0.099 | -0.145 | no compliance loss |
+| ramp_cap_pf | pF | 552.1 | 606.9 | 607.2 | 497.4 | |
+| ramp_top_v (after 1344 clocks) | V | 2.525 | 2.386 | 2.379 | 2.691 | past the span top |
+| top_current_change_pct (span bottom to ramp top) | % | 0.084 | 0.076 | 0.086 | 0.097 | no compliance loss |
 | source_vsd_v (span bottom) | V | 0.257 | 0.233 | 0.288 | 0.288 | about 0.3 |
 | cascode_vsd_top_v (span top) | V | 0.811 | 0.534 | 0.480 | 1.082 | |
-| vrst_held_v (ramp line at release) | V | 1.2075 | 1.2075 | 1.2079 | 1.2075 | 1.20 + drops |
-| settle_ns (full ramp to 0.1 LSB) | ns | 101.0 | 129.5 | 170.9 | 87.9 | <= 266.7 (32 clocks) |
-| settle_margin_ns | ns | 165.7 | 137.2 | 95.8 | 178.8 | >= 0 |
-| reset_tau_ns | ns | 9.44 | 11.60 | 15.71 | 8.38 | |
-| reset_path_ohm (switch + path) | ohm | 17.1 | 19.1 | 25.8 | 16.8 | <= 130 |
+| vrst_held_v (ramp line at release) | V | 1.207 | 1.207 | 1.208 | 1.208 | 1.20 + drops |
+| settle_ns (full ramp to 0.1 LSB) | ns | 100.5 | 130.0 | 171.8 | 87.3 | <= 266.7 (32 clocks) |
+| settle_margin_ns | ns | 166.1 | 136.6 | 94.8 | 179.4 | >= 0 |
+| reset_tau_ns | ns | 9.69 | 11.75 | 15.79 | 8.70 | |
+| reset_path_ohm (switch + path) | ohm | 17.6 | 19.4 | 26.0 | 17.5 | <= 130 |
 | vrst_pad_sag_uv (during a full ramp) | uV | 78.6 | 77.3 | 76.9 | 79.8 | |
-| vrst_pad_return_uv (pad back after the dump) | uV | 1.12 | 1.20 | 1.20 | 1.04 | |
+| vrst_pad_return_uv (pad back after the dump) | uV | 1.24 | 1.32 | 1.31 | 1.15 | |
 
-The INL and the current change now come from the columns' load, not from the
-source: the load is about 4.4 fF per column higher while a column's summing node
-is far below its trip, so the slope rises as the ramp reaches the replicas' level.
+With the preamp's input drains on diodes (docs/comparator.md), each column's load
+on the ramp moves by 1.6 fF over its swing (4.4 fF before); the INL and the current
+change still come mostly from that load, not from the source.
 
 How the bench measures: the sequence is reset 96, ramp 64 (the pre-ramp, with the
 auto-zero releases), reset 32, ramp 1344, reset 32, ramp 1344, reset 32, ramp 64,
@@ -100,6 +101,5 @@ repeated with the present ramp.)
 
 ## Not covered here
 
-- The trip disturbance is over its budget (pending row ramp_disturbance).
 - Noise of the ramp (row noise): no figure yet.
 - Layout: the block is not drawn.

@@ -26,7 +26,10 @@ W = 180 um). Bench ramp at tt: ramp_inl 0.24 mV, ramp_current 0.19%,
 trip_disturbance_lsb 1.25, reset_residue_lsb 0.021, slope 117.5 V/ms. The two
 locked rows are met; the disturbance stays over its 0.5 LSB budget (pending).
 
-Still open, for the next attempts: remove the cause in the preamp (keep the A
-device out of triode over the whole swing of A, e.g. the A side on the mirror's
-diode with no cascode, or a cascode gate that follows the tail node), so that
-each column's load stays within about 0.35 fF over the swing.
+Attempt 2 (the cause, in the preamp; notes/preamp-a-triode.md): each input
+drain on its own NMOS diode with no cascodes, so the summing node's device stays
+saturated over its whole swing; pair W=6u L=0.5u. Each column's load now moves by
+1.6 fF over its swing (49.5-51.1 fF, scratch run at tt). Bench ramp, all four
+corners: trip_disturbance_lsb 0.345 / 0.337 / 0.229 / 0.157 at tt / ss_cold /
+ss_hot / ff_hot (budget 0.5), ramp_inl 0.086-0.115 mV, ramp_current
+0.079-0.103%.
