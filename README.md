@@ -41,24 +41,24 @@ marked "locked" are the specification's; the others are the project's own budget
 
 | row | figure | value | limit | run |
 |---|---|---|---|---|
-| codes_m2 (locked) | channel_m2.code_error_lsb | CODES_M2 LSB | <= 2 | channel_m2, tt, schematic, logic live |
-| codes_full (locked) | channel_full.code_error_lsb | CODES_FULL LSB | <= 2 | channel_full, tt, schematic, logic live |
-| power_analog (locked) | channel_full.analog_power_uw | POWER uW | <= 130 (with the counter) | channel_full, tt, schematic |
-| trip_reference | channel_m2.d_lsb | D_LSB LSB | 28-36 | channel_m2, tt, schematic |
-| ramp_inl (locked) | ramp.inl_mv | 0.23-0.36 mV | <= 0.5 | ramp, four corners, schematic |
-| ramp_current (locked) | ramp.current_change_pct | 0.13-0.19 % | <= 0.4 | ramp, four corners, schematic |
+| codes_m2 (locked) | channel_m2.code_error_lsb | 0.42 / 0.73 / 0.31 / 0.52 LSB at tt / ss_cold / ss_hot / ff_hot | <= 2 | channel_m2, four corners, schematic, logic live |
+| codes_full (locked) | channel_full.code_error_lsb | 0.72 LSB (column steps 2, 330, 660 and 997 mV) | <= 2 | channel_full, tt, schematic, logic live |
+| power_analog (locked) | channel_full.analog_power_uw | 79.0 uW (78.0 per column, 0.96 shared / 256) | <= 130 (with the counter) | channel_full, tt, schematic |
+| trip_reference | channel_m2.d_lsb | 33.2 / 32.2 / 33.4 / 34.3 LSB | 28-36 | channel_m2, four corners, schematic, logic live |
+| ramp_inl (locked) | ramp.inl_mv | 0.086-0.115 mV | <= 0.5 | ramp, four corners, schematic |
+| ramp_current (locked) | ramp.current_change_pct | 0.079-0.103 % | <= 0.4 | ramp, four corners, schematic |
 | ramp_span_top (locked) | ramp.span_top_v | 2.239 V | <= 2.3 | ramp, four corners, schematic |
-| ramp_restart | ramp.reset_residue_lsb | 0.004-0.009 LSB | <= 0.1 | ramp, four corners, schematic |
-| ramp_disturbance | ramp.trip_disturbance_lsb | 1.06-1.36 LSB | <= 0.5 (open) | ramp, four corners, schematic |
-| delay_spread (locked) | cmp_delay.spread_ns | 0.14-0.28 ns | <= 1.5 | cmp_delay, four corners, schematic (the row asks for the extracted layout: not drawn) |
-| decision_delay | cmp_delay.delay_ns | 36.3-44.8 ns | <= 60 | cmp_delay, four corners, schematic |
+| ramp_restart | ramp.reset_residue_lsb | 0.004-0.011 LSB | <= 0.1 | ramp, four corners, schematic |
+| ramp_disturbance | ramp.trip_disturbance_lsb | 0.16-0.35 LSB | <= 0.5 | ramp, four corners, schematic (255 replicas tripping mid-span) |
+| delay_spread (locked) | cmp_delay.spread_ns | 0.10-0.67 ns | <= 1.5 | cmp_delay, four corners, schematic (the row asks for the extracted layout: not drawn) |
+| decision_delay | cmp_delay.delay_ns | 38.0-46.1 ns | <= 60 | cmp_delay, four corners, schematic |
 | stage2_tau | cmp_delay.tau_ns | 27.5-36.0 ns | 25-45 | cmp_delay, four corners, schematic |
-| pm_preamp (locked) | az_loops.pm_preamp_deg | 105.8-106.7 deg | >= 60 | az_loops, four corners, schematic |
-| pm_stage2 (locked) | az_loops.pm_stage2_deg | 102.2-103.3 deg | >= 60 | az_loops, four corners, schematic |
-| offset (locked) | offset.offset_mv | -2.0 to -4.2 mV (nominal devices) | \|mean\| + 3 sigma <= 8 | offset, four corners, `--samples 0`; the 30-sample row runs in `signoff run` |
-| droop | offset.droop_lsb_93us | 0.056-0.084 LSB | <= 0.25 | offset, four corners, schematic |
-| noise (locked) | noise.input_uv | 284-368 uV (an estimate from .noise) | <= 400 | noise, four corners, schematic |
-| kick_shift | cmp_kick.kick_shift_lsb | 0.017-0.025 LSB | <= 0.2 | cmp_kick, four corners, schematic |
+| pm_preamp (locked) | az_loops.pm_preamp_deg | 90.3-94.6 deg | >= 60 | az_loops, four corners, schematic |
+| pm_stage2 (locked) | az_loops.pm_stage2_deg | 96.1-99.4 deg | >= 60 | az_loops, four corners, schematic |
+| offset (locked) | offset.offset_mv | -2.7 to -4.7 mV (nominal devices) | \|mean\| + 3 sigma <= 8 | offset, four corners, `--samples 0`; the 30-sample row runs in `signoff run` |
+| droop | offset.droop_lsb_93us | 0.013-0.023 LSB | <= 0.25 | offset, four corners, schematic |
+| noise (locked) | noise.input_uv | 280-343 uV (an estimate from .noise) | <= 400 | noise, four corners, schematic |
+| kick_shift | cmp_kick.kick_shift_lsb | 0.019-0.025 LSB | <= 0.2 | cmp_kick, four corners, schematic |
 
 Datasheets: docs/comparator.md, docs/ramp.md, docs/logic.md; the review table:
 docs/design-review.md; design failures and their fixes: notes/.

@@ -10,7 +10,7 @@ comes from the model (not built) or from an extracted layout (nothing is drawn).
 | id | finding, in short | where it stands | shown by |
 |---|---|---|---|
 | R1 | Column trips and loads disturb the shared ramp | Fixed in two steps. The trip itself moves under 0.001 fC per column (cmp_load, tt), but in the first cut each column's load on the ramp was 4.4 fF higher while its summing node sat far below its trip (the pair's A side in triode under its cascode): 3.75 LSB at tt. (1) The ramp has three times the charge per volt (537 pF, 65 uA); (2) the preamp's input drains sit on NMOS diodes, no cascodes, so the summing node's device stays saturated: the load now moves by 1.6 fF | ramp bench, one live column and 255 replicas tripping mid-span: trip_disturbance_lsb 0.345 / 0.337 / 0.229 / 0.157 at tt / ss_cold / ss_hot / ff_hot (row ramp_disturbance, max 0.5); notes/ramp-column-load.md, notes/preamp-a-triode.md |
-| R2 | Column power over 130 uW with a synchronous counter | Synchronous low nibble with ICG-gated upper 12 bits in rtl/counter.sv (docs/logic.md); the routed power is not measured yet | pending: counter_flow (power_counter, column_power_uw) |
+| R2 | Column power over 130 uW with a synchronous counter | Synchronous low nibble with ICG-gated upper 12 bits in rtl/counter.sv (docs/logic.md); the routed power is not measured yet | channel_full analog_power_uw 79.0 uW at tt (the plan counted 45: the preamp's diode loads and mirrors and the stage2 reference add about 30), which leaves 51 uW for the counter; power_counter and column_power_uw: pending (counter_flow) |
 | R3 | Off by one; no per-row start | clr presets all ones; res = sum(Ds) - sum(Dr) exactly | tests/tb_logic.sv (`make unit`): back-to-back rows without reset, 129 checks, 0 failures; the logic_bench row itself needs the model's edges: pending |
 | R4 | n_sig = 1280 too short for a slope 20% low | n_sig = 1344 by default in rtl/sequencer.sv | the model sweep that reaches code 1023 at each corner: pending (model) |
 | R5 | Comparator not recovered when samples 2..M start | ramp_rst high 32 clocks; the crossed latch arms only after cmp is seen low in the window | cmp_delay recovery_ns 44.9-59.2 over the corners (row recovery, max 100); channel_m2 at M = 2 (codes_m2) |
