@@ -8,17 +8,17 @@
 * in -> hold cap ch -> NMOS gate g; az2 ties g to out, so ch stores the
 * preamp's output level (with the preamp's residual offset and its az1
 * charge) against this stage's own Vgs. The output node's resistance
-* (ro of m2n and m2p) and capacitance set the band limit, tau ~ 35 ns.
+* (ro of m2n and m2p) and capacitance set the band limit, tau ~ 30 ns.
 .subckt stage2 in out az2 vb2 vdd vss
 * hold cap: two 8x8 um units (~195 fF); the az2 switch's charge and any
 * leakage at g move g by Q/C, and g error divides by the preamp gain
-* (~10) and alpha (~0.46) back to the ramp; bottom plates on the driven side
+* (~12) and alpha (~0.48) back to the ramp; bottom plates on the driven side
 XCH1 in g cap_cmim w=8u l=8u
 XCH2 in g cap_cmim w=8u l=8u
 * gain device: W/L = 1 at 2 uA; L=0.8u sets ro (the output resistance,
 * ~2.5 MOhm with the load): gain ~50, and with the ~14 fF on out (drains,
-* inverter gates, wire, the level shifter) tau ~35 ns at tt, 42 ns at
-* ss_hot; small W keeps the Miller load on the preamp small
+* wire, the level shifter) tau 29.0 ns at tt, 36.0 ns at ss_hot (cmp_delay);
+* small W keeps the Miller load on the preamp small
 XM2N out g vss vss sg13_hv_nmos w=0.8u l=0.8u ng=1 as=0.32p ad=0.32p ps=2.4u pd=2.4u
 * load: 2 uA, a PMOS of two units (W=4u L=2u) on a local gate lb, mirrored
 * from a local diode. The column's own reference: when out swings rail to
