@@ -54,14 +54,14 @@ from a layout (the core is not drawn yet).
 | XMCL clamp | NMOS W=4u L=1u, gate on vc2 | holds the preamp output at 0.40 V after a trip (tt, scratch run; notes/g-below-ground.md); off near a trip |
 | XSA, XSB az1 switches | NMOS W=0.3u L=0.45u | minimum charge, equal on A and B |
 | stage2 XCH1, XCH2 hold cap | 2 x cap_cmim 8u x 8u (~195 fF) | az2 charge and any gate leakage divided by C |
-| XM2N | NMOS W=0.8u L=0.8u | W/L = 1 at 2 uA; L sets ro, so gain ~50 and tau ~35 ns; small Miller load on the preamp |
+| XM2N | NMOS W=0.8u L=0.8u | W/L = 1 at 2 uA; L sets ro, so gain ~50 and tau ~30 ns; small Miller load on the preamp |
 | XM2P | PMOS W=8u L=2u (2 units) on the local gate lb | 2 uA load |
 | XM2R, XM2S | PMOS diode W=4u L=2u (1 unit) on lb; NMOS W=2u L=2u (1 unit) on vb2 | the column's own load reference at 1 uA: the load's gate-drain kick at each edge lands on lb, not on a line shared by 256 columns (notes/vb2-kick.md) |
 | XS2 az2 switch | NMOS W=0.3u L=0.45u | minimum charge on the stage2 gate |
 | Cw_* | 0.5-2 fF plain C | estimated wire loads |
 
-Supply current of one comparator (tt, bench kick2 in this folder's notes): 9.1 uA in
-auto-zero, 8.8 uA before a trip, 9.3 uA after it: about 30 uW at 3.3 V.
+Supply current of one comparator (tt, bench cmp_load): 16.6 uA in auto-zero, 23.1 uA
+before a trip with A far below it, 13.9 uA after it: 46-76 uW at 3.3 V.
 
 ## Figures
 
