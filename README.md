@@ -55,7 +55,7 @@ marked "locked" are the specification's; the others are the project's own budget
 | stage2_tau | cmp_delay.tau_ns | 27.5-36.0 ns | 25-45 | cmp_delay, four corners, schematic |
 | pm_preamp (locked) | az_loops.pm_preamp_deg | 90.3-94.6 deg | >= 60 | az_loops, four corners, schematic |
 | pm_stage2 (locked) | az_loops.pm_stage2_deg | 96.1-99.4 deg | >= 60 | az_loops, four corners, schematic |
-| offset (locked) | offset.offset_mv | -2.7 to -4.7 mV (nominal devices) | \|mean\| + 3 sigma <= 8 | offset, four corners, `--samples 0`; the 30-sample row runs in `signoff run` |
+| offset (locked) | offset.offset_mv | \|mean\| + 3 sigma 3.93 mV (30 fixed-seed samples, tt); -2.7 to -4.7 mV with nominal devices at the four corners | \|mean\| + 3 sigma <= 8 | offset: the samples from `signoff run` in a clean clone (.ci/run), the nominal values from `--samples 0` |
 | droop | offset.droop_lsb_93us | 0.013-0.023 LSB | <= 0.25 | offset, four corners, schematic |
 | noise (locked) | noise.input_uv | 280-343 uV (an estimate from .noise) | <= 400 | noise, four corners, schematic |
 | kick_shift | cmp_kick.kick_shift_lsb | 0.019-0.025 LSB | <= 0.2 | cmp_kick, four corners, schematic |
