@@ -13,7 +13,8 @@ pier-slope channel_m2: the whole channel on transistors at M = 2, counter live
 * FD reset level: the column line sits near 1.6-1.8 V at every corner
 .param fdrst = 2.75
 * live pixels' FD steps: column steps of about 0.84 st (the source follower's
-* gain), from dark to about 38 mV; the deck prints each column's step (step_mv)
+* gain) plus a few mV; the deck prints each column's step (step_mv): 3.3 to
+* 44.1 mV over the four corners in the runs of this deck
 .param st1 = 0 st2 = 15m st3 = 30m st4 = 45m
 * replica groups spread over the same range, so they trip through the window
 .param rs1 = 0 rs2 = 6m rs3 = 12m rs4 = 18m rs5 = 24m rs6 = 30m rs7 = 36m rs8 = 42m
@@ -21,8 +22,8 @@ pier-slope channel_m2: the whole channel on transistors at M = 2, counter live
 * step control: ngspice cuts trtol to 1 when XSPICE devices are present, and
 * with the sign-off's reltol 1e-4 the row took about 5000 steps per 0.3 us;
 * trtol 7 and reltol 1e-3 (ngspice's defaults) take about 1100, so a row
-* runs in minutes. A code moves by one count for 8.3 ns of trip time; the
-* step control holds each trip's time far inside that.
+* runs in minutes. A code moves by one count for 8.3 ns of trip time; this
+* deck has not been compared with a run at the sign-off's own tolerances.
 .option xtrtol=7 reltol=1e-3
 .control
 let m_cms = 2

@@ -11,7 +11,8 @@
 *   columns step in 100 ns, settle 240 T; signal ramp 1 of n_sig = 1344 T
 *   (full height, 2.51 V); reset 32 T; signal ramp 2 (the measured one;
 *   1120 T covers full scale); reset.
-* Measured on each out crossing vdd/2 (the level shifter is not in yet).
+* Measured on each comparator out crossing vdd/2, out loaded with 3 fF for
+* the level shifter's gate (ls_down itself is not in this bench).
 *   delay_k = t_out - t_ideal, t_ideal = when the ramp passes d - dcol_k,
 *   d = the ramp level at the az2 release (delay_raw_ns is their mean)
 *   delay_ns = delay_raw_ns - off_mv/slope: the decision delay itself,

@@ -23,7 +23,8 @@ XTP fd txb sig_lvl vdd sg13_hv_pmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 * charge, when it opened, moved FD by +0.64 V at ss_cold (above vdd) and their
 * junction leakage moved it by tens of mV over a row at the hot corners, so a
 * dark pixel showed column steps from 0 to 100 mV depending on the corner
-* (notes/pixel-model-fd.md); at 100 fF both are below 20 mV
+* (notes/pixel-model-fd.md); at 100 fF a dark pixel's column step read
+* 3.3-5.5 mV over the four corners (channel_m2, column 1)
 Cfd fd vss 100f
 * source follower (W 2u L 0.5u, as in a small pixel) and row select (on)
 XSF sfs fd vdd vss sg13_hv_nmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u

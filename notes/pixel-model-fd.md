@@ -16,5 +16,7 @@ the floating FD by tens of mV over the 3.7 us between reset and transfer.
 
 Fix: FD is 100 fF in the bench pixel (benches/lib/pixel.sp). The jump and the
 leakage scale down 33 times; the deck's pixel steps are FD steps again
-(column steps about 0.84 st). A pixel that transfers charge rather than a level
+(column steps about 0.84 st plus a few mV): channel_m2 at the four corners
+then read a dark pixel's column step as 3.3-5.5 mV and codes_m2 as
+0.31-0.73 LSB. A pixel that transfers charge rather than a level
 would be closer to a 4T pixel; it is not built.

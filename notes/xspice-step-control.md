@@ -13,4 +13,7 @@ Fix: the channel decks set `.option xtrtol=7 reltol=1e-3` (ngspice's defaults),
 the clock reaches the logic's bridge without a standard-cell buffer (it drives no
 analog block), the live columns went from eight to four, and the result bits
 pass an XSPICE AND with done before their bridges, so the counters' toggles make
-no analog edges. 0.3 us now takes about 1100 points and 27 s.
+no analog edges. With eight live columns and no clock buffer, 0.3 us took
+1078 points and 27 s; with four, a whole channel_m2 row (8.45 us) runs in
+about 10 minutes at tt. The decks have not been compared with a run at the
+sign-off's own tolerances.
