@@ -22,10 +22,10 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 1u
 XB iref vbn vbnc vbp vbpc vbt vb2 vdd 0 bias
 * ramp through the ramp generator's output impedance, about its integrating
-* capacitor (185 pF) at the trip level, fed from the bench
+* capacitor (553 pF at tt, bench ramp) at the trip level, fed from the bench
 Vr ramp0 0 1.25
 Rr ramp0 ramp 100
-Cramp ramp 0 185p
+Cramp ramp 0 553p
 * pixel: FD held at its reset level; the gates off
 Vfd fdx 0 2.75
 * AC stimulus for the gain, in series with the FD level (the column's signal path)

@@ -57,7 +57,7 @@ marked "locked" are the specification's; the others are the project's own budget
 | pm_stage2 (locked) | az_loops.pm_stage2_deg | 96.1-99.4 deg | >= 60 | az_loops, four corners, schematic |
 | offset (locked) | offset.offset_mv | \|mean\| + 3 sigma 3.93 mV (30 fixed-seed samples, tt); -2.7 to -4.7 mV with nominal devices at the four corners | \|mean\| + 3 sigma <= 8 | offset: the samples from `signoff run` in a clean clone (.ci/run), the nominal values from `--samples 0` |
 | droop | offset.droop_lsb_93us | 0.013-0.023 LSB | <= 0.25 | offset, four corners, schematic |
-| noise (locked) | noise.input_uv | 280-343 uV (an estimate from .noise) | <= 400 | noise, four corners, schematic |
+| noise (locked) | noise.input_uv | 280-343 uV (an estimate from .noise; bench pixel FD 100 fF: 319 uV at tt with 3 fF, notes/pixel-model-fd.md) | <= 400 | noise, four corners, schematic |
 | kick_shift | cmp_kick.kick_shift_lsb | 0.019-0.025 LSB | <= 0.2 | cmp_kick, four corners, schematic |
 
 Datasheets: docs/comparator.md, docs/ramp.md, docs/logic.md; the review table:

@@ -110,7 +110,8 @@ The offset row itself (30 fixed-seed samples with the kit's mismatch) is run by
 `signoff run`.
 
 noise (an estimate from .noise of column and comparator, one reset-minus-signal
-result at M = 1):
+result at M = 1; the bench pixel's FD is 100 fF, and with 3 fF the estimate at
+tt is 319.2 uV: notes/pixel-model-fd.md):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|

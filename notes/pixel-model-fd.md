@@ -20,3 +20,9 @@ leakage scale down 33 times; the deck's pixel steps are FD steps again
 then read a dark pixel's column step as 3.3-5.5 mV and codes_m2 as
 0.31-0.73 LSB. A pixel that transfers charge rather than a level
 would be closer to a 4T pixel; it is not built.
+
+Side effect: the noise bench includes the bench pixel, and the noise of its
+off switches lands on FD; at 100 fF less of it reaches the column. The noise
+estimate at tt (input_uv) is 305.8 uV with FD at 100 fF and 319.2 uV with
+3 fF, the same circuit otherwise (noise deck at tt, run with each value).
+Both are under the 400 uV limit; the figures quoted elsewhere are with 100 fF.
