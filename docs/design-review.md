@@ -18,7 +18,7 @@ comes from the model (not built) or from an extracted layout (nothing is drawn).
 | R7 | m_log2 5-7 overflows res | m_log2 clamped to 4 | tests/tb_logic.sv: a row with m_log2 = 6 runs as M = 16 |
 | R8 | Band limit, delay and d collide | tau 25-45 ns, delay <= 60 ns, alpha >= 0.4 | cmp_delay over the corners: tau_ns 27.5-36.0, delay_ns 38.0-46.1, alpha 0.477-0.482, spread_ns 0.10-0.67 with the dark crossing at -3 sigma (rows stage2_tau, decision_delay, alpha, delay_spread) |
 | R9 | d lands short while az1 holds A | az2 released 5 clocks after az1 (AZ2 = 29): with AZ1 + 8 the measured d was 35.1 at tt and 37.1 at ss_hot | channel_m2 d_lsb (row trip_reference, 28-36): see the results table in README.md |
-| R10 | 1/f share sets the M = 4 noise ratio | input pair W/L 8/1 | noise bench flicker_share 0.147 / 0.154 / 0.158 / 0.138 at tt / ss_cold / ss_hot / ff_hot (plan: at most 0.2); model_noise_ratio: pending (model) |
-| R11 | 128-count benches convert only small steps | codes_m2 uses FD steps of 0 to 45 mV (column steps up to about 40 mV) | channel_m2 prints each column's step (step_mv) |
+| R10 | 1/f share sets the M = 4 noise ratio | input pair W=6u L=0.5u (3 um2 of gate, chosen against the ramp-side load swing, notes/preamp-a-triode.md) | noise bench flicker_share 0.147 / 0.154 / 0.158 / 0.138 at tt / ss_cold / ss_hot / ff_hot (plan: at most 0.2); model_noise_ratio: pending (model) |
+| R11 | 128-count benches convert only small steps | codes_m2 uses FD steps of 0 to 45 mV (column steps 3.3 to 44.1 mV over the corners) | channel_m2 prints each column's step (step_mv) |
 | R12 | Columns disturb each other through the shared vb2 line (second review, case 1) | Fixed: each stage2 mirrors its load from a local diode fed by an NMOS unit on vb2 (now an NMOS line); the antiphase replica load is removed. Before the fix a column tripping 8 counts after the other 255 moved by -3.98 LSB (vb2 dipped 35.5 mV) | cmp_kick kick_shift_lsb 0.023 / 0.019 / 0.022 / 0.025 at tt / ss_cold / ss_hot / ff_hot (row kick_shift, max 0.2); the channel decks' replicas carry whole comparators, second stages included, on the real lines; notes/vb2-kick.md |
 | R13 | Ramp reset after a full-height ramp unchecked at slow corners; vrst impedance open (second review, case 2) | vrst is specified in ip/ramp.sp (<= 100 ohm at DC, >= 10 uF with <= 0.1 ohm ESR at the pad, <= 2 ohm and 3 nH to the switch) and the ramp bench and the channel decks use those worst values | ramp bench reset_residue_lsb over starts after 64-count and full n_sig ramps, every corner (row ramp_restart, max 0.1): 0.0037-0.0113 over the corners; passing the residue to the model: pending (model) |
