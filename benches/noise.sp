@@ -39,7 +39,7 @@ Vaz1 az1 0 0
 Vaz2 az2 0 0
 XC ramp col out az1 az2 vbt vb2 vdd 0 comparator
 * the level shifter's input on out
-Xl out lsout vdd vddl 0 ls_down
+Xl out az2 lsout vdd vddl 0 ls_down
 Vddl vddl 0 {vddl}
 * auto-zero loops closed at DC only (noiseless inductors across the switches)
 L1 xc.a xc.pout 1e12

@@ -6,8 +6,8 @@
 * crossed.
 .subckt comparator ramp col out az1 az2 vbt vb2 vdd vss
 * unit caps 8x8 um (~97 fF each), each a separate instance (own mismatch)
-XCR ramp a cap_cmim w=8u l=8u
-XCP col a cap_cmim w=8u l=8u
+XCR a ramp cap_cmim w=8u l=8u
+XCP a col cap_cmim w=8u l=8u
 XCB1 b vss cap_cmim w=8u l=8u
 XCB2 b vss cap_cmim w=8u l=8u
 XPRE a b pout az1 vbt vdd vss preamp

@@ -12,9 +12,9 @@
 .subckt stage2 in out az2 vb2 vdd vss
 * hold cap: two 8x8 um units (~195 fF); the az2 switch's charge and any
 * leakage at g move g by Q/C, and g error divides by the preamp gain
-* (~12) and alpha (~0.48) back to the ramp; bottom plates on the driven side
-XCH1 in g cap_cmim w=8u l=8u
-XCH2 in g cap_cmim w=8u l=8u
+* (~12) and alpha (~0.48) back to the ramp; g on the top plates, in on the bottom
+XCH1 g in cap_cmim w=8u l=8u
+XCH2 g in cap_cmim w=8u l=8u
 * gain device: W/L = 1 at 2 uA; L=0.8u sets ro (the output resistance,
 * ~2.5 MOhm with the load): gain ~50, and with the ~14 fF on out (drains,
 * wire, the level shifter) tau 29.0 ns at tt, 36.0 ns at ss_hot (cmp_delay);
