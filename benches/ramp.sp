@@ -1,13 +1,6 @@
 pier-slope ramp bench: linearity, current change, span top, reset residue and settling
-* signoff supplies the models, .temp, vdd, vddl and the cells bias and ramp.
-*
-* Sequence (clocks of 8.333 ns, ramp_rst high = reset):
-*   reset 96 | ramp 64 | reset 32 | ramp 1344 | reset 32 | ramp 1344 | reset 32
-*   | ramp 64 | reset 32 | ramp 32 (start level only) | reset
-* Start level k = ramp line one clock after the k-th release; residue = worst
-* |start k - start 1| over starts 2..5 (after a 64-count ramp, two full n_sig
-* ramps, and a 64-count ramp that follows a full one).
-* Linearity and current change are taken on both full ramps; the worst is printed.
+* signoff supplies the models, .temp, vdd, vddl, the cells bias, ramp,
+* comparator and ls_down, and the kit's standard cells.
 
 .param T = {1/120e6}
 .param lsb = {1/1024}
@@ -37,45 +30,62 @@ Rpath vbond vrst_m 2
 Vm vrst_pin vrst_m 0
 
 * ---- ramp_rst: bench pulse source, 1 ns edges, through 100 ohm ------------
+* clocks of 8.333 ns, ramp_rst high = reset:
+*   reset 96 | pre-ramp 40 | reset 32 | reset window 64 | reset 273 (pixel
+*   transfer) | ramp 1344 | reset 32 | ramp 1344 | reset 32 | ramp 64 |
+*   reset 32 | ramp 32 (start level only) | reset
 Vrr rr_src 0 PWL(0 {vdd} {96*T} {vdd} {96*T+1n} 0
-+ {160*T} 0 {160*T+1n} {vdd} {192*T} {vdd} {192*T+1n} 0
-+ {1536*T} 0 {1536*T+1n} {vdd} {1568*T} {vdd} {1568*T+1n} 0
-+ {2912*T} 0 {2912*T+1n} {vdd} {2944*T} {vdd} {2944*T+1n} 0
-+ {3008*T} 0 {3008*T+1n} {vdd} {3040*T} {vdd} {3040*T+1n} 0
-+ {3072*T} 0 {3072*T+1n} {vdd})
++ {136*T} 0 {136*T+1n} {vdd} {168*T} {vdd} {168*T+1n} 0
++ {232*T} 0 {232*T+1n} {vdd} {505*T} {vdd} {505*T+1n} 0
++ {1849*T} 0 {1849*T+1n} {vdd} {1881*T} {vdd} {1881*T+1n} 0
++ {3225*T} 0 {3225*T+1n} {vdd} {3257*T} {vdd} {3257*T+1n} 0
++ {3321*T} 0 {3321*T+1n} {vdd} {3353*T} {vdd} {3353*T+1n} 0)
 Rrr rr_src ramp_rst 100
 
-* ---- load: one live column and the other 255 as one replica group ----------
-* comparator_rep mult=255 is the comparator core with every device multiplied
-* (build/bench/column_rep.sp, `make replica`), so the ramp sees 255 columns'
-* inputs that auto-zero, hold and trip together, not a linear capacitor.
-* Auto-zero during the first 96-clock reset; the 64-clock ramp after it is
-* the pre-ramp (az1 falls 24 clocks in, az2 32 clocks in). The columns sit at
-* their reset level (1.7 V) until then; 34 clocks into the pre-ramp (after
-* the az2 release) they step to 0.53 V in 100 ns (a trip 1230 counts into a
-* ramp, past the span top at 1056); 1262 counts into full ramp 1 (after that
-* trip) the replicas step to 1.2 V (a trip about 544 counts in: mid-span). So
-* full ramp 1 runs with no trip in its span, full ramp 2 with all 255
-* tripping at its middle, and no column moves within a 32-clock reset (a row
-* moves its columns 180 clocks before the first signal ramp).
-XB ramp colb outb az1 az2 vbt vb2 vdd 0 comparator_rep mult=255
-Cob outb 0 765f
-XL ramp coll outl az1 az2 vbt vb2 vdd 0 comparator
-Col outl 0 3f
+* ---- auto-zero as the sequencer runs it: az1 falls 24 clocks into the
+* pre-ramp, az2 five clocks later
 Vaz1 az10 0 PWL(0 {vdd} {120*T} {vdd} {120*T+1n} 0)
 Raz1 az10 az1 500
-Vaz2 az20 0 PWL(0 {vdd} {128*T} {vdd} {128*T+1n} 0)
+Vaz2 az20 0 PWL(0 {vdd} {125*T} {vdd} {125*T+1n} 0)
 Raz2 az20 az2 500
-Vcb colb0 0 PWL(0 1.7 {130*T} 1.7 {130*T+100n} 0.53 {1454*T} 0.53 {1454*T+100n} 1.2)
-Rcb colb0 colb 1k
-Vcl coll0 0 PWL(0 1.7 {130*T} 1.7 {130*T+100n} 0.53)
+Vddl vddl 0 {vddl}
+
+* ---- live column: its own comparator, wire, ls_down and a cell input ------
+* The column sits at the reset level (1.7 V) through the auto-zero and the
+* reset window, where its trip gives d. At the pixel transfer it falls by
+* exactly 1.0 V, so it trips at the span top in both full ramps.
+Vcl coll0 0 PWL(0 1.7 {265*T} 1.7 {265*T+100n} 0.7)
 Rcl coll0 coll 1k
+XL ramp coll outl az1 az2 vbt vb2 vdd 0 comparator
+Cwl outl 0 2f
+XLl outl az2 lsl vdd vddl 0 ls_down
+Xil cmpl_a lsl vddl 0 sg13g2_buf_1
+
+* ---- the other 255 columns as one replica group ----------------------------
+* comparator_rep and ls_down_rep mult=255 are the cores with every device
+* multiplied (build/bench/column_rep.sp, `make replica`), so the ramp sees
+* 255 inputs that auto-zero, hold and trip together; each output carries its
+* 255 wires and cell inputs. They trip with the live one in the reset window,
+* step to 0.53 V at the transfer (a trip 1230 counts into a ramp, past the
+* span top) and to 1.2 V 1262 counts into full ramp 1, after that trip (a
+* trip about 544 counts in). So full ramp 1 has no replica trip in its span
+* and full ramp 2 has all 255 at its middle.
+Vcb colb0 0 PWL(0 1.7 {265*T} 1.7 {265*T+100n} 0.53 {1767*T} 0.53 {1767*T+100n} 1.2)
+Rcb colb0 colb 1k
+XB ramp colb outb az1 az2 vbt vb2 vdd 0 comparator_rep mult=255
+Cwb outb 0 510f
+XBl outb az2 lsb vdd vddl 0 ls_down_rep mult=255
+Xib cmpb_a lsb vddl 0 sg13g2_buf_1 m=255
+* with the cells in, gmin and source stepping both failed at tt; the
+* operating point converges directly given more than the default 100
+* iterations
+.option itl1=1000
 .include $ROOT/build/bench/column_rep.sp
 
-.save v(ramp) v(vrst_ext) i(vm) v(xramp.nc) v(vdd) v(outb)
+.save v(ramp) v(vrst_ext) i(vm) v(xramp.nc) v(vdd) v(vddl) v(outb) v(lsl)
 
 .control
-tran 1n 25.7u 0 2n
+tran 1n 28.1u 0 2n
 * every figure is read from the vectors with linear interpolation in double
 * precision (a .meas result keeps only 7 digits: 10 ps on a 20 us time, which
 * is 0.006% of a 20 mV slope window)
@@ -85,37 +95,40 @@ let tt = time
 let vr = v(ramp)
 let vp = v(vrst_ext)
 let ir = i(vm)
+let vl = v(lsl)
 let idxv = vector(length(tt))
 let np = length(tt)
 
-* release times (start of each falling edge of ramp_rst) and rise times
-let rel = vector(5)
+* releases: pre-ramp, reset window, full ramps 1 and 2, the 64 and 32 ramps
+let rel = vector(6)
 let rel[0] = 96*tck
-let rel[1] = 192*tck
-let rel[2] = 1568*tck
-let rel[3] = 2944*tck
-let rel[4] = 3040*tck
-let rise2 = 1536*tck
-let rise3 = 2912*tck
+let rel[1] = 168*tck
+let rel[2] = 505*tck
+let rel[3] = 1881*tck
+let rel[4] = 3257*tck
+let rel[5] = 3353*tck
+let rise = vector(2)
+let rise[0] = 1849*tck
+let rise[1] = 3225*tck
 
-* ---- samples at given times: ramp start levels (one clock after each
-* release), held levels (0.5 ns before), pad levels, the ramp current ------
-let ta = vector(13)
+* ---- samples: start levels one clock after each release, held levels 0.5 ns
+* before it, the pad before full ramp 1, before its dump and before full
+* ramp 2 ----------------------------------------------------------------------
+let ta = vector(15)
 let j = 0
-while j < 5
+while j < 6
   let ta[j] = rel[j] + tck
-  let ta[j+5] = rel[j] - 0.5n
+  let ta[j+6] = rel[j] - 0.5n
   let j = j + 1
 end
-* pad: 2 ns before release 2, before the dump of ramp 2, before release 3
-let ta[10] = rel[1] - 2n
-let ta[11] = rise2 - 2n
 let ta[12] = rel[2] - 2n
-let sv = vector(13)
-let sp = vector(13)
-let si = vector(13)
+let ta[13] = rise[0] - 2n
+let ta[14] = rel[3] - 2n
+let sv = vector(15)
+let sp = vector(15)
+let si = vector(15)
 let j = 0
-while j < 13
+while j < 15
   let c = tt ge ta[j]
   let k = vecmin(c*idxv + (1 - c)*np)
   let km = k - 1
@@ -127,7 +140,7 @@ while j < 13
 end
 let res = 0
 let j = 1
-while j < 5
+while j < 6
   let r = abs(sv[j] - sv[0])
   if r > res
     let res = r
@@ -136,14 +149,51 @@ while j < 5
 end
 let reset_residue_lsb = res/lsb
 
+* ---- trips of the live comparator: the ramp level where its ls_down output
+* crosses vddl/2 rising, in the reset window and in each full ramp; the
+* output must be low at the release and cross before the ramp ends -----------
+let vlh = v(vddl)[0]/2
+let wend = vector(3)
+let wend[0] = 232*tck
+let wend[1] = rise[0]
+let wend[2] = rise[1]
+let trip_v = vector(3)
+let trip_t = vector(3)
+let trips_live_ok = 1
+let j = 0
+while j < 3
+  let tr = rel[1+j]
+  let c = tt ge tr
+  let k = vecmin(c*idxv + (1 - c)*np)
+  let vstart = vl[k]
+  let c = (vl ge vlh) & (tt gt tr) & (tt lt wend[j])
+  let k = vecmin(c*idxv + (1 - c)*np)
+  if (k ge np) | (vstart ge vlh)
+    let trips_live_ok = 0
+    let k = np - 1
+  end
+  let km = k - 1
+  let tx = tt[km] + (vlh - vl[km])*(tt[k] - tt[km])/(vl[k] - vl[km])
+  let f = (tx - tt[km])/(tt[k] - tt[km])
+  let trip_t[j] = tx
+  let trip_v[j] = vr[km] + f*(vr[k] - vr[km])
+  let j = j + 1
+end
+* d: the reset window's trip above its held level; span top: the higher of
+* the two full ramps' trips, the column 1.0 V below its reset level
+let d_lsb = (trip_v[0] - sv[7])/lsb
+let d_counts = (trip_t[0] - rel[1])/tck
+let span_top_v = vecmax(trip_v[1,2])
+let span_rise_v = span_top_v - trip_v[0]
+
 * ---- linearity and current change on both full ramps ----------------------
-* span: held level + 32 LSB to 1.0 V above that; endpoint line; slopes over
-* 20 mV windows at both ends; crossing times interpolated
+* span: from the held level + d to 1.0 V above that; endpoint line; slopes
+* over 20 mV windows at both ends; crossing times interpolated
 let inl_mv = 0
 let current_change_pct = 0
 let m = 0
 while m < 2
-  let vlo = sv[6+m] + 32*lsb
+  let vlo = sv[8+m] + d_lsb*lsb
   let lv = vector(4)
   let lv[0] = vlo
   let lv[1] = vlo + 0.02
@@ -152,7 +202,7 @@ while m < 2
   let ct = vector(4)
   let j = 0
   while j < 4
-    let c = (vr ge lv[j]) & (tt gt rel[1+m])
+    let c = (vr ge lv[j]) & (tt gt rel[2+m])
     let k = vecmin(c*idxv + (1 - c)*np)
     let km = k - 1
     let ct[j] = tt[km] + (lv[j] - vr[km])*(tt[k] - tt[km])/(vr[k] - vr[km])
@@ -173,19 +223,18 @@ while m < 2
   end
   let m = m + 1
 end
-* the second full ramp gives the span, slope and capacitance
-let span_top_v = sv[7] + 32*lsb + 1.0
+* the second full ramp gives the slope and capacitance
 let slope_v_per_ms = smean/1000
-let vrst_held_v = sv[7]
+let vrst_held_v = sv[9]
 
 * ---- trip disturbance: each full ramp's rise from its start level to the
 * span top (start + 1056 counts); ramp 2 has the 255 replicas' trips in its
 * span, ramp 1 none. The difference is the code shift at full scale.
 let tq = vector(4)
-let tq[0] = rel[1] + tck
-let tq[1] = rel[1] + 1057*tck
-let tq[2] = rel[2] + tck
-let tq[3] = rel[2] + 1057*tck
+let tq[0] = rel[2] + tck
+let tq[1] = rel[2] + 1057*tck
+let tq[2] = rel[3] + tck
+let tq[3] = rel[3] + 1057*tck
 let sq = vector(4)
 let j = 0
 while j < 4
@@ -210,16 +259,16 @@ if trips_ok lt 0.5
 end
 
 * ---- ramp current (into vrst at the end of reset), capacitance, top -------
-let ramp_current_ua = si[7]*1e6
-let ramp_cap_pf = si[7]/smean*1e12
-let mk = (tt gt rel[2]) & (tt lt rise3)
+let ramp_current_ua = si[9]*1e6
+let ramp_cap_pf = si[9]/smean*1e12
+let mk = (tt gt rel[3]) & (tt lt rise[1])
 let ramp_top_v = vecmax(vr*mk)
 
 * ---- settling after a full ramp: last time |ramp - held| > 0.1 LSB ----------
-let vheld = sv[8]
-let cond = (abs(vr - vheld) gt 0.1*lsb) & (tt gt rise3) & (tt lt ta[8])
+let vheld = sv[10]
+let cond = (abs(vr - vheld) gt 0.1*lsb) & (tt gt rise[1]) & (tt lt ta[10])
 let ilast = vecmax(cond*idxv)
-let settle_ns = (tt[ilast] - rise3)*1e9
+let settle_ns = (tt[ilast] - rise[1])*1e9
 let settle_margin_ns = 32*tck*1e9 - settle_ns
 
 * reset path resistance: time constant of the last decades of the decay
@@ -230,7 +279,7 @@ let lv[1] = vheld + 0.001
 let ct = vector(2)
 let j = 0
 while j < 2
-  let c = (vr le lv[j]) & (tt gt rise3)
+  let c = (vr le lv[j]) & (tt gt rise[1])
   let k = vecmin(c*idxv + (1 - c)*np)
   let km = k - 1
   let ct[j] = tt[km] + (lv[j] - vr[km])*(tt[k] - tt[km])/(vr[k] - vr[km])
@@ -242,11 +291,11 @@ let reset_path_ohm = reset_tau_ns*1e-9/(ramp_cap_pf*1e-12)
 * ---- headroom: the source's Vds at the span bottom, the cascode's Vds at the
 * span top, and the current change from the span bottom to the ramp's top
 let vnc = v(xramp.nc)
-let c = (vr ge sv[7] + 32*lsb) & (tt gt rel[2])
+let c = (vr ge sv[9] + d_lsb*lsb) & (tt gt rel[3])
 let k = vecmin(c*idxv + (1 - c)*np)
 let vsup = v(vdd)
 let source_vsd_v = vsup[k] - vnc[k]
-let c = (vr ge span_top_v) & (tt gt rel[2])
+let c = (vr ge span_top_v) & (tt gt rel[3])
 let k = vecmin(c*idxv + (1 - c)*np)
 let cascode_vsd_top_v = vnc[k] - vr[k]
 let lv = vector(2)
@@ -254,7 +303,7 @@ let lv[0] = ramp_top_v - 0.02
 let lv[1] = ramp_top_v - 0.001
 let j = 0
 while j < 2
-  let c = (vr ge lv[j]) & (tt gt rel[2])
+  let c = (vr ge lv[j]) & (tt gt rel[3])
   let k = vecmin(c*idxv + (1 - c)*np)
   let km = k - 1
   let ct[j] = tt[km] + (lv[j] - vr[km])*(tt[k] - tt[km])/(vr[k] - vr[km])
@@ -266,8 +315,14 @@ let top_current_change_pct = 100*(sbot - stoptop)/smean
 * ---- vrst at the pad: its sag while a full ramp runs, and its return --------
 * (the pad sags while the ramp runs and takes the charge back at reset; the
 * start level only needs it back at the same level at each release)
-let vrst_pad_sag_uv = 1e6*(sp[10] - sp[11])
-let vrst_pad_return_uv = 1e6*(sp[12] - sp[10])
+let vrst_pad_sag_uv = 1e6*(sp[12] - sp[13])
+let vrst_pad_return_uv = 1e6*(sp[14] - sp[12])
+
+if trips_live_ok lt 0.5
+  echo "span top: the live comparator did not trip as planned"
+  let span_top_v = 9999
+  let d_lsb = 9999
+end
 
 * waveform for the datasheet plots (run folder only; never committed)
 wrdata ramp_wave.txt v(ramp) v(vrst_ext)
@@ -275,6 +330,9 @@ wrdata ramp_wave.txt v(ramp) v(vrst_ext)
 echo "inl_mv = $&inl_mv"
 echo "current_change_pct = $&current_change_pct"
 echo "span_top_v = $&span_top_v"
+echo "d_lsb = $&d_lsb"
+echo "d_counts = $&d_counts"
+echo "span_rise_v = $&span_rise_v"
 echo "slope_v_per_ms = $&slope_v_per_ms"
 echo "ramp_current_ua = $&ramp_current_ua"
 echo "ramp_cap_pf = $&ramp_cap_pf"
