@@ -18,6 +18,8 @@ pier-slope noise: input-referred noise of one reset-minus-signal result at M=1
 * tau_ns (the second stage's time constant, from its -3 dB frequency),
 * flicker_share (1/f part of the result's variance: K/f fitted at 10 kHz over
 * the white floor read at 1 MHz, shaped by the chain's gain), dt_us.
+* The ramp generator's part is printed apart from input_uv, as estimates
+* from .noise too (ramp_dark_uv, ramp_mid_uv, ramp_full_uv; see below).
 Vdd vdd 0 {vdd}
 Iref vdd iref 1u
 XB iref vbn vbnc vbp vbpc vbt vb2 vdd 0 bias
@@ -38,14 +40,27 @@ Xs col vbn vbnc 0 colsink
 Vaz1 az1 0 0
 Vaz2 az2 0 0
 XC ramp col out az1 az2 vbt vb2 vdd 0 comparator
-* the level shifter's input on out
+* the column's next stage on out: wire, ls_down and a cell input
+Cwo out 0 2f
 Xl out az2 lsout vdd vddl 0 ls_down
+Xi cmpo_a lsout vddl 0 sg13g2_buf_1
 Vddl vddl 0 {vddl}
 * auto-zero loops closed at DC only (noiseless inductors across the switches)
 L1 xc.a xc.pout 1e12
 L2 xc.b xc.xpre.ob 1e12
 L3 xc.xst2.g out 1e12
 .include $ROOT/benches/lib/pixel.sp
+
+* ramp generator on the same bias lines: switch off, its output held at
+* mid-span by a source whose current is the ramp's current and its noise
+Vrr rr_off 0 0
+Vvr vrst 0 1.2
+Xramp rampn vrst rr_off vbp vbpc vdd 0 ramp
+Vrh rampn 0 dc 1.74 ac 0
+* current probe: 1 V per A of the noise current into Vrh
+Hrn rn 0 Vrh 1
+* the temperature as a node voltage, for the kT/C below
+Btk tk 0 V = temper
 .control
 * gains: column line and node A against the FD stimulus
 ac dec 20 10 1g
@@ -101,5 +116,21 @@ echo "one_sample_uv = $&one_sample_uv"
 echo "flicker_share = $&flicker_share"
 echo "dt_us = $&dt_us"
 echo "input_uv = $&input_uv"
+
+* ---- the ramp generator's part (benches/lib/ramp_noise.sp) ----
+* ramp capacitance: the block's own, from the current into Vrh at 100 kHz,
+* plus the 256 columns' inputs (49.5-51.1 fF each, notes/ramp-column-load.md)
+op
+let tk = 273.15 + v(tk)
+set tk_s = "$&tk"
+alter @vac[acmag] = 0
+alter @vrh[acmag] = 1
+ac lin 1 100k 100k
+let cramp = mag(i(vrh))/(2*pi*1e5) + 256*50f
+set cramp_s = "$&cramp"
+alter @vrh[acmag] = 0
+alter @vac[acmag] = 1
+set noise_src = Vac
 .endc
+.include $ROOT/benches/lib/ramp_noise.sp
 .end
