@@ -12,8 +12,8 @@ noise.input_uv), whose row does not cover the ramp.
 Cause: the source is 60 units on vbp, so the 1 uA diode on vbp and the iref
 mirror behind it reach the ramp 60 times in current (3600 times in power),
 while the source's own 60 units add only as their square root. The 2 pF on
-vbp and vbpc band-limits that noise to a few MHz, which is far above the
-windows' 0.1-4 MHz, so it does little. A crossing d + code counts after the
+vbp and vbpc cuts that noise only above a few MHz, where the windows' weight
+has already fallen, so it does little. A crossing d + code counts after the
 release carries the integral of that current over its window; the reset
 window is short (d), the signal window long, so the low-frequency part is a
 slope error shared by every column of the row and does not average with M.
