@@ -5,10 +5,12 @@
 * The header is off while az2 is high. Stage2's auto-zero level (0.73-0.83 V)
 * lies inside this inverter's conduction range, and without the header the
 * stage drew 6.8-8.8 uA from vdd for the whole auto-zero. out reads high then.
-XM1H hd az2 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-* pmos twice the nmos width, threshold near vdd/2
-XM1P mid in hd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XM1N mid in vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XM1H hd az2 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* Near-minimum input pair, because its gates load stage2's output node and set
+* the band limit with it. Equal widths put the threshold low (about 1.1-1.3 V),
+* so the shifter switches early on stage2's slow rise.
+XM1P mid in hd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+XM1N mid in vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 
 * stage 2 on vddl, gates driven at vdd levels
 * pmos sees only vddl (1.08 V at ss_cold), wide for a <= 1 ns edge into a cell
