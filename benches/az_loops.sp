@@ -27,8 +27,12 @@ Rc col0 col 1k
 Vaz1 az1 0 0
 Vaz2 az2 0 0
 XC ramp col out az1 az2 vbt vb2 vdd 0 comparator
-* a few fF of the level shifter's gate on out
-Cls out 0 3f
+* the column's next stage, its first stage held off as az2 holds it in auto-zero
+Vddl vddl 0 {vddl}
+Vazh azh 0 {vdd}
+Cw out 0 2f
+XL out azh lo vdd vddl 0 ls_down
+XI lb lo vddl 0 sg13g2_buf_1
 * preamp loop probe: v(y) = v(x) + vz1, current injection into y
 Vz1 xc.a xc.pout dc 0 ac 0
 Iz1 0 xc.a dc 0 ac 0

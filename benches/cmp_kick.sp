@@ -6,7 +6,7 @@
 * that trip together, the worst case of a flat image). Ramp: bench PWL through
 * 100 Ohm, 1 LSB per clock; columns: bench sources through 1 kOhm.
 * One row, in clocks T = 8.33 ns: auto-zero 120 T (col 1.7 V, ramp at vrst);
-* pre-ramp (az1 falls at 24 T, az2 at 32 T, reset at 40 T); reset 32 T;
+* pre-ramp (az1 falls at 24 T, az2 at 29 T, reset at 40 T); reset 32 T;
 * reset-level ramp 64 T; reset 32 T; pixel transfer (columns step in 100 ns);
 * settle 240 T; signal ramp 240 T; reset.
 * At the transfer the replicas fall by rfall LSB and live column k by
@@ -15,16 +15,17 @@
 * rfall = 164 (run B: the replicas cross 32 counts after the last live one).
 * The two transfers differ by 64 LSB, which the lines forget in 240 T.
 * shift_k_lsb = (t_out_k(A) - t_out_k(B)) / T: the code shift of live column
-*   k (out rising through vdd/2) caused by the 255 trips before it
+*   k (its ls_down output rising through vddl/2) caused by the 255 trips before it
 * kick_shift_lsb = the largest |shift_k_lsb|
 * vb2_dip_mv, vbt_dip_mv = the largest move of each line from its level just
 *   before the replicas' crossing, over the next 64 T (run A)
 .param tc=8.333333333n lsb=0.9765625m vrst=1.2 vcr=1.7 rfall=100
-.param tpr={120*tc} taz1={tpr+24*tc} taz2={tpr+32*tc} tpe={tpr+40*tc}
+.param tpr={120*tc} taz1={tpr+24*tc} taz2={tpr+29*tc} tpe={tpr+40*tc}
 .param t1={tpe+32*tc} t1e={t1+64*tc} ttx={t1e+32*tc} t2={ttx+240*tc}
 .param t2e={t2+240*tc} tend={t2e+32*tc}
 .param tf=40n
 Vdd vdd 0 {vdd}
+Vddl vddl 0 {vddl}
 Iref vdd iref 1u
 XB iref vbn vbnc vbp vbpc vbt vb2 vdd 0 bias
 Vr ramp0 0 pwl(0 {vrst} {tpr} {vrst} {tpe} {vrst+40*lsb} {tpe+tf} {vrst}
@@ -40,35 +41,49 @@ Raz2 az20 az2 500
 Vcr cr0 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr-rfall*lsb})
 Rcr cr0 colr 1k
 XR ramp colr outr az1 az2 vbt vb2 vdd 0 comparator_rep mult=255
-* their level shifters' gates and wires
-Clr outr 0 765f
+* their wires, level shifters and cell inputs
+Cwr outr 0 510f
+XRl outr az2 lor vdd vddl 0 ls_down_rep mult=255
+XRi lbr lor vddl 0 sg13g2_buf_1 m=255
 * live columns k1..k6
 Vc1 c10 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr-101*lsb})
 Rc1 c10 col1 1k
 X1 ramp col1 out1 az1 az2 vbt vb2 vdd 0 comparator
-Cl1 out1 0 3f
+Cw1 out1 0 2f
+XL1 out1 az2 lo1 vdd vddl 0 ls_down
+XI1 lb1 lo1 vddl 0 sg13g2_buf_1
 Vc2 c20 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr-102*lsb})
 Rc2 c20 col2 1k
 X2 ramp col2 out2 az1 az2 vbt vb2 vdd 0 comparator
-Cl2 out2 0 3f
+Cw2 out2 0 2f
+XL2 out2 az2 lo2 vdd vddl 0 ls_down
+XI2 lb2 lo2 vddl 0 sg13g2_buf_1
 Vc3 c30 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr-104*lsb})
 Rc3 c30 col3 1k
 X3 ramp col3 out3 az1 az2 vbt vb2 vdd 0 comparator
-Cl3 out3 0 3f
+Cw3 out3 0 2f
+XL3 out3 az2 lo3 vdd vddl 0 ls_down
+XI3 lb3 lo3 vddl 0 sg13g2_buf_1
 Vc4 c40 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr-108*lsb})
 Rc4 c40 col4 1k
 X4 ramp col4 out4 az1 az2 vbt vb2 vdd 0 comparator
-Cl4 out4 0 3f
+Cw4 out4 0 2f
+XL4 out4 az2 lo4 vdd vddl 0 ls_down
+XI4 lb4 lo4 vddl 0 sg13g2_buf_1
 Vc5 c50 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr-116*lsb})
 Rc5 c50 col5 1k
 X5 ramp col5 out5 az1 az2 vbt vb2 vdd 0 comparator
-Cl5 out5 0 3f
+Cw5 out5 0 2f
+XL5 out5 az2 lo5 vdd vddl 0 ls_down
+XI5 lb5 lo5 vddl 0 sg13g2_buf_1
 Vc6 c60 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr-132*lsb})
 Rc6 c60 col6 1k
 X6 ramp col6 out6 az1 az2 vbt vb2 vdd 0 comparator
-Cl6 out6 0 3f
+Cw6 out6 0 2f
+XL6 out6 az2 lo6 vdd vddl 0 ls_down
+XI6 lb6 lo6 vddl 0 sg13g2_buf_1
 .include $ROOT/build/bench/column_rep.sp
-.save v(vdd) v(ramp) v(vbt) v(vb2) v(outr) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6)
+.save v(vdd) v(vddl) v(ramp) v(vbt) v(vb2) v(lor) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6)
 .control
 * the signal ramp starts at t2 = (120+40+32+64+32+240) T = 528 T
 let tck = 8.333333333n
@@ -78,15 +93,15 @@ let tx0 = t2 + 120*tck
 let tx1 = t2 + 184*tck
 * ---- run A: the replicas cross first
 tran 0.2n 6.45u 0 2n
-meas tran vddv find v(vdd) at=1n
+meas tran vddv find v(vddl) at=1n
 let vhalf = vddv/2
-meas tran ra when v(outr)=$&vhalf rise=1 td=$&tw
-meas tran a1 when v(out1)=$&vhalf rise=1 td=$&tw
-meas tran a2 when v(out2)=$&vhalf rise=1 td=$&tw
-meas tran a3 when v(out3)=$&vhalf rise=1 td=$&tw
-meas tran a4 when v(out4)=$&vhalf rise=1 td=$&tw
-meas tran a5 when v(out5)=$&vhalf rise=1 td=$&tw
-meas tran a6 when v(out6)=$&vhalf rise=1 td=$&tw
+meas tran ra when v(lor)=$&vhalf rise=1 td=$&tw
+meas tran a1 when v(lo1)=$&vhalf rise=1 td=$&tw
+meas tran a2 when v(lo2)=$&vhalf rise=1 td=$&tw
+meas tran a3 when v(lo3)=$&vhalf rise=1 td=$&tw
+meas tran a4 when v(lo4)=$&vhalf rise=1 td=$&tw
+meas tran a5 when v(lo5)=$&vhalf rise=1 td=$&tw
+meas tran a6 when v(lo6)=$&vhalf rise=1 td=$&tw
 meas tran b2x find v(vb2) at=$&tx0
 meas tran b2lo min v(vb2) from=$&tx0 to=$&tx1
 meas tran b2hi max v(vb2) from=$&tx0 to=$&tx1
@@ -112,16 +127,16 @@ tran 0.2n 6.45u 0 2n
 * vectors made with let belong to the plot that was current: make them again
 let tck = 8.333333333n
 let tw = 548*tck
-meas tran vddv find v(vdd) at=1n
+meas tran vddv find v(vddl) at=1n
 let vhalf = vddv/2
 let order_ok = tran1.order_ok
-meas tran rb when v(outr)=$&vhalf rise=1 td=$&tw
-meas tran b1 when v(out1)=$&vhalf rise=1 td=$&tw
-meas tran bb2 when v(out2)=$&vhalf rise=1 td=$&tw
-meas tran b3 when v(out3)=$&vhalf rise=1 td=$&tw
-meas tran b4 when v(out4)=$&vhalf rise=1 td=$&tw
-meas tran b5 when v(out5)=$&vhalf rise=1 td=$&tw
-meas tran b6 when v(out6)=$&vhalf rise=1 td=$&tw
+meas tran rb when v(lor)=$&vhalf rise=1 td=$&tw
+meas tran b1 when v(lo1)=$&vhalf rise=1 td=$&tw
+meas tran bb2 when v(lo2)=$&vhalf rise=1 td=$&tw
+meas tran b3 when v(lo3)=$&vhalf rise=1 td=$&tw
+meas tran b4 when v(lo4)=$&vhalf rise=1 td=$&tw
+meas tran b5 when v(lo5)=$&vhalf rise=1 td=$&tw
+meas tran b6 when v(lo6)=$&vhalf rise=1 td=$&tw
 let tb = vector(6)
 let tb[0] = b1
 let tb[1] = bb2
