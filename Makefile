@@ -39,6 +39,7 @@ REPLICA_SRC := ip/column.sp ip/colsink.sp ip/comparator.sp ip/preamp.sp ip/stage
 ROW_N := 4
 
 .PHONY: all setup rows replica cosim unit selfcheck reset logic_demo measure_tests synth signoff pending demo test clean
+.PHONY: tolerance-check rows-back-to-back compare_tests
 all: cosim replica unit
 
 setup:
@@ -49,6 +50,7 @@ cosim: $(COSIM_SO)
 # The channel decks' shared row shell (generated, committed with its generator).
 rows:
 	python3 benches/lib/gen_row.py $(ROW_N) benches/lib/row$(ROW_N)_read.sp > benches/lib/row$(ROW_N).sp
+	python3 benches/lib/gen_row.py $(ROW_N) benches/lib/row$(ROW_N)x2_read.sp 2 > benches/lib/row$(ROW_N)x2.sp
 
 # The channel decks' replica groups (see ip/channel.sp).
 replica: $(BUILD)/bench/column_rep.sp
@@ -118,6 +120,32 @@ signoff: cosim replica
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c || exit 1; \
 	done
+
+# Runs outside CI, each recorded in notes/. tolerance-check runs channel_m2 at tt
+# as CI does and at the sign-off's own reltol with trtol 7 (the deck's .option
+# line cut to xtrtol=7), two runs at once, and compares the codes.
+TOL := $(BUILD)/tolerance
+tolerance-check: cosim replica
+	@mkdir -p $(BUILD)/bench $(TOL)
+	sed 's/^\.option xtrtol=7 reltol=1e-3$$/.option xtrtol=7/' benches/channel_m2.sp > $(BUILD)/bench/channel_m2_tight.sp
+	@grep -qx '.option xtrtol=7' $(BUILD)/bench/channel_m2_tight.sp || { echo "tolerance-check: no option line to cut"; exit 1; }
+	( time $(SIGNOFF) sim signoff/pier_slope.toml channel_m2 --corner tt --out $(TOL)/ci ) > $(TOL)/ci.out 2>&1 & \
+	( time $(SIGNOFF) sim benches/recorded.toml channel_m2_tight --corner tt --out $(TOL)/tight ) > $(TOL)/tight.out 2>&1 & \
+	wait; grep -h "^real" $(TOL)/ci.out $(TOL)/tight.out
+	python3 scripts/compare_codes.py $(TOL)/ci/spec/channel_m2/tt/run.log $(TOL)/tight/spec/channel_m2_tight/tt/run.log
+
+rows-back-to-back: cosim replica
+	$(SIGNOFF) sim benches/recorded.toml channel_rows --corner tt --out $(BUILD)/rows_back_to_back
+
+# Known answers of scripts/compare_codes.py (tests/cases/codes_*.log).
+compare_tests:
+	@c=tests/cases; s="python3 scripts/compare_codes.py"; \
+	$$s $$c/codes_ci.log $$c/codes_near.log | grep -qx "max_code_difference_lsb = 0.25" && \
+	{ far=$$($$s $$c/codes_ci.log $$c/codes_far.log); test $$? = 1; } && \
+	echo "$$far" | grep -qx "max_code_difference_lsb = 0.5" && \
+	! $$s $$c/codes_ci.log $$c/codes_failed.log 2> /dev/null && \
+	! $$s $$c/codes_ci.log $$c/codes_none.log 2> /dev/null && \
+	echo "compare_tests: pass" || { echo "compare_tests: FAIL"; exit 1; }
 
 pending:
 	@echo "== signoff/pending (unmet figures and parts not built yet)"

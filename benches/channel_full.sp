@@ -12,9 +12,9 @@ pier-slope channel_full: the whole channel on transistors at M = 1, full swing
 .param m_log2 = 0
 .param n_sig = 1344
 .param fdrst = 2.75
-* live pixels' FD steps: column steps of about 0.84 st (the source follower's
-* gain) plus a few mV; the deck prints each column's step (at tt: 2.3, 330,
-* 660 and 997 mV)
+* live pixels' FD steps: column steps of about 0.88 st less 16 mV (see the
+* channel_m2 deck); the deck prints each column's step (at tt: -16.5, 311.7,
+* 641.6 and 978.3 mV)
 .param st1 = 0 st2 = 0.37 st3 = 0.74 st4 = 1.12
 * replica groups spread over the swing, so the ramp sees trips all along it
 .param rs1 = 0.05 rs2 = 0.2 rs3 = 0.35 rs4 = 0.5 rs5 = 0.65 rs6 = 0.8 rs7 = 0.95 rs8 = 1.1

@@ -12,9 +12,10 @@ pier-slope channel_m2: the whole channel on transistors at M = 2, counter live
 .param n_sig = 128
 * FD reset level: the column line sits near 1.6-1.8 V at every corner
 .param fdrst = 2.75
-* live pixels' FD steps: column steps of about 0.84 st (the source follower's
-* gain) plus a few mV; the deck prints each column's step (step_mv): 3.3 to
-* 44.1 mV over the four corners in the runs of this deck
+* live pixels' FD steps: column steps of about 0.88 st less 15 mV, because the
+* transfer gate's charge lands on FD (its level is behind 20 kohm) while the
+* reset gate's partly returns to its stiff level; the deck prints each
+* column's step (step_mv): -15.0 to 24.8 mV at tt, -15.4 to 22.2 mV at ss_cold
 .param st1 = 0 st2 = 15m st3 = 30m st4 = 45m
 * replica groups spread over the same range, so they trip through the window
 .param rs1 = 0 rs2 = 6m rs3 = 12m rs4 = 18m rs5 = 24m rs6 = 30m rs7 = 36m rs8 = 42m
@@ -22,8 +23,9 @@ pier-slope channel_m2: the whole channel on transistors at M = 2, counter live
 * step control: ngspice cuts trtol to 1 when XSPICE devices are present, and
 * with the sign-off's reltol 1e-4 the row took about 5000 steps per 0.3 us;
 * trtol 7 and reltol 1e-3 (ngspice's defaults) take about 1100, so a row
-* runs in minutes. A code moves by one count for 8.3 ns of trip time; this
-* deck has not been compared with a run at the sign-off's own tolerances.
+* runs in minutes. A code moves by one count for 8.3 ns of trip time. At the
+* sign-off's reltol (make tolerance-check) the codes at tt moved by -1.5 LSB,
+* mostly with the bench pixel's steps (notes/channel-tolerance-check.md).
 .option xtrtol=7 reltol=1e-3
 .control
 let m_cms = 2

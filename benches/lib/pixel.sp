@@ -2,8 +2,9 @@
 * A 4T pinned-photodiode pixel as the column sees it: the floating diffusion
 * (FD) is reset to the level on rst_lvl while pix_rst is high, and pulled to the
 * level on sig_lvl (reset level less the transferred signal) while pix_tx is
-* high; each level reaches FD through the bench's source resistance (in the
-* deck) and a kit switch, so FD moves with real edges. An sg13_hv source
+* high; rst_lvl is a stiff level, as a 4T pixel's reset supply, and sig_lvl
+* comes through the bench's source resistance (in the deck); each reaches FD
+* through a kit switch, so FD moves with real edges. An sg13_hv source
 * follower and a select transistor drive the column line, whose 2 pF is here.
 * pix_rst and pix_tx arrive from the sequencer through ls_up (0..vdd).
 .subckt pixel col rst_lvl sig_lvl pix_rst pix_tx vdd vss
