@@ -19,10 +19,11 @@ pier-slope channel_full: the whole channel on transistors at M = 1, full swing
 * replica groups spread over the swing, so the ramp sees trips all along it
 .param rs1 = 0.05 rs2 = 0.2 rs3 = 0.35 rs4 = 0.5 rs5 = 0.65 rs6 = 0.8 rs7 = 0.95 rs8 = 1.1
 .include $ROOT/benches/lib/row4.sp
-* step control: as in the channel_m2 deck (ngspice's default trtol and
-* reltol; the sign-off's reltol 1e-4 with the XSPICE trtol of 1 took five
-* times the steps)
-.option xtrtol=7 reltol=1e-3
+* step control
+* ngspice cuts trtol to 1 when XSPICE devices are present, and xtrtol 7 puts
+* back its default. The sign-off's reltol 1e-4 applies, because at 1e-3 the
+* codes at tt moved by 1.5 LSB (notes/channel-tolerance-check.md).
+.option xtrtol=7
 .control
 let m_cms = 1
 let win_r = 64

@@ -20,13 +20,11 @@ pier-slope channel_m2: the whole channel on transistors at M = 2, counter live
 * replica groups spread over the same range, so they trip through the window
 .param rs1 = 0 rs2 = 6m rs3 = 12m rs4 = 18m rs5 = 24m rs6 = 30m rs7 = 36m rs8 = 42m
 .include $ROOT/benches/lib/row4.sp
-* step control: ngspice cuts trtol to 1 when XSPICE devices are present, and
-* with the sign-off's reltol 1e-4 the row took about 5000 steps per 0.3 us;
-* trtol 7 and reltol 1e-3 (ngspice's defaults) take about 1100, so a row
-* runs in minutes. A code moves by one count for 8.3 ns of trip time. At the
-* sign-off's reltol (make tolerance-check) the codes at tt moved by -1.5 LSB,
-* mostly with the bench pixel's steps (notes/channel-tolerance-check.md).
-.option xtrtol=7 reltol=1e-3
+* step control
+* ngspice cuts trtol to 1 when XSPICE devices are present, and xtrtol 7 puts
+* back its default. The sign-off's reltol 1e-4 applies, because at 1e-3 the
+* codes at tt moved by 1.5 LSB (notes/channel-tolerance-check.md).
+.option xtrtol=7
 .control
 let m_cms = 2
 let win_r = 64

@@ -38,11 +38,15 @@ Vc col0 0 pwl(0 1.7 4u 1.7 4.1u 0.7)
 Rc col0 col 1k
 Vaz1 az10 0 pwl(0 {vdd} 1.2u {vdd} 1.201u 0)
 Raz1 az10 az1 500
-Vaz2 az20 0 pwl(0 {vdd} 1.26667u {vdd} 1.26767u 0)
+Vaz2 az20 0 pwl(0 {vdd} 1.24167u {vdd} 1.24267u 0)
 Raz2 az20 az2 500
 XC ramp col out az1 az2 vbtc vb2c vddc 0 comparator
-* the level shifter's gate and its wire on out
-Cl out 0 3f
+* the column's next stage, on its own supply meter
+Vddl vddl 0 {vddl}
+Vdl vdd vddls 0
+Cw out 0 2f
+XL out az2 lo vddls vddl 0 ls_down
+XI lb lo vddl 0 sg13g2_buf_1
 .control
 tran 0.2n 15u 0 2n
 meas tran vddv find v(vdd) at=1n
@@ -85,11 +89,17 @@ let vbt_q_trip_fc = btc-btb
 let vbt_q_reset_fc = btd-btc
 * supply current
 meas tran iaz avg i(Vdc) from=0.5u to=1.1u
+meas tran ilsaz avg i(Vdl) from=0.5u to=1.1u
+meas tran ilslo avg i(Vdl) from=5u to=6u
+meas tran ilshi avg i(Vdl) from=13.4u to=13.9u
 meas tran ilo avg i(Vdc) from=5u to=6u
 meas tran ihi avg i(Vdc) from=13.4u to=13.9u
 let i_az_ua = iaz*1e6
 let i_low_ua = ilo*1e6
 let i_high_ua = ihi*1e6
+let ls_i_az_ua = ilsaz*1e6
+let ls_i_low_ua = ilslo*1e6
+let ls_i_high_ua = ilshi*1e6
 echo "ramp_c_az_ff = $&ramp_c_az_ff"
 echo "ramp_c_before_ff = $&ramp_c_before_ff"
 echo "ramp_c_after_ff = $&ramp_c_after_ff"
@@ -103,6 +113,9 @@ echo "vb2_q_reset_fc = $&vb2_q_reset_fc"
 echo "i_az_ua = $&i_az_ua"
 echo "i_low_ua = $&i_low_ua"
 echo "i_high_ua = $&i_high_ua"
+echo "ls_i_az_ua = $&ls_i_az_ua"
+echo "ls_i_low_ua = $&ls_i_low_ua"
+echo "ls_i_high_ua = $&ls_i_high_ua"
 set vt0 = "$&vtr"
 set vh = "$&vhalf"
 * line sensitivity: +1 mV on vb2, then on vbt, after the auto-zero
