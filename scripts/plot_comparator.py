@@ -7,7 +7,7 @@ Reads build/cmp_waves/ (the Makefile puts them there):
   cmp_delay_run_CORNER.log cmp_delay's log (the delay_kN_ns figures)
   loop_preamp_CORNER.txt, loop_stage2_CORNER.txt  az_loops' wrdata: frequency,
                            loop gain in dB, frequency, phase in degrees
-and writes docs/plots/cmp_sequence.png, cmp_delay.png and cmp_loops.png.
+and writes doc/plots/cmp_sequence.png, cmp_delay.png and cmp_loops.png.
 The bench timing (clocks of 1/120 MHz) is the cmp_delay deck's.
 """
 import re
@@ -27,7 +27,7 @@ T2 = (120 + 40 + 32 + 64 + 32 + 240) * T
 T2E = T2 + 1344 * T
 T3 = T2E + 32 * T
 WAVES = Path("build/cmp_waves")
-OUT = Path("docs/plots")
+OUT = Path("doc/plots")
 
 
 def load(path, ncols):

@@ -3,7 +3,7 @@
 
 Reads build/ramp_waves/CORNER.txt, the ramp bench's ramp_wave.txt (time,
 v(ramp), time, v(vrst_ext), as ngspice's wrdata writes them) for each corner (the
-Makefile keeps them there) and writes docs/plots/ramp_inl.png, ramp_reset.png and ramp_sequence.png. The timing
+Makefile keeps them there) and writes doc/plots/ramp_inl.png, ramp_reset.png and ramp_sequence.png. The timing
 below is the bench's (clocks of 1/120 MHz).
 """
 import sys
@@ -20,7 +20,7 @@ REL = [96, 192, 1568, 2944, 3040]   # releases (ramp_rst falls), clocks
 RISE3 = 2912                         # ramp_rst rises after the second full ramp
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 RUNS = Path("build/ramp_waves")
-OUT = Path("docs/plots")
+OUT = Path("doc/plots")
 
 
 def load(corner):

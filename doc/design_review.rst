@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed (R1-R11), again after the first
+channel ran (R12, R13), and the first landing was reviewed with its netlists,
+benches and waveforms (L1-L9). Each finding is listed with its severity, the fix
+or the reason for none, and the run or test that covers it. Figures come from the
+transistor schematics of ip/ through ``signoff sim signoff/pier_slope.toml BENCH
+--corner C`` unless a row names the extracted layout. The four corners are given
+in the order tt / ss_cold / ss_hot / ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - shown by
+   * - R1
+     - Column trips and loads disturb the shared ramp
+     - high
+     - Fixed in two steps. The trip itself moves under 0.001 fC per column (cmp_load, tt), but in the first cut each column's load on the ramp was 4.4 fF higher while its summing node sat far below its trip (the pair's A side in triode under its cascode): 3.75 LSB at tt. (1) The ramp has three times the charge per volt (537 pF, 65 uA); (2) the preamp's input drains sit on NMOS diodes, no cascodes, so the summing node's device stays saturated: the load now moves by 1.6 fF
+     - ramp bench, one live column and 255 replicas tripping mid-span: trip_disturbance_lsb 0.345 / 0.337 / 0.229 / 0.157 at tt / ss_cold / ss_hot / ff_hot (row ramp_disturbance, max 0.5); notes/ramp-column-load.md, notes/preamp-a-triode.md
+   * - R2
+     - Column power over 130 uW with a synchronous counter
+     - high
+     - Synchronous low nibble with ICG-gated upper 12 bits in rtl/counter.sv (doc/logic.md); the routed power is not measured yet
+     - channel_full analog_power_uw 79.0 uW at tt (the plan counted 45: the preamp's diode loads and mirrors and the stage2 reference add about 30), which leaves 51 uW for the counter; power_counter and column_power_uw: pending (counter_flow)
+   * - R3
+     - Off by one; no per-row start
+     - high
+     - clr presets all ones; res = sum(Ds) - sum(Dr) exactly
+     - tests/tb_logic.sv (`make unit`): back-to-back rows without reset, 129 checks, 0 failures; the logic_bench row itself needs the model's edges: pending
+   * - R4
+     - n_sig = 1280 too short for a slope 20% low
+     - high
+     - n_sig = 1344 by default in rtl/sequencer.sv
+     - the model sweep that reaches code 1023 at each corner: pending (model)
+   * - R5
+     - Comparator not recovered when samples 2..M start
+     - high
+     - ramp_rst high 32 clocks; the crossed latch arms only after cmp is seen low in the window
+     - cmp_delay recovery_ns 44.9-59.2 over the corners (row recovery, max 100); channel_m2 at M = 2 (codes_m2)
+   * - R6
+     - Longest hold (M = 16) unmeasured
+     - medium
+     - A-B droop budget 0.25 LSB over 93 us
+     - offset bench droop_lsb_93us 0.015 / 0.016 / 0.013 / 0.023 at tt / ss_cold / ss_hot / ff_hot (row droop); the M = 16 ff_hot record on transistors: pending
+   * - R7
+     - m_log2 5-7 overflows res
+     - medium
+     - m_log2 clamped to 4
+     - tests/tb_logic.sv: a row with m_log2 = 6 runs as M = 16
+   * - R8
+     - Band limit, delay and d collide
+     - high
+     - tau 25-45 ns, delay <= 60 ns, alpha >= 0.4
+     - cmp_delay on the column's load (see L1): tau_ns 34.3 / 32.6 / 42.3 / 35.2, delay_ns 44.9 / 41.7 / 50.1 / 48.7, alpha 0.477-0.482, spread_ns 0.10 / 0.05 / 0.04 / 0.59 with the dark crossing at -3 sigma (rows stage2_tau, decision_delay, alpha, delay_spread)
+   * - R9
+     - d lands short while az1 holds A
+     - medium
+     - az2 released 5 clocks after az1 (AZ2 = 29): with AZ1 + 8 the measured d was 35.1 at tt and 37.1 at ss_hot
+     - channel_m2 d_lsb (row trip_reference, 28-36): see the results table in README.md
+   * - R10
+     - 1/f share sets the M = 4 noise ratio
+     - medium
+     - input pair W=6u L=0.5u (3 um2 of gate, chosen against the ramp-side load swing, notes/preamp-a-triode.md)
+     - noise bench flicker_share 0.147 / 0.154 / 0.158 / 0.138 at tt / ss_cold / ss_hot / ff_hot (plan: at most 0.2); model_noise_ratio: pending (model)
+   * - R11
+     - 128-count benches convert only small steps
+     - low
+     - codes_m2 uses FD steps of 0 to 45 mV (column steps 3.3 to 44.1 mV over the corners)
+     - channel_m2 prints each column's step (step_mv)
+   * - R12
+     - Columns disturb each other through the shared vb2 line (second review, case 1)
+     - high
+     - Fixed: each stage2 mirrors its load from a local diode fed by an NMOS unit on vb2 (now an NMOS line); the antiphase replica load is removed. Before the fix a column tripping 8 counts after the other 255 moved by -3.98 LSB (vb2 dipped 35.5 mV)
+     - cmp_kick kick_shift_lsb 0.023 / 0.019 / 0.022 / 0.025 at tt / ss_cold / ss_hot / ff_hot (row kick_shift, max 0.2); the channel decks' replicas carry whole comparators, second stages included, on the real lines; notes/vb2-kick.md
+   * - R13
+     - Ramp reset after a full-height ramp unchecked at slow corners; vrst impedance open (second review, case 2)
+     - medium
+     - vrst is specified in ip/ramp.sp (<= 100 ohm at DC, >= 10 uF with <= 0.1 ohm ESR at the pad, <= 2 ohm and 3 nH to the switch) and the ramp bench and the channel decks use those worst values
+     - ramp bench reset_residue_lsb over starts after 64-count and full n_sig ramps, every corner (row ramp_restart, max 0.1): 0.0037-0.0113 over the corners; passing the residue to the model: pending (model)
+   * - L1
+     - The comparator benches loaded stage2's output with 3 fF. With the column's real load (wire, ls_down, a cell input) tau and the decision delay missed 45 ns and 60 ns at the hot corners.
+     - high
+     - Every comparator bench (cmp_delay, offset, az_loops, cmp_kick, cmp_load, the ramp and noise benches) loads stage2 with 2 fF of wire, ls_down on vddl and a sg13g2_buf_1 input; cmp_delay measures the delay at the ls_down output. ls_down's first inverter was cut to W 0.6u/0.6u, L 0.45u (its gates were about 10 fF of the output node) with a threshold near 1.2 V. On the new load with the old ls_down, tau read 46.1 ns at tt.
+     - cmp_delay, four corners: tau_ns 34.3 / 32.6 / 42.3 / 35.2, delay_ns 44.9 / 41.7 / 50.1 / 48.7, recovery_ns 53.6 / 48.5 / 63.9 / 60.1 (rows stage2_tau, decision_delay, recovery)
+   * - L2
+     - ramp.span_top_v was computed, not measured, so a wrong d or offset could not move it.
+     - medium
+     - The ramp bench measures the ramp level where a live comparator, whose column fell by 1.0 V after its auto-zero, switches its ls_down output.
+     - ramp bench span_top_v 2.239 / 2.235 / 2.236 / 2.245 V (locked row ramp_span_top); a scratch copy with az2 released 8 clocks later raised d by 3.74 mV and span_top_v by 3.74 mV
+   * - L3
+     - The noise estimate treated the ramp as an ideal source, while its bias mirror is copied 60 times into the ramp current.
+     - medium
+     - The specification's row stays the column-and-comparator figure. The noise bench also prints the ramp generator's part of one result at dark, mid-scale and full scale, labelled as an estimate. Its low-frequency part is row noise that does not average with M, and no row covers it.
+     - noise bench at tt: ramp_dark_uv 24.2, ramp_mid_uv 286.1 (213.6 from 1 kHz), ramp_full_uv 530.9 (370.2 from 1 kHz); notes/ramp-bias-noise.md
+   * - L4
+     - The comparator benches released az2 eight clocks after az1, the sequencer five.
+     - medium
+     - Every comparator bench now runs az1 at 24 and az2 at 29 clocks into the pre-ramp.
+     - offset at tt, nominal devices: offset_mv -2.85 (row offset); cmp_delay off_mv -2.44 at tt
+   * - L5
+     - ls_down's first inverter sat at stage2's auto-zero level and drew 6.8-8.8 uA from vdd during every auto-zero.
+     - medium
+     - A PMOS header driven by az2 turns the first inverter off while stage2 is auto-zeroed (ls_down gains the port az2, and its output reads high then).
+     - cmp_load at tt: ls_i_az_ua 6.8e-8 (ls_down's vdd current in auto-zero)
+   * - L6
+     - The channel decks ran at reltol 1e-3 and were never compared with the sign-off's tolerances.
+     - medium
+     - make tolerance-check ran channel_m2 at tt both ways: every code moved by -1.5 LSB at reltol 1e-4, against the 0.25 LSB allowed. The channel decks now run at the sign-off's reltol, which took about 1.4 times as long.
+     - notes/channel-tolerance-check.md
+   * - L7
+     - stage2_tau read 23.3 ns at the crossing ff, 3.6 V, -20 C with the slow passives, on the 3 fF bench.
+     - medium
+     - Crossings are run after L1 by make crossings.
+     - doc/crossings.md
+   * - L8
+     - The summing node A and stage2's gate g sat on the capacitors' bottom plates while B sat on top plates; stale text in ip/bias.sp and the comparator datasheet.
+     - medium
+     - A, B and g are on the top plates (cap_cmim PLUS) and the driven nodes on the bottom plates. With g on the top plate the kit model's 55 mOhm series resistor changed ngspice's gmin leak path and cmp_delay read a spread of 3.75 ns that tracked the crossing time, so the transient benches that hold floating nodes (cmp_delay, offset) set gmin to 1e-15 S.
+     - cmp_delay spread_ns 0.10 at tt with g on the top plate (3.75 at gmin 1e-12); notes/cmp-delay-gmin.md
+   * - L9
+     - Every bench pixel reset its FD through one 20 kOhm shared by all 256 pixels, so a row after a brighter row started about 8 mV low.
+     - low
+     - Each bench pixel resets from the stiff reset level; the 20 kOhm stays on the signal levels only. The reset gate's charge now partly returns to the stiff source, so a dark pixel's column step reads about -15 mV.
+     - make rows-back-to-back at tt, M = 2: the second row's FD after reset moved 0.047 mV from the first row's, its steps within 0.05 mV of a single row and its codes equal; notes/bench-pixel-stiff-reset.md

@@ -60,8 +60,8 @@ marked "locked" are the specification's; the others are the project's own budget
 | noise (locked) | noise.input_uv | 280-343 uV (an estimate from .noise; bench pixel FD 100 fF: 319 uV at tt with 3 fF, notes/pixel-model-fd.md) | <= 400 | noise, four corners, schematic |
 | kick_shift | cmp_kick.kick_shift_lsb | 0.019-0.025 LSB | <= 0.2 | cmp_kick, four corners, schematic |
 
-Datasheets: docs/comparator.md, docs/ramp.md, docs/logic.md; the review table:
-docs/design-review.md; design failures and their fixes: notes/.
+Datasheets: doc/comparator.md, doc/ramp.md, doc/logic.md; the review table:
+doc/design_review.rst; design failures and their fixes: notes/.
 
 ## Commands
 
@@ -95,4 +95,4 @@ ip/ (one block a file: bias, colsink, ramp, preamp, stage2, comparator, ls_down,
 ls_up; levels above them: column, channel), rtl/ (counter, sequencer, clock gate,
 the co-simulation top), cosim/ (the d_cosim link), benches/ (one deck per bench;
 benches/lib/ the pixel model, the row shell and the replica generator), tests/
-(logic benches), signoff/, docs/, notes/, scripts/ (set-up, plots).
+(logic benches), signoff/, doc/, notes/, scripts/ (set-up, plots).

@@ -55,7 +55,7 @@ over their limits, and a trip disturbance of 3.75 LSB at tt
 | vrst_pad_sag_uv (during a full ramp) | uV | 78.6 | 77.3 | 76.9 | 79.8 | |
 | vrst_pad_return_uv (pad back after the dump) | uV | 1.24 | 1.32 | 1.31 | 1.15 | |
 
-With the preamp's input drains on diodes (docs/comparator.md), each column's load
+With the preamp's input drains on diodes (doc/comparator.md), each column's load
 on the ramp moves by 1.6 fF over its swing (4.4 fF before); the INL and the current
 change still come mostly from that load, not from the source.
 
