@@ -59,6 +59,9 @@ marked "locked" are the specification's; the others are the project's own budget
 | droop | offset.droop_lsb_93us | 0.013-0.023 LSB | <= 0.25 | offset, four corners, schematic |
 | noise (locked) | noise.input_uv | 280-343 uV (an estimate from .noise; bench pixel FD 100 fF: 319 uV at tt with 3 fF, notes/pixel-model-fd.md) | <= 400 | noise, four corners, schematic |
 | kick_shift | cmp_kick.kick_shift_lsb | 0.019-0.025 LSB | <= 0.2 | cmp_kick, four corners, schematic |
+| colsink_margin | colsink.margin_v | 0.314-0.365 V | >= 0.15 | colsink, four corners, schematic |
+| colsink_current | colsink.current_change_pct | 0.063-0.533 % | <= 1 | colsink, four corners, schematic |
+| ls_down_edge | level_shift.down_edge_ns | 1.135 / 1.365 / 1.408 / 0.950 ns (unmet, on signoff/pending) | <= 1 | level_shift, four corners, schematic |
 
 Datasheets: docs/comparator.md, docs/ramp.md, docs/logic.md; the review table:
 docs/design-review.md; design failures and their fixes: notes/.
