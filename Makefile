@@ -14,6 +14,9 @@
 #                 known-answer cases of the row measurement
 #   make synth    counter and sequencer through Yosys (generic cells)
 #   make signoff  `signoff run` on each configuration in signoff/
+#   make crossings  each block's shortest bench at the five crossings of the
+#                 specification's ranges (benches/crossings.toml), outside CI;
+#                 writes doc/crossings.md
 #
 # One compile job per object (JOBS); no host-specific code generation flags.
 
@@ -38,7 +41,7 @@ REPLICA_SRC := ip/column.sp ip/colsink.sp ip/comparator.sp ip/preamp.sp ip/stage
 
 ROW_N := 4
 
-.PHONY: all setup rows replica cosim unit selfcheck reset logic_demo measure_tests synth signoff pending demo test clean
+.PHONY: all setup rows replica cosim unit selfcheck reset logic_demo measure_tests synth signoff crossings pending demo test clean
 all: cosim replica unit
 
 setup:
@@ -118,6 +121,24 @@ signoff: cosim replica
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c || exit 1; \
 	done
+
+# One crossing at a time, two benches at once. signoff sim exits 1 on a
+# missed row, so the loop goes on; scripts/crossings.py fails on a missing figure.
+CROSSINGS := ss_cold_fast_passives ff_hot_low_supply ff_cold_slow_passives ss_cold_wide_gap ss_hot_narrow_gap
+CROSSING_BENCHES := ramp cmp_delay az_loops offset cmp_kick colsink level_shift
+crossings: replica
+	@mkdir -p $(BUILD)/crossings doc
+	@start=$$(date +%s); for c in $(CROSSINGS); do \
+	  echo "== $$c"; \
+	  $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$c --samples 0 -j 2 \
+	    --out $(BUILD)/crossings/$$c > $(BUILD)/crossings/$$c.log 2>&1; \
+	  grep -E "^row .*(missed|failed)|Error" $(BUILD)/crossings/$$c.log; \
+	done; \
+	minutes=$$(( ($$(date +%s) - start + 30) / 60 )); \
+	python3 scripts/crossings.py $(BUILD)/crossings $$minutes > doc/crossings.md.tmp \
+	  && mv doc/crossings.md.tmp doc/crossings.md \
+	  || { mv doc/crossings.md.tmp doc/crossings.md; exit 1; }
+	@echo "doc/crossings.md written"
 
 pending:
 	@echo "== signoff/pending (unmet figures and parts not built yet)"

@@ -79,6 +79,10 @@ do all the set-up and work:
   Icarus, the d_cosim demonstration), `signoff run` on each configuration in
   signoff/, and signoff/pending printed. `.ci/run` calls it.
 
+`make crossings` runs each block's shortest bench at the five crossings of the
+specification's ranges (benches/crossings.toml, outside CI, about 3 minutes) and
+writes doc/crossings.md.
+
 Other targets: `make cosim` (Verilated logic for d_cosim), `make replica` (the
 replica groups' netlist), `make rows` (the channel decks' generated shell),
 `make synth` (Yosys, generic cells).
