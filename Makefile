@@ -14,6 +14,9 @@
 #                 known-answer cases of the row measurement
 #   make synth    counter and sequencer through Yosys (generic cells)
 #   make signoff  `signoff run` on each configuration in signoff/
+#   make crossings  each block's shortest bench at the five crossings of the
+#                 specification's ranges (benches/crossings.toml), outside CI;
+#                 writes doc/crossings.md
 #
 # One compile job per object (JOBS); no host-specific code generation flags.
 
@@ -38,8 +41,8 @@ REPLICA_SRC := ip/column.sp ip/colsink.sp ip/comparator.sp ip/preamp.sp ip/stage
 
 ROW_N := 4
 
-.PHONY: all setup rows replica cosim unit selfcheck reset logic_demo measure_tests synth signoff pending demo test clean
-.PHONY: tolerance-check rows-back-to-back compare_tests
+.PHONY: all setup rows replica cosim unit selfcheck reset logic_demo measure_tests compare_tests synth signoff crossings pending demo test clean
+.PHONY: tolerance-check rows-back-to-back
 all: cosim replica unit
 
 setup:
@@ -69,7 +72,7 @@ $(BUILD)/cosim/channel_logic_n%.so: $(RTL) $(SHIM) Makefile
 	  > $(BUILD)/cosim/build_n$*.log 2>&1 || (tail -30 $(BUILD)/cosim/build_n$*.log; exit 1)
 	cp $(BUILD)/cosim/obj_n$*/channel_logic_n$*.so $@.tmp && mv $@.tmp $@
 
-unit: selfcheck reset logic_demo measure_tests
+unit: selfcheck reset logic_demo measure_tests compare_tests
 
 selfcheck: $(BUILD)/sim/tb_logic.vvp
 	$(VVP) -n $< | tee $(BUILD)/sim/tb_logic.log | tail -6
@@ -122,13 +125,13 @@ signoff: cosim replica
 	done
 
 # Runs outside CI, each recorded in notes/. tolerance-check runs channel_m2 at tt
-# as CI does and at the sign-off's own reltol with trtol 7 (the deck's .option
-# line cut to xtrtol=7), two runs at once, and compares the codes.
+# as CI does (the sign-off's reltol 1e-4, trtol 7) and a copy at reltol 1e-5,
+# two runs at once, and compares the codes.
 TOL := $(BUILD)/tolerance
 tolerance-check: cosim replica
 	@mkdir -p $(BUILD)/bench $(TOL)
-	sed 's/^\.option xtrtol=7 reltol=1e-3$$/.option xtrtol=7/' benches/channel_m2.sp > $(BUILD)/bench/channel_m2_tight.sp
-	@grep -qx '.option xtrtol=7' $(BUILD)/bench/channel_m2_tight.sp || { echo "tolerance-check: no option line to cut"; exit 1; }
+	sed 's/^\.option xtrtol=7$$/.option xtrtol=7 reltol=1e-5/' benches/channel_m2.sp > $(BUILD)/bench/channel_m2_tight.sp
+	@grep -qx '.option xtrtol=7 reltol=1e-5' $(BUILD)/bench/channel_m2_tight.sp || { echo "tolerance-check: no option line to change"; exit 1; }
 	( time $(SIGNOFF) sim signoff/pier_slope.toml channel_m2 --corner tt --out $(TOL)/ci ) > $(TOL)/ci.out 2>&1 & \
 	( time $(SIGNOFF) sim benches/recorded.toml channel_m2_tight --corner tt --out $(TOL)/tight ) > $(TOL)/tight.out 2>&1 & \
 	wait; grep -h "^real" $(TOL)/ci.out $(TOL)/tight.out
@@ -146,6 +149,23 @@ compare_tests:
 	! $$s $$c/codes_ci.log $$c/codes_failed.log 2> /dev/null && \
 	! $$s $$c/codes_ci.log $$c/codes_none.log 2> /dev/null && \
 	echo "compare_tests: pass" || { echo "compare_tests: FAIL"; exit 1; }
+# One crossing at a time, two benches at once. signoff sim exits 1 on a
+# missed row, so the loop goes on; scripts/crossings.py fails on a missing figure.
+CROSSINGS := ss_cold_fast_passives ff_hot_low_supply ff_cold_slow_passives ss_cold_wide_gap ss_hot_narrow_gap
+CROSSING_BENCHES := ramp cmp_delay az_loops offset cmp_kick colsink level_shift
+crossings: replica
+	@mkdir -p $(BUILD)/crossings doc
+	@start=$$(date +%s); for c in $(CROSSINGS); do \
+	  echo "== $$c"; \
+	  $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$c --samples 0 -j 2 \
+	    --out $(BUILD)/crossings/$$c > $(BUILD)/crossings/$$c.log 2>&1; \
+	  grep -E "^row .*(missed|failed)|Error" $(BUILD)/crossings/$$c.log; \
+	done; \
+	minutes=$$(( ($$(date +%s) - start + 30) / 60 )); \
+	python3 scripts/crossings.py $(BUILD)/crossings $$minutes > doc/crossings.md.tmp \
+	  && mv doc/crossings.md.tmp doc/crossings.md \
+	  || { mv doc/crossings.md.tmp doc/crossings.md; exit 1; }
+	@echo "doc/crossings.md written"
 
 pending:
 	@echo "== signoff/pending (unmet figures and parts not built yet)"

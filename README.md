@@ -59,6 +59,9 @@ marked "locked" are the specification's; the others are the project's own budget
 | droop | offset.droop_lsb_93us | 0.013-0.023 LSB | <= 0.25 | offset, four corners, schematic |
 | noise (locked) | noise.input_uv | 280-343 uV (an estimate from .noise; bench pixel FD 100 fF: 319 uV at tt with 3 fF, notes/pixel-model-fd.md) | <= 400 | noise, four corners, schematic |
 | kick_shift | cmp_kick.kick_shift_lsb | 0.019-0.025 LSB | <= 0.2 | cmp_kick, four corners, schematic |
+| colsink_margin | colsink.margin_v | 0.314-0.365 V | >= 0.15 | colsink, four corners, schematic |
+| colsink_current | colsink.current_change_pct | 0.063-0.533 % | <= 1 | colsink, four corners, schematic |
+| ls_down_edge | level_shift.down_edge_ns | 1.135 / 1.365 / 1.408 / 0.950 ns (unmet, on signoff/pending) | <= 1 | level_shift, four corners, schematic |
 
 Datasheets: doc/comparator.md, doc/ramp.md, doc/logic.md; the review table:
 doc/design_review.rst; design failures and their fixes: notes/.
@@ -75,6 +78,10 @@ do all the set-up and work:
 - `make test`: set-up, build, the unit tests (logic self-check and reset test in
   Icarus, the d_cosim demonstration), `signoff run` on each configuration in
   signoff/, and signoff/pending printed. `.ci/run` calls it.
+
+`make crossings` runs each block's shortest bench at the five crossings of the
+specification's ranges (benches/crossings.toml, outside CI, about 3 minutes) and
+writes doc/crossings.md.
 
 Other targets: `make cosim` (Verilated logic for d_cosim), `make replica` (the
 replica groups' netlist), `make rows` (the channel decks' generated shell),
