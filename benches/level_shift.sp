@@ -68,9 +68,6 @@ Xrp rcol fd_n fd_n pix_rst pix_tx vdd 0 pixel_rep mult=255
 Xg rcol ramp rout az1 az2 vbn vbnc vbt vb2 vdd vddl 0 column_rep mult=255
 * the replicas' 255 cell inputs, about 2 fF each
 Crout rout 0 0.5p
-* The replica's ls_down header node floats while az2 is high, and the
-* operating point failed without a path: 1 GOhm gives it one at leakage level.
-Rhd xg.xlsd.hd 0 1g
 
 .save v(vdd) v(vddl) v(rst_l) v(az1_l) v(az2_l) v(ramp_rst) v(az1) v(az2) v(xc.cmp_o) v(out)
 .control
