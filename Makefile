@@ -10,6 +10,7 @@
 #   make cosim    Verilated shared objects for ngspice's d_cosim device:
 #                 build/cosim/channel_logic_n4.so (four live columns)
 #   make rows     rewrite the channel decks' generated shell, benches/lib/row4*.sp
+#   make layout   the comparator core's GDS from layout/comparator.py (build/gds/)
 #   make unit     logic self-check and reset test (Icarus), d_cosim demonstration,
 #                 known-answer cases of the row measurement
 #   make synth    counter and sequencer through Yosys (generic cells)
@@ -38,8 +39,8 @@ REPLICA_SRC := ip/column.sp ip/colsink.sp ip/comparator.sp ip/preamp.sp ip/stage
 
 ROW_N := 4
 
-.PHONY: all setup rows replica cosim unit selfcheck reset logic_demo measure_tests synth signoff pending demo test clean
-all: cosim replica unit
+.PHONY: all setup rows replica cosim layout unit selfcheck reset logic_demo measure_tests synth signoff pending demo test clean
+all: cosim replica layout unit
 
 setup:
 	bash scripts/setup.sh
@@ -49,6 +50,13 @@ cosim: $(COSIM_SO)
 # The channel decks' shared row shell (generated, committed with its generator).
 rows:
 	python3 benches/lib/gen_row.py $(ROW_N) benches/lib/row$(ROW_N)_read.sp > benches/lib/row$(ROW_N).sp
+
+# The comparator core, drawn by a klayout.db script from the kit's PCells.
+PYTHON_EXE ?= python3
+layout: $(BUILD)/gds/comparator.gds
+$(BUILD)/gds/comparator.gds: layout/comparator.py
+	@mkdir -p $(BUILD)/gds
+	$(PYTHON_EXE) layout/comparator.py $@
 
 # The channel decks' replica groups (see ip/channel.sp).
 replica: $(BUILD)/bench/column_rep.sp
@@ -113,7 +121,7 @@ synth:
 # `signoff run` whole on each configuration; its last line is the verdict
 # (only SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0 with every failure
 # on signoff/pending).
-signoff: cosim replica
+signoff: cosim replica layout
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c || exit 1; \

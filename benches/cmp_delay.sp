@@ -37,6 +37,7 @@
 .param t1={tpe+32*tc} t1e={t1+64*tc} ttx={t1e+32*tc} t2={ttx+240*tc}
 .param t2e={t2+1344*tc} t3={t2e+32*tc} t3e={t3+1120*tc} tend={t3e+32*tc}
 .param tf=40n tff=60n
+.include $ROOT/ip/bias.sp
 Vdd vdd 0 {vdd}
 Iref vdd iref 1u
 XB iref vbn vbnc vbp vbpc vbt vb2 vdd 0 bias

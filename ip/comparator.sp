@@ -12,7 +12,4 @@ XCB1 b vss cap_cmim w=8u l=8u
 XCB2 b vss cap_cmim w=8u l=8u
 XPRE a b pout az1 vbt vdd vss preamp
 XST2 pout out az2 vb2 vdd vss stage2
-* estimated wire loads (plain C): A and B runs in the cap array
-Cw_a a vss 2f
-Cw_b b vss 2f
 .ends comparator

@@ -73,8 +73,4 @@ XMCL vdd vc2 out vss sg13_hv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 * their charge and leakage match
 XSA a az1 out vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XSB b az1 ob vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-* estimated wire loads (plain C)
-Cw_out out vss 2f
-Cw_t t vss 1f
-Cw_pm pm vss 1f
 .ends preamp

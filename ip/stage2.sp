@@ -35,8 +35,4 @@ XM2R lb lb vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 XM2S lb vb2 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 * auto-zero switch, minimum size: its channel charge lands on g
 XS2 g az2 out vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-* estimated wire loads (plain C)
-Cw_out out vss 2f
-Cw_g g vss 0.5f
-Cw_lb lb vss 0.5f
 .ends stage2
