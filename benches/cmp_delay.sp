@@ -12,6 +12,10 @@ cmp_delay: decision delay, its spread over the pixel range, recovery, stage2's t
 * real leakage, so gmin is lowered for the transient and restored for the .ac.
 .option gmin=1e-15
 
+* bias and ls_down are not cells of the drawn comparator's configuration
+.include $ROOT/ip/bias.sp
+.include $ROOT/ip/ls_down.sp
+
 * supplies and bias
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
