@@ -8,11 +8,13 @@ operating point whatever its pixel level; a bit-wise-inversion counter subtracts
 reset samples from M signal samples. Analog runs on sg13_hv devices at 3.0-3.6 V,
 logic on 1.08-1.32 V, from -20 to 85 C.
 
-This is a first cut: every analog block is hand-written transistors, the logic is
-synthesisable SystemVerilog run live in ngspice through d_cosim and Verilator, and
-the whole channel converts at the typical corner. Nothing is drawn yet, and the
-real-number model, the counter's routed flow and the planted faults are not built
-(signoff/pending lists each).
+Every analog block is hand-written transistors, the logic is synthesisable
+SystemVerilog run live in ngspice through d_cosim and Verilator, and the whole
+channel converts at every corner. The comparator core (preamp, stage2 and their
+capacitors) is drawn by layout/comparator.py (82.3 x 71.2 um, 5864 um2,
+doc/plots/comparator_layout.png) and every bench of it simulates its extracted
+netlist. The real-number model, the counter's routed flow and two of the four
+planted faults are not built (signoff/pending lists each).
 
 ## Block diagram
 
@@ -32,36 +34,45 @@ real-number model, the counter's routed flow and the planted faults are not buil
 
 ## Results
 
-Each figure is from the named bench run on the transistor schematics of ip/
-(sg13_hv devices, cap_cmim, junction areas, estimated wire loads), by
-`signoff sim signoff/pier_slope.toml BENCH --corner C` in this checkout; none comes
-from the model (not built) or from an extracted layout (nothing is drawn). Rows
-marked "locked" are the specification's; the others are the project's own budgets.
-`signoff run` repeats all of them at every corner; its last line is the verdict.
+Each figure is from the named bench, run by `signoff sim signoff/pier_slope.toml
+BENCH --corner C` during this round of work. The comparator benches simulate the
+drawn core's extracted netlist (capacitance only) where the run says "extracted",
+and every other block is the transistor schematic of ip/ (sg13_hv devices,
+cap_cmim, junction areas, estimated wire loads). Nothing comes from the model,
+which is not built. Rows marked "locked" are the specification's, the others the
+project's own budgets. Figures that this round did not rerun on the present circuit
+are marked "earlier" and are repeated by `signoff run`, whose last line is the
+verdict. The crossings of every block are in doc/crossings.md.
 
 | row | figure | value | limit | run |
 |---|---|---|---|---|
-| codes_m2 (locked) | channel_m2.code_error_lsb | 0.42 / 0.73 / 0.31 / 0.52 LSB at tt / ss_cold / ss_hot / ff_hot | <= 2 | channel_m2, four corners, schematic, logic live |
-| codes_full (locked) | channel_full.code_error_lsb | 0.72 LSB (column steps 2, 330, 660 and 997 mV) | <= 2 | channel_full, tt, schematic, logic live |
-| power_analog (locked) | channel_full.analog_power_uw | 79.0 uW (78.0 per column, 0.96 shared / 256) | <= 130 (with the counter) | channel_full, tt, schematic |
-| trip_reference | channel_m2.d_lsb | 33.2 / 32.2 / 33.4 / 34.3 LSB | 28-36 | channel_m2, four corners, schematic, logic live |
-| ramp_inl (locked) | ramp.inl_mv | 0.086-0.115 mV | <= 0.5 | ramp, four corners, schematic |
-| ramp_current (locked) | ramp.current_change_pct | 0.079-0.103 % | <= 0.4 | ramp, four corners, schematic |
-| ramp_span_top (locked) | ramp.span_top_v | 2.239 V | <= 2.3 | ramp, four corners, schematic |
+| codes_m2 (locked) | channel_m2.code_error_lsb | 0.74 LSB at tt | <= 2 | channel_m2, tt, schematic comparator, logic live |
+| trip_reference | channel_m2.d_lsb | 31.2 LSB at tt | 28-36 | channel_m2, tt, schematic comparator, logic live |
+| codes_full (locked) | channel_full.code_error_lsb | 0.81 LSB | <= 2 | channel_full, tt, schematic, earlier ls_down |
+| power_analog (locked) | channel_full.analog_power_uw | 75.4 uW | <= 130 (with the counter) | channel_full, tt, schematic, earlier ls_down |
+| ramp_inl (locked) | ramp.inl_mv | 0.087-0.112 mV | <= 0.5 | ramp, four corners, schematic |
+| ramp_current (locked) | ramp.current_change_pct | 0.083-0.095 % | <= 0.4 | ramp, four corners, schematic |
+| ramp_span_top (locked) | ramp.span_top_v | 2.235-2.245 V, measured at a live comparator's trip | <= 2.3 | ramp, four corners, schematic |
 | ramp_restart | ramp.reset_residue_lsb | 0.004-0.011 LSB | <= 0.1 | ramp, four corners, schematic |
-| ramp_disturbance | ramp.trip_disturbance_lsb | 0.16-0.35 LSB | <= 0.5 | ramp, four corners, schematic (255 replicas tripping mid-span) |
-| delay_spread (locked) | cmp_delay.spread_ns | 0.10-0.67 ns | <= 1.5 | cmp_delay, four corners, schematic (the row asks for the extracted layout: not drawn) |
-| decision_delay | cmp_delay.delay_ns | 38.0-46.1 ns | <= 60 | cmp_delay, four corners, schematic |
-| stage2_tau | cmp_delay.tau_ns | 27.5-36.0 ns | 25-45 | cmp_delay, four corners, schematic |
-| pm_preamp (locked) | az_loops.pm_preamp_deg | 90.3-94.6 deg | >= 60 | az_loops, four corners, schematic |
-| pm_stage2 (locked) | az_loops.pm_stage2_deg | 96.1-99.4 deg | >= 60 | az_loops, four corners, schematic |
-| offset (locked) | offset.offset_mv | \|mean\| + 3 sigma 3.93 mV (30 fixed-seed samples, tt); -2.7 to -4.7 mV with nominal devices at the four corners | \|mean\| + 3 sigma <= 8 | offset: the samples from `signoff run` in a clean clone (.ci/run), the nominal values from `--samples 0` |
-| droop | offset.droop_lsb_93us | 0.013-0.023 LSB | <= 0.25 | offset, four corners, schematic |
-| noise (locked) | noise.input_uv | 280-343 uV (an estimate from .noise; bench pixel FD 100 fF: 319 uV at tt with 3 fF, notes/pixel-model-fd.md) | <= 400 | noise, four corners, schematic |
-| kick_shift | cmp_kick.kick_shift_lsb | 0.019-0.025 LSB | <= 0.2 | cmp_kick, four corners, schematic |
-| colsink_margin | colsink.margin_v | 0.314-0.365 V | >= 0.15 | colsink, four corners, schematic |
-| colsink_current | colsink.current_change_pct | 0.063-0.533 % | <= 1 | colsink, four corners, schematic |
-| ls_down_edge | level_shift.down_edge_ns | 1.135 / 1.365 / 1.408 / 0.950 ns (unmet, on signoff/pending) | <= 1 | level_shift, four corners, schematic |
+| ramp_disturbance | ramp.trip_disturbance_lsb | 0.16-0.35 LSB | <= 0.5 | ramp, four corners, schematic |
+| delay_spread (locked) | cmp_delay.spread_ns | 0.03 / 0.11 / 0.75 ns at tt / ss_hot / ff_hot | <= 1.5 | cmp_delay, extracted core |
+| decision_delay | cmp_delay.delay_ns | 52.2 / 58.8 / 57.1 ns at tt / ss_hot / ff_hot | <= 60 | cmp_delay, extracted core, at the ls_down output |
+| recovery | cmp_delay.recovery_ns | 76.7 / 93.7 / 85.0 ns | <= 100 | cmp_delay, extracted core |
+| stage2_tau | cmp_delay.tau_ns | 28.8 / 35.6 / 29.6 ns | 25-45 | cmp_delay, extracted core, column load |
+| alpha | cmp_delay.alpha_ramp | 0.402 / 0.408 / 0.393 (unmet at ff_hot, on signoff/pending) | >= 0.4 | cmp_delay, extracted core |
+| pm_preamp (locked) | az_loops.pm_preamp_deg | 92.3 deg at tt | >= 60 | az_loops, tt, schematic, column load |
+| pm_stage2 (locked) | az_loops.pm_stage2_deg | 96.4 deg at tt | >= 60 | az_loops, tt, schematic, column load |
+| offset (locked) | offset.offset_mv | -2.85 mV at tt with nominal devices; 30 fixed-seed samples at tt, ss_cold and ff_hot in `signoff run` | \|mean\| + 3 sigma <= 8 | offset, schematic, column load |
+| droop | offset.droop_lsb_93us | 0.023 LSB at tt | <= 0.25 | offset, tt, schematic |
+| noise (locked) | noise.input_uv | 282 / 257 / 309 / 317 uV (an estimate from .noise); the ramp generator adds 24 uV at dark, 286 at mid-scale and 531 at full scale at tt (estimates, from 10 Hz) | <= 400 | noise, four corners, schematic |
+| kick_shift | cmp_kick.kick_shift_lsb | 0.020 LSB at tt | <= 0.2 | cmp_kick, tt, schematic |
+| colsink_margin | colsink.margin_v | 0.36 V at tt | >= 0.15 | colsink, tt, schematic |
+| colsink_current | colsink.current_change_pct | 0.17 % at tt | <= 1 | colsink, tt, schematic |
+| ls_down_edge | level_shift.down_edge_ns | 0.15 / 0.24 ns at tt / ss_hot | <= 1 | level_shift, schematic |
+
+The drawn core is judged alone by `signoff run signoff/comparator.toml`: DRC clean,
+LVS match (28 devices, 9 ports) and delay_spread at the four corners on its
+extracted netlist.
 
 Datasheets: doc/comparator.md, doc/ramp.md, doc/logic.md; the review table:
 doc/design_review.rst; design failures and their fixes: notes/.
