@@ -16,7 +16,7 @@ triode there). At ff_cold_slow_passives (vddl 1.32 V) the same edge came with
 mid at 0.60-0.49 V and took 0.90 ns. One inverter on vdd does not give enough
 gain ahead of the vddl stage for stage2's band-limited edge.
 
-Fix: open (for the lead). More gain on vdd ahead of the vddl stage (a second
-inverter on vdd, or a wider first-stage NMOS) would move the second stage's
-window to where mid falls fast. The row ls_down_edge in signoff/pier_slope.toml
-holds it, and signoff/pending lists it until it is met.
+Fix: two inverters on vdd (W 1u/0.5u and 2u/1u, L 0.45u) between the first
+inverter and the vddl stage, so the vddl stage sees a square edge. level_shift read
+0.151 ns at tt and 0.237 ns at ss_hot afterwards, and 0.103-0.262 ns at the five
+crossings (make crossings).
