@@ -76,8 +76,9 @@ with these worst figures over the corners: codes_m2 0.94 LSB, codes_full 0.54 LS
 power_analog 75.8 uW, delay_spread 0.75 ns, decision_delay 58.8 ns, recovery
 93.7 ns, stage2_tau 27.4 ns (the low side), alpha 0.393 (unmet), noise 356 uV,
 pm_preamp 87.2 deg, pm_stage2 95.9 deg, droop 0.010 LSB, kick_shift 0.035 LSB,
-span top 2.246 V, ls_down_edge 0.265 ns, offset |mean| + 3 sigma within 1.8 /
-2.9 / 1.7 mV of zero at tt / ss_cold / ff_hot (30 fixed-seed samples each).
+span top 2.246 V, ls_down_edge 0.265 ns. The offset's mean +- 3 sigma over 30
+fixed-seed samples spans -1.77 to -0.62 mV at tt, -2.87 to -2.06 mV at ss_cold
+and 0.06 to 1.64 mV at ff_hot.
 
 The drawn core is judged alone by `signoff run signoff/comparator.toml`: DRC clean,
 LVS match (28 devices, 9 ports) and delay_spread at the four corners on its
