@@ -8,6 +8,8 @@ prints `case_result = pass` or `fail`. Run from the project root with
 """
 from pathlib import Path
 
+from gen_row_measure_cases import check_lines
+
 OUT = Path(__file__).resolve().parent / "cases"
 S = 0.1171875e6          # ramp slope, V/s (1 LSB per 8.33 ns clock)
 LSB = 0.9765625e-3
@@ -33,16 +35,8 @@ def pre_ramp():
 
 
 def checks(w, expect):
-    w(".control")
-    w("let ok = 1")
-    for name, (value, tol) in expect.items():
-        w("if abs(%s - (%r)) gt %r" % (name, value, tol))
-        w('  echo "case check: %s = $&%s, expected %r +- %r"' % (name, name, value, tol))
-        w("  let ok = 0")
-        w("end")
-    w('if ok gt 0.5\n  echo "case_result = pass"\nelse\n  echo "case_result = fail"\nend')
-    w(".endc")
-    w(".end")
+    for line in check_lines(expect):
+        w(line)
 
 
 def delay_case(name, about, delays2, delays1, recs, off_mv, missing=None, expect=None):

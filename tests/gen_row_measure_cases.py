@@ -17,6 +17,19 @@ LSB = 1.0 / 1024
 OUT = Path(__file__).resolve().parent / "cases"
 
 
+def check_lines(expect):
+    """Closing .control block: each figure against (value, tolerance), then the verdict."""
+    w = [".control", "let ok = 1"]
+    for fig, (val, tol) in expect.items():
+        w.append("if abs(%s - (%r)) gt %r" % (fig, val, tol))
+        w.append("  echo \"case check: %s = $&%s, expected %r +- %r\"" % (fig, fig, val, tol))
+        w.append("  let ok = 0")
+        w.append("end")
+    w += ["if ok gt 0.5", "  echo \"case_result = pass\"", "else", "  echo \"case_result = fail\"",
+          "end", ".endc", ".end"]
+    return w
+
+
 def deck(name, about, res, steps_mv, windows=(1e-6, 2e-6, 3e-6, 5e-6), d_counts=33,
          rising_outs=(True, True, True, True), expect=None):
     """res: four results; steps_mv: column steps (reset minus signal, mV).
@@ -60,20 +73,7 @@ def deck(name, about, res, steps_mv, windows=(1e-6, 2e-6, 3e-6, 5e-6), d_counts=
     a(".endc")
     a(".include benches/lib/row4_read.sp")
     a(".include benches/lib/row_measure.sp")
-    a(".control")
-    a("let ok = 1")
-    for fig, (val, tol) in expect.items():
-        a("if abs(%s - (%r)) gt %r" % (fig, val, tol))
-        a("  echo \"case check: %s = $&%s, expected %r +- %r\"" % (fig, fig, val, tol))
-        a("  let ok = 0")
-        a("end")
-    a("if ok gt 0.5")
-    a("  echo \"case_result = pass\"")
-    a("else")
-    a("  echo \"case_result = fail\"")
-    a("end")
-    a(".endc")
-    a(".end")
+    w += check_lines(expect)
     (OUT / ("row_measure_%s.sp" % name)).write_text("\n".join(w) + "\n")
 
 
