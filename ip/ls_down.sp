@@ -15,6 +15,7 @@ XM1P mid in hd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.24p ad=0.24p ps=2u pd=2
 XM1N mid in vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
 
 * stages 2 and 3 on vdd, gain for stage2's slow edge
+* small first, so stage 1 sees a light load; stage 3 drives stage 4's 5 um2 of gate
 XM2P mid2 mid vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XM2N mid2 mid vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XM3P mid3 mid2 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u

@@ -12,12 +12,12 @@
 .subckt stage2 in out az2 vb2 vdd vss
 * hold cap: two 8x8 um units (~195 fF); the az2 switch's charge and any
 * leakage at g move g by Q/C, and g error divides by the preamp gain
-* (~12) and alpha (~0.48) back to the ramp; g on the top plates, in on the bottom
+* (~12) and alpha (0.39-0.48) back to the ramp; g on the top plates, in on the bottom
 XCH1 g in cap_cmim w=8u l=8u
 XCH2 g in cap_cmim w=8u l=8u
 * gain device: W/L = 1 at 2 uA; L=0.8u sets ro (the output resistance,
-* ~2.5 MOhm with the load): gain ~50, and with the ~14 fF on out (drains,
-* wire, the level shifter) tau 29.0 ns at tt, 36.0 ns at ss_hot (cmp_delay);
+* ~2.5 MOhm with the load): gain ~50, and with the drains, the wire and the
+* level shifter's input on out, tau 27-36 ns over the corners (cmp_delay);
 * small W keeps the Miller load on the preamp small
 XM2N out g vss vss sg13_hv_nmos w=0.8u l=0.8u ng=1 as=0.32p ad=0.32p ps=2.4u pd=2.4u
 * load: 2 uA, a PMOS of two units (W=4u L=2u) on a local gate lb, mirrored

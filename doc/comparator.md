@@ -15,11 +15,13 @@ az1 and az2 are 0/vdd levels, high = auto-zero. vbt is the bias block's PMOS uni
 line (W=4u L=2u at 1 uA); vb2 its NMOS unit line (W=2u L=2u at 1 uA), which sets
 the current of each stage2's own load reference.
 
-All figures below come from the transistor schematics (sg13_hv devices, cap_cmim,
+The figures below come from the transistor schematics (sg13_hv devices, cap_cmim,
 junction areas on every MOS, estimated wire loads as plain C), one run per bench
-and corner (`make` in this folder: benches cmp_delay, az_loops, offset; `make
-offset_mc` for the 30-sample mismatch run). Nothing here comes from the model or
-from a layout (the core is not drawn yet).
+and corner through `signoff sim signoff/pier_slope.toml BENCH --corner C`, made
+before the benches carried the column's load and before the core was drawn. The
+core is now drawn (layout/comparator.py), and the figures on its extracted
+netlist with the column's load are in the README's results table. Nothing here
+comes from the model.
 
 ## How it works
 

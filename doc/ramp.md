@@ -13,7 +13,7 @@ junction areas on every MOS, 1 pF estimated wire load), bench `ramp`
 The ramp's load is one live comparator and the other 255 columns as one replica
 group (comparator_rep mult=255) that auto-zeroes in the first reset and trips
 past the span top in the first full ramp and mid-span in the second. Nothing here
-comes from the model or from a layout (the block is not drawn).
+comes from the model or from a layout (the ramp block is not drawn).
 
 ## Sizes
 
