@@ -38,7 +38,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 COSIM_SO := $(foreach n,$(COSIM_N),$(BUILD)/cosim/channel_logic_n$(n).so)
 
-REPLICA_SRC := ip/column.sp ip/colsink.sp ip/comparator.sp ip/preamp.sp ip/stage2.sp ip/ls_down.sp benches/lib/pixel.sp
+REPLICA_SRC := ip/column.sp ip/colsink.sp $(BUILD)/extracted/comparator.spice ip/ls_down.sp benches/lib/pixel.sp
 
 ROW_N := 4
 
@@ -63,8 +63,12 @@ $(BUILD)/gds/comparator.gds: layout/comparator.py
 	@mkdir -p $(BUILD)/gds
 	$(PYTHON_EXE) layout/comparator.py $@
 
-# The channel decks' replica groups (see ip/channel.sp).
+# The channel decks' replica groups (see ip/channel.sp), with the comparator's
+# extracted layout, as the live columns have it.
 replica: $(BUILD)/bench/column_rep.sp
+$(BUILD)/extracted/comparator.spice: $(BUILD)/gds/comparator.gds signoff/pier_slope.toml
+	$(SIGNOFF) extract signoff/pier_slope.toml comparator
+	@test -s $@
 $(BUILD)/bench/column_rep.sp: benches/lib/gen_replica.py $(REPLICA_SRC)
 	@mkdir -p $(BUILD)/bench
 	python3 benches/lib/gen_replica.py $@ $(REPLICA_SRC)

@@ -34,15 +34,15 @@ DEVICE = {
 }
 
 # rows, left to right: a device name, a gap (um), or a matched group
-PMOS_ROW = ["XMVP", 1.0, "XMT", 1.0, "XMTC", 3.5, "pair", 3.5, "XM8", 1.0, "XM7", 1.0,
+PMOS_ROW = ["XMVP", 1.0, "XMT", 1.0, "XMTC", 8.5, "pair", 8.5, "XM8", 1.0, "XM7", 1.0,
             "XM2R", 1.0, "XM2P"]
 NMOS_ROW = ["XMVN", 1.0, "XMVN2", 1.0, "XMCL", 1.0, "XM5", 1.0, "XSA", 1.0, "loads",
             1.0, "XSB", 1.0, "XM4", 1.0, "XM6", 1.0, "XS2", 1.0, "XM2N", 1.0, "XM2S"]
 
-# channel tracks (Metal2), top to bottom, with empty slots beside the high-impedance
-# nets; the pair's nets sit above pout and g, whose leads come down over the pair
-TRACKS = ["vdd", "vbt", "t0", "vc2", "", "a", "", "t", "da", "ob", "", "b", "", "pm", "lb",
-          "vcas", "pout", "", "g", "", "vb2", "az1", "az2", "out"]
+# channel tracks (Metal2), top to bottom; a and b first, so that their gate stubs are
+# short beside the pair's drain and tail stubs, with empty slots beside them
+TRACKS = ["a", "", "b", "", "vdd", "vbt", "t0", "vc2", "t", "da", "ob", "pm", "lb", "vcas",
+          "pout", "", "g", "", "vb2", "az1", "az2", "out"]
 
 # unit capacitor array, one core row A B G G B A in a ring of dummies: (column, row) ->
 # top plate, bottom plate. The row is mirror-symmetric, so b sees the ramp and the column
@@ -322,9 +322,12 @@ for (c1, r1), (c2, r2), dummies in links:
     if dummies:
         square("tv1", xm, ym, 0.42)
 
-# top plates: TopMetal2 leads down to TopMetal1 bars below the array
-bar_y = {"b": ay - 3.5, "a": ay - 7.5, "g": ay - 11.5}
-# the two g leads run close together so that g's bar stays clear of the a and b drops
+# top plates: TopMetal2 leads down to TopMetal2 bars below the array, g's nearest, so
+# that no lead crosses another net's bar; the drops come down in the lanes beside the
+# pair, a and b alike nearest it, g and pout 5.5 um further out
+x_edge = ax + (COLS - 1) * PITCH + UNIT + 1.5
+bar_y = {"g": ay - 3.5, "b": ay - 7.5, "a": ay - 11.5}
+drop = {"a": centre - 5.5, "b": centre + 5.5, "g": centre + 11.0}
 ends = {}
 for (c, r), (net, _) in CORE.items():
     x, y = unit_centre(c, r)
@@ -332,16 +335,13 @@ for (c, r), (net, _) in CORE.items():
         x += 2.5 if c < COLS / 2 else -2.5
     square("tv2", x, y, 0.9)
     box("tm2", x - 1.0, bar_y[net] - 1.0, x + 1.0, y + 1.0)
-    ends.setdefault(net, set()).add(x)
-for net, xs in ends.items():
-    for x in xs:
-        square("tv2", x, bar_y[net], 0.9)
-    box("tm1", min(xs) - 1.0, bar_y[net] - 1.0, max(xs) + 1.0, bar_y[net] + 1.0)
-drop = {"a": centre - 6.0, "b": centre + 6.0, "g": centre}
+    ends.setdefault(net, []).append(x)
 for net, x in drop.items():
     y = bar_y[net]
-    if net == "g":
-        box("tm1", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+    xs = ends[net] + [x]
+    box("tm2", min(xs) - 1.0, y - 1.0, max(xs) + 1.0, y + 1.0)
+    square("tv2", x, y, 0.9)
+    box("tm1", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
     square("tv1", x, y, 0.42)
     square("m5", x, y, 0.66)
     square("v4", x, y, 0.19)
@@ -350,13 +350,13 @@ for net, x in drop.items():
 # bottom plates: Metal4 under the units
 x3, y1 = unit_centre(3, 1)
 x4, _ = unit_centre(4, 1)
-box("m4", x3 - 2.0, y1 - 0.5, x4 + 2.0, y1 + 0.5)
-box("m4", x4 - 3.0, y1 + 0.5, x4 - 2.0, track_y["pout"])
-lead_stack("pout", x4 - 2.5, ay)
+xp = centre - 11.0
+box("m4", xp - 0.5, y1 - 0.5, x4 + 2.0, y1 + 0.5)
+box("m4", xp - 0.5, track_y["pout"], xp + 0.5, y1 + 0.5)
+lead_stack("pout", xp, ay)
 xr, _ = unit_centre(1, 1)
 box("m4", ax - 1.5, y1 - 0.5, xr + 2.0, y1 + 0.5)
 xc, _ = unit_centre(6, 1)
-x_edge = ax + (COLS - 1) * PITCH + UNIT + 1.5
 box("m4", xc - 2.0, y1 - 0.5, x_edge, y1 + 0.5)
 for x in (xr, x3, x4, xc):
     for k in range(-1, 2):
