@@ -81,7 +81,7 @@ in the order tt / ss_cold / ss_hot / ff_hot.
    * - R13
      - Ramp reset after a full-height ramp unchecked at slow corners; vrst impedance open (second review, case 2)
      - medium
-     - vrst is specified in ip/ramp.sp (<= 100 ohm at DC, >= 10 uF with <= 0.1 ohm ESR at the pad, <= 2 ohm and 3 nH to the switch) and the ramp bench and the channel decks use those worst values
+     - vrst is specified in the ramp datasheet, section vrst specification (<= 100 ohm at DC, >= 10 uF with <= 0.1 ohm ESR at the pad, <= 2 ohm and 3 nH to the switch) and the ramp bench and the channel decks use those worst values
      - ramp bench reset_residue_lsb over starts after 64-count and full n_sig ramps, every corner (row ramp_restart, max 0.1): 0.0037-0.0113 over the corners; passing the residue to the model: pending (model)
    * - L1
      - The comparator benches loaded stage2's output with 3 fF. With the column's real load (wire, ls_down, a cell input) tau and the decision delay missed 45 ns and 60 ns at the hot corners.

@@ -3,7 +3,8 @@
 Shared by the 256 columns. A cascoded PMOS current source, mirrored from the bias
 lines vbp and vbpc, charges a cap_cmim integrator; an NMOS switch driven by
 ramp_rst (high = reset) holds the ramp line at vrst between ramps. The source is
-never switched off: during reset its current flows through the switch into vrst.
+never switched off: during reset its current flows through the switch into vrst,
+so no start-up transient reaches the ramp when the switch opens.
 
 Ports, in order: `ramp vrst ramp_rst vbp vbpc vdd vss`.
 
@@ -55,6 +56,9 @@ over their limits, and a trip disturbance of 3.75 LSB at tt
 | vrst_pad_sag_uv (during a full ramp) | uV | 78.6 | 77.3 | 76.9 | 79.8 | |
 | vrst_pad_return_uv (pad back after the dump) | uV | 1.24 | 1.32 | 1.31 | 1.15 | |
 
+A current that changes linearly over the span gives an INL of (dI/I) x 1.0 V / 8,
+so the 0.5 mV INL limit and the 0.4% current-change limit are one requirement.
+
 With the preamp's input drains on diodes (doc/comparator.md), each column's load
 on the ramp moves by 1.6 fF over its swing (4.4 fF before); the INL and the current
 change still come mostly from that load, not from the source.
@@ -77,9 +81,9 @@ vectors in double precision.
 | level | 1.20 V nominal; span top = vrst + 32 LSB + 1.0 V <= 2.3 V needs vrst <= 1.268 V at the ramp line |
 | current | sinks the ramp current on average at all times (64-66 uA over the corners, 75 uA allowed), plus the reset dump: up to 840 pC in a few tens of ns after a full ramp |
 | decoupling | external ceramic capacitor, at least 10 uF effective at 1.2 V, at the vrst pad to the analog ground (ESR <= 0.1 ohm) |
-| source impedance | the reference behind the capacitor: <= 100 ohm at DC; no bandwidth asked of it |
-| path | pad to the reset switch (bond wire, on-chip metal): <= 2 ohm and <= 3 nH |
-| on-chip | no cap_cmim on vrst is needed |
+| source impedance | the reference behind the capacitor: <= 100 ohm at DC; no bandwidth asked of it, so a buffer or a filtered divider will do. Its drop (at most 7.5 mV at 75 uA) is a fixed offset of vrst |
+| path | pad to the reset switch (bond wire, on-chip metal): <= 2 ohm and <= 3 nH, so that switch and path stay within the 130 ohm reset path |
+| on-chip | no cap_cmim on vrst is needed, because the external capacitor is the reservoir and the switch overdamps the path |
 
 Why this holds successive starts within 0.1 LSB: the source runs through every
 reset, so all of its charge ends in vrst and the mean current into vrst is the ramp

@@ -1,11 +1,12 @@
 # Ramp: the columns' load changes with the image
 
-Seen: the ramp bench with its placeholder load (one linear 18 pF capacitor)
-gave an INL of 0.005 mV. With one live comparator and 255 replicas on the ramp
-(replicas at 0.53 V through the first full ramp, so no trip in its span; at
-1.2 V through the second, so all trip at its middle), the bench gave, over the
-four corners, ramp_inl 0.71-1.11 mV (limit 0.5), ramp_current 0.50-0.61% (limit
-0.4) and at tt a trip disturbance of 3.75 LSB at the span top (budget 0.5).
+Seen: the ramp bench with its placeholder load (one linear 18 pF capacitor) gave
+an INL of 0.005 mV, and the current changed by 0.01% over the span. With one
+live comparator and 255 replicas on the ramp (replicas at 0.53 V through the
+first full ramp, so no trip in its span; at 1.2 V through the second, so all
+trip at its middle), the bench gave, over the four corners, ramp_inl 0.71-1.11
+mV (limit 0.5), ramp_current 0.50-0.61% (limit 0.4) and at tt a trip disturbance
+of 3.75 LSB at the span top (budget 0.5).
 
 Cause: a scratch run of three comparators on an ideal ramp with an ammeter each
 (column steps 0, 0.5 and 1.17 V) read each column's ramp-side capacitance as the
@@ -21,8 +22,9 @@ than 0.01 fC (cmp_load), as the plan's budget asked; the plan had not counted
 the load before the trip.
 
 Attempt 1 (this change): three times the ramp's charge per volt (60 source
-units, about 65 uA; integrator 143 x 50 um x 50 um, 537 pF; reset switch
-W = 180 um). Bench ramp at tt: ramp_inl 0.24 mV, ramp_current 0.19%,
+units, about 65 uA; integrator 143 x 50 um x 50 um, 537 pF; reset switch W = 180
+um, three times the first cut's W/L = 60/0.45, which measured 46 ohm at ss_cold
+and 69 ohm at ss_hot). Bench ramp at tt: ramp_inl 0.24 mV, ramp_current 0.19%,
 trip_disturbance_lsb 1.25, reset_residue_lsb 0.021, slope 117.5 V/ms. The two
 locked rows are met; the disturbance stays over its 0.5 LSB budget (pending).
 
