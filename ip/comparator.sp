@@ -1,11 +1,5 @@
-* pier-slope: comparator core (per column)
-* preamp + stage2 + the summing-node caps. Cr (ramp to A) and Cp (column
-* to A) are equal units, so a trip happens when the ramp's rise equals
-* the column's fall; B holds Cb = Cr + Cp (two units) to vss, matching
-* A's charge injection, kT/C and leakage. out goes high when the ramp has
-* crossed.
 .subckt comparator ramp col out az1 az2 vbt vb2 vdd vss
-* unit caps 8x8 um (~97 fF each), each a separate instance (own mismatch)
+* unit caps 8x8 um (~97 fF), one instance each for its own mismatch
 XCR a ramp cap_cmim w=8u l=8u
 XCP a col cap_cmim w=8u l=8u
 XCB1 b vss cap_cmim w=8u l=8u

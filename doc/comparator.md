@@ -26,17 +26,20 @@ comes from the model.
 ## How it works
 
 - Auto-zero: az1 ties A to the preamp output and B to the B-side mirror diode, so
-  the pair's offset is stored on A - B. az2 ties the stage2 gate to its drain; the
-  hold cap stores the preamp's output level, including its residual offset and the
-  charge of the az1 release (in the benches of this datasheet az2 falls 8 clocks
-  after az1; the sequencer releases it 5 clocks after, for d = 32 as measured). The trip reference d is
-  the ramp level at the az2 release.
+  both inputs sit at one NMOS Vgs (about 0.9 V) and the pair's offset is stored on
+  A - B. az2 ties the stage2 gate to its drain; the hold cap stores the preamp's
+  output level, including its residual offset and the charge of the az1 release
+  (in the benches of this datasheet az2 falls 8 clocks after az1; the sequencer
+  releases it 5 clocks after, for d = 32 as measured). The trip reference d is the
+  ramp level at the az2 release.
 - Preamp: each input drain sits on its own NMOS diode (no cascodes), so the
   summing node's device stays saturated however far below its trip A sits, and
   its drain moves little at a trip. B's diode is mirrored 7/8 into the output as
   a sink, A's through two 1:1 mirrors as a source, with a 1/8 diode on the
   output: gain about 12, output pole about 12 ns, so the preamp stays linear near
-  every crossing and every crossing sees the same trajectory.
+  every crossing and every crossing sees the same trajectory. The preamp inverts
+  (out falls as A rises) and stage2 inverts again. A's drain is a fixed diode,
+  so out can kick A only through the off az1 switch.
 - Stage2: NMOS common source with a 2 uA PMOS load mirrored from the column's own
   diode (1 uA from an NMOS unit on vb2); its output node (ro of both devices and
   about 14 fF) sets the band limit, tau about 30 ns.
