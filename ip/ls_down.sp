@@ -1,10 +1,9 @@
-* comparator output (0..vdd) to the counter's first cell input (0..vddl)
 .subckt ls_down in az2 out vdd vddl vss
 
 * stage 1 on vdd, switched off in auto-zero
-* The header is off while az2 is high. Stage2's auto-zero level (0.73-0.83 V)
-* lies inside this inverter's conduction range, and without the header the
-* stage drew 6.8-8.8 uA from vdd for the whole auto-zero. out reads high then.
+* Turn the header off while az2 is high, because stage2's auto-zero level
+* (0.73-0.83 V) lies inside this inverter's conduction range (6.8-8.8 uA from
+* vdd otherwise). out reads high then.
 XM1H hd az2 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 * holds the header's drain low so it does not float in auto-zero
 XM1D hd az2 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u

@@ -87,6 +87,51 @@ extracted netlist.
 Datasheets: doc/comparator.md, doc/ramp.md, doc/logic.md; the review table:
 doc/design_review.rst; design failures and their fixes: notes/.
 
+## Bias lines and small blocks
+
+The comparator core, the ramp and the logic have datasheets of their own. The
+other blocks of ip/ are described here.
+
+The bias block (one per 256 columns) mirrors the 1 uA reference current, which
+the system pushes into iref, into every bias line. It has no self-biased loop,
+so it has no start-up state. Each line biases a unit device at 1 uA, and every
+block is sized against these units:
+
+| line | unit device | used by |
+|---|---|---|
+| vbn | gate of an NMOS unit, sg13_hv_nmos W=2u L=2u | column sinks |
+| vbnc | cascode gate for NMOS units, bottom unit at a Vds of about 0.25 V | column sinks |
+| vbp | gate of a PMOS unit, sg13_hv_pmos W=4u L=2u | ramp source |
+| vbpc | cascode gate for PMOS units, bottom unit at a Vsd of about 0.3 V | ramp cascode |
+| vbt | PMOS unit, a line of its own | the 256 preamp tails |
+| vb2 | NMOS unit, a line of its own | the 256 stage2 load references |
+
+The column lines vbn, vbt and vb2 each have their own diode, so that the
+columns' edges on one line do not reach the ramp's source or another line. The
+lines to the columns (vbn, vbnc, vbt, vb2) run across all 256 (about 5 mm of
+Metal2), and each is modelled as 0.5 pF at the bias end.
+
+| block | ports, in order | function |
+|---|---|---|
+| bias | `iref vbn vbnc vbp vbpc vbt vb2 vdd vss` | the bias lines above |
+| colsink | `col vbn vbnc vss` | cascoded NMOS sink, one per column, that biases the pixel's source follower with 5 uA |
+| ls_up | `in out vdd vddl vss` | 1.2 V to 3.3 V level shifter, non-inverting, one per control line (ramp_rst, az1, az2), that drives 256 switch gates and the line (about 1 pF); no static current once switched |
+| ls_down | `in az2 out vdd vddl vss` | comparator output (0 to vdd) to the counter's first cell input (0 to vddl); out reads high while az2 is high |
+
+The column sink's compliance is about 0.35 V, so the lowest column level (about
+0.6 V) keeps at least 0.15 V of margin at ss_cold.
+
+Two levels above the leaves are included by the decks. Neither is listed as a
+sign-off cell, so the leaves' own views are the ones simulated.
+
+| level | ports, in order | contents |
+|---|---|---|
+| column | `col ramp out az1 az2 vbn vbnc vbt vb2 vdd vddl vss` | colsink, the comparator core and ls_down; out (0 to vddl) goes to the counter, az1 and az2 (0 to vdd) come from the shared ls_up drivers |
+| channel | `iref vrst ramp rst_l az1_l az2_l ramp_rst az1 az2 vbn vbnc vbt vb2 rcol1 .. rcol8 vdd vdd_rep vddl vss`, parameter nlive = 4 | bias, ramp, the three ls_up drivers and the 256 - nlive other columns as eight replica groups; rst_l, az1_l and az2_l are the sequencer's outputs at vddl levels, and ramp_rst, az1 and az2 go to every column at vdd levels. A deck adds its live columns and every pixel model |
+
+The junction areas of single-finger devices are W x 0.4 um drain and source
+stripes with a perimeter of 2(W + 0.4 um).
+
 ## Commands
 
 On a fresh machine of this kind (ngspice 45 with XSPICE, Verilator, Icarus Verilog,
