@@ -1,11 +1,3 @@
-// pier-slope: integrated clock gate (ICG) for the column counter.
-//
-// A latch that is transparent while clk is low holds the enable through the
-// high phase, so gclk = clk & en_latched makes no glitch and no partial pulse.
-// This is the function of the kit's sg13g2_lgcp_1 cell; the counter's flow maps
-// this module onto that cell. The latch also clears on rst_n, so that after a
-// reset with clk held high the gated clock is known (the reset test fails on any
-// unknown output).
 module clock_gate (
     input  logic clk,    // free-running column clock, 120 MHz
     input  logic rst_n,  // asynchronous reset, active low
@@ -14,6 +6,8 @@ module clock_gate (
 );
   logic en_latched;
 
+  // enable latch, transparent while clk is low
+  // Clear it on rst_n as well, so gclk is known after a reset with clk held high.
   always_latch begin
     if (!rst_n) en_latched = 1'b0;
     else if (!clk) en_latched = en;

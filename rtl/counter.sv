@@ -1,26 +1,3 @@
-// pier-slope: column counter with bit-wise inversion (BWI) for digital
-// correlated multiple sampling (CMS).
-//
-// One row: clr presets the count to all ones (-1); M reset windows count up
-// (sum Dr); inv inverts every bit (~x = -x - 1, giving -sum Dr); M signal windows
-// count up. So res = sum(Ds) - sum(Dr) exactly, 16-bit two's complement, read as a
-// value with log2(M) fractional bits (divide by M for the mean).
-//
-// Count of one window: the number of window clocks (rising edges of clk with win
-// high) before the one at which the synchronised comparator is first seen high
-// after it was seen low inside the window; the whole window if it never crosses.
-// An asynchronous cmp edge that first meets window edge k gives D = k + 1 (two
-// synchroniser stages); the constant cancels in the reset-minus-signal result.
-//
-// Power choice: a synchronous low nibble with clock-gated upper bits. The low
-// nibble is clocked through its own gate only when it changes (clr, inv or a
-// counting window clock); the upper 12 bits through a second gate only on clr,
-// inv or a carry out of the nibble (one clock in 16 while counting). No clock
-// runs free on the upper 12 bits, and outside the windows only the 2-flop
-// synchroniser and the two window flags see clk. The alternative, a ripple BWI
-// chain, needs generated clocks at every stage in the flow's constraints and
-// leaves ripple delay on res; the gated synchronous form is checked by plain STA
-// at one clock and reads res settled one clock after the last window clock.
 module counter (
     input  logic        clk,    // 120 MHz counter clock
     input  logic        rst_n,  // asynchronous reset, active low
@@ -30,7 +7,7 @@ module counter (
     input  logic        inv,    // bit-wise inversion between reset and signal
     output logic [15:0] res     // sum(Ds) - sum(Dr), two's complement
 );
-  // ---- 2-flop synchroniser on the asynchronous comparator ---------------------
+  // 2-flop synchroniser on cmp
   logic cmp_meta, cmp_sync;
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -42,10 +19,9 @@ module counter (
     end
   end
 
-  // ---- crossed latch, armed only after cmp was seen low in the window --------
-  // armed: the synchronised cmp was low at an earlier window clock, so the
-  // comparator has recovered from the previous ramp. crossed: the count has
-  // stopped for the rest of this window. Both clear while win is low.
+  // crossed latch, armed only after cmp was seen low in the window
+  // Arm on a low cmp_sync first, so a comparator still recovering from the
+  // previous ramp cannot stop the count early.
   logic armed, crossed;
   logic stop;   // this window clock stops (or has stopped) the count
   logic inc;    // this clock adds one to the count
@@ -65,7 +41,7 @@ module counter (
     end
   end
 
-  // ---- count register: gated low nibble and gated upper 12 bits --------------
+  // count register, gated low nibble and gated upper 12 bits
   logic [3:0]  low;
   logic [11:0] high;
   logic        low_en, high_en, low_clk, high_clk;
@@ -91,5 +67,6 @@ module counter (
     else          high <= high + 12'h001;  // carry out of the low nibble
   end
 
+  // res is settled one clock after the last window clock (no ripple delay)
   assign res = {high, low};
 endmodule

@@ -1,33 +1,3 @@
-// pier-slope: CMS row sequencer, shared by all columns.
-//
-// One row, in clocks of 8.33 ns (120 MHz), after start:
-//   CLR      1          clr: every counter to all ones
-//   PIX_RST  T_PIX      pix_rst high (pixel reset)
-//   SETTLE1  T_SET1     column line settles at the reset level
-//   PRE      PRE_LEN    pre-ramp: ramp_rst low; az1 high for the first AZ1
-//                       clocks, az2 for the first AZ2 clocks (AZ2 sets the trip
-//                       reference d, so benches set it)
-//   GAP      T_GAP      ramp_rst high (ramp reset)
-//   M x [RWIN T_RWIN: ramp_rst low, win high;  GAP T_GAP: ramp_rst high]
-//   INV      1          inv: bit-wise inversion in every counter
-//   PIX_TX   T_TX       pix_tx high (charge transfer)
-//   SETTLE2  T_SET2     column line settles at the signal level
-//   M x [SWIN n_sig: ramp_rst low, win high;  GAP T_GAP: ramp_rst high]
-//                       (no gap after the last signal window)
-//   TAIL     T_TAIL     the last window clock's count settles in the counters
-//   IDLE                done high until the next start
-// az1 and az2 are high from the row start until their release in the pre-ramp,
-// and low for the rest of the row (the auto-zero levels are held). ramp_rst is
-// high except during the pre-ramp and the windows.
-// Idle (after reset, and after done): ramp_rst, az1, az2 high; win, clr, inv,
-// pix_rst, pix_tx low. done is low after reset, high from the end of a row until
-// the next start is taken. start is sampled in idle only; held high, rows follow
-// back to back (done is then high for one clock).
-// M = 2^m_log2 with m_log2 above 4 clamped to 4 (M = 16: 16 x 2047 = 32752 still
-// fits res[15:0]). m_log2 and n_sig are captured at start; n_sig = 0 reads as 1.
-//
-// Every output is a flop (next-state decode registered), so no output glitches
-// on its way to the level shifters and switch gates.
 module sequencer #(
     parameter int T_PIX   = 60,        // pix_rst and pix_tx pulse, clocks
     parameter int T_SET1  = 120,       // settle after pixel reset
@@ -79,7 +49,7 @@ module sequencer #(
     endcase
   end
 
-  // Length of each timed state, in clocks.
+  // length of each timed state, clocks
   function automatic logic [10:0] state_len(state_t s, logic [10:0] nsig);
     case (s)
       S_PIX_RST: state_len = 11'(T_PIX);
@@ -97,7 +67,7 @@ module sequencer #(
     endcase
   endfunction
 
-  // ---- next state ------------------------------------------------------------
+  // next state
   always_comb begin
     state_nx  = state;
     timer_nx  = timer + 11'd1;
@@ -108,6 +78,8 @@ module sequencer #(
 
     if (state == S_IDLE) begin
       timer_nx = 11'd0;
+      // Capture the row's M and n_sig here. With start held high this is the
+      // clock after done rises, so they must be set during the previous row.
       if (start) begin
         state_nx = S_CLR;
         m_nx     = m_req;
@@ -152,7 +124,8 @@ module sequencer #(
     end
   end
 
-  // ---- outputs, decoded from the next state and registered --------------------
+  // Decode the outputs from the next state and register them, so that no output
+  // glitches on its way to the level shifters and switch gates.
   logic clr_nx, pix_rst_nx, pix_tx_nx, ramp_rst_nx, az1_nx, az2_nx, win_nx, inv_nx;
   always_comb begin
     clr_nx      = (state_nx == S_CLR);

@@ -18,14 +18,18 @@ Verilated top); none is from a routed netlist yet.
 - clr presets all ones; inv inverts every bit (BWI). With clr, M reset windows,
   inv, M signal windows: res = sum(Ds) - sum(Dr) exactly, 16-bit two's complement,
   read with log2(M) fractional bits. Largest sum: M = 16, n_sig = 2047, 32752.
+  Inverting every bit turns x into -x - 1, so the preset of -1 plus sum(Dr)
+  becomes -sum(Dr).
 - Power form: synchronous low nibble with clock-gated upper 12 bits (two ICGs,
   rtl/clock_gate.sv, the function of sg13g2_lgcp_1). The nibble is clocked only on
   clr, inv or a counting clock; the upper bits only on clr, inv or a nibble carry
   (1 clock in 16). Free-running on clk: the 2 synchroniser flops, 2 flags and the
   two ICG latches. Chosen over the ripple BWI chain because it needs no generated
   clocks in the constraints and res is settled one clock after the last window
-  clock. The power figure waits for the routed netlist (OpenSTA).
-- rst_n is asynchronous and clears every flop and both ICG latches.
+  clock. The counter's routed flow, not built yet, is to map each ICG onto
+  sg13g2_lgcp_1. The power figure waits for the routed netlist (OpenSTA).
+- rst_n is asynchronous and clears every flop and both ICG latches, so the gated
+  clocks are known after a reset with clk held high.
 - Yosys (`make synth`, generic cells): 111 cells, 20 flops, 2 latches.
 
 ## sequencer (rtl/sequencer.sv), shared
@@ -58,14 +62,18 @@ At M = 2, n_sig = 128 the windows open at S+253, S+349, S+686, S+846 and done ri
 at S+978 (demonstration deck, below). Idle: ramp_rst, az1, az2 high; win, clr, inv,
 pix_rst, pix_tx low; done low after reset. az1/az2 stay low from their release to
 the end of the row. M = 2^min(m_log2, 4). m_log2 and n_sig are captured at start;
-n_sig = 0 reads as 1. With start held high rows follow back to back, and the next
-row's m_log2 and n_sig must be set during the current row. All outputs are flops.
+n_sig = 0 reads as 1. start is sampled in idle only. With start held high rows
+follow back to back (done is then high for one clock), and the next row's m_log2
+and n_sig must be set during the current row. All outputs are flops, decoded from
+the next state, so none glitches on its way to the level shifters and switch
+gates.
 Yosys: 301 cells.
 
 ## channel_logic (rtl/channel_logic.sv): the co-simulated top
 
-One sequencer and N counters (parameter N; AZ1, AZ2 passed to the sequencer), one
-input and one output vector, MSB first in the d_cosim pin lists:
+One sequencer and N counters (parameter N; AZ1, AZ2 passed to the sequencer). The
+co-simulation build reorders ports, so the top has one input and one output
+vector, MSB first in the d_cosim pin lists:
 
     vin  [N+16:0]  = {clk, rst_n, start, m_log2[2:0], n_sig[10:0], cmp[N-1:0]}
     vout [16N+8:0] = {clr, pix_rst, pix_tx, ramp_rst, az1, az2, win, inv, done,

@@ -11,4 +11,5 @@ late, so the second row ran with the first row's M.
 **Fix.** The bench now sets the next row's m_log2 and n_sig as soon as the current
 row has started; the sequencer captures both at start, so changing them during a row
 is safe, and the bench shows it (rows at M = 2 then 8 then m_log2 = 6 with start
-held). The sequencer's header states the rule.
+held). The logic datasheet's sequencer section and a comment at the capture in
+the sequencer state the rule.
