@@ -118,8 +118,10 @@ Metal2), and each is modelled as 0.5 pF at the bias end.
 | ls_up | `in out vdd vddl vss` | 1.2 V to 3.3 V level shifter, non-inverting, one per control line (ramp_rst, az1, az2), that drives 256 switch gates and the line (about 1 pF); no static current once switched |
 | ls_down | `in az2 out vdd vddl vss` | comparator output (0 to vdd) to the counter's first cell input (0 to vddl); out reads high while az2 is high |
 
-The column sink's compliance is about 0.35 V, so the lowest column level (about
-0.6 V) keeps at least 0.15 V of margin at ss_cold.
+The column sink's output resistance (gm ro^2 of its cascode) is far above the
+20 Mohm that keeps the source follower's current within 1% over the 1.0 V swing.
+Its compliance is about 0.35 V, so the lowest column level (about 0.6 V) keeps at
+least 0.15 V of margin at ss_cold.
 
 Two levels above the leaves are included by the decks. Neither is listed as a
 sign-off cell, so the leaves' own views are the ones simulated.
