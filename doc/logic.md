@@ -67,7 +67,7 @@ follow back to back (done is then high for one clock), and the next row's m_log2
 and n_sig must be set during the current row. All outputs are flops, decoded from
 the next state, so none glitches on its way to the level shifters and switch
 gates.
-Yosys: 301 cells.
+Yosys: 305 cells.
 
 ## channel_logic (rtl/channel_logic.sv): the co-simulated top
 
@@ -102,7 +102,7 @@ N = 4 and 8), about 9 s wall with `make -j2` on this machine.
 |---|---|---|
 | self-check, rows at M = 1, 2, 4, 8, 16, m_log2 = 5, 6, 7, M = 16 at n_sig = 2047, n_sig = 1344, negative results, recovering comparators, back-to-back rows without rst_n, start held | `make selfcheck` (Icarus, tests/tb_logic.sv, N = 4, fixed seed) | 129 passed, 0 failed; failures = 0; modes_checked = 5 |
 | reset: no unknown output bit, reset with clk held high and with clk running | `make reset` (Icarus, tests/tb_reset.sv) | unknown_bits = 0 |
-| synthesis | `make synth` (Yosys read_slang, generic) | counter 111 cells, sequencer 301 cells, 0 check problems |
+| synthesis | `make synth` (Yosys read_slang, generic) | counter 111 cells, sequencer 305 cells, 0 check problems |
 | d_cosim demonstration, M = 2, n_sig = 128, N = 4 | `make demo` (ngspice 45, benches/logic_demo.sp) | res = 109, 0, 161, -60 (expected 109, 0, 161, -60); window, az and done edges as planned; demo_errors = 0 |
 
 The self-check catches, when planted by hand in a copy: clr presetting 0 instead of
