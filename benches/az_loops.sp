@@ -1,39 +1,25 @@
-* pier-slope bench az_loops: loop gain of both auto-zero loops
-* The comparator sits in its auto-zero state (col at its reset level, ramp
-* at vrst). Each loop is opened at its auto-zero switch: the switch is held
-* off and a 0 V source (the probe) closes the loop outside it, so the DC
-* operating point is the auto-zero one. Middlebrook's double injection at
-* that probe (one .ac with a series voltage, one with a shunt current)
-* gives the loop gain T = (Tv*Ti - 1)/(Tv + Ti + 2), loading included.
-*   preamp loop: a -> pair -> pout -> (switch) -> a; probe from pout
-*                (driver side x) to a (load side y); B tied to its diode
-*                node ob by a plain 0 V source
-*   stage2 loop: g -> m2n -> out -> (switch) -> g; probe from out to g
-* az1 and az2 are low (all switches off, their junctions and overlaps
-* still there) and the probes close both loops, so each loop is measured
-* with the other one closed, as in auto-zero; the switches' on-resistance
-* (a few kOhm) is left out.
-* Prints pm_preamp_deg, pm_stage2_deg, ugf_preamp_mhz, ugf_stage2_mhz,
-* dc loop gains in dB.
+az_loops bench: loop gain of both auto-zero loops
 Vdd vdd 0 {vdd}
 Iref vdd iref 1u
 XB iref vbn vbnc vbp vbpc vbt vb2 vdd 0 bias
-* ramp and column through their source resistances (ideal-ish sources)
+* ramp and column
 Vr ramp0 0 1.2
 Rr ramp0 ramp 100
 Vc col0 0 1.7
 Rc col0 col 1k
-* level-shifted control levels
+* both auto-zero switches held off
 Vaz1 az1 0 0
 Vaz2 az2 0 0
 XC ramp col out az1 az2 vbt vb2 vdd 0 comparator
-* the column's next stage, its first stage held off as az2 holds it in auto-zero
+* the column's next stage, held off as in auto-zero
 Vddl vddl 0 {vddl}
 Vazh azh 0 {vdd}
 Cw out 0 2f
 XL out azh lo vdd vddl 0 ls_down
 XI lb lo vddl 0 sg13g2_buf_1
-* preamp loop probe: v(y) = v(x) + vz1, current injection into y
+* Close each loop through a 0 V probe outside its switch, so the operating point
+* is the auto-zero one and the other loop stays closed while one is measured.
+* preamp loop probe, B tied to its diode node
 Vz1 xc.a xc.pout dc 0 ac 0
 Iz1 0 xc.a dc 0 ac 0
 Vsb xc.b xc.xpre.ob dc 0
@@ -41,7 +27,7 @@ Vsb xc.b xc.xpre.ob dc 0
 Vz2 xc.xst2.g out dc 0 ac 0
 Iz2 0 xc.xst2.g dc 0 ac 0
 .control
-* ---- preamp loop
+* preamp loop, by double injection (series voltage, then shunt current)
 alter Vz1 acmag=1
 alter Iz1 acmag=0
 ac dec 20 1k 10g
@@ -62,9 +48,9 @@ let dc_preamp_db = tpdb[0]
 echo "pm_preamp_deg = $&pm_preamp_deg"
 echo "ugf_preamp_mhz = $&ugf_preamp_mhz"
 echo "loop_preamp_db = $&dc_preamp_db"
-* loop gain for the datasheet plot (not committed)
+* loop gain for the datasheet plot
 wrdata loop_preamp.txt tpdb tpph
-* ---- stage2 loop
+* stage2 loop
 alter Vz1 acmag=0
 alter Iz1 acmag=0
 alter Vz2 acmag=1

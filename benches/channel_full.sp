@@ -1,45 +1,31 @@
-pier-slope channel_full: the whole channel on transistors at M = 1, full swing
-* Bench of one row at M = 1 with the full signal window (n_sig = 1344) and pixel
-* levels across the whole 1.0 V swing of the column line. Four live columns
-* (pixel model, colsink, comparator core, ls_down, a standard-cell input) and the
-* other 252 columns as eight replica groups that auto-zero and trip at levels
-* spread over the swing, all on the shared bias, ramp and ls_up drivers; the
-* sequencer and counters run live through d_cosim (Verilator).
-* Figures: code_error_lsb (codes_full: res against the column line's measured
-* step over the ramp's volts per count measured in this run across the span),
-* analog_power_uw (power_analog: the live columns' analog supplies over the row,
-* per column, plus the shared blocks' divided by 256), d_lsb, slope_v_per_ms.
+channel_full bench: the whole channel at M = 1 over the full swing
 .param m_log2 = 0
 .param n_sig = 1344
 .param fdrst = 2.75
-* live pixels' FD steps: column steps of about 0.88 st less 16 mV (see the
-* channel_m2 deck); the deck prints each column's step (at tt: -16.5, 311.7,
-* 641.6 and 978.3 mV)
+* live pixels' FD steps, for column steps of about 0.88 st
 .param st1 = 0 st2 = 0.37 st3 = 0.74 st4 = 1.12
-* replica groups spread over the swing, so the ramp sees trips all along it
+* replica groups' FD steps, so the ramp sees trips all along the swing
 .param rs1 = 0.05 rs2 = 0.2 rs3 = 0.35 rs4 = 0.5 rs5 = 0.65 rs6 = 0.8 rs7 = 0.95 rs8 = 1.1
 .include $ROOT/benches/lib/row4.sp
-* step control
-* ngspice cuts trtol to 1 when XSPICE devices are present, and xtrtol 7 puts
-* back its default. The sign-off's reltol 1e-4 applies, because at 1e-3 the
-* codes at tt moved by 1.5 LSB (notes/channel-tolerance-check.md).
+* Put back trtol 7, which ngspice cuts to 1 for XSPICE devices. Keep the
+* sign-off's reltol 1e-4: 1e-3 moves the codes at tt by 1.5 LSB.
 .option xtrtol=7
 .control
+* inputs of the row measurement
 let m_cms = 1
 let win_r = 64
 let win_s = 1344
-* slope over the span: from d (about 32 counts) to d + 1024 counts
+* slope over the span, from d to d + 1024 counts
 let slope_a = 32
 let slope_b = 1056
-* the row: start at 60 ns, done about 1994 clocks after it (16.7 us)
+* one row, done at about 16.7 us
 tran 1n 16.9u
 .endc
 .include $ROOT/benches/lib/row4_read.sp
 .include $ROOT/benches/lib/row_measure.sp
 .control
-* analog power: the live columns (pixels' source followers, sinks, comparators
-* and ls_down) on vddc and vddlc, per column, plus the shared blocks (bias, ramp,
-* ls_up drivers) on vdd and vddl divided by 256, averaged from start to done
+* analog power from start to done: a live column's share plus the shared
+* blocks' over 256
 let t0 = 60e-9
 let t1 = -1
 meas tran t1 when v(done_a)=$&vth rise=1

@@ -1,41 +1,34 @@
-pier-slope channel_rows: two rows back to back at M = 2, a bright row and then channel_m2's
-* Bench of two rows at M = 2 with n_sig = 128, start held high so the second
-* row follows the first, on the channel_m2 circuit (four live columns, eight
-* replica groups, the logic live through d_cosim). The first row is bright
-* (every FD step 45 mV); the second has channel_m2's levels, so its column
-* steps and codes compare with a channel_m2 run.
-* Figures: the first row's through the row measurement (code_error_lsb, d_lsb,
-* column lines), then the second row's (code_error_next_lsb and its columns),
-* and each live FD at the end of each row's pixel reset (fd_reset_shift_mv:
-* the largest change from the first row's reset level to the second's).
+channel_rows bench: two rows back to back at M = 2
 .param m_log2 = 1
 .param n_sig = 128
 .param fdrst = 2.75
+* first row, every FD step 45 mV
 .param st1 = 45m st2 = 45m st3 = 45m st4 = 45m
 .param rs1 = 45m rs2 = 45m rs3 = 45m rs4 = 45m rs5 = 45m rs6 = 45m rs7 = 45m rs8 = 45m
+* second row at channel_m2's levels
 .param st1_next = 0 st2_next = 15m st3_next = 30m st4_next = 45m
 .param rs1_next = 0 rs2_next = 6m rs3_next = 12m rs4_next = 18m
 .param rs5_next = 24m rs6_next = 30m rs7_next = 36m rs8_next = 42m
-* the second row starts about 980 clocks after the first (8.23 us); its pixel
-* reset runs from about 8.26 to 8.76 us
+* time of the change, inside the second row's pixel reset (8.26-8.76 us)
 .param t_next = 8.45u
 .include $ROOT/benches/lib/row4x2.sp
-* step control as in the channel_m2 deck
+* step control
 .option xtrtol=7 reltol=1e-3
 .save v(pix_rst_a) v(xp1.fd) v(xp2.fd) v(xp3.fd) v(xp4.fd)
 .control
+* inputs of the row measurement
 let m_cms = 2
 let win_r = 64
 let win_s = 128
 let slope_a = 8
 let slope_b = 120
-* two rows: start at 60 ns, the second row done about 16.4 us
+* two rows, the second done at about 16.4 us
 tran 1n 16.65u
 .endc
 .include $ROOT/benches/lib/row4x2_read.sp
 .include $ROOT/benches/lib/row_measure.sp
 .control
-* second row: its windows follow the first row's 2M
+* second row, whose windows follow the first row's 2M
 let t_n = vector(nw)
 let k = 0
 while k lt nw
@@ -74,8 +67,7 @@ let expect_next = (colr_next - cols_next) / vpc_next
 let err_next = code_next - expect_next
 let code_error_next_lsb = vecmax(abs(err_next))
 
-* FD 20 ns after each row's pixel reset and transfer end, and just before
-* the second reset
+* FD 20 ns after each pixel reset and transfer, and before the second reset
 let t_rst = -1
 let t_rst_next = -1
 let t_pre = -1

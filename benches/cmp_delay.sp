@@ -1,15 +1,14 @@
-cmp_delay: decision delay, its spread over the pixel range, recovery, stage2's time constant
+cmp_delay bench: decision delay, its spread, recovery and stage2's time constant
 .param tc=8.333333333n lsb=0.9765625m vrst=1.2 vcr=1.7
-* row timing, as the sequencer runs it (az2 five clocks after az1)
+* row timing, as the sequencer makes it
 .param tpr={120*tc} taz1={tpr+24*tc} taz2={tpr+29*tc} tpe={tpr+40*tc}
 .param t1={tpe+32*tc} t1e={t1+64*tc} ttx={t1e+32*tc} t2={ttx+240*tc}
 .param t2e={t2+1344*tc} t3={t2e+32*tc} t3e={t3+1120*tc} tend={t3e+32*tc}
 .param tf=40n tff=60n
 
-* The default gmin of 1e-12 S let the full-scale columns' summing nodes drift
-* against B during the long wait below their trip, seen as a delay spread of
-* up to 3.75 ns that tracked the crossing time. The device models carry the
-* real leakage, so gmin is lowered for the transient and restored for the .ac.
+* Lower gmin for the transient: at 1e-12 S it leaks the floating summing nodes
+* of the columns that wait long below their trip, and the device models carry
+* the real leakage. The .ac restores it.
 .option gmin=1e-15
 
 * bias and ls_down are not cells of the drawn comparator's configuration
@@ -35,8 +34,8 @@ Raz1 az10 az1 500
 Vaz2 az20 0 pwl(0 {vdd} {taz2} {vdd} {taz2+1n} 0)
 Raz2 az20 az2 500
 
-* one column per level, each loaded as in ip/column.sp
-* k1 is a dark pixel at offset -3 sigma (crossing 21 LSB after the ramp start), k6 full scale
+* one column per level, each loaded as in the column, from a dark pixel at
+* -3 sigma (k1) to full scale (k6)
 Vc1 c10 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr+(0.0078125)})
 Rc1 c10 c1 1k
 X1 ramp c1 so1 az1 az2 vbt vb2 vdd 0 comparator
@@ -74,7 +73,8 @@ Cw6 so6 0 2f
 XL6 so6 az2 lo6 vdd vddl 0 ls_down
 XI6 lb6 lo6 vddl 0 sg13g2_buf_1
 
-* offset comparator: the same pre-ramp, then 16 LSB at the real slope and 32 LSB at 1/32 of it
+* offset comparator: after the pre-ramp, 16 LSB at the real slope, then 32 LSB
+* at 1/32 of it
 .param tob={t1+16*tc} toc={tob+1024*tc}
 Vro rampo0 0 pwl(0 {vrst} {tpr} {vrst} {tpe} {vrst+40*lsb} {tpe+tf} {vrst}
 + {t1} {vrst} {tob} {vrst+16*lsb} {toc} {vrst+48*lsb} {toc+tf} {vrst})
@@ -94,9 +94,10 @@ XA rampa cola soa 0 0 vbt vb2 vdd 0 comparator
 Cwa soa 0 2f
 XLA soa 0 loa vdd vddl 0 ls_down
 XIA lba loa vddl 0 sg13g2_buf_1
-* The inductors close the loops at the auto-zero levels. They are 1 pH in the
-* transient (1e12 H stopped the first step at ss_cold) and 1e12 H in the .ac.
-* A 1 TOhm resistor instead lets a few pA of junction leakage move the operating point.
+* Close the loops at the auto-zero levels through inductors, 1 pH in the
+* transient and 1e12 H in the .ac. 1e12 H can stop the transient at its first
+* step, and a 1 TOhm resistor would let junction leakage move the operating
+* point.
 La1 xa.pout xa.a 1e-12
 La2 xa.b xa.xpre.ob 1e-12
 La3 soa xa.xst2.g 1e-12
@@ -104,6 +105,7 @@ La3 soa xa.xst2.g 1e-12
 .save v(vdd) v(vddl) v(ramp) v(az2) v(rampo) v(loo) v(soa) v(xa.pout) v(xa.a) v(so1) v(lo1) v(so2) v(lo2) v(so3) v(lo3) v(so4) v(lo4) v(so5) v(lo5) v(so6) v(lo6)
 .control
 tran 0.2n 25425n 0 2n
+* inputs of the delay measurement
 let lsb = 0.9765625m
 let slope_mv_ns = 0.1171875
 let t_r1 = 4395n
@@ -122,7 +124,7 @@ set levels = ( 1 2 3 4 5 6 )
 .endc
 .include $ROOT/benches/lib/delay_measure.sp
 .control
-* waves for the datasheet plots (not committed)
+* waves for the datasheet plots
 wrdata cmp_wave.txt v(ramp) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6)
 
 * time constants at the trip point

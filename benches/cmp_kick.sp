@@ -1,43 +1,26 @@
-* pier-slope bench cmp_kick: a live column's trip shift when the 255 others trip
-* just before it (the shared bias lines vbt and vb2 carry every column's kick)
-* One bias block feeds six live comparators and one replica group of 255
-* comparators (comparator_rep mult=255: every device of the core multiplied,
-* so the group loads and kicks vbt, vb2, az1, az2 and the ramp as 255 columns
-* that trip together, the worst case of a flat image). Ramp: bench PWL through
-* 100 Ohm, 1 LSB per clock; columns: bench sources through 1 kOhm.
-* One row, in clocks T = 8.33 ns: auto-zero 120 T (col 1.7 V, ramp at vrst);
-* pre-ramp (az1 falls at 24 T, az2 at 29 T, reset at 40 T); reset 32 T;
-* reset-level ramp 64 T; reset 32 T; pixel transfer (columns step in 100 ns);
-* settle 240 T; signal ramp 240 T; reset.
-* At the transfer the replicas fall by rfall LSB and live column k by
-* 100 + dk LSB, dk = 1, 2, 4, 8, 16, 32: so live column k crosses dk counts
-* after the replicas when rfall = 100 (run A), and before them when
-* rfall = 164 (run B: the replicas cross 32 counts after the last live one).
-* The two transfers differ by 64 LSB, which the lines forget in 240 T.
-* shift_k_lsb = (t_out_k(A) - t_out_k(B)) / T: the code shift of live column
-*   k (its ls_down output rising through vddl/2) caused by the 255 trips before it
-* kick_shift_lsb = the largest |shift_k_lsb|
-* vb2_dip_mv, vbt_dip_mv = the largest move of each line from its level just
-*   before the replicas' crossing, over the next 64 T (run A)
+cmp_kick bench: a live column's trip shift when the 255 others trip before it
+* row timing and the replicas' fall at the transfer (rfall, 100 in run A)
 .param tc=8.333333333n lsb=0.9765625m vrst=1.2 vcr=1.7 rfall=100
 .param tpr={120*tc} taz1={tpr+24*tc} taz2={tpr+29*tc} tpe={tpr+40*tc}
 .param t1={tpe+32*tc} t1e={t1+64*tc} ttx={t1e+32*tc} t2={ttx+240*tc}
 .param t2e={t2+240*tc} tend={t2e+32*tc}
 .param tf=40n
+* supplies and bias
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
 Iref vdd iref 1u
 XB iref vbn vbnc vbp vbpc vbt vb2 vdd 0 bias
+* ramp: pre-ramp, reset ramp and signal ramp at 1 LSB per clock
 Vr ramp0 0 pwl(0 {vrst} {tpr} {vrst} {tpe} {vrst+40*lsb} {tpe+tf} {vrst}
 + {t1} {vrst} {t1e} {vrst+64*lsb} {t1e+tf} {vrst}
 + {t2} {vrst} {t2e} {vrst+240*lsb} {t2e+tf} {vrst})
 Rr ramp0 ramp 100
-* control lines from the level shifters: 0/vdd, 1 ns edges, 500 Ohm
+* control lines from the level shifters
 Vaz1 az10 0 pwl(0 {vdd} {taz1} {vdd} {taz1+1n} 0)
 Raz1 az10 az1 500
 Vaz2 az20 0 pwl(0 {vdd} {taz2} {vdd} {taz2+1n} 0)
 Raz2 az20 az2 500
-* the 255 other columns, one group
+* the 255 other columns as one replica group
 Vcr cr0 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr-rfall*lsb})
 Rcr cr0 colr 1k
 XR ramp colr outr az1 az2 vbt vb2 vdd 0 comparator_rep mult=255
@@ -45,7 +28,7 @@ XR ramp colr outr az1 az2 vbt vb2 vdd 0 comparator_rep mult=255
 Cwr outr 0 510f
 XRl outr az2 lor vdd vddl 0 ls_down_rep mult=255
 XRi lbr lor vddl 0 sg13g2_buf_1 m=255
-* live columns k1..k6
+* live columns k1..k6, falling 100 + dk LSB (dk = 1, 2, 4, 8, 16, 32)
 Vc1 c10 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr-101*lsb})
 Rc1 c10 col1 1k
 X1 ramp col1 out1 az1 az2 vbt vb2 vdd 0 comparator
@@ -85,13 +68,13 @@ XI6 lb6 lo6 vddl 0 sg13g2_buf_1
 .include $ROOT/build/bench/column_rep.sp
 .save v(vdd) v(vddl) v(ramp) v(vbt) v(vb2) v(lor) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6)
 .control
-* the signal ramp starts at t2 = (120+40+32+64+32+240) T = 528 T
+* the signal ramp starts at 528 clocks
 let tck = 8.333333333n
 let t2 = 528*tck
 let tw = t2 + 20*tck
 let tx0 = t2 + 120*tck
 let tx1 = t2 + 184*tck
-* ---- run A: the replicas cross first
+* run A: the replicas cross first
 tran 0.2n 6.45u 0 2n
 meas tran vddv find v(vddl) at=1n
 let vhalf = vddv/2
@@ -102,6 +85,7 @@ meas tran a3 when v(lo3)=$&vhalf rise=1 td=$&tw
 meas tran a4 when v(lo4)=$&vhalf rise=1 td=$&tw
 meas tran a5 when v(lo5)=$&vhalf rise=1 td=$&tw
 meas tran a6 when v(lo6)=$&vhalf rise=1 td=$&tw
+* line moves over the 64 clocks after the replicas' crossing
 meas tran b2x find v(vb2) at=$&tx0
 meas tran b2lo min v(vb2) from=$&tx0 to=$&tx1
 meas tran b2hi max v(vb2) from=$&tx0 to=$&tx1
@@ -118,13 +102,13 @@ let ta[5] = a6
 let vb2_dip_mv = 1000*max(abs(b2lo - b2x), abs(b2hi - b2x))
 let vbt_dip_mv = 1000*max(abs(btlo - btx), abs(bthi - btx))
 let t_rep_a = ra
-* the replicas must have crossed before every live column in run A
+* the replicas must cross before every live column in run A
 let order_ok = (ra lt a1)
-* ---- run B: the replicas cross 32 counts after the last live column
+* run B: the replicas cross 32 counts after the last live column
 alterparam rfall = 164
 reset
 tran 0.2n 6.45u 0 2n
-* vectors made with let belong to the plot that was current: make them again
+* Make tck and tw again: vectors made with let belong to the previous plot.
 let tck = 8.333333333n
 let tw = 548*tck
 meas tran vddv find v(vddl) at=1n
@@ -145,6 +129,7 @@ let tb[3] = b4
 let tb[4] = b5
 let tb[5] = b6
 let order_ok = order_ok * (rb gt b6)
+* shift of each live column's trip, run A against run B
 let sh = (tran1.ta - tb)/tck
 let s = sh[0]
 echo "shift_1_lsb = $&s"

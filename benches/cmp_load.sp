@@ -1,37 +1,20 @@
-* pier-slope bench cmp_load: what one column's comparator does to the shared
-* nodes: the ramp's load before and after a trip and the charge a trip kicks
-* into the ramp; the charge it kicks into the bias lines vbt and vb2; the trip
-* shift per mV on those lines; its supply current.
-* One comparator, ramp (bench PWL through 100 Ohm) and column (1 kOhm) as in a
-* row: auto-zero, pre-ramp with az1 then az2 released, reset, then at 4 us the
-* column falls 1.0 V (pixel transfer, 100 ns) and a ramp at the real slope
-* runs through the trip (at about 2.23 V) to 2.37 V, then resets at 14 us.
-* The comparator hangs on ideal followers of the bias block's lines, each
-* through a 0 V ammeter, so the charge it moves on each line is measured
-* without the line's own response.
-* Figures (charges in fC, capacitances in fF):
-*   ramp_c_az_ff    ramp load while az1 holds A (ramp 1.21-1.23 V, pre-ramp)
-*   ramp_c_before_ff, ramp_c_after_ff  ramp load 25-10 mV before and 10-25 mV
-*                   after the trip level
-*   ramp_kick_fc    charge step at the trip: Q(trip+10 mV) - Q(trip-10 mV)
-*                   less what the two loads above account for
-*   vbt_q_tx_fc, vb2_q_tx_fc      charge into each line over the pixel transfer
-*   vbt_q_trip_fc, vb2_q_trip_fc  over the ramp and its trip (4.5-13.9 us)
-*   vbt_q_reset_fc, vb2_q_reset_fc  over the ramp's reset (13.9-15 us)
-*   i_az_ua, i_low_ua, i_high_ua  supply current in auto-zero, before and
-*                   after the trip
-*   dtrip_vbt_lsb_per_mv, dtrip_vb2_lsb_per_mv: trip shift when the line
-*                   steps by +1 mV after the auto-zero (two more runs)
+cmp_load bench: one comparator's load and kicks on the shared lines
+* steps of 1 mV on vb2 (s2) and vbt (st1) after the auto-zero
 .param s2=0 st1=0
+* supplies and bias, the comparator's supply on its own meter
 Vdd vdd 0 {vdd}
 Vdc vdd vddc 0
 Iref vdd iref 1u
 XB iref vbn vbnc vbp vbpc vbt0 vb20 vdd 0 bias
+* The comparator hangs on ideal followers of the bias lines, each through an
+* ammeter, so the charge it moves is measured without the line's own response.
 Vst st 0 pwl(0 0 1.6u 0 1.61u 1m)
 Eb2 vb2 0 vol='v(vb20)+s2*v(st)'
 Vm2 vb2 vb2c 0
 Ebt vbt 0 vol='v(vbt0)+st1*v(st)'
 Vmt vbt vbtc 0
+* one row: auto-zero, pre-ramp, reset, the column's 1.0 V fall at 4 us and a
+* ramp through the trip
 Vr ramp0 0 pwl(0 1.2 1u 1.2 1.33333u 1.23906 1.37333u 1.2 4.5u 1.2 14u 2.31328 14.06u 1.2)
 Rr ramp0 ramp 100
 Vc col0 0 pwl(0 1.7 4u 1.7 4.1u 0.7)
@@ -72,7 +55,7 @@ meas tran q4 find q when v(ramp)=$&v4 rise=1 td=4.5u
 let ramp_c_before_ff = (q2b-q1)/0.015
 let ramp_c_after_ff = (q4-q3)/0.015
 let ramp_kick_fc = (q3-q2b) - 0.01*ramp_c_before_ff - 0.01*ramp_c_after_ff
-* bias lines
+* bias lines: charge over the transfer, the ramp with its trip, and the reset
 meas tran b2a find q2 at=3.9u
 meas tran b2b find q2 at=4.5u
 meas tran b2c find q2 at=13.9u

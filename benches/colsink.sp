@@ -1,24 +1,15 @@
-pier-slope bench colsink: sink current and saturation margin over the column swing
-* The column sink on a live column (ip/column.sp: sink, comparator core,
-* ls_down) under the pixel model's source follower, the comparator in
-* auto-zero. FD is swept through the reset gate, so the column line moves
-* from below the sink's knee to the top of the swing.
-* sf_current_ua: the source follower's current at mid-swing (1.2 V)
-* current_change_pct: (largest - smallest) current over col 0.6-1.8 V,
-*   against the mid-swing current
-* knee_v: the column level where the current has fallen 1% below its value
-*   at the lowest level (0.6 V); margin_v = 0.6 V - knee_v
-* col_top_v: the column level with FD at 3.0 V, the highest reset level
-*   that the reset gate passes at the lowest vdd
+colsink bench: sink current and saturation margin over the column swing
 .include $ROOT/ip/column.sp
 .include $ROOT/benches/lib/pixel.sp
 
+* supplies and bias
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
 Iref vdd iref 1u
 XB iref vbn vbnc vbp vbpc vbt vb2 vdd 0 bias
 
-* the pixel on its own supply, whose current is the source follower's
+* the pixel on its own supply, whose current is the source follower's,
+* FD swept through the reset gate
 Vddp vddp 0 {vdd}
 Vfd fd_s 0 2.75
 Rfd fd_s fd_n 20k
@@ -36,6 +27,7 @@ Xi cin out vddl 0 sg13g2_buf_1
 
 .save v(col) v(fd_s) i(Vddp)
 .control
+* column from below the sink's knee to the top of the swing
 dc Vfd 0.6 3.0 5m
 let isf = -i(Vddp)
 meas dc i_mid find isf when v(col)=1.2
@@ -44,12 +36,15 @@ meas dc s_low find v(fd_s) when v(col)=0.6
 meas dc s_top find v(fd_s) when v(col)=1.8
 meas dc i_max max isf from=$&s_low to=$&s_top
 meas dc i_min min isf from=$&s_low to=$&s_top
+* knee: 1% below the current at 0.6 V
 let i_knee = 0.99*i_low
 meas dc v_knee find v(col) when isf=$&i_knee rise=1
 let sf_current_ua = i_mid*1e6
 let current_change_pct = 100*(i_max - i_min)/i_mid
 let knee_v = v_knee
 let margin_v = 0.6 - knee_v
+* col_top_v: FD at 3.0 V, the highest reset level that the reset gate passes
+* at the lowest vdd
 let col_top_v = v(col)[length(v(col)) - 1]
 echo "sf_current_ua = $&sf_current_ua"
 echo "current_change_pct = $&current_change_pct"

@@ -1,22 +1,8 @@
-pier-slope bench level_shift: ls_up on its real loads, ls_down into a cell input
-* One row's controls, as the sequencer makes them (T = 8.33 ns): auto-zero
-* 120 T; pre-ramp 40 T (ramp_rst low, az1 falls 24 T in, az2 29 T in); ramp
-* reset 32 T; a 64 T window, in which the column trips about 32 counts in;
-* ramp reset 32 T; then az1 and az2 rise for the next row's auto-zero.
-* Each control leaves a standard cell on vddl and reaches its line through
-* its own ls_up. The lines carry their real loads: the ramp's reset switch,
-* or one live column and the other 255 as a replica group, each with 0.5 pF
-* of wire. The live column's ls_down drives the counter's first cell input.
-* ls_up, each line: up_delay_<line>_ns (worst of the two edges, 50% to 50%),
-*   up_edge_<line>_ns (worst 10-90% edge), and over the lines up_delay_ns,
-*   up_edge_ns, up_high_v (lowest high level against vdd, as vdd - v) and
-*   up_low_v (highest low level)
-* ls_down: down_edge_ns (worst 10-90% edge at its output, vddl levels),
-*   down_high_v (vddl - high level), down_low_v; trip_counts is the
-*   column's trip in the window, in counts
+level_shift bench: ls_up on its real loads, ls_down into a cell input
 .include $ROOT/ip/column.sp
 .include $ROOT/benches/lib/pixel.sp
 .include $ROOT/build/bench/column_rep.sp
+* row timing: auto-zero 120, pre-ramp 40, reset 32, window 64, reset 32
 .param tc=8.333333333n
 .param tpr={120*tc} tgap={tpr+40*tc} twin={tgap+32*tc} trst={twin+64*tc} taz={trst+32*tc}
 
@@ -35,7 +21,7 @@ Resr vrst_c vrst_e 0.1
 Rpath vrst_c vrst_l 2
 Lpath vrst_l vrst 3n
 
-* sequencer outputs through standard cells
+* sequencer outputs through standard cells on vddl
 Vrr rr_s 0 pwl(0 {vddl} {tpr} {vddl} {tpr+0.3n} 0 {tgap} 0 {tgap+0.3n} {vddl}
 + {twin} {vddl} {twin+0.3n} 0 {trst} 0 {trst+0.3n} {vddl})
 Rrr rr_s rr_a 1k
@@ -47,7 +33,7 @@ Va2 a2_s 0 pwl(0 {vddl} {tpr+29*tc} {vddl} {tpr+29*tc+0.3n} 0 {taz} 0 {taz+0.3n}
 Ra2 a2_s a2_a 1k
 Xba2 az2_l a2_a vddd 0 sg13g2_buf_1
 
-* devices under test and their lines
+* devices under test and their lines, 0.5 pF of wire each
 Xls_rst rst_l ramp_rst vdd vddl 0 ls_up
 Xls_az1 az1_l az1 vdd vddl 0 ls_up
 Xls_az2 az2_l az2 vdd vddl 0 ls_up
@@ -88,7 +74,7 @@ let lh = vl/2
 let l1 = vl/10
 let l9 = 0.9*vl
 
-* ls_up: falls of every line, then their rises
+* ls_up: delay (50% to 50%) and 10-90% edge of every line, falls then rises
 meas tran ri_f when v(rst_l)=$&lh fall=1
 meas tran ro_f when v(ramp_rst)=$&uh fall=1
 meas tran re_f9 when v(ramp_rst)=$&u9 fall=1
@@ -136,7 +122,7 @@ meas tran bl find v(az2) at=$&tlo
 let up_high_v = vd - min(rh, min(ah, bh))
 let up_low_v = max(rl, max(al, bl))
 
-* ls_down: the trip in the window and the fall at the ramp's reset
+* ls_down: 10-90% edges of the trip and of the fall at the ramp's reset
 let tw = twin
 meas tran ci_r when v(xc.cmp_o)=$&uh rise=1 td=$&tw
 meas tran ce_r1 when v(out)=$&l1 rise=1 td=$&tw

@@ -1,53 +1,26 @@
-* pier-slope: logic demonstration through d_cosim (Verilated channel_logic, N = 4)
-*
-* The row logic (one sequencer, four column counters) runs as compiled
-* SystemVerilog inside ngspice's XSPICE d_cosim device. A 120 MHz clock and the
-* comparator outputs come from pulse sources through a series resistor and an
-* adc_bridge; M = 2 (m_log2 = 1), n_sig = 128. The controls come back as analog
-* 0/vddl levels through dac_bridge (ready to drive the level shifters), and each
-* column's res[15:0] through one dac_bridge per bit, summed with binary weights
-* in .control and printed as a signed decimal.
-*
-* Row timing (sequencer): start is taken at clock edge S; a state entered at edge
-* E holds until edge E + length. Windows open at edges S+253 and S+349 (reset,
-* 64 clocks) and S+686 and S+846 (signal, n_sig = 128); window clock k of a
-* window opened at edge b is edge b + k. A comparator edge that arrives between
-* window clocks k-1 and k counts D = k + 1 (two synchroniser stages), so each
-* source below rises half a clock after edge b + D - 2.
-*
-* Expected codes, res = (Ds1 + Ds2) - (Dr1 + Dr2):
-*   col 0: Dr 40, 41; Ds 90, 100                      -> 190 - 81 = 109
-*   col 1: Dr 35, 35; Ds 36, 34                       ->  70 - 70 = 0
-*   col 2: Dr 50, 45; no signal crossing (Ds 128, 128) -> 256 - 95 = 161
-*   col 3: still high for 4 clocks into the first reset window (a comparator
-*          recovering from the previous ramp), then Dr 30; Dr 60; Ds 20, 10
-*                                                      ->  30 - 90 = -60
-* Run from the project root: ngspice -b benches/logic_demo.sp (after make cosim).
+logic_demo: the row logic through d_cosim, M = 2, n_sig = 128
 
-* ---- levels and timing --------------------------------------------------------
+* levels and timing
 .param vddl = 1.2
 .param tclk = {1/120e6}
-* first clock edge as seen by the logic: pulse delay 2 ns + half the 0.5 ns rise
-* + the 10 ps bridge delay
+* first clock edge at the logic: 2 ns delay, half the 0.5 ns rise, 10 ps bridge
 .param tc0 = 2.26n
 .param s = 4
 .param rw1 = {s + 253}
 .param rw2 = {s + 349}
 .param sw1 = {s + 686}
 .param sw2 = {s + 846}
-* time half a clock after edge e, and the edge for a crossing that counts d
+* time half a clock after edge e, and of a crossing that counts d in a window
+* opened at edge b (a crossing between window clocks k-1 and k counts k + 1)
 .func th(e) {tc0 + (e + 0.5) * tclk}
 .func tx(b, d) {th(b + d - 2)}
 .param tedge = 0.5n
 
-* ---- the logic (d_cosim) --------------------------------------------------------
-* inputs, MSB first: clk rst_n start m_log2[2:0] n_sig[10:0] cmp[3:0]
-* outputs, MSB first: clr pix_rst pix_tx ramp_rst az1 az2 win inv done
-*                     res[3][15:0] res[2][15:0] res[1][15:0] res[0][15:0]
-* The object is built by `make cosim`; the path is from the project root (a deck
-* run by signoff names it as "$ROOT/build/cosim/channel_logic_n4.so").
+* the logic (d_cosim), pins MSB first
+* The object path is taken from the working directory, so run the deck from the
+* project root.
 .model logic_n4 d_cosim simulation="build/cosim/channel_logic_n4.so" delay=10p
-* m_log2 = 3'b001 (M = 2); n_sig = 11'b000_1000_0000 (128)
+* m_log2 = 3'b001 (M = 2) and n_sig = 11'b000_1000_0000 (128)
 alogic [ clk rst_n start lo lo hi  lo lo lo hi lo lo lo lo lo lo lo  cmp3 cmp2 cmp1 cmp0 ]
 + [ clr pix_rst pix_tx ramp_rst az1 az2 win inv done
 +   r3_15 r3_14 r3_13 r3_12 r3_11 r3_10 r3_9 r3_8 r3_7 r3_6 r3_5 r3_4 r3_3 r3_2 r3_1 r3_0
@@ -56,11 +29,11 @@ alogic [ clk rst_n start lo lo hi  lo lo lo hi lo lo lo lo lo lo lo  cmp3 cmp2 c
 +   r0_15 r0_14 r0_13 r0_12 r0_11 r0_10 r0_9 r0_8 r0_7 r0_6 r0_5 r0_4 r0_3 r0_2 r0_1 r0_0
 + ] logic_n4
 
-* ---- bench sources: 0/vddl with 0.5 ns edges through 1 kohm -----------------------
-* the clock through 100 ohm: 120 MHz, first edge at 2 ns
+* bench sources, 0/vddl through 1 kohm
+* clock through 100 ohm
 vclk clk_s 0 PULSE(0 {vddl} 2n {tedge} {tedge} {tclk/2 - tedge} {tclk})
 rclk clk_s clk_a 100
-* rst_n released at 20 ns; start high from 30 to 40 ns (taken at edge s = 4)
+* rst_n, and start taken at edge s = 4
 vrst rst_s 0 PWL(0 0 20n 0 {20n + tedge} {vddl})
 rrst rst_s rst_a 1k
 vstart start_s 0 PWL(0 0 30n 0 {30n + tedge} {vddl} 40n {vddl} {40n + tedge} 0)
@@ -70,8 +43,8 @@ vhi hi_s 0 {vddl}
 rhi hi_s hi_a 1k
 vlo lo_s 0 0
 rlo lo_s lo_a 1k
-* comparators: each rises at its crossing and falls 8 clocks into the ramp reset
-* that follows the window (64 or 128 window clocks)
+* comparators: each rises at its crossing and falls 8 clocks into the ramp
+* reset after the window
 vcmp0 cmp0_s 0 PWL(0 0
 + {tx(rw1, 40)} 0 {tx(rw1, 40) + tedge} {vddl}
 + {th(rw1 + 64 + 8)} {vddl} {th(rw1 + 64 + 8) + tedge} 0
@@ -98,6 +71,8 @@ vcmp2 cmp2_s 0 PWL(0 0
 + {tx(rw2, 45)} 0 {tx(rw2, 45) + tedge} {vddl}
 + {th(rw2 + 64 + 8)} {vddl} {th(rw2 + 64 + 8) + tedge} 0)
 rcmp2 cmp2_s cmp2_a 1k
+* column 3 starts the first reset window high, as a comparator recovering
+* from the previous ramp
 vcmp3 cmp3_s 0 PWL(0 0
 + {th(rw1 - 4)} 0 {th(rw1 - 4) + tedge} {vddl}
 + {th(rw1 + 4)} {vddl} {th(rw1 + 4) + tedge} 0
@@ -111,7 +86,7 @@ vcmp3 cmp3_s 0 PWL(0 0
 + {th(sw2 + 128 + 8)} {vddl} {th(sw2 + 128 + 8) + tedge} 0)
 rcmp3 cmp3_s cmp3_a 1k
 
-* ---- bridges: delays set explicitly (they default to 1 ns) ------------------------
+* bridges, with delays set (the default is 1 ns)
 .model to_d adc_bridge in_low={vddl/2} in_high=0.6 rise_delay=10p fall_delay=10p
 .model to_a dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=0.2n t_fall=0.2n
 ain [ clk_a rst_a start_a hi_a lo_a cmp3_a cmp2_a cmp1_a cmp0_a ]
@@ -126,8 +101,7 @@ ares2 [ r2_15 r2_14 r2_13 r2_12 r2_11 r2_10 r2_9 r2_8 r2_7 r2_6 r2_5 r2_4 r2_3 r
 + [ r2_15_a r2_14_a r2_13_a r2_12_a r2_11_a r2_10_a r2_9_a r2_8_a r2_7_a r2_6_a r2_5_a r2_4_a r2_3_a r2_2_a r2_1_a r2_0_a ] to_a
 ares3 [ r3_15 r3_14 r3_13 r3_12 r3_11 r3_10 r3_9 r3_8 r3_7 r3_6 r3_5 r3_4 r3_3 r3_2 r3_1 r3_0 ]
 + [ r3_15_a r3_14_a r3_13_a r3_12_a r3_11_a r3_10_a r3_9_a r3_8_a r3_7_a r3_6_a r3_5_a r3_4_a r3_3_a r3_2_a r3_1_a r3_0_a ] to_a
-* load of each control line: the level shifter input it drives, about 10 fF
-* (an estimated gate load)
+* control line loads, an estimated level shifter input each
 cl_clr clr_a 0 10f
 cl_pix_rst pix_rst_a 0 10f
 cl_pix_tx pix_tx_a 0 10f
@@ -147,14 +121,14 @@ cl_done done_a 0 10f
 .control
 * the row ends at edge s + 978 (about 8.19 us)
 tran 0.5n 8.4u
-* the deck's .param values, repeated for the control language
+* the .param values again, for the control language
 let vddl = 1.2
 let tclk = 1/120e6
 let tc0 = 2.26e-9
 let last = length(time) - 1
-* a measure that fails keeps the old value: start each at -1 so that it counts as
-* an error (and d_cosim that cannot load its object only warns, leaving every
-* output low)
+* Start every measure at -1, so that one that fails counts as an error: a
+* failed measure keeps the old value, and a d_cosim that cannot load its
+* object only warns.
 let t_win1 = -1
 let t_win2 = -1
 let t_win3 = -1

@@ -1,42 +1,22 @@
-pier-slope noise: input-referred noise of one reset-minus-signal result at M=1
-* AN ESTIMATE from .noise, labelled as one: ngspice has no periodic noise
-* analysis and its devices are silent in transient. The column (pixel source
-* follower, select, colsink, 2 pF line) and the comparator core sit at their
-* trip operating point: az1 and az2 low (switches off, junctions and overlaps
-* present), each auto-zero loop closed at DC only through a noiseless 1 TH
-* inductor across its switch, so the operating point is the auto-zero one
-* (the trip point) and the loops are open at every frequency that counts.
-* FD is held the same way (pix_rst and pix_tx off). The auto-zero kT/C is
-* sampled before both samples of a row and cancels in the result, so it is
-* not counted (specification, acceptance check).
-* Method: S(f) = output noise density at the comparator output over |H0|^2,
-* the gain from the column line to the output at 10 kHz (inside the band,
-* above the inductors' corners); the reset-minus-signal result weights it by
-* the CDS transfer 4 sin^2(pi f dT), dT the time between the reset and the
-* signal crossings (M = 1, mid-scale: about 850 clocks, 7.1 us).
-* Prints input_uv (the row noise), one_sample_uv, alpha (column-to-A gain),
-* tau_ns (the second stage's time constant, from its -3 dB frequency),
-* flicker_share (1/f part of the result's variance: K/f fitted at 10 kHz over
-* the white floor read at 1 MHz, shaped by the chain's gain), dt_us.
-* The ramp generator's part is printed apart from input_uv, as estimates
-* from .noise too (ramp_dark_uv, ramp_mid_uv, ramp_full_uv; see below).
+noise bench: input-referred noise of one result at M = 1, an estimate from .noise
+* supply and bias
 Vdd vdd 0 {vdd}
 Iref vdd iref 1u
 XB iref vbn vbnc vbp vbpc vbt vb2 vdd 0 bias
-* ramp through the ramp generator's output impedance, about its integrating
-* capacitor (553 pF at tt, bench ramp) at the trip level, fed from the bench
+* ramp at the trip level, on the generator's 553 pF (tt)
 Vr ramp0 0 1.25
 Rr ramp0 ramp 100
 Cramp ramp 0 553p
-* pixel: FD held at its reset level; the gates off
+* pixel, FD held at its reset level with both gates off
 Vfd fdx 0 2.75
-* AC stimulus for the gain, in series with the FD level (the column's signal path)
+* ac stimulus in series with the FD level
 Vac fd0 fdx dc 0 ac 1
 Vpr pr 0 0
 Vpt pt 0 0
 Xp col fd0 fd0 pr pt vdd 0 pixel
 Lfd fd0 xp.fd 1e12
 Xs col vbn vbnc 0 colsink
+* comparator with both auto-zero switches off
 Vaz1 az1 0 0
 Vaz2 az2 0 0
 XC ramp col out az1 az2 vbt vb2 vdd 0 comparator
@@ -51,13 +31,13 @@ L2 xc.b xc.xpre.ob 1e12
 L3 xc.xst2.g out 1e12
 .include $ROOT/benches/lib/pixel.sp
 
-* ramp generator on the same bias lines: switch off, its output held at
-* mid-span by a source whose current is the ramp's current and its noise
+* ramp generator on the same bias lines, its output held at mid-span by a
+* source that carries its current and noise
 Vrr rr_off 0 0
 Vvr vrst 0 1.2
 Xramp rampn vrst rr_off vbp vbpc vdd 0 ramp
 Vrh rampn 0 dc 1.74 ac 0
-* current probe: 1 V per A of the noise current into Vrh
+* current probe, 1 V per A into Vrh
 Hrn rn 0 Vrh 1
 * the temperature as a node voltage, for the kT/C below
 Btk tk 0 V = temper
@@ -75,12 +55,13 @@ let gst3 = gst0 / sqrt(2)
 meas ac f3st when hst=$&gst3 fall=1
 let tau_ns = 1e9 / (2 * pi * f3st)
 let h0mag = hcol
-* output noise, referred to the column line by the in-band gain
+* output noise, referred to the column line by the gain at 10 kHz
 noise v(out) Vac dec 20 10 1g
 setplot noise1
 let f = frequency
 let g0 = ac1.g0
 let s = onoise_spectrum^2 / g0^2
+* reset-minus-signal weight, crossings 850 clocks apart (mid-scale)
 let dt = 850 / 120e6
 let w = 4 * sin(pi * f * dt)^2
 let sw = s * w
@@ -96,8 +77,8 @@ let s10k = s[i10k]
 let sw10k = s1m / gw1m^2 * gw[i10k]^2
 let kf = (s10k - sw10k) * 1e4
 let s_fl = kf / f * gw^2
-* one sample: from 1 kHz up (below it the auto-zero, about a row earlier,
-* takes the noise out; the DC-closing inductors shape the rest)
+* one sample from 1 kHz up, since the auto-zero about a row earlier takes out
+* the noise below it
 let s_hi = s * (f ge 1e3)
 let v_one = sqrt(integ(s_hi))
 let v_cds = sqrt(integ(sw))
@@ -117,9 +98,8 @@ echo "flicker_share = $&flicker_share"
 echo "dt_us = $&dt_us"
 echo "input_uv = $&input_uv"
 
-* ---- the ramp generator's part (benches/lib/ramp_noise.sp) ----
-* ramp capacitance: the block's own, from the current into Vrh at 100 kHz,
-* plus the 256 columns' inputs (49.5-51.1 fF each, notes/ramp-column-load.md)
+* inputs of the ramp noise estimate
+* ramp capacitance: the block's own at 100 kHz and 256 column inputs of 50 fF
 op
 let tk = 273.15 + v(tk)
 set tk_s = "$&tk"

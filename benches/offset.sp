@@ -1,15 +1,15 @@
-offset: residual offset after auto-zero, and its droop over an M=16 hold
+offset bench: residual offset after auto-zero and its droop over an M = 16 hold
+* row timing
 .param tc=8.333333333n lsb=0.9765625m vrst=1.2 vcr=1.7
 .param tpr={120*tc} taz1={tpr+24*tc} taz2={tpr+29*tc} tpe={tpr+40*tc}
 * trip 1: 16 LSB at the real slope, then 32 LSB at 1/32 of it through the trip
 .param ta={tpe+32*tc} tb={ta+16*tc} tc1={tb+1024*tc}
-* The hold is 93 us past a full-height ramp, the ramp held at its top. Out is
-* then high and A about 0.58 V above its trip, the worse state for the switches'
-* leakage (a hold at vrst gave less droop).
+* Hold 93 us past a full-height ramp, the ramp at its top: out is then high and
+* A about 0.58 V above its trip, the worse state for the switches' leakage.
 .param th={tc1+40n+32*tc+93u} tb2={th+16*tc} tc2={tb2+1024*tc} tend={tc2+40n+32*tc}
 
-* Floating nodes A, B and g hold their charge for 93 us here, so the default
-* gmin of 1e-12 S would add a leak that the silicon does not have.
+* Lower gmin: A, B and g float for 93 us, and the default 1e-12 S would add a
+* leak that the silicon does not have.
 .option gmin=1e-15
 
 * supplies and bias
@@ -42,6 +42,7 @@ XI lb lo vddl 0 sg13g2_buf_1
 .save v(vdd) v(vddl) v(ramp) v(az2) v(lo)
 .control
 tran 0.5n 112.6u 0 20n
+* inputs of the offset measurement
 let lsb = 0.9765625m
 let t_trip1 = 1.6u
 let t_trip2 = 103.6u

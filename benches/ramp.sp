@@ -1,11 +1,10 @@
-pier-slope ramp bench: linearity, current change, span top, reset residue and settling
-* signoff supplies the models, .temp, vdd, vddl, the cells bias, ramp,
-* comparator and ls_down, and the kit's standard cells.
+ramp bench: linearity, current change, span top and reset
+* signoff supplies the models, vdd, vddl and the cells
 
 .param T = {1/120e6}
 .param lsb = {1/1024}
 
-* supply and bias reference: 1 uA pushed into iref
+* supply and bias
 Vdd vdd 0 {vdd}
 Iref vdd iref 1u
 Xbias iref vbn vbnc vbp vbpc vbt vb2 vdd 0 bias
@@ -13,27 +12,22 @@ Xbias iref vbn vbnc vbp vbpc vbt vb2 vdd 0 bias
 * device under test
 Xramp ramp vrst_pin ramp_rst vbp vbpc vdd 0 ramp
 
-* ---- vrst as specified in ip/ramp.sp (worst allowed values) --------------
-* reference source 1.20 V behind its DC output impedance (at most 100 ohm)
+* vrst at its worst allowed values
+* reference behind its output impedance
 .param rs_vrst = 100
 Vref vref_src 0 1.2
 Rs vref_src vrst_ext {rs_vrst}
-* external decoupling capacitor at the pad: 10 uF, 0.1 ohm ESR, 1 nH ESL
+* external decoupling at the pad
 Cext vrst_ext cext_n 10u
 Resr cext_n cext_l 0.1
 Lesl cext_l 0 1n
-* pad to switch: bond wire and on-chip metal, 2 ohm and 3 nH
+* pad to switch
 Lbond vrst_ext vbond 3n
 Rpath vbond vrst_m 2
-* ammeter: the current the ramp block returns to vrst (the ramp current at
-* the end of each reset)
+* ammeter on the current returned to vrst
 Vm vrst_pin vrst_m 0
 
-* ---- ramp_rst: bench pulse source, 1 ns edges, through 100 ohm ------------
-* clocks of 8.333 ns, ramp_rst high = reset:
-*   reset 96 | pre-ramp 40 | reset 32 | reset window 64 | reset 273 (pixel
-*   transfer) | ramp 1344 | reset 32 | ramp 1344 | reset 32 | ramp 64 |
-*   reset 32 | ramp 32 (start level only) | reset
+* ramp_rst, high = reset
 Vrr rr_src 0 PWL(0 {vdd} {96*T} {vdd} {96*T+1n} 0
 + {136*T} 0 {136*T+1n} {vdd} {168*T} {vdd} {168*T+1n} 0
 + {232*T} 0 {232*T+1n} {vdd} {505*T} {vdd} {505*T+1n} 0
@@ -42,18 +36,14 @@ Vrr rr_src 0 PWL(0 {vdd} {96*T} {vdd} {96*T+1n} 0
 + {3321*T} 0 {3321*T+1n} {vdd} {3353*T} {vdd} {3353*T+1n} 0)
 Rrr rr_src ramp_rst 100
 
-* ---- auto-zero as the sequencer runs it: az1 falls 24 clocks into the
-* pre-ramp, az2 five clocks later
+* auto-zero releases, as the sequencer makes them
 Vaz1 az10 0 PWL(0 {vdd} {120*T} {vdd} {120*T+1n} 0)
 Raz1 az10 az1 500
 Vaz2 az20 0 PWL(0 {vdd} {125*T} {vdd} {125*T+1n} 0)
 Raz2 az20 az2 500
 Vddl vddl 0 {vddl}
 
-* ---- live column: its own comparator, wire, ls_down and a cell input ------
-* The column sits at the reset level (1.7 V) through the auto-zero and the
-* reset window, where its trip gives d. At the pixel transfer it falls by
-* exactly 1.0 V, so it trips at the span top in both full ramps.
+* live column, falling 1.0 V at the transfer to trip at the span top
 Vcl coll0 0 PWL(0 1.7 {265*T} 1.7 {265*T+100n} 0.7)
 Rcl coll0 coll 1k
 XL ramp coll outl az1 az2 vbt vb2 vdd 0 comparator
@@ -61,24 +51,17 @@ Cwl outl 0 2f
 XLl outl az2 lsl vdd vddl 0 ls_down
 Xil cmpl_a lsl vddl 0 sg13g2_buf_1
 
-* ---- the other 255 columns as one replica group ----------------------------
-* comparator_rep and ls_down_rep mult=255 are the cores with every device
-* multiplied (build/bench/column_rep.sp, `make replica`), so the ramp sees
-* 255 inputs that auto-zero, hold and trip together; each output carries its
-* 255 wires and cell inputs. They trip with the live one in the reset window,
-* step to 0.53 V at the transfer (a trip 1230 counts into a ramp, past the
-* span top) and to 1.2 V 1262 counts into full ramp 1, after that trip (a
-* trip about 544 counts in). So full ramp 1 has no replica trip in its span
-* and full ramp 2 has all 255 at its middle.
+* the other 255 columns as one replica group
+* The replicas step to 0.53 V at the transfer, so none trips in full ramp 1's
+* span, and to 1.2 V after that span, so all 255 trip mid-span in full ramp 2.
 Vcb colb0 0 PWL(0 1.7 {265*T} 1.7 {265*T+100n} 0.53 {1767*T} 0.53 {1767*T+100n} 1.2)
 Rcb colb0 colb 1k
 XB ramp colb outb az1 az2 vbt vb2 vdd 0 comparator_rep mult=255
 Cwb outb 0 510f
 XBl outb az2 lsb vdd vddl 0 ls_down_rep mult=255
 Xib cmpb_a lsb vddl 0 sg13g2_buf_1 m=255
-* with the cells in, gmin and source stepping both failed at tt; the
-* operating point converges directly given more than the default 100
-* iterations
+* Allow 1000 operating-point iterations: with the cells in, gmin and source
+* stepping both fail at tt.
 .option itl1=1000
 .include $ROOT/build/bench/column_rep.sp
 
@@ -86,9 +69,8 @@ Xib cmpb_a lsb vddl 0 sg13g2_buf_1 m=255
 
 .control
 tran 1n 28.1u 0 2n
-* every figure is read from the vectors with linear interpolation in double
-* precision (a .meas result keeps only 7 digits: 10 ps on a 20 us time, which
-* is 0.006% of a 20 mV slope window)
+* Interpolate every figure from the vectors in double precision: a .meas
+* result keeps only 7 digits, 10 ps on a 20 us time.
 let tck = 8.3333333333n
 let lsb = 0.0009765625
 let tt = time
@@ -111,9 +93,7 @@ let rise = vector(2)
 let rise[0] = 1849*tck
 let rise[1] = 3225*tck
 
-* ---- samples: start levels one clock after each release, held levels 0.5 ns
-* before it, the pad before full ramp 1, before its dump and before full
-* ramp 2 ----------------------------------------------------------------------
+* sampling times
 let ta = vector(15)
 let j = 0
 while j < 6
@@ -149,9 +129,7 @@ while j < 6
 end
 let reset_residue_lsb = res/lsb
 
-* ---- trips of the live comparator: the ramp level where its ls_down output
-* crosses vddl/2 rising, in the reset window and in each full ramp; the
-* output must be low at the release and cross before the ramp ends -----------
+* trips of the live comparator
 let vlh = v(vddl)[0]/2
 let wend = vector(3)
 let wend[0] = 232*tck
@@ -179,16 +157,13 @@ while j < 3
   let trip_v[j] = vr[km] + f*(vr[k] - vr[km])
   let j = j + 1
 end
-* d: the reset window's trip above its held level; span top: the higher of
-* the two full ramps' trips, the column 1.0 V below its reset level
+* d and span top
 let d_lsb = (trip_v[0] - sv[7])/lsb
 let d_counts = (trip_t[0] - rel[1])/tck
 let span_top_v = vecmax(trip_v[1,2])
 let span_rise_v = span_top_v - trip_v[0]
 
-* ---- linearity and current change on both full ramps ----------------------
-* span: from the held level + d to 1.0 V above that; endpoint line; slopes
-* over 20 mV windows at both ends; crossing times interpolated
+* linearity and current change, both full ramps
 let inl_mv = 0
 let current_change_pct = 0
 let m = 0
@@ -223,13 +198,11 @@ while m < 2
   end
   let m = m + 1
 end
-* the second full ramp gives the slope and capacitance
+* slope from the second full ramp
 let slope_v_per_ms = smean/1000
 let vrst_held_v = sv[9]
 
-* ---- trip disturbance: each full ramp's rise from its start level to the
-* span top (start + 1056 counts); ramp 2 has the 255 replicas' trips in its
-* span, ramp 1 none. The difference is the code shift at full scale.
+* trip disturbance
 let tq = vector(4)
 let tq[0] = rel[2] + tck
 let tq[1] = rel[2] + 1057*tck
@@ -247,7 +220,7 @@ while j < 4
 end
 let trip_shift_lsb = ((sq[3] - sq[2]) - (sq[1] - sq[0]))/lsb
 let trip_disturbance_lsb = abs(trip_shift_lsb)
-* the replicas must have tripped in ramp 2's span and not in ramp 1's
+* replicas tripped in ramp 2's span only
 let vob = v(outb)
 let vhalf = v(vdd)[0]/2
 let m1 = (tt gt tq[0]) & (tt lt tq[1])
@@ -258,21 +231,20 @@ if trips_ok lt 0.5
   let trip_disturbance_lsb = 9999
 end
 
-* ---- ramp current (into vrst at the end of reset), capacitance, top -------
+* ramp current, capacitance and top
 let ramp_current_ua = si[9]*1e6
 let ramp_cap_pf = si[9]/smean*1e12
 let mk = (tt gt rel[3]) & (tt lt rise[1])
 let ramp_top_v = vecmax(vr*mk)
 
-* ---- settling after a full ramp: last time |ramp - held| > 0.1 LSB ----------
+* settling after a full ramp
 let vheld = sv[10]
 let cond = (abs(vr - vheld) gt 0.1*lsb) & (tt gt rise[1]) & (tt lt ta[10])
 let ilast = vecmax(cond*idxv)
 let settle_ns = (tt[ilast] - rise[1])*1e9
 let settle_margin_ns = 32*tck*1e9 - settle_ns
 
-* reset path resistance: time constant of the last decades of the decay
-* (from 10 mV to 1 mV above the held level), over the measured capacitance
+* reset path resistance, from the decay 10 mV to 1 mV above the held level
 let lv = vector(2)
 let lv[0] = vheld + 0.01
 let lv[1] = vheld + 0.001
@@ -288,8 +260,7 @@ end
 let reset_tau_ns = (ct[1] - ct[0])/ln(10)*1e9
 let reset_path_ohm = reset_tau_ns*1e-9/(ramp_cap_pf*1e-12)
 
-* ---- headroom: the source's Vds at the span bottom, the cascode's Vds at the
-* span top, and the current change from the span bottom to the ramp's top
+* headroom
 let vnc = v(xramp.nc)
 let c = (vr ge sv[9] + d_lsb*lsb) & (tt gt rel[3])
 let k = vecmin(c*idxv + (1 - c)*np)
@@ -312,9 +283,7 @@ end
 let stoptop = 0.019/(ct[1] - ct[0])
 let top_current_change_pct = 100*(sbot - stoptop)/smean
 
-* ---- vrst at the pad: its sag while a full ramp runs, and its return --------
-* (the pad sags while the ramp runs and takes the charge back at reset; the
-* start level only needs it back at the same level at each release)
+* vrst at the pad: sag over a full ramp, return by the next release
 let vrst_pad_sag_uv = 1e6*(sp[12] - sp[13])
 let vrst_pad_return_uv = 1e6*(sp[14] - sp[12])
 
@@ -324,7 +293,7 @@ if trips_live_ok lt 0.5
   let d_lsb = 9999
 end
 
-* waveform for the datasheet plots (run folder only; never committed)
+* waveform for the datasheet plots
 wrdata ramp_wave.txt v(ramp) v(vrst_ext)
 
 echo "inl_mv = $&inl_mv"
