@@ -1,14 +1,11 @@
-* decision delay, spread and recovery, read from a cmp_delay transient
-* The deck sets before it: lsb, slope_mv_ns (the ramp's real slope), t_r1 and
-* t_r2 (starts of the two measured ramps), t_f1 (start of ramp 1's fall),
-* t_end_rec (end of the quiet interval after ramp 1), t_o (start of the
-* offset comparator's slow ramp), dcol (column step of each level, V) and the
-* list levels (1..N: nodes lo<n> at the ls_down outputs, so<n> at stage2's).
-* Any edge or level that is not found prints its figures as 9999.
+* delay measurement
+* Keep a line above .control, or ngspice cuts each ' $variable' below as a
+* netlist comment (its comment pass starts at a file's second line).
 .control
 let vdh = v(vdd)[0] / 2
 let vdt = v(vdd)[0] / 10
 let vlh = v(vddl)[0] / 2
+* figures of a missing edge or level print as 9999
 let bad = 0
 
 * trip reference: the ramp at the az2 release

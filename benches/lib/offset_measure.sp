@@ -1,10 +1,10 @@
-* residual offset and droop, read from an offset transient
-* The deck sets before it: lsb, t_trip1 and t_trip2 (starts of the two slow
-* trips). Nodes: ramp, az2 (vdd levels), lo (the ls_down output, vddl levels).
-* Any edge that is not found prints every figure as 9999.
+* offset measurement
+* Keep a line above .control, or ngspice cuts each ' $variable' below as a
+* netlist comment (its comment pass starts at a file's second line).
 .control
 let vdh = v(vdd)[0] / 2
 let vlh = v(vddl)[0] / 2
+* figures of a missing edge print as 9999
 let vaz2 = -1
 let vt1 = -1
 let vt2 = -1

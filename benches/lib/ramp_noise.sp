@@ -1,32 +1,14 @@
-* pier-slope bench shell: the ramp generator's noise in one result at M = 1.
-* A .control block, included after the deck has set cramp_s (the ramp line's
-* capacitance, F), tk_s (the temperature, K) and noise_src (the input source
-* for the noise analysis), with the ramp's noise current on node rn at 1 V
-* per A (its output held at a DC level by a source, the current measured
-* through it). Prints estimates from .noise: ramp_dark_uv, ramp_mid_uv and
-* ramp_full_uv from 10 Hz, the same from 1 kHz (_1k_), the reset kT/C
-* (ramp_ktc_uv) and the current noise at 10 Hz and 10 kHz; 9999 if rn is
-* silent.
-*
-* The ramp's current noise i(t) charges the line from each release, so a
-* crossing t after the release is off by the integral of i over t, over C.
-* The result (signal count less reset count) takes the reset window's error
-* less the signal window's: windows of L_r = d and L_s = d + code counts
-* whose centres lie D apart. With A(L) = sin(pi f L)/(pi f) and S_i the
-* one-sided density (A^2/Hz),
-*   v^2 = (1/C^2) x integral of S_i(f) [A(L_r)^2 + A(L_s)^2
-*         - 2 A(L_r) A(L_s) cos(2 pi f D)] df + 2 kT/C.
-* The kernel does not fall to zero at low frequency unless L_s = L_r, so the
-* 1/f part depends on the lowest frequency taken. Every column of a row sees
-* the same error (row noise), which averaging M samples does not cut.
-* M = 1: d = 32 counts, the signal window opens 337 clocks after the reset
-* window (64 + 32 + 1 + 60 + 180), code 0 / 512 / 1024 for dark / mid / full.
+* ramp noise estimate
+* Keep a line above .control, or ngspice cuts each ' $variable' below as a
+* netlist comment (its comment pass starts at a file's second line).
 .control
+* ramp current noise, through the probe on rn
 noise v(rn) $noise_src dec 1000 10 1g
 setplot previous
 let f = frequency
 let si = onoise_spectrum^2
 let cr = $cramp_s
+* reset window of d = 32 counts
 let tck = 1/120e6
 let lr = 32*tck
 let ar = sin(pi*f*lr)/(pi*f)
@@ -35,6 +17,8 @@ let ar = sin(pi*f*lr)/(pi*f)
 let fav = 10e6
 let kav = (f gt fav)/(pi*f)^2
 
+* dark, mid-scale and full scale: signal windows of d + code counts that open
+* 337 clocks after the reset window (M = 1)
 let code = vector(3)
 let code[0] = 0
 let code[1] = 512

@@ -1,22 +1,10 @@
-* pier-slope bench shell: the row measurement shared by the channel decks.
-* A .control block, included after the deck's transient and after
-* the row shell's read fragment (benches/lib/rowN_read.sp: nlive, the result
-* vector res, and the lists cols and outs of the live columns' nodes). The deck
-* sets, before it:
-*   m_cms          M, the CMS factor of the row
-*   win_r, win_s   reset and signal window lengths in clocks
-*   slope_a, slope_b  counts after the first signal window opens between which
-*                  the ramp's slope is measured (inside the span)
-* It prints, per live column i: code<i> (res / M), expect<i> (the column line's
-* measured reset-minus-signal step over the ramp's measured volts per count),
-* and err<i>; then code_error_lsb (the worst |err|), d_lsb (the measured trip
-* reference: clocks from the first reset window's opening to the column's
-* level-shifter output edge, mean of the live columns), slope_v_per_ms and
-* windows (window openings seen; 2M when the logic ran). If the logic did not
-* run (too few windows), code_error_lsb prints as 9999 with the reason.
+* row measurement
+* Keep a line above .control, or ngspice cuts each ' $variable' below as a
+* netlist comment (its comment pass starts at a file's second line).
 .control
 let tclk = 1/120e6
 let vth = v(vddl)[0] / 2
+* window openings, 2M when the logic ran
 let nw = 2 * m_cms
 let t_w = vector(nw)
 let k = 0
@@ -28,7 +16,7 @@ while k lt nw
   let k = k + 1
 end
 let windows = mean(t_w gt 0) * nw
-* column line levels: mean over the first reset window and the first signal window
+* column line levels, means over the first reset and first signal windows
 let ta_r = t_w[0]
 let tb_r = t_w[0] + win_r * tclk
 let ta_s = t_w[m_cms]
@@ -65,6 +53,7 @@ meas tran va find v(ramp) at=$&tsa
 meas tran vb find v(ramp) at=$&tsb
 let vpc = (vb - va) / (slope_b - slope_a)
 let slope_v_per_ms = vpc / tclk * 1e-3
+* each column's code against its measured step over the volts per count
 let code = res / m_cms
 let expect = (colr - cols) / vpc
 let err = code - expect
