@@ -70,6 +70,17 @@ verdict. The crossings of every block are in doc/crossings.md.
 | colsink_current | colsink.current_change_pct | 0.17 % at tt | <= 1 | colsink, tt, schematic |
 | ls_down_edge | level_shift.down_edge_ns | 0.15 / 0.24 ns at tt / ss_hot | <= 1 | level_shift, schematic |
 
+The channel benches convert rows with four live columns and the other 252 as
+eight replica groups, the logic live through d_cosim. A live column's expected
+code is its column line's step (the mean over the first reset window less the
+mean over the first signal window) over the ramp's volts per count measured in
+the same run, and code_error_lsb is the largest difference of res / M from it.
+d_lsb is the mean over the live columns of the clocks from the first reset
+window's opening to the ls_down output edge. analog_power_uw is a live column's
+share of the analog supplies from start to done plus the shared blocks' (bias,
+ramp and ls_up drivers) over 256. A run in which the logic did not open 2M windows
+prints code_error_lsb as 9999.
+
 A clean clone's .ci/run at this revision (`signoff run` whole, every corner, the
 extracted core in every comparator bench) ended SIGNOFF OPEN on pending rows only,
 with these worst figures over the corners: codes_m2 0.94 LSB, codes_full 0.54 LSB,

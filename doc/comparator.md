@@ -136,6 +136,51 @@ mirrors) and 13.9 uA after it. The ramp-side load from far below the trip to pas
 it moves by 1.6 fF (49.5 to 51.1 fF in a scratch run at tt;
 notes/preamp-a-triode.md), against 4.4 fF in the first cut.
 
+## How the benches measure
+
+az_loops opens each auto-zero loop at its switch, which is held off, and closes
+it outside the switch through a 0 V probe. The operating point is then the
+auto-zero one, and each loop is measured with the other one closed. Middlebrook's
+double injection at the probe (one .ac with a series voltage, one with a shunt
+current) gives the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), loading included. The
+switches' on-resistance (a few kOhm) is left out.
+
+noise is an estimate from .noise, because ngspice has no periodic noise analysis
+and its devices are silent in a transient. The column (pixel source follower,
+select, colsink, 2 pF line) and the comparator sit at their trip operating point
+with az1 and az2 low, and each auto-zero loop and FD are closed at DC only,
+through noiseless 1 TH inductors. The output noise density, over the squared gain
+from the column line to the output at 10 kHz, is weighted by the
+reset-minus-signal transfer 4 sin^2(pi f dT), with dT = 850 clocks (7.1 us,
+mid-scale at M = 1). The auto-zero kT/C is sampled before both samples of a row
+and cancels in the result, so it is not counted. flicker_share is the 1/f part of
+the result's variance, K/f with K taken at 10 kHz above the white floor read at
+1 MHz, both shaped by the chain's gain. one_sample_uv is integrated from 1 kHz,
+below which the auto-zero about a row earlier takes the noise out.
+
+cmp_kick feeds six live comparators and a replica group of 255 (comparator_rep
+mult=255) from one bias block. The group loads and kicks vbt, vb2, az1, az2 and
+the ramp as 255 columns that trip together, the worst case of a flat image. At
+the pixel transfer the replicas fall by 100 LSB in run A and by 164 LSB in run B,
+and live column k by 100 + dk LSB (dk = 1, 2, 4, 8, 16, 32), so it crosses dk
+counts after the replicas in run A and before them in run B. The two transfers
+differ by 64 LSB, which the lines forget in the 240 clocks before the signal
+ramp. shift_k_lsb is column k's ls_down output time in run A less that in run B,
+in clocks, and kick_shift_lsb is the largest |shift_k_lsb|. vb2_dip_mv and
+vbt_dip_mv are the largest moves of each line from its level before the
+replicas' crossing over the next 64 clocks of run A.
+
+cmp_load runs one comparator through a row whose column falls by 1.0 V at 4 us,
+and a ramp at the real slope through the trip (about 2.23 V) to 2.31 V. The
+comparator hangs on ideal followers of the bias lines, each through an ammeter, so
+the charge it moves is measured without the line's own response. The ramp loads
+are read 25-10 mV before and 10-25 mV after the trip level, and the charge step at
+the trip is the charge from 10 mV below to 10 mV above it less what those loads
+account for. The line charges are taken over the pixel transfer (3.9-4.5 us), the
+ramp with its trip (4.5-13.9 us) and the reset (13.9-15 us). Two more runs step
+vb2, then vbt, by 1 mV after the auto-zero and give the trip shift per mV
+(dtrip_vb2_lsb_per_mv, dtrip_vbt_lsb_per_mv).
+
 ## Plots
 
 - plots/cmp_sequence.png: two signal ramps with the six outputs (tt), and the

@@ -95,7 +95,18 @@ N = 4 and 8), about 9 s wall with `make -j2` on this machine.
 | self-check, rows at M = 1, 2, 4, 8, 16, m_log2 = 5, 6, 7, M = 16 at n_sig = 2047, n_sig = 1344, negative results, recovering comparators, back-to-back rows without rst_n, start held | `make selfcheck` (Icarus, tests/tb_logic.sv, N = 4, fixed seed) | 129 passed, 0 failed; failures = 0; modes_checked = 5 |
 | reset: no unknown output bit, reset with clk held high and with clk running | `make reset` (Icarus, tests/tb_reset.sv) | unknown_bits = 0 |
 | synthesis | `make synth` (Yosys read_slang, generic) | counter 111 cells, sequencer 301 cells, 0 check problems |
-| d_cosim demonstration, M = 2, n_sig = 128, N = 4 | `make demo` (ngspice 45, benches/logic_demo.sp) | res = 109, 0, 161, -60 (expected 109, 0, 161, -60); window, az and done edges as planned; demo_errors = 0 |
+| d_cosim demonstration, M = 2, n_sig = 128, N = 4 | `make logic_demo`, part of `make unit` (ngspice 45, benches/logic_demo.sp) | res = 109, 0, 161, -60 (expected 109, 0, 161, -60); window, az and done edges as planned; demo_errors = 0 |
+
+The demonstration deck drives each cmp input from a pulse source. To make a window
+opened at edge b count D, the source rises half a clock after edge b + D - 2, and
+it falls 8 clocks into the ramp reset that follows the window. Its counts:
+
+| column | reset counts | signal counts | res |
+|---|---|---|---|
+| 0 | 40, 41 | 90, 100 | 190 - 81 = 109 |
+| 1 | 35, 35 | 36, 34 | 70 - 70 = 0 |
+| 2 | 50, 45 | no crossing (128, 128) | 256 - 95 = 161 |
+| 3 | 30, 60 (high for the first 4 clocks of the first window, as a recovering comparator) | 20, 10 | 30 - 90 = -60 |
 
 The self-check catches, when planted by hand in a copy: clr presetting 0 instead of
 all ones (56 failures), a latch that does not wait for cmp low (45), an upper-bit

@@ -59,16 +59,49 @@ With the preamp's input drains on diodes (doc/comparator.md), each column's load
 on the ramp moves by 1.6 fF over its swing (4.4 fF before); the INL and the current
 change still come mostly from that load, not from the source.
 
-How the bench measures: the sequence is reset 96, ramp 64 (the pre-ramp, with the
-auto-zero releases), reset 32, ramp 1344, reset 32, ramp 1344, reset 32, ramp 64,
-reset 32, ramp 32 (clocks of 8.333 ns). The span runs from the held level + 32 LSB
-to 1.0 V above that; INL is the largest deviation from the line through the span's
-endpoints on both full ramps (every simulator point, at most 2 ns apart); the
-current change compares the slopes over 20 mV windows at the two ends with the
-mean slope. Start levels are taken one clock after each release and compared with
-the first. The trip disturbance is the second full ramp's rise from its start to
-start + 1056 counts less the first one's. Every figure is interpolated from the
-vectors in double precision.
+## How the bench measures
+
+ramp_rst runs through this sequence (clocks of 8.333 ns):
+
+| phase | clocks |
+|---|---|
+| reset | 96 |
+| pre-ramp (az1 released 24 clocks in, az2 29) | 40 |
+| reset | 32 |
+| reset window | 64 |
+| reset, with the pixel transfer | 273 |
+| full ramp 1 | 1344 |
+| reset | 32 |
+| full ramp 2 | 1344 |
+| reset | 32 |
+| ramp | 64 |
+| reset | 32 |
+| ramp, read for its start level only | to the end of the run |
+
+The live column sits at 1.7 V through the reset window, where its trip gives d,
+and falls by exactly 1.0 V at the transfer, so it trips at the span top in both
+full ramps. The replica group steps to 0.53 V at the transfer and to 1.2 V 1262
+counts into full ramp 1, so full ramp 1 has no replica trip in its span and full
+ramp 2 has all 255 at its middle.
+
+A trip is read where the live column's ls_down output rises through vddl/2. d is
+the reset window's trip above the held level, and span_top_v is the higher of the
+two full-ramp trips. The span runs from the held level + d to 1.0 V above that.
+INL is the largest deviation from the line through the span's endpoints on both
+full ramps (every simulator point, at most 2 ns apart), and the current change
+compares the slopes over 20 mV windows at the two ends with the mean slope. The
+slope is that of full ramp 2. Start levels are taken one clock after each release
+and compared with the first, held levels 0.5 ns before each release. The trip
+disturbance is the second full ramp's rise from its start to start + 1056 counts
+less the first one's. ramp_current_ua is the current into vrst at the end of the
+reset before full ramp 2, and ramp_cap_pf is that current over the slope.
+settle_ns is the last time after full ramp 2 at which the ramp line is more than
+0.1 LSB from its held level, and reset_path_ohm is the time constant of the decay
+from 10 mV to 1 mV above that level over ramp_cap_pf. source_vsd_v is read at the
+span bottom, cascode_vsd_top_v at the span top. The pad is sampled 2 ns before the
+release of full ramp 1, before its dump and before the release of full ramp 2,
+which gives its sag and its return. Every figure is interpolated from the vectors
+in double precision.
 
 ## vrst specification
 
@@ -93,6 +126,32 @@ budget. The bench models the worst allowed values: 100 ohm, 10 uF with 0.1 ohm a
 favourable R C_d, gave reset_residue_lsb 0.0104 at tt; that run has not been
 repeated with the present ramp.)
 
+## Noise
+
+The ramp current's noise i(t) charges the ramp line from each release, so a
+crossing t after the release is off by the integral of i over t, divided by the
+line's capacitance C. A result (signal count less reset count) takes the reset
+window's error less the signal window's. For windows of L_r = d and L_s = d + code
+counts whose centres lie D apart, with A(L) = sin(pi f L)/(pi f) and S_i the
+one-sided density of the current noise,
+
+    v^2 = (1/C^2) x integral of S_i(f) [A(L_r)^2 + A(L_s)^2 - 2 A(L_r) A(L_s) cos(2 pi f D)] df + 2 kT/C
+
+where 2 kT/C is the reset switch's sample, left on the line at each of the two
+releases. The kernel falls to zero at low frequency only when L_s = L_r, so the 1/f
+part depends on the lowest frequency taken. Every column of a row sees the same
+error (row noise), which averaging M samples does not reduce.
+
+Bench noise evaluates this at M = 1 with d = 32 counts, the signal window opening
+337 clocks after the reset window (64 + 32 + 1 + 60 + 180), and codes 0, 512 and
+1024 for dark, mid-scale and full scale. The ramp block's output is held at 1.74 V
+by a source, through which the current noise is read. C is the block's own
+capacitance at 100 kHz plus 256 column inputs of 50 fF. Above 10 MHz the kernel is
+replaced by its mean, 1/(pi f)^2. The bench prints ramp_dark_uv, ramp_mid_uv and
+ramp_full_uv integrated from 10 Hz, and the same from 1 kHz (ramp_dark_1k_uv and
+so on). They are estimates from .noise, and the figures at tt are in the README's
+Results section (noise row).
+
 ## Plots (bench ramp, all four corners)
 
 - plots/ramp_inl.png: deviation from the endpoint line over the span.
@@ -101,5 +160,4 @@ repeated with the present ramp.)
 
 ## Not covered here
 
-- Noise of the ramp (row noise): no figure yet.
 - Layout: the block is not drawn.
