@@ -13,7 +13,7 @@ channel_rows bench: two rows back to back at M = 2
 .param t_next = 8.45u
 .include $ROOT/benches/lib/row4x2.sp
 * step control
-.option xtrtol=7 reltol=1e-3
+.option xtrtol=7
 .save v(pix_rst_a) v(xp1.fd) v(xp2.fd) v(xp3.fd) v(xp4.fd)
 .control
 * inputs of the row measurement

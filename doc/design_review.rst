@@ -22,7 +22,7 @@ in the order tt / ss_cold / ss_hot / ff_hot.
      - Column trips and loads disturb the shared ramp
      - high
      - Fixed in two steps. The trip itself moves under 0.001 fC per column (cmp_load, tt), but in the first cut each column's load on the ramp was 4.4 fF higher while its summing node sat far below its trip (the pair's A side in triode under its cascode): 3.75 LSB at tt. (1) The ramp has three times the charge per volt (537 pF, 65 uA); (2) the preamp's input drains sit on NMOS diodes, no cascodes, so the summing node's device stays saturated: the load now moves by 1.6 fF
-     - ramp bench, one live column and 255 replicas tripping mid-span: trip_disturbance_lsb 0.345 / 0.337 / 0.229 / 0.157 at tt / ss_cold / ss_hot / ff_hot (row ramp_disturbance, max 0.5); notes/ramp-column-load.md, notes/preamp-a-triode.md
+     - ramp bench, one live column and 255 replicas tripping mid-span: trip_disturbance_lsb 0.345 / 0.337 / 0.229 / 0.157 at tt / ss_cold / ss_hot / ff_hot (row ramp_disturbance, max 0.5); note "Ramp: the columns' load changes with the image", note "Preamp: the summing-node device in triode far below its trip"
    * - R2
      - Column power over 130 uW with a synchronous counter
      - high
@@ -66,7 +66,7 @@ in the order tt / ss_cold / ss_hot / ff_hot.
    * - R10
      - 1/f share sets the M = 4 noise ratio
      - medium
-     - input pair W=6u L=0.5u (3 um2 of gate, chosen against the ramp-side load swing, notes/preamp-a-triode.md)
+     - input pair W=6u L=0.5u (3 um2 of gate, chosen against the ramp-side load swing, note "Preamp: the summing-node device in triode far below its trip")
      - noise bench flicker_share 0.147 / 0.154 / 0.158 / 0.138 at tt / ss_cold / ss_hot / ff_hot (plan: at most 0.2); model_noise_ratio: pending (model)
    * - R11
      - 128-count benches convert only small steps
@@ -77,7 +77,7 @@ in the order tt / ss_cold / ss_hot / ff_hot.
      - Columns disturb each other through the shared vb2 line (second review, case 1)
      - high
      - Fixed: each stage2 mirrors its load from a local diode fed by an NMOS unit on vb2 (now an NMOS line); the antiphase replica load is removed. Before the fix a column tripping 8 counts after the other 255 moved by -3.98 LSB (vb2 dipped 35.5 mV)
-     - cmp_kick kick_shift_lsb 0.023 / 0.019 / 0.022 / 0.025 at tt / ss_cold / ss_hot / ff_hot (row kick_shift, max 0.2); the channel decks' replicas carry whole comparators, second stages included, on the real lines; notes/vb2-kick.md
+     - cmp_kick kick_shift_lsb 0.023 / 0.019 / 0.022 / 0.025 at tt / ss_cold / ss_hot / ff_hot (row kick_shift, max 0.2); the channel decks' replicas carry whole comparators, second stages included, on the real lines; note "Stage2 load kicks the vb2 line"
    * - R13
      - Ramp reset after a full-height ramp unchecked at slow corners; vrst impedance open (second review, case 2)
      - medium
@@ -97,7 +97,7 @@ in the order tt / ss_cold / ss_hot / ff_hot.
      - The noise estimate treated the ramp as an ideal source, while its bias mirror is copied 60 times into the ramp current.
      - medium
      - The specification's row stays the column-and-comparator figure. The noise bench also prints the ramp generator's part of one result at dark, mid-scale and full scale, labelled as an estimate. Its low-frequency part is row noise that does not average with M, and no row covers it.
-     - noise bench at tt: ramp_dark_uv 24.2, ramp_mid_uv 286.1 (213.6 from 1 kHz), ramp_full_uv 530.9 (370.2 from 1 kHz); notes/ramp-bias-noise.md
+     - noise bench at tt: ramp_dark_uv 24.2, ramp_mid_uv 286.1 (213.6 from 1 kHz), ramp_full_uv 530.9 (370.2 from 1 kHz); note "Ramp: the bias mirror's noise at full scale"
    * - L4
      - The comparator benches released az2 eight clocks after az1, the sequencer five.
      - medium
@@ -112,7 +112,7 @@ in the order tt / ss_cold / ss_hot / ff_hot.
      - The channel decks ran at reltol 1e-3 and were never compared with the sign-off's tolerances.
      - medium
      - make tolerance-check ran channel_m2 at tt both ways: every code moved by -1.5 LSB at reltol 1e-4, against the 0.25 LSB allowed. The channel decks now run at the sign-off's reltol, which took about 1.4 times as long.
-     - notes/channel-tolerance-check.md
+     - note "channel_m2 at the sign-off's tolerances: codes 1.5 LSB apart"
    * - L7
      - stage2_tau read 23.3 ns at the crossing ff, 3.6 V, -20 C with the slow passives, on the 3 fF bench.
      - medium
@@ -122,9 +122,9 @@ in the order tt / ss_cold / ss_hot / ff_hot.
      - The summing node A and stage2's gate g sat on the capacitors' bottom plates while B sat on top plates; stale text in ip/bias.sp and the comparator datasheet.
      - medium
      - A, B and g are on the top plates (cap_cmim PLUS) and the driven nodes on the bottom plates. With g on the top plate the kit model's 55 mOhm series resistor changed ngspice's gmin leak path and cmp_delay read a spread of 3.75 ns that tracked the crossing time, so the transient benches that hold floating nodes (cmp_delay, offset) set gmin to 1e-15 S.
-     - cmp_delay spread_ns 0.10 at tt with g on the top plate (3.75 at gmin 1e-12); notes/cmp-delay-gmin.md
+     - cmp_delay spread_ns 0.10 at tt with g on the top plate (3.75 at gmin 1e-12); note "cmp_delay: a delay spread that followed ngspice's gmin"
    * - L9
      - Every bench pixel reset its FD through one 20 kOhm shared by all 256 pixels, so a row after a brighter row started about 8 mV low.
      - low
      - Each bench pixel resets from the stiff reset level; the 20 kOhm stays on the signal levels only. The reset gate's charge now partly returns to the stiff source, so a dark pixel's column step reads about -15 mV.
-     - make rows-back-to-back at tt, M = 2: the second row's FD after reset moved 0.047 mV from the first row's, its steps within 0.05 mV of a single row and its codes equal; notes/bench-pixel-stiff-reset.md
+     - make rows-back-to-back at tt, M = 2: the second row's FD after reset moved 0.047 mV from the first row's, its steps within 0.05 mV of a single row and its codes equal; note "Bench pixel: FD reset from one 20 kohm shared by 256 FDs"

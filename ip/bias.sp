@@ -28,10 +28,11 @@ XMP6 vbt vbt vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 XMP7 vb2 vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 XMN7 vb2 vb2 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
-* decoupling, 4 pF each to the supply the gates are referred to: holds the
-* bias through supply steps and slows the kick of 255 columns' edges
+* decoupling to the supply the gates are referred to: holds the bias through
+* supply steps and slows the kick of 255 columns' edges. vb2 gets 9.8 pF, because
+* the drawn core couples each stage2's local load gate to it (cmp_kick)
 XCvbt vdd vbt cap_cmim w=50u l=50u
-XCvb2 vb2 vss cap_cmim w=50u l=50u
+XCvb2 vb2 vss cap_cmim w=100u l=100u
 
 * estimated wire loads, column lines 5 mm of Metal2 across 256 columns
 Cw_vbn vbn vss 0.5p

@@ -40,9 +40,11 @@ NMOS_ROW = ["XMVN", 1.0, "XMVN2", 1.0, "XMCL", 1.0, "XM5", 1.0, "XSA", 1.0, "loa
             1.0, "XSB", 1.0, "XM4", 1.0, "XM6", 1.0, "XS2", 1.0, "XM2N", 1.0, "XM2S"]
 
 # channel tracks (Metal2), top to bottom; a and b first, so that their gate stubs are
-# short beside the pair's drain and tail stubs, with empty slots beside them
+# short beside the pair's drain and tail stubs, with empty slots beside them; out and
+# vb2 last, so that stage2's output stubs are short beside g's (Miller) and XM2S's
+# gate stub is short beside the local load gate lb
 TRACKS = ["a", "", "b", "", "vdd", "vbt", "t0", "vc2", "t", "da", "ob", "pm", "lb", "vcas",
-          "pout", "", "g", "", "vb2", "az1", "az2", "out"]
+          "pout", "", "g", "", "az1", "az2", "vb2", "out"]
 
 # unit capacitor array, one core row A B G G B A in a ring of dummies: (column, row) ->
 # top plate, bottom plate. The row is mirror-symmetric, so b sees the ramp and the column

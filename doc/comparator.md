@@ -52,16 +52,16 @@ comes from the model.
 |---|---|---|
 | XCR, XCP, XCB1, XCB2 | cap_cmim 8u x 8u (~97 fF) each | equal units: trip when ramp rise = column fall; Cb = Cr + Cp matches A's injection, kT/C and leakage; alpha 0.48 |
 | preamp XMT tail | W=24u L=2u (6 units) on vbt | 6 uA |
-| XMA, XMB pair | W=6u L=0.5u, bulk on the tail node | W/L = 12 for white noise against the six load devices; 3 um2 of gate keeps the ramp-side load swing at a trip small (notes/preamp-a-triode.md) |
-| XM3A, XM5 / XM8, XM7 (A side; cascodes XMCA, XMCB removed) | NMOS diode + 1:1 mirror W=4u L=4u; PMOS diode + 1:1 mirror W=1u L=4u | each input drain on an NMOS diode, so A's device stays saturated over A's swing (notes/preamp-a-triode.md); A's current reaches out through two 1:1 mirrors |
+| XMA, XMB pair | W=6u L=0.5u, bulk on the tail node | W/L = 12 for white noise against the six load devices; 3 um2 of gate keeps the ramp-side load swing at a trip small (note "Preamp: the summing-node device in triode far below its trip") |
+| XM3A, XM5 / XM8, XM7 (A side) | NMOS diode + 1:1 mirror W=4u L=4u; PMOS diode + 1:1 mirror W=1u L=4u | each input drain on an NMOS diode, so A's device stays saturated over A's swing (note "Preamp: the summing-node device in triode far below its trip"); A's current reaches out through two 1:1 mirrors |
 | XM3 / XM4 / XM6 load | W=4u / 3.5u / 0.5u, L=4u | B diode, 7/8 mirror, 1/8 output diode: gm-defined output, gain 11.6-12.1; low gm against the pair (noise) |
 | XMVP, XMVN2, XMVN | PMOS W=1u L=4u on vbt (0.125 uA) into two stacked NMOS diodes (W=2u L=1u, W=8u L=1u) | vc2 ~1.25 V for the tail cascode and the clamp |
-| XMCL clamp | NMOS W=4u L=1u, gate on vc2 | holds the preamp output at 0.40 V after a trip (tt, scratch run; notes/g-below-ground.md); off near a trip |
+| XMCL clamp | NMOS W=4u L=1u, gate on vc2 | holds the preamp output at 0.40 V after a trip (tt, scratch run; note "Stage2 gate pulled below ground after a trip"); off near a trip |
 | XSA, XSB az1 switches | NMOS W=0.3u L=0.45u | minimum charge, equal on A and B |
 | stage2 XCH1, XCH2 hold cap | 2 x cap_cmim 8u x 8u (~195 fF) | az2 charge and any gate leakage divided by C |
 | XM2N | NMOS W=0.8u L=0.8u | W/L = 1 at 2 uA; L sets ro, so gain ~50 and tau ~30 ns; small Miller load on the preamp |
 | XM2P | PMOS W=8u L=2u (2 units) on the local gate lb | 2 uA load |
-| XM2R, XM2S | PMOS diode W=4u L=2u (1 unit) on lb; NMOS W=2u L=2u (1 unit) on vb2 | the column's own load reference at 1 uA: the load's gate-drain kick at each edge lands on lb, not on a line shared by 256 columns (notes/vb2-kick.md) |
+| XM2R, XM2S | PMOS diode W=4u L=2u (1 unit) on lb; NMOS W=2u L=2u (1 unit) on vb2 | the column's own load reference at 1 uA: the load's gate-drain kick at each edge lands on lb, not on a line shared by 256 columns (note "Stage2 load kicks the vb2 line") |
 | XS2 az2 switch | NMOS W=0.3u L=0.45u | minimum charge on the stage2 gate |
 | Cw_* | 0.5-2 fF plain C | estimated wire loads |
 
@@ -116,7 +116,7 @@ The offset row itself (30 fixed-seed samples with the kit's mismatch) is run by
 
 noise (an estimate from .noise of column and comparator, one reset-minus-signal
 result at M = 1; the bench pixel's FD is 100 fF, and with 3 fF the estimate at
-tt is 319.2 uV: notes/pixel-model-fd.md):
+tt is 319.2 uV: note "Bench pixel: the reset gate's charge moved FD by hundreds of mV"):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
@@ -137,7 +137,7 @@ vb2 per edge at most 0.0021 fC; supply current 16.6 uA in auto-zero, 23.1 uA
 before a trip (A far below it: the A side's whole tail current through its
 mirrors) and 13.9 uA after it. The ramp-side load from far below the trip to past
 it moves by 1.6 fF (49.5 to 51.1 fF in a scratch run at tt;
-notes/preamp-a-triode.md), against 4.4 fF in the first cut.
+note "Preamp: the summing-node device in triode far below its trip"), against 4.4 fF in the first cut.
 
 ## How the benches measure
 

@@ -22,7 +22,7 @@ comes from the model or from a layout (the ramp block is not drawn).
 |---|---|---|
 | XMP1 source | 60 x (W=4u L=2u), on vbp | 60 bias units: about 65 uA at tt as mirrored |
 | XMP2 cascode | 60 x (W=4u L=2u), on vbpc | holds the source's Vds at 0.23-0.29 V; keeps the current change far inside its limit |
-| XC1 integrator | 143 x cap_cmim 50u x 50u = 537 pF | I / C_total = 117.2 V/ms at tt; 38x the column and line load, against the columns' load that changes with the image (notes/ramp-column-load.md) |
+| XC1 integrator | 143 x cap_cmim 50u x 50u = 537 pF | I / C_total = 117.2 V/ms at tt; 38x the column and line load, against the columns' load that changes with the image (note "Ramp: the columns' load changes with the image") |
 | XMN1 reset switch | W=180u L=0.45u, ng=18 | reset path 17-26 ohm over the corners; settles a full ramp to 0.1 LSB inside 32 clocks |
 | XCd1, XCd2 | cap_cmim 36u x 36u (about 2 pF) to vdd on vbp and vbpc | band-limit the bias diode's noise, which the mirror copies to all columns at once |
 | Cw_ramp | 1 pF (plain C) | estimated wire load: 5 mm of Metal3 across 256 columns |
@@ -30,7 +30,7 @@ comes from the model or from a layout (the ramp block is not drawn).
 First cut (20 units, 165 pF) with the first preamp: with the same replica load it
 gave ramp_inl 0.71-1.11 mV and ramp_current 0.50-0.61% over the corners, both
 over their limits, and a trip disturbance of 3.75 LSB at tt
-(notes/ramp-column-load.md).
+(note "Ramp: the columns' load changes with the image").
 
 ## Figures (bench ramp)
 

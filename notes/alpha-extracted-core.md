@@ -34,13 +34,14 @@ about 9 fF on pout and 4 fF on g, which slowed the preamp (decision_delay 59.4 n
 ff_hot against 60), so the lanes were kept. About 7.4 fF of a's remaining load to vss
 is the fringe of its two unit top plates to the neighbouring units, the same for
 every unit of the array and not moved by the pitch (3.3-3.8 fF a unit at pitch 10,
-14 and 20 um). With the core drawn this way, cmp_delay on the extracted core reads
-alpha 0.431 / 0.436 / 0.424 at tt / ss_hot / ff_hot (runs a4_tt, a4_ss_hot,
-a4_ff_hot of `signoff sim`), and the row is met.
+14 and 20 um). With the core drawn this way (and the track order of the note on the
+replicas' kick), cmp_delay on the extracted core reads alpha 0.431 / 0.437 /
+0.437 / 0.424 at tt / ss_cold / ss_hot / ff_hot (`signoff sim
+signoff/pier_slope.toml cmp_delay --corner C`, one run each), and the row is met.
 
 The wiring also slows the preamp: tau_pre_ns is 27.9-32.4 ns on the extracted core
 against 11.4-13.8 ns on the schematic. The preamp's output pout carries about 23 fF
 of wiring (15 fF of it the hold capacitor's bottom plates to the substrate) and g
 about 14 fF (8 fF of it the top plates' fringe), and 0.25 fF from g to stage2's
-output is multiplied by stage2's gain of about 50. decision_delay (58.5 ns at
-ss_hot) and recovery (96.6 ns at ss_hot) are met with little margin because of it.
+output is multiplied by stage2's gain of about 50. decision_delay (58.4 ns at
+ss_hot) and recovery (95.8 ns at ss_hot) are met with little margin because of it.

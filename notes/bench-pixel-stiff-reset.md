@@ -41,3 +41,7 @@ The second row's FD starts from its reset level: it moved 0.047 mV from the
 first row's (fd_reset_shift_mv), and each column's reset level by -0.04 mV.
 Its column steps are within 0.05 mV of channel_m2's single row, and its codes
 are equal. The case was not rerun on the old shell.
+
+The make rows-back-to-back run above was made with the deck at reltol 1e-3. The
+deck now runs at the sign-off's reltol (1e-4), as channel_m2 does; it has not been
+rerun since.

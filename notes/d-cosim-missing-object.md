@@ -12,5 +12,5 @@ stopping the run. The measurements then kept no value of their own.
 **Fix.** Decks run from the project root (under signoff the path is written from
 $ROOT). benches/logic_demo.sp starts every measured time at -1 and counts a wrong or
 missing value in demo_errors (11 in this case, 0 when the object loads), and
-`make demo` fails unless demo_errors is 0. Channel benches must check likewise that
+`make logic_demo` fails unless demo_errors is 0. Channel benches must check likewise that
 the logic ran (e.g. the window count) before they print a code.
