@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed (R1-R11), again after the first
 channel ran (R12, R13), and the first landing was reviewed with its netlists,
-benches and waveforms (L1-L9). Each finding is listed with its severity, the fix
+benches and waveforms (L1-L9). D1-D3 were found on the drawn comparator core. Each finding is listed with its severity, the fix
 or the reason for none, and the run or test that covers it. Figures come from the
 transistor schematics of ip/ through ``signoff sim signoff/pier_slope.toml BENCH
 --corner C`` unless a row names the extracted layout. The four corners are given
@@ -128,3 +128,18 @@ in the order tt / ss_cold / ss_hot / ff_hot.
      - low
      - Each bench pixel resets from the stiff reset level; the 20 kOhm stays on the signal levels only. The reset gate's charge now partly returns to the stiff source, so a dark pixel's column step reads about -15 mV.
      - make rows-back-to-back at tt, M = 2: the second row's FD after reset moved 0.047 mV from the first row's, its steps within 0.05 mV of a single row and its codes equal; note "Bench pixel: FD reset from one 20 kohm shared by 256 FDs"
+   * - D1
+     - On the first drawn core alpha read 0.402 / 0.408 / 0.393 at tt / ss_hot / ff_hot against at least 0.4: g's leads crossed A's bar, pout's lead ran over the pair's A gate stubs, and A's gate stubs ran beside the pair's drain and tail stubs.
+     - high
+     - A and B on the first channel tracks, every top-plate bar on TopMetal2 with g's nearest the array, and g and pout dropped in a lane outside B, away from A. The weighted load on A fell from 46 to 25 fF.
+     - cmp_delay, extracted core: alpha 0.437 / 0.442 / 0.442 / 0.430; note "alpha on the extracted comparator core"
+   * - D2
+     - The replica columns of the channel, ramp, cmp_kick and level_shift benches were built from the schematics and carried none of the drawn wiring. Built from the extracted core, cmp_kick read 0.255 LSB at tt (row kick_shift, max 0.2): the extraction couples each stage2's local load gate to the shared vb2 line.
+     - high
+     - make replica builds the replicas from ``signoff extract``. vb2's track moved next to the NMOS row and vb2's decoupling grew to 100 x 100 um of cap_cmim (9.8 pF).
+     - cmp_kick kick_shift_lsb 0.105 at tt and 0.133 at ff_hot on the final layout; note "Replicas with the drawn core: the vb2 line kicked by 255 trips"
+   * - D3
+     - The drawn wiring on the preamp output and on g slows the preamp's pole from 11-14 ns to 26-33 ns, so decision_delay (58.4 ns at ss_hot, max 60) and recovery (95.7 ns at ss_hot, max 100) hold with little margin.
+     - medium
+     - Not mended: both rows hold at every corner. Out's and vb2's tracks are placed last so that g's Miller coupling to out stays at 0.25 fF. make crossings on the extracted core: stage2_tau 22.68 ns at ff_cold_slow_passives (min 25), open on signoff/pending, because more output capacitance would break decision_delay at ss_hot until the preamp is faster.
+     - cmp_delay, extracted core (section Drawn core of the comparator datasheet); doc/crossings.md; note "stage2's time constant below 25 ns at ff, 3.6 V, -20 C, slow passives"

@@ -326,7 +326,7 @@ for (c1, r1), (c2, r2), dummies in links:
 
 # top plates: TopMetal2 leads down to TopMetal2 bars below the array, g's nearest, so
 # that no lead crosses another net's bar; the drops come down in the lanes beside the
-# pair, a and b alike nearest it, g and pout 5.5 um further out
+# pair, a and b alike nearest it, g and pout further out on b's side, away from a
 x_edge = ax + (COLS - 1) * PITCH + UNIT + 1.5
 bar_y = {"g": ay - 3.5, "b": ay - 7.5, "a": ay - 11.5}
 drop = {"a": centre - 5.5, "b": centre + 5.5, "g": centre + 11.0}
@@ -352,8 +352,8 @@ for net, x in drop.items():
 # bottom plates: Metal4 under the units
 x3, y1 = unit_centre(3, 1)
 x4, _ = unit_centre(4, 1)
-xp = centre - 11.0
-box("m4", xp - 0.5, y1 - 0.5, x4 + 2.0, y1 + 0.5)
+xp = centre + 12.5
+box("m4", x3 - 2.0, y1 - 0.5, xp + 0.5, y1 + 0.5)
 box("m4", xp - 0.5, track_y["pout"], xp + 0.5, y1 + 0.5)
 lead_stack("pout", xp, ay)
 xr, _ = unit_centre(1, 1)

@@ -11,10 +11,10 @@ logic on 1.08-1.32 V, from -20 to 85 C.
 Every analog block is hand-written transistors, the logic is synthesisable
 SystemVerilog run live in ngspice through d_cosim and Verilator, and the whole
 channel converts at every corner. The comparator core (preamp, stage2 and their
-capacitors) is drawn by layout/comparator.py (82.3 x 71.2 um, 5864 um2,
-doc/plots/comparator_layout.png) and every bench of it simulates its extracted
-netlist. The real-number model, the counter's routed flow and two of the four
-planted faults are not built (signoff/pending lists each).
+capacitors) is drawn by layout/comparator.py (82.3 x 70.2 um, 5782 um2,
+doc/plots/comparator_layout.png), and every bench of it simulates its extracted
+netlist, the replica columns of the benches too. The real-number model, the
+counter's routed flow and two of the four planted faults are not built (signoff/pending lists each).
 
 ## Block diagram
 
@@ -159,11 +159,11 @@ do all the set-up and work:
   signoff/, and signoff/pending printed. `.ci/run` calls it.
 
 `make crossings` runs each block's shortest bench at the five crossings of the
-specification's ranges (benches/crossings.toml, outside CI, about 3 minutes) and
+specification's ranges (benches/crossings.toml, outside CI, about 11 minutes) and
 writes doc/crossings.md.
 
 Other targets: `make cosim` (Verilated logic for d_cosim), `make replica` (the
-replica groups' netlist), `make rows` (the channel decks' generated shell),
+replica groups' netlist, built from `signoff extract` of the drawn core), `make rows` (the channel decks' generated shell),
 `make synth` (Yosys, generic cells).
 
 ## Sign-off

@@ -15,13 +15,12 @@ az1 and az2 are 0/vdd levels, high = auto-zero. vbt is the bias block's PMOS uni
 line (W=4u L=2u at 1 uA); vb2 its NMOS unit line (W=2u L=2u at 1 uA), which sets
 the current of each stage2's own load reference.
 
-The figures below come from the transistor schematics (sg13_hv devices, cap_cmim,
-junction areas on every MOS, estimated wire loads as plain C), one run per bench
-and corner through `signoff sim signoff/pier_slope.toml BENCH --corner C`, made
-before the benches carried the column's load and before the core was drawn. The
-core is now drawn (layout/comparator.py), and the figures on its extracted
-netlist with the column's load are in the README's results table. Nothing here
-comes from the model.
+The figures of the section Figures come from the transistor schematics (sg13_hv
+devices, cap_cmim, junction areas on every MOS, estimated wire loads as plain C), one
+run per bench and corner through `signoff sim signoff/pier_slope.toml BENCH --corner
+C`, made before the benches carried the column's load and before the core was drawn.
+The section Drawn core gives the figures on its extracted netlist with the column's
+load. Nothing here comes from the model.
 
 ## How it works
 
@@ -36,7 +35,7 @@ comes from the model.
   summing node's device stays saturated however far below its trip A sits, and
   its drain moves little at a trip. B's diode is mirrored 7/8 into the output as
   a sink, A's through two 1:1 mirrors as a source, with a 1/8 diode on the
-  output: gain about 12, output pole about 12 ns, so the preamp stays linear near
+  output: gain about 12, output pole about 12 ns on the schematic (about 30 ns drawn), so the preamp stays linear near
   every crossing and every crossing sees the same trajectory. The preamp inverts
   (out falls as A rises) and stage2 inverts again. A's drain is a fixed diode,
   so out can kick A only through the off az1 switch.
@@ -67,6 +66,53 @@ comes from the model.
 
 Supply current of one comparator (tt, bench cmp_load): 16.6 uA in auto-zero, 23.1 uA
 before a trip with A far below it, 13.9 uA after it: 46-76 uW at 3.3 V.
+
+## Drawn core
+
+layout/comparator.py draws the core from the kit's PCells with klayout.db
+(`make layout`, build/gds/comparator.gds): 82.3 x 70.2 um, 5782 um2 as signoff
+reports it. DRC (kit deck) and LVS pass in `signoff run signoff/comparator.toml`.
+
+![comparator layout](plots/comparator_layout.png)
+
+- PMOS row above the channel tracks, NMOS row below, both rows on one thick-oxide
+  region. The input pair is one AABBBBAA device of two-finger units sharing the
+  tail, with a shorted dummy at each end; the two diode loads are an ABBA device
+  with dummies on their own active.
+- The capacitors are 8 x 8 um cap_cmim units at 10 um pitch, one core row
+  A B G G B A in a ring of dummy units tied to vss. A, B and g are on the top
+  plates. The row is mirror-symmetric, so B sees the ramp's and the column's units
+  alike, and A has no neighbour in g.
+- A and B come down TopMetal2 leads to TopMetal2 bars below the array and drop
+  beside the pair, alike on either side. g's bar is nearest the array, and g and
+  pout drop further out on B's side, so no lead crosses another net's bar, neither
+  g nor pout runs over the pair's gate stubs, and neither runs beside A. a and b take the first channel
+  tracks; out and vb2 the last.
+
+Wiring loads on the extracted core, from the weighted sum of each coupling times
+(1 - gain of the far node): about 25 fF on A, 7.4 fF of it the fringe of its two
+unit top plates to their neighbours. The preamp output carries about 23 fF of
+wiring and g about 14 fF, so the preamp's pole is 2 to 2.5 times slower than on
+the schematic.
+
+cmp_delay on the extracted core (`signoff sim signoff/pier_slope.toml cmp_delay
+--corner C`, one run each, column load, the sequencer's az2 timing):
+
+| figure | tt | ss_cold | ss_hot | ff_hot | limit / target |
+|---|---|---|---|---|---|
+| alpha_ramp | 0.437 | 0.442 | 0.442 | 0.430 | >= 0.4 |
+| delay_ns (decision delay, at the ls_down output) | 51.6 | 47.7 | 58.4 | 56.5 | 60 |
+| spread_ns | 0.04 | 0.12 | 0.04 | 0.66 | 1.5 / 1.0 |
+| recovery_ns | 77.9 | 72.0 | 95.7 | 86.1 | 100 |
+| tau_ns (stage2) | 28.0 | 26.6 | 34.5 | 28.7 | 25-45 |
+| tau_pre_ns (preamp) | 27.9 | 26.1 | 32.4 | 30.4 | |
+| gain_preamp | 13.6 | 13.3 | 13.8 | 13.9 | |
+| gain_stage2 | 47.4 | 50.6 | 47.7 | 42.8 | |
+| off_mv (static trip against d, nominal) | -0.22 | -2.00 | -2.01 | 1.92 | |
+
+cmp_kick with 255 replica columns built from the extracted core: kick_shift_lsb
+0.105 at tt and 0.133 at ff_hot (limit 0.2). The extraction couples each stage2's
+local load gate to vb2, so vb2 holds 9.8 pF in the bias block.
 
 ## Figures
 

@@ -28,6 +28,7 @@ commands as the sign-off's extraction) and summing the weighted load on a:
 | the bars on TopMetal2, the leads running straight into them | 28.9 fF |
 | g and pout dropped in lanes 5.5 um outside a and b beside the pair | 27.1 fF |
 | g in the right lane, near stage2's devices (g's track 20 um shorter) | 27.7 fF |
+| pout in the right lane too, 18 um from a's drop | 24.9 fF |
 
 Routing g and pout up over the array and down outside it gave 23.6 fF, but added
 about 9 fF on pout and 4 fF on g, which slowed the preamp (decision_delay 59.4 ns at
@@ -35,8 +36,8 @@ ff_hot against 60), so the lanes were kept. About 7.4 fF of a's remaining load t
 is the fringe of its two unit top plates to the neighbouring units, the same for
 every unit of the array and not moved by the pitch (3.3-3.8 fF a unit at pitch 10,
 14 and 20 um). With the core drawn this way (and the track order of the note on the
-replicas' kick), cmp_delay on the extracted core reads alpha 0.431 / 0.437 /
-0.437 / 0.424 at tt / ss_cold / ss_hot / ff_hot (`signoff sim
+replicas' kick), cmp_delay on the extracted core reads alpha 0.437 / 0.442 /
+0.442 / 0.430 at tt / ss_cold / ss_hot / ff_hot (`signoff sim
 signoff/pier_slope.toml cmp_delay --corner C`, one run each), and the row is met.
 
 The wiring also slows the preamp: tau_pre_ns is 27.9-32.4 ns on the extracted core
@@ -44,4 +45,4 @@ against 11.4-13.8 ns on the schematic. The preamp's output pout carries about 23
 of wiring (15 fF of it the hold capacitor's bottom plates to the substrate) and g
 about 14 fF (8 fF of it the top plates' fringe), and 0.25 fF from g to stage2's
 output is multiplied by stage2's gain of about 50. decision_delay (58.4 ns at
-ss_hot) and recovery (95.8 ns at ss_hot) are met with little margin because of it.
+ss_hot) and recovery (95.7 ns at ss_hot) are met with little margin because of it.

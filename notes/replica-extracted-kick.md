@@ -19,9 +19,14 @@ Fix: vb2's track moved next to the NMOS row, so XM2S's gate stub is short
 (lb to vb2 0.135 fF), and vb2's decoupling grew from 50 x 50 um to 100 x 100 um
 of cap_cmim (9.8 pF) in the bias block. A 110 um square alone gave 0.089 LSB at
 tt (copy of the run deck). With both, cmp_kick reads 0.105 LSB at tt and 0.133 at
-ff_hot (`signoff sim`, final layout); ss_cold 0.080 and ss_hot 0.085 were run
-with vb2's track last, one track below its final place.
+ff_hot (`signoff sim`, vb2's track in its final place), and 0.091-0.112 LSB at the
+five crossings of make crossings (final layout).
 
 Also seen with the extracted replicas: ramp.trip_disturbance_lsb rose from
-0.16-0.35 to 0.30-0.44 LSB over the four corners (limit 0.5), and channel_m2 at tt
-took 17 min of run time against 6 min before.
+0.16-0.35 to 0.30-0.44 LSB over the four corners (limit 0.5). Part of it is the
+summing node's couplings to pout and g, which the preamp's gain multiplies near a
+trip and which vanish once the preamp has switched, so each trip changes the ramp's
+load more than on the schematic. With pout's drop moved away from a (a to pout
+0.39 to 0.19 fF) the ramp bench reads 0.399 LSB at tt, and make crossings 0.19-0.49
+LSB, 0.489 at ss_cold_fast_passives. channel_m2 at tt took about 15 min of CPU time
+against 6 min with the schematic replicas.

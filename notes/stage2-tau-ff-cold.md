@@ -13,3 +13,12 @@ reach the output node, whose capacitance is devices and wire.
 Fix: open. The comparator benches are being changed to load stage2 with the
 real ls_down and cell input (L1), which raises the output capacitance; the
 crossing is rerun by `make crossings` after that change.
+
+Seen again on the drawn core: `make crossings` with the comparator's extracted
+netlist in every bench (after the replicas and the layout were reworked) gave tau_ns
+22.68 at ff_cold_slow_passives, and 25.5-34.5 at the other crossings. The drawn
+output node carries less capacitance than the schematic's estimate did (tt: 28.0 ns
+drawn, 34.3 ns on the schematic). The obvious mend, more capacitance on stage2's
+output, conflicts with decision_delay at ss_hot (58.4 ns against 60), because the
+drawn wiring also slowed the preamp's pole from 11-14 ns to 26-32 ns. Open, on
+signoff/pending; no attempt simulated yet.
