@@ -12,7 +12,7 @@ XMP2 ramp vbpc nc vdd sg13_hv_pmos w=4u l=2u ng=1 m=60 as=1.6p ad=1.6p ps=8.8u p
 * (about 14 pF), the line (about 1 pF) and junctions about 553 pF, so
 * I / C = 117.2 V/ms at tt. It is 38 times the column and line load, because
 * each column's load moves by 1.6 fF between far below its trip and past it,
-* so 255 trips mid-span move the span top by 0.16-0.35 LSB (bench ramp).
+* so 255 trips mid-span move the span top by 0.26-0.40 LSB (bench ramp).
 XC1 ramp vss cap_cmim w=50u l=50u m=143
 
 * reset switch into vrst (decoupled off chip): W/L = 180/0.45, minimum L for a
