@@ -26,10 +26,10 @@ Vrr rr_s 0 pwl(0 {vddl} {tpr} {vddl} {tpr+0.3n} 0 {tgap} 0 {tgap+0.3n} {vddl}
 + {twin} {vddl} {twin+0.3n} 0 {trst} 0 {trst+0.3n} {vddl})
 Rrr rr_s rr_a 1k
 Xbrr rst_l rr_a vddd 0 sg13g2_buf_1
-Va1 a1_s 0 pwl(0 {vddl} {tpr+24*tc} {vddl} {tpr+24*tc+0.3n} 0 {taz} 0 {taz+0.3n} {vddl})
+Va1 a1_s 0 pwl(0 {vddl} {tpr+22*tc} {vddl} {tpr+22*tc+0.3n} 0 {taz} 0 {taz+0.3n} {vddl})
 Ra1 a1_s a1_a 1k
 Xba1 az1_l a1_a vddd 0 sg13g2_buf_1
-Va2 a2_s 0 pwl(0 {vddl} {tpr+29*tc} {vddl} {tpr+29*tc+0.3n} 0 {taz} 0 {taz+0.3n} {vddl})
+Va2 a2_s 0 pwl(0 {vddl} {tpr+27*tc} {vddl} {tpr+27*tc+0.3n} 0 {taz} 0 {taz+0.3n} {vddl})
 Ra2 a2_s a2_a 1k
 Xba2 az2_l a2_a vddd 0 sg13g2_buf_1
 

@@ -158,7 +158,7 @@ let e_az2 = floor((t_az2 - t_pre) / tclk + 0.5)
 let e_inv = floor((t_inv - tc0) / tclk + 0.5)
 let e_done = floor((t_done - tc0) / tclk + 0.5)
 echo "win_edges = $&e_win1 $&e_win2 $&e_win3 $&e_win4 (expected 257 353 690 850)"
-echo "pre_ramp_edge = $&e_pre (expected 185); az1, az2 fall $&e_az1, $&e_az2 clocks into it (expected 24, 29)"
+echo "pre_ramp_edge = $&e_pre (expected 185); az1, az2 fall $&e_az1, $&e_az2 clocks into it (expected 22, 27)"
 echo "inv_edge = $&e_inv (expected 449); done_edge = $&e_done (expected 982)"
 * res of each column: bits read at the end of the run, weighted, 16-bit signed
 let u0 = 1*(v(r0_0_a)[last] gt vddl/2) + 2*(v(r0_1_a)[last] gt vddl/2) + 4*(v(r0_2_a)[last] gt vddl/2) + 8*(v(r0_3_a)[last] gt vddl/2) + 16*(v(r0_4_a)[last] gt vddl/2) + 32*(v(r0_5_a)[last] gt vddl/2) + 64*(v(r0_6_a)[last] gt vddl/2) + 128*(v(r0_7_a)[last] gt vddl/2) + 256*(v(r0_8_a)[last] gt vddl/2) + 512*(v(r0_9_a)[last] gt vddl/2) + 1024*(v(r0_10_a)[last] gt vddl/2) + 2048*(v(r0_11_a)[last] gt vddl/2) + 4096*(v(r0_12_a)[last] gt vddl/2) + 8192*(v(r0_13_a)[last] gt vddl/2) + 16384*(v(r0_14_a)[last] gt vddl/2) + 32768*(v(r0_15_a)[last] gt vddl/2)
@@ -176,7 +176,7 @@ echo "res2 = $&res2 (expected 161)"
 echo "res3 = $&res3 (expected -60)"
 let errors = (res0 ne 109) + (res1 ne 0) + (res2 ne 161) + (res3 ne -60)
 let errors = errors + (e_win1 ne 257) + (e_win2 ne 353) + (e_win3 ne 690) + (e_win4 ne 850)
-let errors = errors + (e_az1 ne 24) + (e_az2 ne 29) + (e_inv ne 449) + (e_done ne 982)
+let errors = errors + (e_az1 ne 22) + (e_az2 ne 27) + (e_inv ne 449) + (e_done ne 982)
 echo "demo_errors = $&errors"
 .endc
 .end

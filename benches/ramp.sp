@@ -37,9 +37,9 @@ Vrr rr_src 0 PWL(0 {vdd} {96*T} {vdd} {96*T+1n} 0
 Rrr rr_src ramp_rst 100
 
 * auto-zero releases, as the sequencer makes them
-Vaz1 az10 0 PWL(0 {vdd} {120*T} {vdd} {120*T+1n} 0)
+Vaz1 az10 0 PWL(0 {vdd} {118*T} {vdd} {118*T+1n} 0)
 Raz1 az10 az1 500
-Vaz2 az20 0 PWL(0 {vdd} {125*T} {vdd} {125*T+1n} 0)
+Vaz2 az20 0 PWL(0 {vdd} {123*T} {vdd} {123*T+1n} 0)
 Raz2 az20 az2 500
 Vddl vddl 0 {vddl}
 

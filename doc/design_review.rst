@@ -61,7 +61,7 @@ in the order tt / ss_cold / ss_hot / ff_hot.
    * - R9
      - d lands short while az1 holds A
      - medium
-     - az2 released 5 clocks after az1 (AZ2 = 29): with AZ1 + 8 the measured d was 35.1 at tt and 37.1 at ss_hot
+     - az2 released 5 clocks after az1: with AZ1 + 8 the measured d was 35.1 at tt and 37.1 at ss_hot. On the drawn core both releases moved two clocks earlier (AZ1 = 22, AZ2 = 27; row D4)
      - channel_m2 d_lsb (row trip_reference, 28-36): see the results table in README.md
    * - R10
      - 1/f share sets the M = 4 noise ratio
@@ -101,7 +101,7 @@ in the order tt / ss_cold / ss_hot / ff_hot.
    * - L4
      - The comparator benches released az2 eight clocks after az1, the sequencer five.
      - medium
-     - Every comparator bench now runs az1 at 24 and az2 at 29 clocks into the pre-ramp.
+     - Every comparator bench runs the sequencer's releases (then 24 and 29 clocks into the pre-ramp, now 22 and 27, row D4).
      - offset at tt, nominal devices: offset_mv -2.85 (row offset); cmp_delay off_mv -2.44 at tt
    * - L5
      - ls_down's first inverter sat at stage2's auto-zero level and drew 6.8-8.8 uA from vdd during every auto-zero.

@@ -44,9 +44,9 @@ XMVN vcas vcas vss vss sg13_hv_nmos w=8u l=1u ng=1 as=3.2p ad=3.2p ps=16.8u pd=1
 * Clamp out after a trip (A far above it), since m4 would pull out to 0 V and
 * the hold cap would carry stage2's gate below ground, where its off switch
 * leaks; the A switch also keeps its source above its gate. W/L = 4 holds out
-* at 0.40 V (tt). Near a trip out sits ~0.35 V above vc2 - Vt, so the clamp
-* is off.
-XMCL vdd vc2 out vss sg13_hv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+* at 0.46 V (tt). Near a trip out sits ~0.35 V above vc2 - Vt, so the clamp
+* is off. Short and narrow: its junction on out slows the recovery.
+XMCL vdd vc2 out vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
 * auto-zero switches, minimum size (least charge), equal on A and B so their
 * charge and leakage match

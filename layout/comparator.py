@@ -23,7 +23,7 @@ DEVICE = {
     "XMVP":  ("pmos", 1.0,  4.0,  1, "vc2",  "vbt",  "vdd"),
     "XMVN2": ("nmos", 2.0,  1.0,  1, "vc2",  "vc2",  "vcas"),
     "XMVN":  ("nmos", 8.0,  1.0,  2, "vcas", "vcas", "vss"),
-    "XMCL":  ("nmos", 4.0,  1.0,  1, "vdd",  "vc2",  "pout"),
+    "XMCL":  ("nmos", 2.0,  0.5,  1, "vdd",  "vc2",  "pout"),
     "XSA":   ("nmos", 0.3,  0.45, 1, "a",    "az1",  "pout"),
     "XSB":   ("nmos", 0.3,  0.45, 1, "b",    "az1",  "ob"),
     "XM2N":  ("nmos", 0.8,  0.8,  1, "out",  "g",    "vss"),

@@ -55,7 +55,7 @@ load. Nothing here comes from the model.
 | XM3A, XM5 / XM8, XM7 (A side) | NMOS diode + 1:1 mirror W=4u L=4u; PMOS diode + 1:1 mirror W=1u L=4u | each input drain on an NMOS diode, so A's device stays saturated over A's swing (note "Preamp: the summing-node device in triode far below its trip"); A's current reaches out through two 1:1 mirrors |
 | XM3 / XM4 / XM6 load | W=4u / 3.5u / 0.5u, L=4u | B diode, 7/8 mirror, 1/8 output diode: gm-defined output, gain 11.6-12.1; low gm against the pair (noise) |
 | XMVP, XMVN2, XMVN | PMOS W=1u L=4u on vbt (0.125 uA) into two stacked NMOS diodes (W=2u L=1u, W=8u L=1u) | vc2 ~1.25 V for the tail cascode and the clamp |
-| XMCL clamp | NMOS W=4u L=1u, gate on vc2 | holds the preamp output at 0.40 V after a trip (tt, scratch run; note "Stage2 gate pulled below ground after a trip"); off near a trip |
+| XMCL clamp | NMOS W=2u L=0.5u, gate on vc2 | holds the preamp output at 0.46 V after a trip (tt, scratch run of cmp_delay on the extracted core; note "Stage2 gate pulled below ground after a trip"); off near a trip; small, because its junction on the preamp output slows the recovery (note "Recovery: the trip level and the preamp's clamp") |
 | XSA, XSB az1 switches | NMOS W=0.3u L=0.45u | minimum charge, equal on A and B |
 | stage2 XCH1, XCH2 hold cap | 2 x cap_cmim 8u x 8u (~195 fF) | az2 charge and any gate leakage divided by C |
 | XM2N | NMOS W=0.8u L=0.8u | W/L = 1 at 2 uA; L sets ro, so gain ~50 and tau ~30 ns; small Miller load on the preamp |

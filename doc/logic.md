@@ -34,7 +34,7 @@ Verilated top); none is from a routed netlist yet.
 
 ## sequencer (rtl/sequencer.sv), shared
 
-`sequencer #(T_PIX=60, T_SET1=120, AZ1=24, AZ2=AZ1+5, PRE_LEN=AZ1+16, T_GAP=32,
+`sequencer #(T_PIX=60, T_SET1=120, AZ1=22, AZ2=AZ1+5, PRE_LEN=40, T_GAP=32,
 T_RWIN=64, T_TX=60, T_SET2=180, T_TAIL=4) (clk, rst_n, start, m_log2[2:0],
 n_sig[10:0], clr, pix_rst, pix_tx, ramp_rst, az1, az2, win, inv, done)`
 
@@ -46,7 +46,7 @@ holds until E + length; a window opened at edge b has window clocks b+1 .. b+W):
 | 0 | CLR, 1 | clr |
 | 1 | PIX_RST, 60 | pix_rst |
 | 61 | SETTLE1, 120 | - |
-| 181 | PRE, AZ1+16 = 40 | ramp_rst low; az1 high for 24 clocks, az2 for 29 |
+| 181 | PRE, 40 | ramp_rst low; az1 high for 22 clocks, az2 for 27 |
 | 221 | GAP, 32 | ramp_rst high |
 | 253 + 96 i | RWIN i (i = 0..M-1), 64 | ramp_rst low, win |
 | then | GAP, 32, after each reset window | ramp_rst high |
@@ -67,7 +67,7 @@ follow back to back (done is then high for one clock), and the next row's m_log2
 and n_sig must be set during the current row. All outputs are flops, decoded from
 the next state, so none glitches on its way to the level shifters and switch
 gates.
-Yosys: 305 cells.
+Yosys: 312 cells.
 
 ## channel_logic (rtl/channel_logic.sv): the co-simulated top
 
@@ -102,7 +102,7 @@ N = 4 and 8), about 9 s wall with `make -j2` on this machine.
 |---|---|---|
 | self-check, rows at M = 1, 2, 4, 8, 16, m_log2 = 5, 6, 7, M = 16 at n_sig = 2047, n_sig = 1344, negative results, recovering comparators, back-to-back rows without rst_n, start held | `make selfcheck` (Icarus, tests/tb_logic.sv, N = 4, fixed seed) | 129 passed, 0 failed; failures = 0; modes_checked = 5 |
 | reset: no unknown output bit, reset with clk held high and with clk running | `make reset` (Icarus, tests/tb_reset.sv) | unknown_bits = 0 |
-| synthesis | `make synth` (Yosys read_slang, generic) | counter 111 cells, sequencer 305 cells, 0 check problems |
+| synthesis | `make synth` (Yosys read_slang, generic) | counter 111 cells, sequencer 312 cells, 0 check problems |
 | d_cosim demonstration, M = 2, n_sig = 128, N = 4 | `make logic_demo`, part of `make unit` (ngspice 45, benches/logic_demo.sp) | res = 109, 0, 161, -60 (expected 109, 0, 161, -60); window, az and done edges as planned; demo_errors = 0 |
 
 The demonstration deck drives each cmp input from a pulse source. To make a window

@@ -70,7 +70,7 @@ ramp_rst runs through this sequence (clocks of 8.333 ns):
 | phase | clocks |
 |---|---|
 | reset | 96 |
-| pre-ramp (az1 released 24 clocks in, az2 29) | 40 |
+| pre-ramp (az1 released 22 clocks in, az2 27) | 40 |
 | reset | 32 |
 | reset window | 64 |
 | reset, with the pixel transfer | 273 |
