@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed (R1-R11), again after the first
 channel ran (R12, R13), and the first landing was reviewed with its netlists,
-benches and waveforms (L1-L9). D1-D3 were found on the drawn comparator core. Each finding is listed with its severity, the fix
+benches and waveforms (L1-L9). D1-D4 were found on the drawn comparator core. Each finding is listed with its severity, the fix
 or the reason for none, and the run or test that covers it. Figures come from the
 transistor schematics of ip/ through ``signoff sim signoff/pier_slope.toml BENCH
 --corner C`` unless a row names the extracted layout. The four corners are given
@@ -139,7 +139,12 @@ in the order tt / ss_cold / ss_hot / ff_hot.
      - make replica builds the replicas from ``signoff extract``. vb2's track moved next to the NMOS row and vb2's decoupling grew to 100 x 100 um of cap_cmim (9.8 pF).
      - cmp_kick kick_shift_lsb 0.105 at tt and 0.133 at ff_hot on the final layout; note "Replicas with the drawn core: the vb2 line kicked by 255 trips"
    * - D3
-     - The drawn wiring on the preamp output and on g slows the preamp's pole from 11-14 ns to 26-33 ns, so decision_delay (58.4 ns at ss_hot, max 60) and recovery (95.7 ns at ss_hot, max 100) hold with little margin.
+     - The drawn wiring on the preamp output and on g slows the preamp's pole from 11-14 ns to 26-33 ns, so decision_delay and recovery at ss_hot leave no room for more time constant in stage2, and make crossings read stage2_tau 22.68 ns at ff_cold_slow_passives (min 25).
      - medium
-     - Not mended: both rows hold at every corner. Out's and vb2's tracks are placed last so that g's Miller coupling to out stays at 0.25 fF. make crossings on the extracted core: stage2_tau 22.68 ns at ff_cold_slow_passives (min 25), open on signoff/pending, because more output capacitance would break decision_delay at ss_hot until the preamp is faster.
-     - cmp_delay, extracted core (section Drawn core of the comparator datasheet); doc/crossings.md; note "stage2's time constant below 25 ns at ff, 3.6 V, -20 C, slow passives"
+     - XM2N's gate contact moved beyond its source (g to out 0.18 fF instead of 0.25, which the stage's gain multiplies onto the preamp output), pout's lead narrowed to 0.3 um (1.6 fF less on the preamp output), and then XM2N's L from 0.8 to 0.9 um for stage2's resistance. Attempts that failed first are in the note.
+     - cmp_delay, extracted core: tau_ns 25.96 at ff_cold_slow_passives, 30.7-39.7 at the corners; delay_ns 58.8 and recovery_ns 98.9 at ss_hot (section Drawn core of the comparator datasheet; doc/crossings.md); note "stage2's time constant below 25 ns at ff, 3.6 V, -20 C, slow passives"
+   * - D4
+     - On the drawn core the measured d read 34.63 / 32.90 / 34.53 / 36.78 LSB at tt / ss_cold / ss_hot / ff_hot (row trip_reference, 28-36): the drawn core's offset at ff_hot (+1.9 mV) and its slower decision add counts. Moving the releases earlier lowers the trip level, and the dark column then recovers from a smaller overdrive: recovery 103.8 ns at ss_hot with the releases three clocks earlier.
+     - high
+     - az1 and az2 released two clocks earlier (22 and 27 clocks into the pre-ramp, pre-ramp still 40), and the preamp clamp XMCL at W=2u L=0.5u (same W/L, a quarter of the junction on the preamp output).
+     - channel_m2 d_lsb and cmp_delay recovery_ns at the four corners (README results table); note "Trip reference d above its window", note "Recovery: the trip level and the preamp's clamp"

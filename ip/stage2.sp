@@ -5,11 +5,11 @@
 XCH1 g in cap_cmim w=8u l=8u
 XCH2 g in cap_cmim w=8u l=8u
 
-* gain device: W/L = 1 at 2 uA; L=0.8u sets ro (the output resistance, ~2.5 MOhm
-* with the load): gain ~50, and with the drains, the wire and the level
-* shifter's input on out, tau 27-36 ns over the corners (cmp_delay); small W
-* keeps the Miller load on the preamp small
-XM2N out g vss vss sg13_hv_nmos w=0.8u l=0.8u ng=1 as=0.32p ad=0.32p ps=2.4u pd=2.4u
+* gain device: W/L about 1 at 2 uA; L=0.9u sets ro (the output resistance,
+* ~2.5 MOhm with the load): gain ~50, and with the drains, the wire and the
+* level shifter's input on out, tau 26-40 ns over the corners and crossings
+* (cmp_delay); small W keeps the Miller load on the preamp small
+XM2N out g vss vss sg13_hv_nmos w=0.8u l=0.9u ng=1 as=0.32p ad=0.32p ps=2.4u pd=2.4u
 
 * load: 2 uA, two PMOS units on the local gate lb. A rail-to-rail swing of out
 * moves about 6 fC through m2p's gate-drain overlap and channel, so the gate

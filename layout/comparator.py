@@ -26,7 +26,7 @@ DEVICE = {
     "XMCL":  ("nmos", 2.0,  0.5,  1, "vdd",  "vc2",  "pout"),
     "XSA":   ("nmos", 0.3,  0.45, 1, "a",    "az1",  "pout"),
     "XSB":   ("nmos", 0.3,  0.45, 1, "b",    "az1",  "ob"),
-    "XM2N":  ("nmos", 0.8,  0.8,  1, "out",  "g",    "vss"),
+    "XM2N":  ("nmos", 0.8,  0.9,  1, "out",  "g",    "vss"),
     "XM2P":  ("pmos", 8.0,  2.0,  2, "out",  "lb",   "vdd"),
     "XM2R":  ("pmos", 4.0,  2.0,  1, "lb",   "lb",   "vdd"),
     "XM2S":  ("nmos", 2.0,  2.0,  1, "lb",   "vb2",  "vss"),
@@ -102,6 +102,7 @@ class Device:
         self.width = 0.3 + len(gates) * self.pitch
         self.rail = "vdd" if kind == "pmos" else "vss"
         self.both = set()
+        self.gate_left = False
 
     def place(self, base):
         self.base = base
@@ -137,6 +138,8 @@ class Device:
             x1 = self.gate_x(i) - self.l / 2
             x2 = self.gate_x(j) + self.l / 2
             xc = self.gate_x((i + j) // 2)
+            if self.gate_left and side == "channel":
+                x1, xc = self.x - 0.45, self.x - 0.25
             if side == "channel":
                 self.nbox("poly", x1, -0.57, x2, -0.18)
                 self.nbox("cont", xc - 0.08, -0.50, xc + 0.08, -0.34)
@@ -153,7 +156,11 @@ class Device:
 def single(name, x):
     kind, w, length, fingers, d, g, s = DEVICE[name]
     strips = [s if i % 2 == 0 else d for i in range(fingers + 1)]
-    return [Device(kind, w / fingers, length, strips, [g] * fingers, x)]
+    device = Device(kind, w / fingers, length, strips, [g] * fingers, x)
+    # stage2's gain device: gate contacted beyond its source, so that g's stub keeps
+    # clear of the drain (out), whose swing is the stage's gain times g's (Miller)
+    device.gate_left = name == "XM2N"
+    return [device]
 
 
 def pair(x):
@@ -354,7 +361,7 @@ x3, y1 = unit_centre(3, 1)
 x4, _ = unit_centre(4, 1)
 xp = centre + 12.5
 box("m4", x3 - 2.0, y1 - 0.5, xp + 0.5, y1 + 0.5)
-box("m4", xp - 0.5, track_y["pout"], xp + 0.5, y1 + 0.5)
+box("m4", xp - 0.15, ay, xp + 0.15, y1 + 0.5)
 lead_stack("pout", xp, ay)
 xr, _ = unit_centre(1, 1)
 box("m4", ax - 1.5, y1 - 0.5, xr + 2.0, y1 + 0.5)

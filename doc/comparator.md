@@ -58,7 +58,7 @@ load. Nothing here comes from the model.
 | XMCL clamp | NMOS W=2u L=0.5u, gate on vc2 | holds the preamp output at 0.46 V after a trip (tt, scratch run of cmp_delay on the extracted core; note "Stage2 gate pulled below ground after a trip"); off near a trip; small, because its junction on the preamp output slows the recovery (note "Recovery: the trip level and the preamp's clamp") |
 | XSA, XSB az1 switches | NMOS W=0.3u L=0.45u | minimum charge, equal on A and B |
 | stage2 XCH1, XCH2 hold cap | 2 x cap_cmim 8u x 8u (~195 fF) | az2 charge and any gate leakage divided by C |
-| XM2N | NMOS W=0.8u L=0.8u | W/L = 1 at 2 uA; L sets ro, so gain ~50 and tau ~30 ns; small Miller load on the preamp |
+| XM2N | NMOS W=0.8u L=0.9u | W/L about 1 at 2 uA; L sets ro, so gain ~50 and tau 26-40 ns over the corners and crossings; small Miller load on the preamp |
 | XM2P | PMOS W=8u L=2u (2 units) on the local gate lb | 2 uA load |
 | XM2R, XM2S | PMOS diode W=4u L=2u (1 unit) on lb; NMOS W=2u L=2u (1 unit) on vb2 | the column's own load reference at 1 uA: the load's gate-drain kick at each edge lands on lb, not on a line shared by 256 columns (note "Stage2 load kicks the vb2 line") |
 | XS2 az2 switch | NMOS W=0.3u L=0.45u | minimum charge on the stage2 gate |
@@ -87,28 +87,35 @@ reports it. DRC (kit deck) and LVS pass in `signoff run signoff/comparator.toml`
   beside the pair, alike on either side. g's bar is nearest the array, and g and
   pout drop further out on B's side, so no lead crosses another net's bar, neither
   g nor pout runs over the pair's gate stubs, and neither runs beside A. a and b take the first channel
-  tracks; out and vb2 the last.
+  tracks; out and vb2 the last. pout's lead is 0.3 um of Metal4 all the way.
+- XM2N's gate contact sits beyond its source, away from its drain: g to out
+  coupling 0.18 fF in the labelled extraction instead of 0.25 (Miller, times the
+  stage's gain of about 50).
 
 Wiring loads on the extracted core, from the weighted sum of each coupling times
 (1 - gain of the far node): about 25 fF on A, 7.4 fF of it the fringe of its two
 unit top plates to their neighbours. The preamp output carries about 23 fF of
-wiring and g about 14 fF, so the preamp's pole is 2 to 2.5 times slower than on
-the schematic.
+wiring and g about 14 fF, so the preamp's pole is about twice as slow as on the
+schematic.
 
 cmp_delay on the extracted core (`signoff sim signoff/pier_slope.toml cmp_delay
 --corner C`, one run each, column load, the sequencer's az2 timing):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit / target |
 |---|---|---|---|---|---|
-| alpha_ramp | 0.437 | 0.442 | 0.442 | 0.430 | >= 0.4 |
-| delay_ns (decision delay, at the ls_down output) | 51.6 | 47.7 | 58.4 | 56.5 | 60 |
-| spread_ns | 0.04 | 0.12 | 0.04 | 0.66 | 1.5 / 1.0 |
-| recovery_ns | 77.9 | 72.0 | 95.7 | 86.1 | 100 |
-| tau_ns (stage2) | 28.0 | 26.6 | 34.5 | 28.7 | 25-45 |
-| tau_pre_ns (preamp) | 27.9 | 26.1 | 32.4 | 30.4 | |
-| gain_preamp | 13.6 | 13.3 | 13.8 | 13.9 | |
-| gain_stage2 | 47.4 | 50.6 | 47.7 | 42.8 | |
-| off_mv (static trip against d, nominal) | -0.22 | -2.00 | -2.01 | 1.92 | |
+| alpha_ramp | 0.437 | 0.442 | 0.442 | 0.431 | >= 0.4 |
+| delay_ns (decision delay, at the ls_down output) | 52.1 | 48.2 | 58.8 | 57.1 | 60 |
+| spread_ns | 0.04 | 0.04 | 0.04 | 0.61 | 1.5 / 1.0 |
+| recovery_ns | 78.7 | 73.0 | 98.9 | 86.4 | 100 |
+| tau_ns (stage2) | 32.1 | 30.7 | 39.7 | 33.0 | 25-45 |
+| tau_pre_ns (preamp) | 25.9 | 24.1 | 29.9 | 28.4 | |
+| gain_preamp | 13.6 | 13.2 | 13.8 | 13.8 | |
+| gain_stage2 | 51.3 | 54.7 | 51.6 | 46.3 | |
+| off_mv (static trip against d, nominal) | -0.27 | -2.00 | -2.00 | 2.04 | |
+
+At the crossings, cmp_delay by `signoff sim benches/crossings.toml cmp_delay
+--corner C`: tau_ns 25.96 at ff_cold_slow_passives (the lowest; min 25), and
+delay_ns 58.66 with recovery_ns 98.87 at ss_hot_narrow_gap.
 
 cmp_kick with 255 replica columns built from the extracted core: kick_shift_lsb
 0.105 at tt and 0.133 at ff_hot (limit 0.2). The extraction couples each stage2's

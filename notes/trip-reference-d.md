@@ -31,7 +31,8 @@ offset then stays comparable) and the pre-ramp kept at 40 clocks. channel_m2 by
 | 24 / 29 (before) | 34.63 | 32.90 | 34.53 | 36.78 |
 | 21 / 26 | - | 29.96 | - | 33.84 |
 | 22 / 27 | - | 30.94 | - | 34.82 |
-| 22 / 27 with the smaller clamp (final) | 32.68 | 30.94 | 32.58 | 34.85 |
+| 22 / 27 with the smaller clamp | 32.68 | 30.94 | 32.58 | 34.85 |
+| the same with stage2's mend (final; note "stage2's time constant below 25 ns at ff, 3.6 V, -20 C, slow passives") | 32.71 | 30.98 | 32.61 | 34.86 |
 
 One clock moves d by 0.98 counts. 21 / 26 centres d best, but it lowers the trip level
 by three LSB, and a lower trip level leaves the comparator less overdrive once the ramp
