@@ -124,8 +124,12 @@ local load gate to vb2, so vb2 holds 9.8 pF in the bias block.
 ## Figures
 
 Runs: `signoff sim signoff/pier_slope.toml BENCH` (all four corners) on the
-schematics as they stand in ip/, benches cmp_delay, az_loops, offset (nominal
-devices: `--samples 0`), noise, cmp_kick and cmp_load (tt).
+schematics of an earlier revision, before the core was drawn, benches cmp_delay,
+az_loops, offset (nominal devices: `--samples 0`), noise, cmp_kick and cmp_load (tt).
+The schematics have changed since (the clamp XMCL was W=4u L=1u, XM2N L=0.8u, and
+the auto-zero releases were at 24 and 29 clocks into the pre-ramp), and these runs
+were not repeated; the figures of the present revision are those of the drawn core
+above and of the README's results table.
 
 cmp_delay (six columns on one ramp, from dark at -3 sigma to full scale; each
 conversion preceded by a full-height ramp and its reset):
