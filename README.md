@@ -35,38 +35,39 @@ counter's routed flow and two of the four planted faults are not built (signoff/
 ## Results
 
 Each figure is from `signoff run signoff/pier_slope.toml` in a clean clone's
-.ci/run at this revision (every corner the row names). The comparator benches
+.ci/run at 7731efc, whose design files are those of this revision (every corner the row names). The comparator benches
 simulate the drawn core's extracted netlist (capacitance only), in the live columns
 and in the replica columns, and every other block is the transistor schematic of
 ip/ (sg13_hv devices, cap_cmim, junction areas, estimated wire loads). Nothing comes
 from the model, which is not built. Rows marked "locked" are the specification's,
 the others the project's own budgets. The crossings of every block are in
-doc/crossings.md (make crossings, outside CI): one row misses there,
-stage2_tau at ff_cold_slow_passives (22.68 ns), listed on signoff/pending.
+doc/crossings.md (make crossings, outside CI, on the extracted core): every
+row holds at every crossing; the closest are stage2_tau at ff_cold_slow_passives
+(25.96 ns, min 25) and recovery at ss_hot_narrow_gap (98.87 ns, max 100).
 
 | row | figure | value | limit | run |
 |---|---|---|---|---|
-| codes_m2 (locked) | channel_m2.code_error_lsb | 0.35-0.89 LSB, worst at ss_cold | <= 2 | channel_m2, four corners, extracted core, replicas too, logic live |
-| trip_reference | channel_m2.d_lsb | 34.63 / 32.90 / 34.53 / 36.78 LSB (unmet at ff_hot, on signoff/pending) | 28-36 | channel_m2, four corners, extracted core, replicas too |
+| codes_m2 (locked) | channel_m2.code_error_lsb | 0.34-1.05 LSB, worst at ss_cold | <= 2 | channel_m2, four corners, extracted core, replicas too, logic live |
+| trip_reference | channel_m2.d_lsb | 32.71 / 30.98 / 32.61 / 34.86 LSB at tt / ss_cold / ss_hot / ff_hot | 28-36 | channel_m2, four corners, extracted core, replicas too |
 | codes_full (locked) | channel_full.code_error_lsb | 0.64 LSB at tt | <= 2 | channel_full, tt, extracted core, replicas too |
-| power_analog (locked) | channel_full.analog_power_uw | 76.0 uW at tt | <= 130 (with the counter) | channel_full, tt |
-| ramp_inl (locked) | ramp.inl_mv | 0.087-0.099 mV | <= 0.5 | ramp, four corners, replicas extracted |
-| ramp_current (locked) | ramp.current_change_pct | 0.083-0.088 % | <= 0.4 | ramp, four corners |
-| ramp_span_top (locked) | ramp.span_top_v | 2.236-2.247 V, measured at a live comparator's trip | <= 2.3 | ramp, four corners |
+| power_analog (locked) | channel_full.analog_power_uw | 75.9 uW at tt | <= 130 (with the counter) | channel_full, tt |
+| ramp_inl (locked) | ramp.inl_mv | 0.087-0.098 mV | <= 0.5 | ramp, four corners, replicas extracted |
+| ramp_current (locked) | ramp.current_change_pct | 0.085-0.090 % | <= 0.4 | ramp, four corners |
+| ramp_span_top (locked) | ramp.span_top_v | 2.234-2.245 V, measured at a live comparator's trip | <= 2.3 | ramp, four corners |
 | ramp_restart | ramp.reset_residue_lsb | 0.004-0.008 LSB | <= 0.1 | ramp, four corners |
-| ramp_disturbance | ramp.trip_disturbance_lsb | 0.26-0.40 LSB, worst at tt | <= 0.5 | ramp, four corners, replicas extracted |
-| delay_spread (locked) | cmp_delay.spread_ns | 0.04-0.66 ns, worst at ff_hot | <= 1.5 | cmp_delay, four corners, extracted core |
-| decision_delay | cmp_delay.delay_ns | 47.7-58.4 ns, worst at ss_hot | <= 60 | cmp_delay, extracted core, at the ls_down output |
-| recovery | cmp_delay.recovery_ns | 72.0-95.7 ns, worst at ss_hot | <= 100 | cmp_delay, extracted core |
-| stage2_tau | cmp_delay.tau_ns | 26.6-34.5 ns | 25-45 | cmp_delay, extracted core, column load |
-| alpha | cmp_delay.alpha_ramp | 0.430-0.442, lowest at ff_hot | >= 0.4 | cmp_delay, extracted core |
-| pm_preamp (locked) | az_loops.pm_preamp_deg | 86.9-91.2 deg | >= 60 | az_loops, four corners, extracted core |
-| pm_stage2 (locked) | az_loops.pm_stage2_deg | 95.6-98.3 deg | >= 60 | az_loops, four corners, extracted core |
-| offset (locked) | offset.offset_mv | mean +- 3 sigma of 30 fixed-seed samples within -1.03..-0.05 mV at tt | \|mean\| + 3 sigma <= 8 | offset, tt, extracted core |
-| offset_ss_cold, offset_ff_hot | offset.offset_mv | -2.34..-1.68 mV at ss_cold, 1.15..2.51 mV at ff_hot (30 samples each) | \|mean\| + 3 sigma <= 8 | offset, extracted core |
-| droop | offset.droop_lsb_93us | 0.003-0.012 LSB | <= 0.25 | offset, four corners, extracted core |
-| noise (locked) | noise.input_uv | 281-349 uV, worst at ff_hot (an estimate from .noise); the ramp generator adds 24 uV at dark, 286 at mid-scale and 531 at full scale at tt (estimates, from 10 Hz, an earlier run) | <= 400 | noise, four corners, extracted core |
-| kick_shift | cmp_kick.kick_shift_lsb | 0.086-0.135 LSB, worst at ff_hot | <= 0.2 | cmp_kick, four corners, extracted core, replicas too |
+| ramp_disturbance | ramp.trip_disturbance_lsb | 0.25-0.39 LSB, worst at tt | <= 0.5 | ramp, four corners, replicas extracted |
+| delay_spread (locked) | cmp_delay.spread_ns | 0.04-0.61 ns, worst at ff_hot | <= 1.5 | cmp_delay, four corners, extracted core |
+| decision_delay | cmp_delay.delay_ns | 48.2-58.8 ns, worst at ss_hot | <= 60 | cmp_delay, extracted core, at the ls_down output |
+| recovery | cmp_delay.recovery_ns | 73.0-98.9 ns, worst at ss_hot | <= 100 | cmp_delay, extracted core |
+| stage2_tau | cmp_delay.tau_ns | 30.7-39.7 ns (25.96 at the crossing ff_cold_slow_passives) | 25-45 | cmp_delay, extracted core, column load |
+| alpha | cmp_delay.alpha_ramp | 0.431-0.442, lowest at ff_hot | >= 0.4 | cmp_delay, extracted core |
+| pm_preamp (locked) | az_loops.pm_preamp_deg | 87.1-91.5 deg | >= 60 | az_loops, four corners, extracted core |
+| pm_stage2 (locked) | az_loops.pm_stage2_deg | 96.7-99.7 deg | >= 60 | az_loops, four corners, extracted core |
+| offset (locked) | offset.offset_mv | mean +- 3 sigma of 30 fixed-seed samples within -1.15..0.04 mV at tt | \|mean\| + 3 sigma <= 8 | offset, tt, extracted core |
+| offset_ss_cold, offset_ff_hot | offset.offset_mv | -2.43..-1.61 mV at ss_cold, 1.03..2.60 mV at ff_hot (30 samples each) | \|mean\| + 3 sigma <= 8 | offset, extracted core |
+| droop | offset.droop_lsb_93us | -0.011 to 0.002 LSB (signed) | <= 0.25 | offset, four corners, extracted core |
+| noise (locked) | noise.input_uv | 275-342 uV, worst at ff_hot (an estimate from .noise); the ramp generator adds 24 uV at dark, 286 at mid-scale and 531 at full scale at tt (estimates, from 10 Hz, an earlier run) | <= 400 | noise, four corners, extracted core |
+| kick_shift | cmp_kick.kick_shift_lsb | 0.094-0.149 LSB, worst at ff_hot | <= 0.2 | cmp_kick, four corners, extracted core, replicas too |
 | colsink_margin | colsink.margin_v | 0.31-0.37 V | >= 0.15 | colsink, four corners, schematic |
 | colsink_current | colsink.current_change_pct | 0.06-0.53 % | <= 1 | colsink, four corners, schematic |
 | ls_down_edge | level_shift.down_edge_ns | 0.12-0.26 ns | <= 1 | level_shift, four corners, schematic |
@@ -82,11 +83,12 @@ share of the analog supplies from start to done plus the shared blocks' (bias,
 ramp and ls_up drivers) over 256. A run in which the logic did not open 2M windows
 prints code_error_lsb as 9999.
 
-A clean clone's .ci/run at this revision ended with SIGNOFF PASS for the
+A clean clone's .ci/run at 7731efc ended with SIGNOFF PASS for the
 comparator (DRC, LVS, delay_spread on the extracted core at four corners, the
-planted layout fault caught) and SIGNOFF OPEN for pier_slope, whose failures are
-all on signoff/pending: trip_reference at ff_hot and the rows of the parts not
-built yet.
+planted layout fault caught) and SIGNOFF OPEN for pier_slope, whose open rows are
+all on signoff/pending: the rows of the parts not built yet (the model, the logic
+bench and the counter's routed flow). Every built row is met at every corner it
+names.
 
 The drawn core is judged alone by `signoff run signoff/comparator.toml`: DRC clean,
 LVS match (28 devices, 9 ports) and delay_spread at the four corners on its
