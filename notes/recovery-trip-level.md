@@ -19,6 +19,7 @@ instead of 4u/1u, 101.65 ns.
 Fix: az1 at 22 and az2 at 27 (d 34.85 at ff_hot, note "Trip reference d above its
 window") and the clamp at W=2u L=0.5u: the same W/L with a quarter of the junction on
 the preamp output, and a clamp level of 0.46 V at tt instead of 0.40. cmp_delay by
-`signoff sim` on the extracted core: recovery_ns 78.23 / 72.73 / 98.58 / 85.88 at tt /
+`signoff sim` on the extracted core, before stage2's mend (note "stage2's time constant
+below 25 ns at ff, 3.6 V, -20 C, slow passives"): recovery_ns 78.23 / 72.73 / 98.58 / 85.88 at tt /
 ss_cold / ss_hot / ff_hot, and 98.66 at the crossing ss_hot_narrow_gap. The margin at
-ss_hot is 1.4 ns.
+ss_hot is 1.4 ns; with stage2's mend the CI run reads 98.88 ns there.

@@ -34,7 +34,7 @@ netlist edited (not committed), az1 / az2 at 21 / 26 or 22 / 27 clocks:
    1.9 ns. Failed: the smaller overdrive at the preamp output cancels the faster pole.
 3. The extraction's g-to-out coupling (0.25 fF, multiplied by stage2's gain onto the
    preamp output) set to zero, with XM2N at L=0.9u: tau_ns 26.60 at
-   ff_cold_slow_passives, and at ss_hot 40.7 ns, delay 58.00 ns, recovery 98.5 ns.
+   ff_cold_slow_passives (the deck's .ac part alone), and at ss_hot 40.7 ns, delay 58.00 ns, recovery 98.5 ns.
    This showed the Miller coupling is the lever. A labelled extraction of the layout
    put 0.13 fF of it at XM2N's gate stub beside its drain and 0.06 fF at the az2
    switch; moving g's track below out's made it 0.31 fF.
@@ -46,4 +46,3 @@ tau_ns 25.96 at ff_cold_slow_passives and 32.1 / 30.7 / 39.7 / 33.0 at tt / ss_c
 ss_hot / ff_hot; decision delay 58.76 ns and recovery 98.88 ns at ss_hot, 58.66 and
 98.87 at ss_hot_narrow_gap. Before the narrower lead the same change read recovery
 100.18 ns at ss_hot.
-
