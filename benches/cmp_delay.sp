@@ -1,7 +1,8 @@
 cmp_delay bench: decision delay, its spread, recovery and stage2's time constant
 .param tc=8.333333333n lsb=0.9765625m vrst=1.2 vcr=1.7
 * row timing, as the sequencer makes it
-.param tpr={120*tc} taz1={tpr+22*tc} taz2={tpr+27*tc} tpe={tpr+40*tc}
+.include $ROOT/benches/lib/az_release.sp
+.param tpr={120*tc} taz1={tpr+az1_clk*tc} taz2={tpr+az2_clk*tc} tpe={tpr+40*tc}
 .param t1={tpe+32*tc} t1e={t1+64*tc} ttx={t1e+32*tc} t2={ttx+240*tc}
 .param t2e={t2+1344*tc} t3={t2e+32*tc} t3e={t3+1120*tc} tend={t3e+32*tc}
 .param tf=40n tff=60n

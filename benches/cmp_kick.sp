@@ -1,7 +1,8 @@
 cmp_kick bench: a live column's trip shift when the 255 others trip before it
 * row timing and the replicas' fall at the transfer (rfall, 100 in run A)
 .param tc=8.333333333n lsb=0.9765625m vrst=1.2 vcr=1.7 rfall=100
-.param tpr={120*tc} taz1={tpr+22*tc} taz2={tpr+27*tc} tpe={tpr+40*tc}
+.include $ROOT/benches/lib/az_release.sp
+.param tpr={120*tc} taz1={tpr+az1_clk*tc} taz2={tpr+az2_clk*tc} tpe={tpr+40*tc}
 .param t1={tpe+32*tc} t1e={t1+64*tc} ttx={t1e+32*tc} t2={ttx+240*tc}
 .param t2e={t2+240*tc} tend={t2e+32*tc}
 .param tf=40n

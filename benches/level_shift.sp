@@ -2,6 +2,7 @@ level_shift bench: ls_up on its real loads, ls_down into a cell input
 .include $ROOT/ip/column.sp
 .include $ROOT/benches/lib/pixel.sp
 .include $ROOT/build/bench/column_rep.sp
+.include $ROOT/benches/lib/az_release.sp
 * row timing: auto-zero 120, pre-ramp 40, reset 32, window 64, reset 32
 .param tc=8.333333333n
 .param tpr={120*tc} tgap={tpr+40*tc} twin={tgap+32*tc} trst={twin+64*tc} taz={trst+32*tc}
@@ -26,10 +27,10 @@ Vrr rr_s 0 pwl(0 {vddl} {tpr} {vddl} {tpr+0.3n} 0 {tgap} 0 {tgap+0.3n} {vddl}
 + {twin} {vddl} {twin+0.3n} 0 {trst} 0 {trst+0.3n} {vddl})
 Rrr rr_s rr_a 1k
 Xbrr rst_l rr_a vddd 0 sg13g2_buf_1
-Va1 a1_s 0 pwl(0 {vddl} {tpr+22*tc} {vddl} {tpr+22*tc+0.3n} 0 {taz} 0 {taz+0.3n} {vddl})
+Va1 a1_s 0 pwl(0 {vddl} {tpr+az1_clk*tc} {vddl} {tpr+az1_clk*tc+0.3n} 0 {taz} 0 {taz+0.3n} {vddl})
 Ra1 a1_s a1_a 1k
 Xba1 az1_l a1_a vddd 0 sg13g2_buf_1
-Va2 a2_s 0 pwl(0 {vddl} {tpr+27*tc} {vddl} {tpr+27*tc+0.3n} 0 {taz} 0 {taz+0.3n} {vddl})
+Va2 a2_s 0 pwl(0 {vddl} {tpr+az2_clk*tc} {vddl} {tpr+az2_clk*tc+0.3n} 0 {taz} 0 {taz+0.3n} {vddl})
 Ra2 a2_s a2_a 1k
 Xba2 az2_l a2_a vddd 0 sg13g2_buf_1
 

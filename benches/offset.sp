@@ -1,7 +1,8 @@
 offset bench: residual offset after auto-zero and its droop over an M = 16 hold
 * row timing
 .param tc=8.333333333n lsb=0.9765625m vrst=1.2 vcr=1.7
-.param tpr={120*tc} taz1={tpr+22*tc} taz2={tpr+27*tc} tpe={tpr+40*tc}
+.include $ROOT/benches/lib/az_release.sp
+.param tpr={120*tc} taz1={tpr+az1_clk*tc} taz2={tpr+az2_clk*tc} tpe={tpr+40*tc}
 * trip 1: 16 LSB at the real slope, then 32 LSB at 1/32 of it through the trip
 .param ta={tpe+32*tc} tb={ta+16*tc} tc1={tb+1024*tc}
 * Hold 93 us past a full-height ramp, the ramp at its top: out is then high and

@@ -36,10 +36,11 @@ Vrr rr_src 0 PWL(0 {vdd} {96*T} {vdd} {96*T+1n} 0
 + {3321*T} 0 {3321*T+1n} {vdd} {3353*T} {vdd} {3353*T+1n} 0)
 Rrr rr_src ramp_rst 100
 
-* auto-zero releases, as the sequencer makes them
-Vaz1 az10 0 PWL(0 {vdd} {118*T} {vdd} {118*T+1n} 0)
+* auto-zero releases, as the sequencer makes them, in the pre-ramp from 96 T
+.include $ROOT/benches/lib/az_release.sp
+Vaz1 az10 0 PWL(0 {vdd} {(96+az1_clk)*T} {vdd} {(96+az1_clk)*T+1n} 0)
 Raz1 az10 az1 500
-Vaz2 az20 0 PWL(0 {vdd} {123*T} {vdd} {123*T+1n} 0)
+Vaz2 az20 0 PWL(0 {vdd} {(96+az2_clk)*T} {vdd} {(96+az2_clk)*T+1n} 0)
 Raz2 az20 az2 500
 Vddl vddl 0 {vddl}
 
