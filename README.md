@@ -35,7 +35,7 @@ counter's routed flow and two of the four planted faults are not built (signoff/
 ## Results
 
 Each figure is from `signoff run signoff/pier_slope.toml` in a clean clone's
-.ci/run at 7731efc, whose design files are those of this revision (every corner the row names). The comparator benches
+.ci/run at 907fdd8, whose design files are those of this revision (every corner the row names). The comparator benches
 simulate the drawn core's extracted netlist (capacitance only), in the live columns
 and in the replica columns, and every other block is the transistor schematic of
 ip/ (sg13_hv devices, cap_cmim, junction areas, estimated wire loads). Nothing comes
@@ -83,7 +83,7 @@ share of the analog supplies from start to done plus the shared blocks' (bias,
 ramp and ls_up drivers) over 256. A run in which the logic did not open 2M windows
 prints code_error_lsb as 9999.
 
-A clean clone's .ci/run at 7731efc ended with SIGNOFF PASS for the
+A clean clone's .ci/run at 907fdd8 ended with SIGNOFF PASS for the
 comparator (DRC, LVS, delay_spread on the extracted core at four corners, the
 planted layout fault caught) and SIGNOFF OPEN for pier_slope, whose open rows are
 all on signoff/pending: the rows of the parts not built yet (the model, the logic
