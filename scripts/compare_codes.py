@@ -1,58 +1,121 @@
 #!/usr/bin/env python3
-"""Compares the live columns' codes of two channel runs (their run.log files).
+"""Compares two channel runs (their run.log files) on what they measured before quantization.
 
-Usage: compare_codes.py REFERENCE_LOG OTHER_LOG [LIMIT_LSB]
-Prints each column's codes and their difference, then max_code_difference_lsb
-and tolerance_check = pass or fail. Exits 1 on a difference above the limit
-(0.25 LSB unless given), and on a missing run, a run whose row measurement
-failed (code_error_lsb 9999) or runs whose columns differ.
+Usage: compare_codes.py REFERENCE_LOG OTHER_LOG [LIMIT_COUNTS]
+
+Each live column's reset and signal crossings (d, cross_s) and their difference
+are compared in counts, its levels (colr_v, cols_v) in counts of the reference
+run's volts per count, and the volts per count as the shift it makes over the
+row's widest crossing. Every shift must be within the limit (0.02 count unless
+given). Codes move in whole counts, so they are printed beside and not judged.
+A missing run, column, field or figure, an unread line or a failed row
+measurement (code_error_lsb 9999) fails the check.
 """
+import math
 import re
 import sys
 
-COLUMN = re.compile(r"^column (\d+): res = (\S+) code = (\S+) expected = (\S+) error = (\S+)")
-FIGURE = re.compile(r"^code_error_lsb = (\S+)")
+CLOCK_HZ = 120e6
+FIELDS = ("res", "code", "expected", "error", "d", "step_mv", "cross_s", "colr_v", "cols_v")
+COLUMN = re.compile(r"^column (\d+):(.*)$")
+FIGURE = re.compile(r"^(slope_v_per_ms|code_error_lsb) = (.*)$")
+PAIR = re.compile(r"(\w+) = (\S+)")
+
+
+def fail(message):
+    print("compare_codes: %s" % message, file=sys.stderr)
+    print("tolerance_check = fail")
+    sys.exit(1)
+
+
+def number(path, line, text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        fail("%s: unread line: %s" % (path, line))
+    return value
 
 
 def read(path):
     try:
         text = open(path).read()
     except OSError as error:
-        sys.exit("compare_codes: %s: %s" % (path, error.strerror))
-    codes = {}
-    verdict = None
+        fail("%s: %s" % (path, error.strerror))
+    columns = {}
+    figures = {}
+    problems = []
     for line in text.splitlines():
+        line = line.strip()
         column = COLUMN.match(line)
         figure = FIGURE.match(line)
-        try:
-            if column:
-                codes[int(column.group(1))] = (float(column.group(3)), float(column.group(4)))
-            if figure:
-                verdict = float(figure.group(1))
-        except ValueError:
-            sys.exit("compare_codes: %s: unread line: %s" % (path, line))
-    if not codes or verdict is None:
-        sys.exit("compare_codes: %s: no column codes or no code_error_lsb" % path)
-    if verdict >= 9999:
-        sys.exit("compare_codes: %s: the row measurement failed" % path)
-    return codes
+        if column:
+            pairs = PAIR.findall(column.group(2))
+            names = tuple(name for name, _ in pairs)
+            if names != FIELDS:
+                missing = [name for name in FIELDS if name not in names]
+                fail("%s: column %s: %s" % (path, column.group(1),
+                     "no field " + ", ".join(missing) if missing else "unread line: " + line))
+            index = int(column.group(1))
+            if index in columns:
+                fail("%s: column %d printed twice" % (path, index))
+            columns[index] = {name: number(path, line, value) for name, value in pairs}
+        elif figure:
+            figures[figure.group(1)] = number(path, line, figure.group(2))
+        elif line.startswith("row measurement:"):
+            problems.append(line)
+    if not columns:
+        fail("%s: no column lines" % path)
+    for name in ("slope_v_per_ms", "code_error_lsb"):
+        if name not in figures:
+            fail("%s: no %s" % (path, name))
+    if figures["code_error_lsb"] >= 9999:
+        fail("%s: the row measurement failed%s" % (path, "".join("\n  " + p for p in problems)))
+    if figures["slope_v_per_ms"] <= 0:
+        fail("%s: slope_v_per_ms = %g" % (path, figures["slope_v_per_ms"]))
+    return columns, figures["slope_v_per_ms"] * 1e3 / CLOCK_HZ
 
 
 if len(sys.argv) not in (3, 4):
-    sys.exit(__doc__.split("\n\n")[1].splitlines()[0])
-limit = float(sys.argv[3]) if len(sys.argv) == 4 else 0.25
-reference = read(sys.argv[1])
-other = read(sys.argv[2])
-if sorted(reference) != sorted(other):
-    sys.exit("compare_codes: the runs hold different columns")
+    sys.exit(__doc__.split("\n\n")[1])
+limit = float(sys.argv[3]) if len(sys.argv) == 4 else 0.02
+reference, vpc_a = read(sys.argv[1])
+other, vpc_b = read(sys.argv[2])
+for index in sorted(set(reference) ^ set(other)):
+    fail("column %d is in one run only" % index)
 
-worst = 0.0
-for column in sorted(reference):
-    (code_a, expect_a), (code_b, expect_b) = reference[column], other[column]
-    difference = code_b - code_a
-    worst = max(worst, abs(difference))
-    print("column %d: code %g / %g, difference %+g LSB (expected %.3f / %.3f)"
-          % (column, code_a, code_b, difference, expect_a, expect_b))
-print("max_code_difference_lsb = %g" % worst)
-print("tolerance_check = %s" % ("pass" if worst <= limit else "fail"))
-sys.exit(0 if worst <= limit else 1)
+# shifts in counts, other run less reference
+shifts = {name: {} for name in ("d", "cross_s", "difference", "colr_v", "cols_v")}
+for index in sorted(reference):
+    a, b = reference[index], other[index]
+    shifts["d"][index] = b["d"] - a["d"]
+    shifts["cross_s"][index] = b["cross_s"] - a["cross_s"]
+    shifts["difference"][index] = (b["cross_s"] - b["d"]) - (a["cross_s"] - a["d"])
+    shifts["colr_v"][index] = (b["colr_v"] - a["colr_v"]) / vpc_a
+    shifts["cols_v"][index] = (b["cols_v"] - a["cols_v"]) / vpc_a
+    print("column %d: d %.4f / %.4f (%+.4f), cross_s %.4f / %.4f (%+.4f), "
+          "cross_s - d %.4f / %.4f (%+.4f) count; colr_v %.3f / %.3f mV (%+.4f count), "
+          "cols_v %.3f / %.3f mV (%+.4f count); code %g / %g (%+g, not judged)"
+          % (index, a["d"], b["d"], shifts["d"][index], a["cross_s"], b["cross_s"],
+             shifts["cross_s"][index], a["cross_s"] - a["d"], b["cross_s"] - b["d"],
+             shifts["difference"][index], a["colr_v"] * 1e3, b["colr_v"] * 1e3,
+             shifts["colr_v"][index], a["cols_v"] * 1e3, b["cols_v"] * 1e3,
+             shifts["cols_v"][index], a["code"], b["code"], b["code"] - a["code"]))
+
+worst = []
+for name, by_column in shifts.items():
+    index = max(sorted(by_column), key=lambda c: abs(by_column[c]))
+    print("%s_shift_count = %+.4f (column %d)" % (name, by_column[index], index))
+    worst.append((abs(by_column[index]), name, "column %d" % index))
+
+widest = max(max(run[c][f] for c in run for f in ("d", "cross_s")) for run in (reference, other))
+vpc_shift = widest * (vpc_b - vpc_a) / vpc_a
+print("volts_per_count_shift_count = %+.4f (%.6f / %.6f mV over %.2f counts)"
+      % (vpc_shift, vpc_a * 1e3, vpc_b * 1e3, widest))
+worst.append((abs(vpc_shift), "volts_per_count", "the widest crossing"))
+
+size, name, where = max(worst)
+print("max_shift_count = %.4f (%s, %s), limit %g" % (size, name, where, limit))
+print("tolerance_check = %s" % ("pass" if size <= limit else "fail"))
+sys.exit(0 if size <= limit else 1)

@@ -44,6 +44,16 @@ foreach o $outs
 end
 let d_cnt = (tcr - ta_r) / tclk
 let d_lsb = mean(d_cnt)
+* signal crossing: first level-shifter edge after the first signal window opens
+let tcs = vector(nlive)
+let i = 0
+foreach o $outs
+  let tmp = -1
+  meas tran tmp when v($o)=$&vth rise=1 td=$&ta_s
+  let tcs[i] = tmp
+  let i = i + 1
+end
+let s_cnt = (tcs - ta_s) / tclk
 * ramp slope in the first signal window, volts per count
 let tsa = ta_s + slope_a * tclk
 let tsb = ta_s + slope_b * tclk
@@ -67,7 +77,36 @@ while i lt nlive
   let d1 = d_cnt[i]
   let q1 = res[i]
   let s1 = (colr[i] - cols[i]) * 1000
-  echo "column $&ii: res = $&q1 code = $&c1 expected = $&e1 error = $&r1 d = $&d1 step_mv = $&s1"
+  let x1 = s_cnt[i]
+  let level = vector(2)
+  let level[0] = colr[i]
+  let level[1] = cols[i]
+  * Print the levels to the microvolt: echo keeps six digits, which would
+  * round them to 10 uV, about a hundredth of a count.
+  let j = 0
+  while j lt 2
+    let uv = floor(level[j] * 1e6 + 0.5)
+    let whole = floor(uv / 1e6)
+    let part = uv - whole * 1e6
+    set digits = "$&part"
+    let p = 100000
+    while p gt part and p gt 1
+      set digits = "0$digits"
+      let p = p / 10
+    end
+    set digits = ".$digits"
+    if level[j] lt 0
+      set digits = ""
+      let whole = level[j]
+    end
+    if j eq 0
+      set colr_text = "$&whole$digits"
+    else
+      set cols_text = "$&whole$digits"
+    end
+    let j = j + 1
+  end
+  echo "column $&ii: res = $&q1 code = $&c1 expected = $&e1 error = $&r1 d = $&d1 step_mv = $&s1 cross_s = $&x1 colr_v = $colr_text cols_v = $cols_text"
   let i = i + 1
 end
 if windows ne nw
@@ -80,6 +119,15 @@ if vecmin(tcr) lt 0
   echo "row measurement: a column's output never rose after the first reset window"
   let code_error_lsb = 9999
   let d_lsb = 9999
+end
+let i = 0
+while i lt nlive
+  if tcs[i] lt ta_s or tcs[i] gt tb_s
+    let ii = i + 1
+    echo "row measurement: column $&ii's output did not rise in the first signal window"
+    let code_error_lsb = 9999
+  end
+  let i = i + 1
 end
 if vecmin(colr) lt 0
   echo "row measurement: a column's reset level could not be read"

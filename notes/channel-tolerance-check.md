@@ -28,3 +28,61 @@ the second reset window); the CI run logged none. A uniform shift of one count
 in res is 0.5 LSB at M = 2, so that message may explain the conversion's part;
 it was not followed up. No run at a tighter setting (reltol 1e-5, or trtol 1)
 was made, so whether 1e-4 has converged is not known.
+
+## reltol 1e-4 against 1e-5, compared before quantization
+
+**Check.** Codes move in whole counts, so comparing them hides a 0.3-count shift
+and flags a 0.01-count one (review items C2 and C7). The row measurement now also
+prints each live column's reset and signal crossings in counts (d from the first
+reset window's opening, cross_s from the first signal window's) and its levels
+over those windows. `make tolerance-check` runs channel_m2 at tt as CI runs it
+(the sign-off's method=gear reltol=1e-4 with the deck's `.option xtrtol=7`) and a
+copy whose option line reads `.option xtrtol=7 reltol=1e-5`, two runs at once.
+scripts/compare_codes.py then compares d, cross_s and their difference in counts,
+the levels in counts of the volts per count, and the volts per count as the shift
+it makes over the row's widest crossing. Every shift must be within 0.02 count,
+and the codes are printed beside without a verdict.
+
+**Result (one run, tt, extracted core in the live and the replica columns, logic
+live).** The runs took 11 min 11 s at reltol 1e-4 and 20 min 24 s at 1e-5, a
+ratio of 1.82. They ran at once, and a channel_m2 run at ss_cold ran beside them
+for the first 16 minutes.
+
+| column | d (counts), 1e-4 / 1e-5 | cross_s (counts) | cross_s - d (counts) | colr_v (mV) | cols_v (mV) | code |
+|---|---|---|---|---|---|---|
+| 1 | 32.7097 / 32.7241 | 15.3806 / 15.2819 | -17.3291 / -17.4422 | 1747.338 / 1747.332 | 1764.264 / 1764.366 | -17 / -17 |
+| 2 | 32.7097 / 32.7241 | 28.8932 / 28.7899 | -3.8165 / -3.9342 | 1747.338 / 1747.332 | 1751.038 / 1751.146 | -4 / -4 |
+| 3 | 32.7097 / 32.7241 | 42.4212 / 42.3124 | 9.7115 / 9.5883 | 1747.338 / 1747.332 | 1737.800 / 1737.912 | 10 / 10 |
+| 4 | 32.7097 / 32.7241 | 55.9723 / 55.8568 | 23.2626 / 23.1327 | 1747.338 / 1747.332 | 1724.549 / 1724.668 | 23.5 / 23 |
+
+The volts per count read 0.976000 / 0.976008 mV (slope_v_per_ms 117.120 /
+117.121), a shift of 0.0005 count over the widest crossing (55.97 counts).
+code_error_lsb read 0.34 / 0.45 LSB.
+
+| figure (1e-5 less 1e-4) | shift (counts) | worst |
+|---|---|---|
+| d | +0.0144 | every column |
+| cross_s | -0.0987 to -0.1155 | column 4 |
+| cross_s - d | -0.1131 to -0.1299 | column 4 |
+| colr_v | -0.0061 (-6 uV) | every column |
+| cols_v | +0.1045 to +0.1219 (+0.102 to +0.119 mV) | column 4 |
+| volts per count | +0.0005 | |
+
+**Verdict: fail.** At reltol 1e-5 the signal crossings moved by up to 0.13 count
+from the CI deck's (cross_s - d in column 4), against the 0.02 count allowed, so
+reltol 1e-4 has not converged to 0.02 count in this deck. The shift is in the
+column line's signal level. It sits 0.10-0.12 mV higher at 1e-5 while the reset
+level moved 6 uV, so every step is 0.11-0.13 count smaller, and the crossings
+followed the steps. The crossing difference less the step over the volts per count
+read +0.013, -0.026, -0.061 and -0.087 count at 1e-4 and +0.011, -0.026, -0.063 and
+-0.088 count at 1e-5, so the conversion itself moved by at most 0.003 count. Of the
+codes, column 4's moved by half an LSB (23.5 to 23, one sample a count lower), and
+the others did not. The 1e-4 run logged one d_cosim message "XSPICE time is behind
+vtime", the 1e-5 run none.
+
+CI keeps reltol 1e-4 for its run time: channel_m2 at 1e-5 took 1.82 times as long.
+Scaled by that ratio, channel_full (about 20 minutes at tt) would take about 36
+minutes, an estimate that was not run. `make tolerance-check` is the recorded reltol
+1e-5 run, and the shift above (up to 0.13 count, all but 0.003 count of it in the
+column's signal level) is the figure to state beside any comparison made at the CI
+decks' reltol.
