@@ -11,9 +11,14 @@
 #                 build/cosim/channel_logic_n4.so (four live columns)
 #   make rows     rewrite the channel decks' generated shell, benches/lib/row4*.sp
 #   make layout   the comparator core's GDS from layout/comparator.py (build/gds/)
+#   make model    the Verilated channel model and its bench top (build/model/),
+#                 which the model and agreement benches run
 #   make unit     logic self-check (Icarus and Verilator) and reset test (Icarus),
-#                 d_cosim demonstration, known-answer cases of the row measurement
-#                 and of the counter flow's report reading
+#                 d_cosim demonstration, known-answer cases of the row measurement,
+#                 of the tolerance check, of the counter flow's report reading and
+#                 of the model's figures
+#   make logic_bench  the logic's self-check on the model's comparator edges
+#                 (the logic_bench bench runs it)
 #   make counter_flow  rtl/counter.sv through the stock OpenROAD flow, timing at the
 #                 slow and fast Liberty corners, power at the typical one
 #                 (build/counter_flow/)
@@ -46,9 +51,9 @@ REPLICA_SRC := ip/column.sp ip/colsink.sp $(BUILD)/extracted/comparator.spice ip
 
 ROW_N := 4
 
-.PHONY: all setup rows replica cosim layout unit selfcheck selfcheck_verilator flow_tests counter_flow reset logic_demo measure_tests compare_tests synth signoff crossings pending demo test clean
-.PHONY: tolerance-check rows-back-to-back
-all: cosim replica layout unit
+.PHONY: all setup rows replica cosim layout unit selfcheck selfcheck_verilator flow_tests counter_flow reset logic_demo measure_tests compare_tests synth signoff crossings pending demo test clean logic_bench
+.PHONY: tolerance-check rows-back-to-back model
+all: cosim replica layout model unit
 
 setup:
 	bash scripts/setup.sh
@@ -88,7 +93,19 @@ $(BUILD)/cosim/channel_logic_n%.so: $(RTL) $(SHIM) Makefile
 	  > $(BUILD)/cosim/build_n$*.log 2>&1 || (tail -30 $(BUILD)/cosim/build_n$*.log; exit 1)
 	cp $(BUILD)/cosim/obj_n$*/channel_logic_n$*.so $@.tmp && mv $@.tmp $@
 
-unit: selfcheck selfcheck_verilator reset logic_demo measure_tests compare_tests flow_tests
+# The real-number channel model and its bench top, Verilated (the model and
+# agreement benches run it).
+MODEL_SRC := rtl/clock_gate.sv rtl/counter.sv rtl/sequencer.sv model/channel_model.sv model/tb_model.sv
+model: $(BUILD)/model/tb_model
+$(BUILD)/model/tb_model: $(MODEL_SRC)
+	@mkdir -p $(BUILD)/model
+	rm -rf $(BUILD)/model/obj
+	$(VERILATOR) --binary --timing -j $(JOBS) -Wno-TIMESCALEMOD --Mdir $(BUILD)/model/obj \
+	  --top-module tb_model -o tb_model $(MODEL_SRC) > $(BUILD)/model/build.log 2>&1 \
+	  || (tail -30 $(BUILD)/model/build.log; exit 1)
+	cp $(BUILD)/model/obj/tb_model $@.tmp && mv $@.tmp $@
+
+unit: selfcheck selfcheck_verilator reset logic_demo measure_tests compare_tests flow_tests model_tests
 
 selfcheck: $(BUILD)/sim/tb_logic.vvp
 	$(VVP) -n $< | tee $(BUILD)/sim/tb_logic.log | tail -6
@@ -110,6 +127,22 @@ reset: $(BUILD)/sim/tb_reset.vvp
 	$(VVP) -n $< | tee $(BUILD)/sim/tb_reset.log | tail -2
 	@grep -q "^unknown_bits = 0$$" $(BUILD)/sim/tb_reset.log
 
+# The logic's self-checking bench on the channel model's comparator edges
+# (tests/logic_bench.sv, Icarus). It prints its failures and figures; a run that
+# ends without the figures (a crash, a missing parameter, the clock bound) fails.
+LOGIC_BENCH_SRC := rtl/clock_gate.sv rtl/counter.sv rtl/sequencer.sv model/channel_model.sv tests/logic_bench.sv
+logic_bench: $(BUILD)/sim/logic_bench.vvp
+	@$(VVP) -n $< +params=tests/cases/logic_params.txt > $(BUILD)/sim/logic_bench.log 2>&1; \
+	grep -E "^(FAIL|[0-9]+ passed, [0-9]+ failed$$)" $(BUILD)/sim/logic_bench.log; \
+	grep -E "^(failures|modes_checked) = [0-9]+$$" $(BUILD)/sim/logic_bench.log > $(BUILD)/sim/logic_bench.figures; \
+	cat $(BUILD)/sim/logic_bench.figures; \
+	test $$(wc -l < $(BUILD)/sim/logic_bench.figures) -eq 2 || \
+	  { tail -5 $(BUILD)/sim/logic_bench.log; echo "logic_bench: no figures"; exit 1; }
+
+$(BUILD)/sim/logic_bench.vvp: $(LOGIC_BENCH_SRC)
+	@mkdir -p $(BUILD)/sim
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ -s logic_bench $(LOGIC_BENCH_SRC)
+
 $(BUILD)/sim/tb_%.vvp: tests/tb_%.sv $(RTL)
 	@mkdir -p $(BUILD)/sim
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ -s tb_$* $(RTL) $<
@@ -122,7 +155,7 @@ logic_demo: $(BUILD)/cosim/channel_logic_n4.so
 
 # Known-answer cases of the channel decks' row measurement (tests/cases/, written
 # by tests/gen_row_measure_cases.py): each prints case_result = pass or fail.
-MEASURE_CASES := $(wildcard tests/cases/row_measure_*.sp tests/cases/ramp_noise_*.sp tests/cases/delay_measure_*.sp tests/cases/offset_measure_*.sp)
+MEASURE_CASES := $(wildcard tests/cases/row_measure_*.sp tests/cases/ramp_noise_*.sp tests/cases/delay_measure_*.sp tests/cases/offset_measure_*.sp tests/cases/replica_levels_*.sp)
 measure_tests:
 	@mkdir -p $(BUILD)/sim
 	@test -n "$(MEASURE_CASES)" || { echo "measure_tests: no cases"; exit 1; }
@@ -146,7 +179,7 @@ synth:
 # `signoff run` whole on each configuration; its last line is the verdict
 # (only SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0 with every failure
 # on signoff/pending).
-signoff: cosim replica layout
+signoff: cosim replica layout model
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c || exit 1; \
@@ -154,7 +187,8 @@ signoff: cosim replica layout
 
 # Runs outside CI, each recorded in notes/. tolerance-check runs channel_m2 at tt
 # as CI does (the sign-off's reltol 1e-4, trtol 7) and a copy at reltol 1e-5,
-# two runs at once, and compares the codes.
+# two runs at once, and compares their crossings, column levels and volts per
+# count within 0.02 count (codes printed beside).
 TOL := $(BUILD)/tolerance
 tolerance-check: cosim replica
 	@mkdir -p $(BUILD)/bench $(TOL)
@@ -172,20 +206,51 @@ rows-back-to-back: cosim replica
 flow_tests:
 	python3 tests/test_flow_reports.py
 
+# Known answers of model/figures.py (tests/cases/model_*, written by
+# tests/gen_model_cases.py).
+.PHONY: model_tests
+model_tests:
+	python3 tests/test_model_figures.py
+
 # The counter through the stock flow, its timing and its power (the bench
 # counter_flow runs the same script in its own folder).
 counter_flow:
 	bash flow/counter_flow.sh
 
-# Known answers of scripts/compare_codes.py (tests/cases/codes_*.log).
+# Known answers of scripts/compare_codes.py (tests/cases/codes_*.log): for each
+# pair, its exit status and the lines that must appear in what it prints.
 compare_tests:
-	@c=tests/cases; s="python3 scripts/compare_codes.py"; \
-	$$s $$c/codes_ci.log $$c/codes_near.log | grep -qx "max_code_difference_lsb = 0.25" && \
-	{ far=$$($$s $$c/codes_ci.log $$c/codes_far.log); test $$? = 1; } && \
-	echo "$$far" | grep -qx "max_code_difference_lsb = 0.5" && \
-	! $$s $$c/codes_ci.log $$c/codes_failed.log 2> /dev/null && \
-	! $$s $$c/codes_ci.log $$c/codes_none.log 2> /dev/null && \
-	echo "compare_tests: pass" || { echo "compare_tests: FAIL"; exit 1; }
+	@c=tests/cases; fail=0; \
+	expect() { status=$$1; a=$$2; b=$$3; limit=$$4; shift 4; \
+	  out=$$(python3 scripts/compare_codes.py $$c/$$a $$c/$$b $${limit#-} 2>&1); got=$$?; ok=1; \
+	  test $$got = $$status || ok=0; \
+	  for line in "$$@"; do echo "$$out" | grep -qF -- "$$line" || ok=0; done; \
+	  if [ $$ok = 1 ]; then echo "compare_codes $$a $$b: pass"; \
+	  else echo "compare_codes $$a $$b: FAIL (exit $$got, expected $$status)"; echo "$$out"; fail=1; fi; }; \
+	expect 0 codes_ci.log codes_near.log - "d_shift_count = -0.0080 (column 3)" \
+	  "cross_s_shift_count = -0.0150 (column 4)" "difference_shift_count = -0.0150 (column 4)" \
+	  "colr_v_shift_count = +0.0102 (column 2)" "cols_v_shift_count = -0.0154 (column 3)" \
+	  "volts_per_count_shift_count = +0.0096 (0.976000 / 0.976167 mV over 55.97 counts)" \
+	  "code 23.5 / 24 (+0.5, not judged)" \
+	  "max_shift_count = 0.0154 (cols_v, column 3), limit 0.02" "tolerance_check = pass"; \
+	expect 0 codes_near.log codes_ci.log - "d_shift_count = +0.0080 (column 3)" \
+	  "cols_v_shift_count = +0.0154 (column 3)" "volts_per_count_shift_count = -0.0096" \
+	  "max_shift_count = 0.0154 (cols_v, column 3), limit 0.02" "tolerance_check = pass"; \
+	expect 1 codes_ci.log codes_far.log - "cross_s_shift_count = +0.0210 (column 2)" \
+	  "difference_shift_count = +0.0170 (column 2)" "cols_v_shift_count = -0.0195 (column 4)" \
+	  "max_shift_count = 0.0210 (cross_s, column 2), limit 0.02" "tolerance_check = fail"; \
+	expect 1 codes_far.log codes_ci.log - "cross_s_shift_count = -0.0210 (column 2)" \
+	  "max_shift_count = 0.0210 (cross_s, column 2), limit 0.02" "tolerance_check = fail"; \
+	expect 0 codes_ci.log codes_far.log 0.03 "max_shift_count = 0.0210 (cross_s, column 2), limit 0.03" \
+	  "tolerance_check = pass"; \
+	expect 1 codes_ci.log codes_failed.log - "codes_failed.log: the row measurement failed" "tolerance_check = fail"; \
+	expect 1 codes_failed.log codes_ci.log - "codes_failed.log: the row measurement failed" "tolerance_check = fail"; \
+	expect 1 codes_ci.log codes_nocolumn.log - "column 4 is in one run only" "tolerance_check = fail"; \
+	expect 1 codes_ci.log codes_nocross.log - "codes_nocross.log: column 3: no field cross_s" "tolerance_check = fail"; \
+	expect 1 codes_ci.log codes_garbled.log - "codes_garbled.log: unread line: column 2:" "tolerance_check = fail"; \
+	expect 1 codes_ci.log codes_none.log - "codes_none.log: no column lines" "tolerance_check = fail"; \
+	expect 1 codes_ci.log codes_absent.log - "codes_absent.log: No such file" "tolerance_check = fail"; \
+	if [ $$fail = 0 ]; then echo "compare_tests: pass"; else echo "compare_tests: FAIL"; exit 1; fi
 # One crossing at a time, two benches at once. signoff sim exits 1 on a
 # missed row, so the loop goes on; scripts/crossings.py fails on a missing figure.
 CROSSINGS := ss_cold_fast_passives ff_hot_low_supply ff_cold_slow_passives ss_cold_wide_gap ss_hot_narrow_gap

@@ -27,22 +27,26 @@ Rpath vbond vrst_m 2
 * ammeter on the current returned to vrst
 Vm vrst_pin vrst_m 0
 
-* ramp_rst, high = reset
-Vrr rr_src 0 PWL(0 {vdd} {96*T} {vdd} {96*T+1n} 0
-+ {136*T} 0 {136*T+1n} {vdd} {168*T} {vdd} {168*T+1n} 0
-+ {232*T} 0 {232*T+1n} {vdd} {505*T} {vdd} {505*T+1n} 0
-+ {1849*T} 0 {1849*T+1n} {vdd} {1881*T} {vdd} {1881*T+1n} 0
-+ {3225*T} 0 {3225*T+1n} {vdd} {3257*T} {vdd} {3257*T+1n} 0
-+ {3321*T} 0 {3321*T+1n} {vdd} {3353*T} {vdd} {3353*T+1n} 0)
-Rrr rr_src ramp_rst 100
-
-* auto-zero releases, as the sequencer makes them, in the pre-ramp from 96 T
-.include $ROOT/benches/lib/az_release.sp
-Vaz1 az10 0 PWL(0 {vdd} {(96+az1_clk)*T} {vdd} {(96+az1_clk)*T+1n} 0)
-Raz1 az10 az1 500
-Vaz2 az20 0 PWL(0 {vdd} {(96+az2_clk)*T} {vdd} {(96+az2_clk)*T+1n} 0)
-Raz2 az20 az2 500
+* ramp_rst (high = reset), az1 and az2 as the sequencer makes them, each through
+* its ls_up driver onto 0.5 pF of line and the 256 columns' gates
+* Drive them through the real drivers: ideal 1 ns edges behind 500 ohm put the
+* live comparator's trip 0.37 count later than the channel's at tt.
 Vddl vddl 0 {vddl}
+Vrr rr_l 0 PWL(0 {vddl} {96*T} {vddl} {96*T+0.1n} 0
++ {136*T} 0 {136*T+0.1n} {vddl} {168*T} {vddl} {168*T+0.1n} 0
++ {232*T} 0 {232*T+0.1n} {vddl} {505*T} {vddl} {505*T+0.1n} 0
++ {1849*T} 0 {1849*T+0.1n} {vddl} {1881*T} {vddl} {1881*T+0.1n} 0
++ {3225*T} 0 {3225*T+0.1n} {vddl} {3257*T} {vddl} {3257*T+0.1n} 0
++ {3321*T} 0 {3321*T+0.1n} {vddl} {3353*T} {vddl} {3353*T+0.1n} 0)
+Xlsr rr_l ramp_rst vdd vddl 0 ls_up
+Cw_rst ramp_rst 0 0.5p
+.include $ROOT/benches/lib/az_release.sp
+Vaz1 az1l 0 PWL(0 {vddl} {(96+az1_clk)*T} {vddl} {(96+az1_clk)*T+0.1n} 0)
+Xls1 az1l az1 vdd vddl 0 ls_up
+Cw_az1 az1 0 0.5p
+Vaz2 az2l 0 PWL(0 {vddl} {(96+az2_clk)*T} {vddl} {(96+az2_clk)*T+0.1n} 0)
+Xls2 az2l az2 vdd vddl 0 ls_up
+Cw_az2 az2 0 0.5p
 
 * live column, falling 1.0 V at the transfer to trip at the span top
 Vcl coll0 0 PWL(0 1.7 {265*T} 1.7 {265*T+100n} 0.7)
@@ -227,9 +231,19 @@ let vhalf = v(vdd)[0]/2
 let m1 = (tt gt tq[0]) & (tt lt tq[1])
 let m2 = (tt gt tq[2]) & (tt lt tq[3])
 let trips_ok = (vecmax(vob*m1) lt vhalf) & (vecmax(vob*m2) gt vhalf)
+* counts from the replicas' output edge to the later of the two points
+let tdr = tq[2]
+let tmp = -1
+meas tran tmp when v(outb)=$&vhalf rise=1 td=$&tdr
+let trb = tmp
+let trip_lead_counts = (tq[3] - trb)/tck
+if (trb lt 0) | (trb gt tq[3])
+  let trips_ok = 0
+end
 if trips_ok lt 0.5
   echo "trip disturbance: the replicas did not trip as planned"
   let trip_disturbance_lsb = 9999
+  let trip_lead_counts = 9999
 end
 
 * ramp current, capacitance and top
@@ -320,5 +334,6 @@ echo "vrst_pad_sag_uv = $&vrst_pad_sag_uv"
 echo "vrst_pad_return_uv = $&vrst_pad_return_uv"
 echo "trip_shift_lsb = $&trip_shift_lsb"
 echo "trip_disturbance_lsb = $&trip_disturbance_lsb"
+echo "trip_lead_counts = $&trip_lead_counts"
 .endc
 .end

@@ -85,7 +85,9 @@ end
 let k = 0
 foreach n $levels
   let dk = dl[k]
+  let sk = -dcol[k]
   echo "delay_ns_k$n = $&dk"
+  echo "step_v_k$n = $&sk"
   let k = k + 1
 end
 echo "d_lsb = $&d_lsb"

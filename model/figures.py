@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import sys
+
+CODES = 1024
+TRANSISTOR_FIELDS = ("res", "code", "expected", "error", "d", "step_mv", "cross_s", "colr_v", "cols_v")
+MODEL_FIELDS = ("res", "cross_r", "cross_s")
+
+
+class Unusable(Exception):
+    pass
+
+
+def fail(reason):
+    raise Unusable(reason)
+
+
+def lines_of(path, words):
+    try:
+        with open(path) as file:
+            text = file.read()
+    except OSError as error:
+        fail("%s: %s" % (path, error.strerror))
+    for number, line in enumerate(text.splitlines(), 1):
+        tokens = line.split()
+        if tokens and tokens[0] in words:
+            yield "%s:%d" % (path, number), line.strip(), tokens
+
+
+def garbled(where, line):
+    fail("%s: garbled line: %s" % (where, line))
+
+
+def real(text, where, line):
+    try:
+        value = float(text)
+    except ValueError:
+        garbled(where, line)
+    if not math.isfinite(value):
+        garbled(where, line)
+    return value
+
+
+def integer(text, where, line):
+    try:
+        return int(text)
+    except ValueError:
+        garbled(where, line)
+
+
+def pairs(tokens, fields, what, where, line):
+    if len(tokens) % 3 or any(tokens[i + 1] != "=" for i in range(0, len(tokens), 3)):
+        garbled(where, line)
+    names = tokens[0::3]
+    missing = [name for name in fields if name not in names]
+    if missing:
+        fail("%s: %s has no %s" % (where, what, ", ".join(missing)))
+    if tuple(names) != fields:
+        garbled(where, line)
+    return {name: real(value, where, line) for name, value in zip(names, tokens[2::3])}
+
+
+def column_index(token, where, line):
+    if not token.endswith(":"):
+        garbled(where, line)
+    index = integer(token[:-1], where, line)
+    if index < 0:
+        garbled(where, line)
+    return index
+
+
+def worst(values):
+    key = min(values, key=lambda k: (-abs(values[k]), k))
+    return abs(values[key]), key
+
+
+def code_density(path):
+    levels = []
+    given = []
+    for where, line, tokens in lines_of(path, ("sweep", "sweep_levels")):
+        if tokens[0] == "sweep_levels":
+            if len(tokens) != 2:
+                garbled(where, line)
+            given.append(integer(tokens[1], where, line))
+            continue
+        if len(tokens) != 3:
+            garbled(where, line)
+        levels.append((real(tokens[1], where, line), integer(tokens[2], where, line)))
+    if not levels:
+        fail("%s: no sweep lines" % path)
+    if len(given) != 1 or given[0] != len(levels):
+        fail("%s: the sweep holds %d levels, its sweep_levels line says %s"
+             % (path, len(levels), given or "nothing"))
+
+    levels.sort()
+    spacing = (levels[-1][0] - levels[0][0]) / max(len(levels) - 1, 1)
+    if spacing <= 0 or any(abs(b[0] - a[0] - spacing) > 1e-3 * spacing
+                           for a, b in zip(levels, levels[1:])):
+        fail("%s: the sweep's steps are not a uniform ramp" % path)
+    codes = [code for _, code in levels]
+    low, high = min(codes), max(codes)
+    if low > 0:
+        fail("%s: the sweep starts at code %d, above code 0" % (path, low))
+
+    # Judge every code with both edges inside the sweep: the codes of the swing,
+    # which run past 1023 where the ramp is slow and stop short of it where fast.
+    first = low + 1
+    last = high - 1
+    if last - first < 2:
+        fail("%s: the sweep spans codes %d to %d only" % (path, low, high))
+    count = {k: 0 for k in range(first, last + 1)}
+    for code in codes:
+        if code in count:
+            count[code] += 1
+    mean = sum(count.values()) / len(count)
+    if mean < 4:
+        fail("%s: %.2f levels per code, at least 4 needed" % (path, mean))
+
+    dnl = {k: count[k] / mean - 1 for k in count}
+
+    # INL at the lower edge of each code, against the line through the first
+    # and last transition
+    inl = {}
+    below = 0
+    for k in range(first, last + 2):
+        inl[k] = below / mean - (k - first)
+        below += count.get(k, 0)
+    return dnl, inl
+
+
+def sweep(args):
+    dnl, inl = code_density(args.log)
+    dnl_lsb, dnl_code = worst(dnl)
+    inl_lsb, inl_code = worst(inl)
+    print("dnl_lsb = %.4f" % dnl_lsb)
+    print("dnl_code = %d" % dnl_code)
+    print("inl_lsb = %.4f" % inl_lsb)
+    print("inl_code = %d" % inl_code)
+    print("codes = %d" % len(dnl))
+    print("first_code = %d" % min(dnl))
+    print("last_code = %d" % max(dnl))
+    print("missing_codes = %d" % sum(1 for k in dnl if dnl[k] == -1))
+
+
+def variance(values):
+    mean = sum(values) / len(values)
+    return sum((x - mean) ** 2 for x in values) / (len(values) - 1)
+
+
+def noise(args):
+    if args.count_v <= 0 or args.full_scale_v <= 0:
+        fail("--count-v and --full-scale-v must be positive")
+    codes = {1: {}, 4: {}}
+    for where, line, tokens in lines_of(args.log, ("noise",)):
+        if len(tokens) != 4:
+            garbled(where, line)
+        m, fraction, res = (integer(token, where, line) for token in tokens[1:])
+        if m not in codes or fraction < 0:
+            garbled(where, line)
+        codes[m].setdefault(fraction, []).append(res / m)
+    for m in codes:
+        if not codes[m]:
+            fail("%s: no noise lines at M = %d" % (args.log, m))
+
+    fractions = sorted(set(codes[1]) | set(codes[4]))
+    for m in codes:
+        for fraction in fractions:
+            if fraction not in codes[m]:
+                fail("%s: fraction %d missing at M = %d" % (args.log, fraction, m))
+    if fractions != list(range(len(fractions))):
+        missing = min(set(range(fractions[-1] + 1)) - set(fractions))
+        fail("%s: fraction %d missing at both M" % (args.log, missing))
+    if len(fractions) < 8:
+        fail("%s: %d fractions, at least 8 needed" % (args.log, len(fractions)))
+    for m in codes:
+        for fraction in fractions:
+            if len(codes[m][fraction]) < 2:
+                fail("%s: %d row at fraction %d at M = %d, at least 2 needed"
+                     % (args.log, len(codes[m][fraction]), fraction, m))
+
+    spread = {m: [variance(codes[m][f]) for f in fractions] for m in codes}
+    pooled = {m: sum(spread[m]) / len(fractions) for m in codes}
+    for m in codes:
+        if pooled[m] <= 0:
+            fail("%s: no noise at M = %d" % (args.log, m))
+    ratio = math.sqrt(pooled[4] / pooled[1])
+
+    # Two standard errors from a jackknife over rows, stratified by M and
+    # fraction, because the codes are far from Gaussian where the count's
+    # quantization dominates.
+    jackknife = 0.0
+    for m in codes:
+        other = 1 if m == 4 else 4
+        for f in fractions:
+            values = codes[m][f]
+            n = len(values)
+            if n < 3:
+                fail("%s: %d rows at fraction %d at M = %d leave the ratio's error unknown, "
+                     "at least 3 needed" % (args.log, n, f, m))
+            centre = sum(values) / n
+            centred = [x - centre for x in values]
+            total = sum(centred)
+            squares = sum(x * x for x in centred)
+            replicas = []
+            for x in centred:
+                left = (squares - x * x - (total - x) ** 2 / (n - 1)) / (n - 2)
+                shifted = {m: pooled[m] + (left - spread[m][f]) / len(fractions), other: pooled[other]}
+                if shifted[1] <= 0:
+                    fail("%s: one row at fraction %d holds all the noise at M = 1, "
+                         "so the ratio's error is unbounded" % (args.log, f))
+                replicas.append(math.sqrt(max(shifted[4], 0.0) / shifted[1]))
+            average = sum(replicas) / n
+            jackknife += (n - 1) / n * sum((r - average) ** 2 for r in replicas)
+    ratio_error = 2 * math.sqrt(jackknife)
+    if ratio_error > args.max_ratio_error:
+        fail("%s: noise_ratio_error %.4f above %g, more rows are needed"
+             % (args.log, ratio_error, args.max_ratio_error))
+
+    noise_lsb = {m: math.sqrt(pooled[m]) for m in codes}
+    print("noise_m1_lsb = %.4f" % noise_lsb[1])
+    print("noise_m4_lsb = %.4f" % noise_lsb[4])
+    print("noise_ratio_m4 = %.4f" % ratio)
+    print("noise_ratio_error = %.4f" % ratio_error)
+    print("rows_m1 = %d" % sum(len(codes[1][f]) for f in fractions))
+    print("rows_m4 = %d" % sum(len(codes[4][f]) for f in fractions))
+    print("fractions = %d" % len(fractions))
+    for m in codes:
+        print("noise_m%d_min_lsb = %.4f" % (m, math.sqrt(min(spread[m]))))
+        print("noise_m%d_max_lsb = %.4f" % (m, math.sqrt(max(spread[m]))))
+    print("dr_m4_db = %.2f" % (20 * math.log10(args.full_scale_v / (noise_lsb[4] * args.count_v))))
+
+
+def agreement(args):
+    if args.reset_window <= 0 or args.signal_window <= 0:
+        fail("the windows must be positive")
+
+    transistor = {}
+    code_error = None
+    for where, line, tokens in lines_of(args.transistor_log, ("column", "code_error_lsb")):
+        if tokens[0] == "code_error_lsb":
+            if len(tokens) != 3 or tokens[1] != "=":
+                garbled(where, line)
+            if code_error is not None:
+                fail("%s: code_error_lsb printed twice" % where)
+            code_error = real(tokens[2], where, line)
+            continue
+        if len(tokens) < 2:
+            garbled(where, line)
+        index = column_index(tokens[1], where, line)
+        if index in transistor:
+            fail("%s: column %d printed twice" % (where, index))
+        transistor[index] = pairs(tokens[2:], TRANSISTOR_FIELDS, "column %d" % index, where, line)
+    if not transistor:
+        fail("%s: no column lines" % args.transistor_log)
+    if code_error is None:
+        fail("%s: no code_error_lsb" % args.transistor_log)
+    if code_error >= 9999:
+        fail("%s: the run's row measurement failed (code_error_lsb = %g)" % (args.transistor_log, code_error))
+
+    model = {}
+    for where, line, tokens in lines_of(args.model_log, ("agree",)):
+        if len(tokens) < 3 or tokens[1] != "column":
+            garbled(where, line)
+        index = column_index(tokens[2], where, line)
+        if index in model:
+            fail("%s: column %d printed twice" % (where, index))
+        model[index] = pairs(tokens[3:], MODEL_FIELDS, "column %d" % index, where, line)
+        if model[index]["res"] != int(model[index]["res"]):
+            garbled(where, line)
+
+    if 0 in transistor:
+        fail("%s: column 0 is not a live column" % args.transistor_log)
+    live = range(1, max(transistor) + 1)
+    for n in live:
+        if n not in transistor:
+            fail("%s: live column %d missing" % (args.transistor_log, n))
+        if n - 1 not in model:
+            fail("%s: model column %d (live column %d) missing" % (args.model_log, n - 1, n))
+
+    windows = (("reset", args.reset_window), ("signal", args.signal_window))
+    for n in live:
+        t, m = transistor[n], model[n - 1]
+        if t["code"] != t["res"]:
+            fail("%s: column %d has code %g and res %g, not a run at M = 1"
+                 % (args.transistor_log, n, t["code"], t["res"]))
+        sides = (("transistor column %d" % n, (t["d"], t["cross_s"])),
+                 ("model column %d" % (n - 1), (m["cross_r"], m["cross_s"])))
+        for side, crossings in sides:
+            for (window, width), crossing in zip(windows, crossings):
+                if not 0 < crossing < width:
+                    fail("%s: %s crossing at %g counts, outside its %g-count window (a clipped level)"
+                         % (side, window, crossing, width))
+
+    code_diff = {}
+    fraction_diff = {}
+    for n in live:
+        t, m = transistor[n], model[n - 1]
+        t_result = t["cross_s"] - t["d"]
+        m_result = m["cross_s"] - m["cross_r"]
+        code_diff[n] = m["res"] - t["code"]
+        fraction_diff[n] = m_result - t_result
+        print("column %d / model column %d: code %g / %g (%+g), reset crossing %.4f / %.4f (%+.4f), "
+              "signal crossing %.4f / %.4f (%+.4f), signal less reset %.4f / %.4f (%+.4f) counts"
+              % (n, n - 1, t["code"], m["res"], code_diff[n],
+                 t["d"], m["cross_r"], m["cross_r"] - t["d"],
+                 t["cross_s"], m["cross_s"], m["cross_s"] - t["cross_s"],
+                 t_result, m_result, fraction_diff[n]))
+
+    size, column = worst(code_diff)
+    print("code_diff_lsb = %g" % size)
+    print("code_diff_column = %d" % column)
+    size, column = worst(fraction_diff)
+    print("fraction_diff_lsb = %.4f" % size)
+    print("fraction_diff_column = %d" % column)
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        print("%s: %s" % (self.prog, message), file=sys.stderr)
+        sys.exit(1)
+
+
+def main(argv=None):
+    parser = Parser(prog="figures.py", description="Figures of the channel model's runs.")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    command = commands.add_parser("sweep", help="code-density DNL and INL")
+    command.add_argument("log")
+    command.set_defaults(run=sweep)
+
+    command = commands.add_parser("noise", help="read noise at M = 1 and 4, their ratio and the range")
+    command.add_argument("log")
+    command.add_argument("--count-v", type=float, required=True, help="volts per count")
+    command.add_argument("--full-scale-v", type=float, default=1.0)
+    command.add_argument("--max-ratio-error", type=float, default=0.02)
+    command.set_defaults(run=noise)
+
+    command = commands.add_parser(
+        "agreement", help="codes and crossings of the transistors and the model, column by column "
+                          "(transistor / model, differences model less transistor)")
+    command.add_argument("transistor_log")
+    command.add_argument("model_log")
+    command.add_argument("--reset-window", type=float, default=64, help="counts")
+    command.add_argument("--signal-window", type=float, default=1344, help="counts")
+    command.set_defaults(run=agreement)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except Unusable as reason:
+        print("figures.py %s: %s" % (args.command, reason), file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

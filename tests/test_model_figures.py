@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(root, "model"))
+import figures  # noqa: E402
+
+SCRIPT = os.path.join(root, "model", "figures.py")
+CASES = os.path.join(root, "tests", "cases")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+failures = 0
+
+
+def report(name, problems):
+    global failures
+    if problems:
+        failures += 1
+        print("%s: FAIL (%s)" % (name, "; ".join(problems)))
+    else:
+        print("%s: pass" % name)
+
+
+def run(command, cases, options=()):
+    paths = [os.path.join(CASES, "model_%s.log" % case) for case in cases]
+    missing = [path for path in paths if not os.path.isfile(path)]
+    if missing:
+        return None, "no case file %s" % ", ".join(missing)
+    done = subprocess.run([sys.executable, SCRIPT, command] + paths + list(options),
+                          capture_output=True, text=True)
+    return done, None
+
+
+def expect(name, command, cases, want, options=(), lines=()):
+    """want: figure -> exact string, or (value, tolerance); lines: texts that
+    must appear in stdout."""
+    done, problem = run(command, cases, options)
+    if problem:
+        return report(name, [problem])
+    if done.returncode != 0:
+        return report(name, ["exit %d: %s" % (done.returncode, done.stderr.strip())])
+    got = dict(m.groups() for m in map(FIGURE.match, done.stdout.splitlines()) if m)
+    problems = []
+    for figure, value in want.items():
+        if figure not in got:
+            problems.append("no %s" % figure)
+        elif isinstance(value, tuple):
+            if abs(float(got[figure]) - value[0]) > value[1]:
+                problems.append("%s = %s, expected %.4f +- %.4f" % (figure, got[figure], *value))
+        elif got[figure] != value:
+            problems.append("%s = %s, expected %s" % (figure, got[figure], value))
+    for text in lines:
+        if text not in done.stdout:
+            problems.append("no line with '%s'" % text)
+    report(name, problems)
+    return got
+
+
+def expect_failure(name, command, cases, reason, options=()):
+    done, problem = run(command, cases, options)
+    if problem:
+        return report(name, [problem])
+    problems = []
+    errors = done.stderr.strip().splitlines()
+    if done.returncode != 1:
+        problems.append("exit %d, expected 1" % done.returncode)
+    if len(errors) != 1 or reason not in errors[0]:
+        problems.append("reason %r, expected one line with %r" % (done.stderr.strip(), reason))
+    if any(FIGURE.match(line) for line in done.stdout.splitlines()):
+        problems.append("figures printed")
+    report(name, problems)
+
+
+def signed(name, values, want, elsewhere=None):
+    problems = ["%s[%d] = %.4f, expected %+.4f" % (name, k, values.get(k, math.nan), v)
+                for k, v in want.items() if not abs(values.get(k, math.nan) - v) < 1e-9]
+    if elsewhere is not None:
+        rest = max(abs(v) for k, v in values.items() if k not in want)
+        if rest > elsewhere:
+            problems.append("%s elsewhere up to %.4f, expected within %.4f" % (name, rest, elsewhere))
+    return problems
+
+
+def case_path(case):
+    return os.path.join(CASES, "model_%s.log" % case)
+
+
+def density(name, case, dnl_want, inl_want, elsewhere):
+    try:
+        dnl, inl = figures.code_density(case_path(case))
+    except figures.Unusable as reason:
+        return report(name, [str(reason)])
+    report(name, signed("DNL", dnl, dnl_want, elsewhere) + signed("INL", inl, inl_want, elsewhere))
+
+
+# sweep
+expect("sweep ideal", "sweep", ["sweep_ideal"],
+       {"codes": "1022", "missing_codes": "0", "dnl_lsb": (0.0, 0.07), "inl_lsb": (0.0, 0.07)})
+expect("sweep wide code", "sweep", ["sweep_wide"],
+       {"codes": "1022", "missing_codes": "0", "dnl_lsb": "1.0000", "dnl_code": "500",
+        "inl_lsb": "0.5000", "inl_code": "500"})
+density("sweep wide code, signs and neighbours", "sweep_wide",
+        {499: -0.5, 500: 1.0, 501: -0.5}, {500: -0.5, 501: 0.5}, 1e-9)
+expect("sweep bow", "sweep", ["sweep_bow"],
+       {"codes": "1022", "missing_codes": "0", "inl_lsb": (2.0, 0.07), "inl_code": (512, 128),
+        "dnl_lsb": (0.0, 0.08)})
+try:
+    _, bow_inl = figures.code_density(case_path("sweep_bow"))
+    report("sweep bow, sign and endpoints",
+           [] if bow_inl[512] > 1.9 and bow_inl[1] == 0 and abs(bow_inl[1023]) < 1e-9
+           else ["INL %.4f at 1, %.4f at 512, %.4f at 1023" % (bow_inl[1], bow_inl[512], bow_inl[1023])])
+except (figures.Unusable, KeyError) as reason:
+    report("sweep bow, sign and endpoints", [repr(reason)])
+expect("sweep missing code", "sweep", ["sweep_missing"],
+       {"codes": "1022", "missing_codes": "1", "dnl_lsb": "1.0000", "dnl_code": "700",
+        "inl_lsb": "0.5000", "inl_code": "700"})
+density("sweep missing code, neighbours", "sweep_missing",
+        {699: 0.5, 700: -1.0, 701: 0.5}, {700: 0.5, 701: -0.5}, 1e-9)
+expect("sweep slow ramp, past code 1023", "sweep", ["sweep_slow"],
+       {"codes": "1139", "first_code": "-1", "last_code": "1137", "missing_codes": "0",
+        "dnl_lsb": (0.0, 0.3)})
+expect_failure("sweep cut off", "sweep", ["sweep_short"], "holds 3604 levels")
+expect_failure("sweep above code 0", "sweep", ["sweep_above"], "starts at code 2")
+expect_failure("sweep too coarse", "sweep", ["sweep_coarse"], "levels per code")
+expect_failure("sweep garbled", "sweep", ["sweep_garbled"], "garbled line")
+expect_failure("sweep none", "sweep", ["sweep_none"], "no sweep lines")
+done = subprocess.run([sys.executable, SCRIPT, "sweep", case_path("sweep_absent")],
+                      capture_output=True, text=True)
+report("sweep missing file", [] if done.returncode == 1 and "No such file" in done.stderr
+       else ["exit %d: %s" % (done.returncode, done.stderr.strip())])
+
+
+# noise, against the code's exact variance at each dark level
+def exact(m, sigma, fractions):
+    stds = []
+    for f in range(fractions):
+        u = f / fractions
+        mean = square = 0.0
+        for j in range(math.floor(m * (u - 10 * sigma)), math.ceil(m * (u + 10 * sigma)) + 1):
+            p = 0.5 * (math.erf(((j + 1) / m - u) / sigma / math.sqrt(2))
+                       - math.erf((j / m - u) / sigma / math.sqrt(2)))
+            mean += p * j / m
+            square += p * (j / m) ** 2
+        stds.append(math.sqrt(square - mean ** 2))
+    return math.sqrt(sum(s * s for s in stds) / fractions), min(stds), max(stds)
+
+
+COUNT_V = 0.98e-3
+m1, _, _ = exact(1, 1.0, 16)
+m4, _, _ = exact(4, 0.5, 16)
+ratio = m4 / m1
+dof = 16 * 256 - 16
+two_se = 2 * ratio * math.sqrt(1 / (2 * dof) + 1 / (2 * dof))
+got = expect("noise known", "noise", ["noise_known"],
+             {"noise_m1_lsb": (m1, 0.04 * m1), "noise_m4_lsb": (m4, 0.04 * m4),
+              "noise_ratio_m4": (ratio, 0.03), "noise_ratio_error": (two_se, 0.3 * two_se),
+              "rows_m1": "4096", "rows_m4": "4096", "fractions": "16",
+              "dr_m4_db": (20 * math.log10(1.0 / (m4 * COUNT_V)), 0.4)},
+             ["--count-v", str(COUNT_V)])
+problems = []
+try:
+    for m in ("m1", "m4"):
+        low, rms, high = (float(got["noise_%s%s_lsb" % (m, part)]) for part in ("_min", "", "_max"))
+        if not low <= rms <= high <= 1.3 * low:
+            problems.append("%s spread %.4f, %.4f, %.4f" % (m, low, rms, high))
+    dr = 20 * math.log10(1.0 / (float(got["noise_m4_lsb"]) * COUNT_V))
+    if abs(float(got["dr_m4_db"]) - dr) > 0.01:
+        problems.append("dr_m4_db %s, %.2f from noise_m4_lsb" % (got["dr_m4_db"], dr))
+except (TypeError, KeyError, ValueError) as reason:
+    problems.append("figures unread: %r" % reason)
+report("noise known, spread and range", problems)
+expect("noise known, full scale 2 V", "noise", ["noise_known"],
+       {"dr_m4_db": (float(got["dr_m4_db"]) + 20 * math.log10(2) if got else math.nan, 0.01)},
+       ["--count-v", str(COUNT_V), "--full-scale-v", "2"])
+
+m1, m1_low, m1_high = exact(1, 0.3, 8)
+m4, m4_low, m4_high = exact(4, 0.1, 8)
+expect("noise dark, quantization at each dark level", "noise", ["noise_dark"],
+       {"noise_m1_lsb": (m1, 0.06 * m1), "noise_m4_lsb": (m4, 0.06 * m4),
+        "noise_ratio_m4": (m4 / m1, 0.04), "fractions": "8", "rows_m1": "3200",
+        "noise_m1_min_lsb": (m1_low, 0.2 * m1_low), "noise_m1_max_lsb": (m1_high, 0.08 * m1_high),
+        "noise_m4_min_lsb": (m4_low, 0.2 * m4_low), "noise_m4_max_lsb": (m4_high, 0.08 * m4_high)},
+       ["--count-v", str(COUNT_V), "--max-ratio-error", "1"])
+expect_failure("noise 7 fractions", "noise", ["noise_seven"], "7 fractions",
+               ["--count-v", str(COUNT_V), "--max-ratio-error", "1"])
+expect_failure("noise M = 4 missing", "noise", ["noise_no_m4"], "no noise lines at M = 4",
+               ["--count-v", str(COUNT_V), "--max-ratio-error", "1"])
+expect_failure("noise fraction missing at one M", "noise", ["noise_fraction_missing"],
+               "fraction 3 missing at M = 4", ["--count-v", str(COUNT_V), "--max-ratio-error", "1"])
+expect_failure("noise one row", "noise", ["noise_one_row"], "1 row at fraction 5 at M = 1",
+               ["--count-v", str(COUNT_V), "--max-ratio-error", "1"])
+expect_failure("noise ratio error too large", "noise", ["noise_few_rows"], "noise_ratio_error",
+               ["--count-v", str(COUNT_V)])
+expect("noise few rows, limit raised", "noise", ["noise_few_rows"], {"rows_m1": "32"},
+       ["--count-v", str(COUNT_V), "--max-ratio-error", "1"])
+expect_failure("noise garbled", "noise", ["noise_garbled"], "garbled line",
+               ["--count-v", str(COUNT_V), "--max-ratio-error", "1"])
+expect_failure("noise without --count-v", "noise", ["noise_known"], "--count-v")
+
+# agreement, worst picks in both orders
+expect("agreement order a", "agreement", ["agree_transistor", "agree_model_a"],
+       {"code_diff_lsb": "2", "code_diff_column": "3", "fraction_diff_lsb": "0.4100",
+        "fraction_diff_column": "4"},
+       lines=["column 1 / model column 0: code 12 / 12 (+0), reset crossing 33.2100 / 33.2400 (+0.0300), "
+              "signal crossing 45.5000 / 45.6500 (+0.1500), signal less reset 12.2900 / 12.4100 (+0.1200)",
+              "column 3 / model column 2: code 607 / 605 (-2)"])
+expect("agreement order b", "agreement", ["agree_transistor", "agree_model_b"],
+       {"code_diff_lsb": "2", "code_diff_column": "2", "fraction_diff_lsb": "0.4100",
+        "fraction_diff_column": "1"},
+       lines=["column 1 / model column 0: code 12 / 12 (+0), reset crossing 33.2100 / 33.2200 (+0.0100), "
+              "signal crossing 45.5000 / 45.1000 (-0.4000), signal less reset 12.2900 / 11.8800 (-0.4100)"])
+expect_failure("agreement live column missing", "agreement",
+               ["agree_transistor_no_column", "agree_model_a"], "live column 3 missing")
+expect_failure("agreement transistor code missing", "agreement",
+               ["agree_transistor_no_code", "agree_model_a"], "column 2 has no code")
+expect_failure("agreement run failed (9999)", "agreement",
+               ["agree_transistor_failed", "agree_model_a"], "row measurement failed")
+expect_failure("agreement no code_error_lsb", "agreement",
+               ["agree_transistor_truncated", "agree_model_a"], "no code_error_lsb")
+expect_failure("agreement transistor clipped", "agreement",
+               ["agree_transistor_clipped", "agree_model_a"], "transistor column 4: signal crossing")
+expect_failure("agreement model clipped", "agreement",
+               ["agree_transistor", "agree_model_clipped"], "model column 0: reset crossing")
+expect_failure("agreement narrower signal window", "agreement", ["agree_transistor", "agree_model_a"],
+               "column 4: signal crossing at 1020.4", ["--signal-window", "1000"])
+expect_failure("agreement transistor not at M = 1", "agreement",
+               ["agree_transistor_m2", "agree_model_a"], "not a run at M = 1")
+expect_failure("agreement model column missing", "agreement",
+               ["agree_transistor", "agree_model_no_column"], "model column 1 (live column 2) missing")
+expect_failure("agreement columns from 0", "agreement",
+               ["agree_transistor_column0", "agree_model_a"], "column 0 is not a live column")
+expect_failure("agreement model field missing", "agreement",
+               ["agree_transistor", "agree_model_no_field"], "column 3 has no cross_s")
+expect_failure("agreement model garbled", "agreement", ["agree_transistor", "agree_model_garbled"],
+               "garbled line")
+
+print("model_tests: %s" % ("FAIL (%d cases)" % failures if failures else "pass"))
+sys.exit(1 if failures else 0)
