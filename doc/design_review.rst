@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed (R1-R11), again after the first
 channel ran (R12, R13), and the first landing was reviewed with its netlists,
 benches and waveforms (L1-L9). D1-D4 were found on the drawn comparator core, and
-C8, C10 and C11 at the review of the drawn core, for the counter. Each finding is listed with its severity, the fix
+C2-C11 at the review of the drawn core, for the tolerances, the counter, the model
+and its agreement; C3b was found while building the agreement. Each finding is listed with its severity, the fix
 or the reason for none, and the run or test that covers it. Figures come from the
 transistor schematics of ip/ through ``signoff sim signoff/pier_slope.toml BENCH
 --corner C`` unless a row names the extracted layout. The four corners are given
@@ -149,16 +150,56 @@ in the order tt / ss_cold / ss_hot / ff_hot.
      - high
      - az1 and az2 released two clocks earlier (22 and 27 clocks into the pre-ramp, pre-ramp still 40), and the preamp clamp XMCL at W=2u L=0.5u (same W/L, a quarter of the junction on the preamp output).
      - channel_m2 d_lsb and cmp_delay recovery_ns at the four corners (README results table); note "Trip reference d above its window", note "Recovery: the trip level and the preamp's clamp"
+   * - C2
+     - L6 stayed open once the channel decks ran at the sign-off's reltol 1e-4: 1e-3 against 1e-4 had moved every code by 1.5 LSB, and no tighter run had been made, so whether 1e-4 has converged was not known.
+     - medium
+     - make tolerance-check ran channel_m2 at tt at reltol 1e-4 (as CI) and 1e-5, compared before quantization (C7). 1e-4 has not converged to 0.02 count: the crossings' difference moved by up to 0.13 count, all but 0.003 count of it in step with the column line's signal level (0.10-0.12 mV higher at 1e-5), and column 4's code by 0.5 LSB. CI keeps 1e-4 because 1e-5 took 1.82 times as long, and make tolerance-check is the recorded 1e-5 run.
+     - make tolerance-check at tt: max_shift_count 0.1299 (cross_s - d, column 4; limit 0.02), tolerance_check = fail, 11 min 11 s at 1e-4 and 20 min 24 s at 1e-5; note "channel_m2 at the sign-off's tolerances: codes 1.5 LSB apart", section "reltol 1e-4 against 1e-5, compared before quantization"
+   * - C3
+     - codes_m2 reads 1.05 LSB at ss_cold with errors growing with the step (-0.11, -0.31, -0.63, -1.05 LSB), which looks like a gain error of about 4%.
+     - medium
+     - No change to the circuit: the error is the count's quantization. The channel decks print each column's unquantized reset and signal crossings beside its code. At ss_cold the reset crossings land 0.978 of a count into count 30 and are counted as 31, every code equals the signal crossing's whole counts less 31, and the crossings' difference is within 0.074 count of the step over the volts per count in every column.
+     - channel_m2 at ss_cold, one run: d 30.978 counts, cross_s - d -18.902 / -4.708 / 9.576 / 23.973 counts against steps of -18.885 / -4.690 / 9.626 / 24.047 counts, codes -19 / -5 / 9 / 23 (code_error_lsb 1.047); note "codes_m2 at ss_cold: the count's quantization, not a gain error"; the model's crossings against the transistors' in the agreement bench at the four corners (README results table), after the ramp bench's fix in note "Ramp bench: the trip reference against the channel's"
+   * - C3b
+     - The model took its trip reference from the ramp bench, whose comparator tripped 0.37 count later than the channel's at tt (33.076 against 32.710 counts) and 0.57 count later at ff_hot, enough to flip whole codes of the agreement in both samples.
+     - medium
+     - The ramp bench drives ramp_rst, az1 and az2 through their ls_up drivers and 0.5 pF of line, as the channel does, in place of ideal 1 ns edges. Its trip then lands within 0.014 count (tt) and 0.031 count (ff_hot) of the channel's.
+     - ramp bench at tt and ff_hot against channel_full and channel_m2's d; the agreement bench prints both reset crossings at every corner; note "Ramp bench: the trip reference against the channel's"
+   * - C4
+     - The ramp generator's row noise (24 uV at dark, 286 at mid-scale, 531 at full scale at tt, from .noise) stood in no document and outside the model.
+     - medium
+     - The model carries it: a slope error common to every sample and column of a row (the part below 1 kHz), and a slope and start error per ramp shared by the columns, sized from the noise bench's figures at the corner. Cutting it is work beyond the specification.
+     - model bench (noise_ratio_m4 and dr_m4_db include it); doc/model.md section Noise
+   * - C5
+     - The codes of a pixel beyond full scale, of a column above its reset level by more than the trip reference and of a comparator that never trips were stated nowhere.
+     - medium
+     - logic_bench converts each of them in every mode: each signal sample counts its whole window. The model itself first counted 1 for the column above its reset level (its comparator rose only inside a window), note "Channel model: a column above its reset level, and noise past a window".
+     - logic_bench: failures 0, modes_checked 5 (320 checks)
+   * - C6
+     - An agreement run at M = 2 with 128-count windows cannot fail for most model errors: a common timing error moves a CDS code by at most one count, and only a slope or shape error above about 4% exceeds it.
+     - medium
+     - The agreement bench converts the whole swing at M = 1 with full windows (channel_full's four live columns, fixed in that deck, with the other 252 columns at the replica groups' levels), every level tripping inside its window on both samples or the run fails, and the project row agreement_fraction holds the unquantized results (signal less reset crossing, in counts) within 0.5 LSB beside the locked code row.
+     - agreement bench at the four corners (README results table); known answers in make model_tests
+   * - C7
+     - The tolerance check compared codes, which move in whole counts: a 0.3-count crossing shift could pass and a 0.01-count one fail.
+     - medium
+     - The row measurement prints each column's crossings (d and cross_s, in counts from their windows' openings) and its levels to the microvolt, and a column with no edge in its first signal window voids the run (code_error_lsb 9999). scripts/compare_codes.py judges d, cross_s, their difference, the levels (in counts of the volts per count) and the volts per count (over the widest crossing) within 0.02 count, and prints the codes beside without a verdict.
+     - make measure_tests (row_measure cases: known crossings and levels, worst error in both orders, a missing window, a dead output, no edge in a signal window, an output high through it) and make compare_tests (twelve pairs: within the limit and just outside it in one column in both run orders, the limit given, a failed run either side, a missing column, a missing cross_s field, an unread value, a run that stopped, a missing file); the first run is C2's
    * - C8
      - Counter power from the activity of real rows is not counting at 120 MHz (a dark M = 16 row counts about 5% of its clocks), the slow Liberty reads low, RTL activity names miss the routed netlist's, and OpenSTA falls back to default activity without a word.
      - high
      - counter_flow reads power on the routed netlist and its parasitics at the typical Liberty, its activity from an Icarus simulation of that netlist in the same run, over a signal window in which every clock counts (n_sig 1344, cmp never crossing); the M = 1 and M = 16 row averages with full windows are printed beside it, and so is the fraction of pins the activity reached. A fraction under 0.95 fails the run (with the activity aimed at a wrong scope, the same netlist read 112.5 uW on default activity).
      - counter_flow: power_uw 43.45, row_power_m1_uw 37.68, row_power_m16_uw 42.06, annotated_fraction 1 (453 of 453 pins); section Routed counter of the logic datasheet
+   * - C9
+     - A sample's noise is a quarter of an LSB, so at one fixed dark level the count's quantization dominates the read noise: 0.15-0.71 LSB at M = 1 and 68.7-82 dB of range at M = 4, depending on where the level falls within a count.
+     - medium
+     - The model bench reads noise at 16 dark levels spread evenly across one count, 24 rows of 256 columns at each M, as the rms of each level's standard deviation; the spread over the levels and two standard errors of the ratio (a jackknife over rows) are printed beside it, and an error above 0.02 fails the run.
+     - model bench at the four corners (README results table); known answers in make model_tests
    * - C10
      - The configuration is of kind models with no Liberty, so nothing but the project's reading of OpenSTA's reports stands behind the six counter rows; an untimed register or "No paths" read as zero would pass.
      - high
      - flow/read_reports.py fails on a missing or unparsed report, on "No paths found", and when the data pin of any register of the routed netlist (flip-flop, latch or clock gate) is missing from the setup or the hold report, except the synchroniser's and the carry gate's enable, which are untimed by design.
-     - make flow_tests (part of make unit): slacks with the worst first and last, a violated slack, "No paths found", an untimed clock gate, an empty report, low and missing annotation, route counts and a missing route log, a short count
+     - make flow_tests (part of make unit): slacks with the worst first and last, a violated slack, "No paths found", an untimed clock gate, an empty report, low and missing annotation, route counts and a missing route log, a short count. The agreement's worst pick: make model_tests (unequal differences in two columns in both orders, a missing transistor column or code, a failed run, a clipped crossing, a garbled line)
    * - C11
      - The counter of the first landing, routed by the stock flow, drew 161 uW counting every clock: eight flip-flops on the 120 MHz clock and a clock tree of 13 buffers for 20 flip-flops. With the analog 75.9 uW the column needs the counter under about 54 uW.
      - high

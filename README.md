@@ -15,8 +15,11 @@ capacitors) is drawn by layout/comparator.py (82.3 x 70.2 um, 5782 um2,
 doc/plots/comparator_layout.png), and every bench of it simulates its extracted
 netlist, the replica columns of the benches too. The counter goes through the stock
 OpenROAD flow (flow/counter_flow.sh) and draws 43.5 uW counting every clock at
-120 MHz, so the column stays inside 130 uW. The real-number model and two of the
-four planted faults are not built (signoff/pending lists each).
+120 MHz, so the column stays inside 130 uW. A real-number SystemVerilog model of
+the channel (doc/model.md) takes its parameters from the block benches at each
+corner, drives the same sequencer and counters, and is compared with the
+transistors over the whole swing. The channel's datasheet is not written yet
+(signoff/pending lists what is open).
 
 ## Block diagram
 
@@ -104,7 +107,7 @@ The drawn core is judged alone by `signoff run signoff/comparator.toml`: DRC cle
 LVS match (28 devices, 9 ports) and delay_spread at the four corners on its
 extracted netlist.
 
-Datasheets: doc/comparator.md, doc/ramp.md, doc/logic.md; the review table:
+Datasheets: doc/comparator.md, doc/ramp.md, doc/logic.md, and the model's reference doc/model.md; the review table:
 doc/design_review.rst; design failures and their fixes: notes/.
 
 ## Bias lines and small blocks
@@ -173,7 +176,9 @@ IHP SG13G2 kit under $PDK_ROOT), two commands do all the set-up and work:
 specification's ranges (benches/crossings.toml, outside CI, about 11 minutes) and
 writes doc/crossings.md.
 
-Other targets: `make cosim` (Verilated logic for d_cosim), `make replica` (the
+Other targets: `make model` (the Verilated channel model and its bench top, which
+the model and agreement benches run), `make logic_bench` (the logic's self-check on
+the model's comparator edges), `make cosim` (Verilated logic for d_cosim), `make replica` (the
 replica groups' netlist, built from `signoff extract` of the drawn core), `make rows` (the channel decks' generated shell),
 `make synth` (Yosys, generic cells), `make counter_flow` (the counter through the
 stock flow, its slack and power, in build/counter_flow/, about 2 minutes).
@@ -191,7 +196,8 @@ with its reason and every part not built yet.
 
 ip/ (one block a file: bias, colsink, ramp, preamp, stage2, comparator, ls_down,
 ls_up; levels above them: column, channel), rtl/ (counter, sequencer, clock gate,
-the co-simulation top), flow/ (the counter's stock-flow configuration, constraints,
+the co-simulation top), model/ (the channel model, its bench top, the model and
+agreement benches' scripts and their figures' arithmetic), flow/ (the counter's stock-flow configuration, constraints,
 timing and power scripts), cosim/ (the d_cosim link), benches/ (one deck per bench;
 benches/lib/ the pixel model, the row shell and the replica generator), tests/
 (logic benches), signoff/, doc/, notes/, scripts/ (set-up, plots).

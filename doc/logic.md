@@ -174,6 +174,7 @@ N = 4 and 8), about 9 s wall with `make -j2` on this machine.
 |---|---|---|
 | self-check, rows at M = 1, 2, 4, 8, 16, m_log2 = 5, 6, 7, M = 16 at n_sig = 2047, n_sig = 1344, negative results, recovering comparators, back-to-back rows without rst_n, start held | `make selfcheck` (Icarus, tests/tb_logic.sv, N = 4, fixed seed) | 129 passed, 0 failed; failures = 0; modes_checked = 5 |
 | the same self-check compiled by Verilator | `make selfcheck_verilator` (Verilator 5 --binary --timing) | 129 passed, 0 failed |
+| logic bench: the channel model's comparator edges (doc/model.md, one stated parameter set, tests/cases/logic_params.txt) into the sequencer and eight counters, 16 rows without rst_n at M = 1, 2, 4, 8, 16 and m_log2 = 5, 6, 7, n_sig 64 to 2047 (M = 16 at 2047), start held, noise on in three rows; dark, lit, negative, beyond full scale, above the reset level by more than the trip reference, never tripping; each count taken from the edge times the bench saw | logic_bench bench, `make logic_bench` (Icarus, tests/logic_bench.sv) | 320 passed, 0 failed; failures = 0; modes_checked = 5 |
 | the same self-check on the routed counter (zero delay) | counter_flow bench (Icarus, the platform's cell models) | 129 passed, 0 failed |
 | counter through the stock flow | counter_flow bench, `make counter_flow` | section Routed counter |
 | report reading of counter_flow: slacks in both orders, a violated slack, "No paths found", an untimed register, low and missing activity annotation, route counts, a short count | `make flow_tests` (tests/test_flow_reports.py, tests/cases/flow_*) | flow_tests: pass |
@@ -192,7 +193,9 @@ it falls 8 clocks into the ramp reset that follows the window. Its counts:
 | 2 | 50, 45 | no crossing (128, 128) | 256 - 95 = 161 |
 | 3 | 30, 60 (high for the first 4 clocks of the first window, as a recovering comparator) | 20, 10 | 30 - 90 = -60 |
 
-Each of these slips, made in a scratch copy of rtl/counter.sv, fails the self-check
+The planted fault fault_logic (tests/faults/fault_logic.patch, a flag that arms at
+the window's first clock) is caught by logic_bench through `signoff run`. Each of
+these slips, made in a scratch copy of rtl/counter.sv, fails the self-check
 (Icarus): up_down left low by clr, so the upper bits preset to 0 (56 failures); a
 flag that arms without waiting for cmp low (45); a carry gate not blocked at
 inversion (30); upper gates that ignore up_down, so the bits count up as their

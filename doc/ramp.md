@@ -65,7 +65,9 @@ change still come mostly from that load, not from the source.
 
 ## How the bench measures
 
-ramp_rst runs through this sequence (clocks of 8.333 ns):
+ramp_rst, az1 and az2 reach the ramp and the columns through their ls_up drivers
+and 0.5 pF of line each, as in the channel (note "Ramp bench: the trip reference
+against the channel's"). ramp_rst runs through this sequence (clocks of 8.333 ns):
 
 | phase | clocks |
 |---|---|
