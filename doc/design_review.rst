@@ -193,7 +193,7 @@ in the order tt / ss_cold / ss_hot / ff_hot.
    * - C9
      - A sample's noise is a quarter of an LSB, so at one fixed dark level the count's quantization dominates the read noise: 0.15-0.71 LSB at M = 1 and 68.7-82 dB of range at M = 4, depending on where the level falls within a count.
      - medium
-     - The model bench reads noise at 16 dark levels spread evenly across one count, 24 rows of 256 columns at each M, as the rms of each level's standard deviation; the spread over the levels and two standard errors of the ratio (a jackknife over rows) are printed beside it, and an error above 0.02 fails the run.
+     - The model bench reads noise on 256 columns whose own offsets spread their reset crossings, and whose dark levels spread their signal crossings, evenly across one count (a 16 x 16 grid), 24 rows at each M, as the rms of each column's standard deviation; the spread over the columns and two standard errors of the ratio (a jackknife over rows) are printed beside it, and an error above 0.02 fails the run. Spreading the dark level alone left the figure hanging on d's fraction of a count: 0.59 LSB at M = 1 at tt with d 33.08 counts, 0.45 LSB with d 32.70.
      - model bench at the four corners (README results table); known answers in make model_tests
    * - C10
      - The configuration is of kind models with no Liberty, so nothing but the project's reading of OpenSTA's reports stands behind the six counter rows; an untimed register or "No paths" read as zero would pass.

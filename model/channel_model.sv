@@ -243,6 +243,13 @@ module channel_model #(
     col_signal[c] = v_signal;
   endtask
 
+  // a column's own offset, on top of the residual offset of every column
+  real col_offset [N];
+
+  task automatic set_offset(int c, real v);
+    col_offset[c] = v;
+  endtask
+
   // analog state
   real now;                      // time of the last rising clock edge, s
   real t_open, t_close;          // last window's opening and closing edges
@@ -290,7 +297,7 @@ module channel_model #(
     // auto-zero, droop and its own noise
     for (int c = 0; c < N; c++) begin
       step = col_az[c] - (after_tx ? col_signal[c] : col_reset[c]);
-      theta[c] = v_ref + v_os + step + droop_rate * (t_open - t_az);
+      theta[c] = v_ref + v_os + col_offset[c] + step + droop_rate * (t_open - t_az);
       if (noise_on) begin
         theta[c] += white_v * gauss(c);
         theta[c] += flicker_at(c, t_open + lag + time_to(max0(theta[c]))) - flicker_az[c];
@@ -375,7 +382,7 @@ module channel_model #(
       // once a column has risen above its reset level by more than that
       if (!win && !az2 && ramp_rst && now - t_close + T / 2.0 >= recovery)
         for (int c = 0; c < N; c++)
-          cmp[c] <= after_tx && (col_signal[c] - col_az[c] > v_ref + v_os);
+          cmp[c] <= after_tx && (col_signal[c] - col_az[c] > v_ref + v_os + col_offset[c]);
 
       win_q = win;
       ramp_rst_q = ramp_rst;

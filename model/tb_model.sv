@@ -3,7 +3,7 @@ module tb_model;
   localparam int  N      = 256;
   localparam int  TCLK   = 8333;
   localparam real V_RST  = 1.7;          // column reset level
-  localparam int  FRACS  = 16;           // dark levels across one count
+  localparam int  FRACS  = 16;           // phases across one count, each sample
 
   logic clk = 0, rst_n = 0, start = 0;
   logic [2:0]  m_log2 = 0;
@@ -51,16 +51,20 @@ module tb_model;
     $display("sweep_levels %0d", levels);
   endtask
 
-  // read noise: dark levels spread over one count, FRACS columns each
+  // read noise: FRACS x FRACS columns, whose own offsets spread their reset
+  // crossings and whose dark levels spread their signal crossings evenly across
+  // one count, so each sample meets the count's quantization at every phase
   task automatic noise(int ml2, int rows);
     real count_v;
     count_v = u_model.slope0 * TCLK * 1.0e-12;
-    for (int c = 0; c < N; c++)
+    for (int c = 0; c < N; c++) begin
       u_model.set_column(c, V_RST, V_RST - count_v * (c % FRACS) / FRACS);
+      u_model.set_offset(c, count_v * ((c / FRACS) % FRACS) / FRACS);
+    end
     for (int r = 0; r < rows; r++) begin
       run_row(ml2, 1344);
       for (int c = 0; c < N; c++)
-        $display("noise %0d %0d %0d", 1 << ml2, c % FRACS, result(c));
+        $display("noise %0d %0d %0d", 1 << ml2, c % (FRACS * FRACS), result(c));
     end
   endtask
 

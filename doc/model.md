@@ -49,7 +49,8 @@ bench (delay_ns_k1 to k6 at step_v_k1 to k6, with the offset's share taken out a
 delay_raw_ns less delay_ns).
 
 The comparator output is high while az2 is high and through the pre-ramp, and falls
-recovery_ns after each ramp reset. A column whose threshold is at or below the
+recovery_ns after each ramp reset. A column's own offset can be added to its threshold (the model bench
+uses it to spread the reset crossings over a count). A column whose threshold is at or below the
 ramp's start (a column above its reset level by more than the trip reference) is high
 from the window's start, so its counter never arms and counts the whole window. A
 level beyond the ramp's reach never trips, and its counter also counts the whole
@@ -78,12 +79,13 @@ The seeds are fixed (xorshift64* per column and one for the ramp, Box-Muller).
 
 | bench | what it runs | figures |
 |---|---|---|
-| model (model/model_bench.py) | ramp, cmp_delay, offset and noise benches at the corner; then the model (model/tb_model.sv, 256 columns): a code-density sweep of 16 levels per LSB over the 1.0 V swing at M = 1 with full windows and noise off (each row spread over the whole swing), and 24 rows at M = 1 and at M = 4 with noise on at 16 dark levels spread evenly across one count | dnl_lsb, inl_lsb (endpoint line), noise_ratio_m4 with noise_ratio_error (two standard errors), the read noise at each M with its spread over the dark levels, dr_m4_db |
+| model (model/model_bench.py) | ramp, cmp_delay, offset and noise benches at the corner; then the model (model/tb_model.sv, 256 columns): a code-density sweep of 16 levels per LSB over the 1.0 V swing at M = 1 with full windows and noise off (each row spread over the whole swing), and 24 rows at M = 1 and at M = 4 with noise on, the 256 columns on a 16 x 16 grid of phases: a column's own offset spreads its reset crossing and its dark level its signal crossing evenly across one count | dnl_lsb, inl_lsb (endpoint line), noise_ratio_m4 with noise_ratio_error (two standard errors), the read noise at each M with its spread over the dark levels, dr_m4_db |
 | agreement (model/agreement_bench.py) | the same block benches; the channel on transistors as channel_full converts it (M = 1, full windows, the four live columns' pixel levels fixed in that deck, logic live); then the model, noise off, at the column levels that run measured, the other 252 columns at the replica groups' levels | code_diff_lsb, fraction_diff_lsb, and each live column's codes and crossing counts on both |
 | logic_bench (tests/logic_bench.sv) | the model with one stated parameter set (tests/cases/logic_params.txt) driving the sequencer and counters through every mode | failures, modes_checked |
 
-Read noise is the rms over the dark levels of each level's standard deviation of the
-code (res / M), so the count's quantization enters as it falls at each level. The
+Read noise is the rms over the columns of each column's standard deviation of the
+code (res / M), so the count's quantization enters as it falls at every phase of
+both samples, as it does over the columns of a sensor whose offsets differ. The
 range is full scale (1.0 V) over the M = 4 read noise in volts. model/figures.py does
 this arithmetic; its known answers are in tests/cases/model_* (make model_tests).
 
