@@ -178,7 +178,7 @@ in the order tt / ss_cold / ss_hot / ff_hot.
    * - C6
      - An agreement run at M = 2 with 128-count windows cannot fail for most model errors: a common timing error moves a CDS code by at most one count, and only a slope or shape error above about 4% exceeds it.
      - medium
-     - The agreement bench converts the whole swing at M = 1 with full windows (channel_full's four live columns, fixed in that deck, with the other 252 columns at the replica groups' levels), every level tripping inside its window on both samples or the run fails, and the project row agreement_fraction holds the unquantized results (signal less reset crossing, in counts) within 0.5 LSB beside the locked code row.
+     - The agreement bench converts the whole swing at M = 1 with full windows (channel_full's four live columns, fixed in that deck, with the other 252 columns at the replica groups' levels), every level tripping inside its window on both samples or the run fails, and the project row agreement_fraction holds the unquantized results (signal less reset crossing, in counts) within 0.5 LSB beside the locked code row. The model is given each live column's level at its own crossings, since the column lines move by about 0.1 mV within a window (note "Agreement: the column lines move within a window").
      - agreement bench at the four corners (README results table); known answers in make model_tests
    * - C7
      - The tolerance check compared codes, which move in whole counts: a 0.3-count crossing shift could pass and a 0.01-count one fail.

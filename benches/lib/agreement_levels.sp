@@ -1,0 +1,64 @@
+* levels the model is given: each live column at its own crossings, the replica
+* groups over the first reset and first signal windows
+.save v(rcol1) v(rcol2) v(rcol3) v(rcol4) v(rcol5) v(rcol6) v(rcol7) v(rcol8)
+* Keep a line above .control, or ngspice cuts each ' $variable' below as a
+* netlist comment (its comment pass starts at a file's second line).
+.control
+* live columns over the 8 counts before each output edge, against their window
+* means, in uV
+* The column lines move by about 0.1 mV within a window as the other columns
+* trip, so a window's mean can sit a tenth of a count from the level at a trip.
+let at_r = vector(nlive)
+let at_s = vector(nlive)
+let i = 0
+foreach c $cols
+  let ta = tcr[i] - 8 * tclk
+  let tb = tcr[i]
+  let tmp = -1
+  meas tran tmp avg v($c) from=$&ta to=$&tb
+  let at_r[i] = tmp
+  let ta = tcs[i] - 8 * tclk
+  let tb = tcs[i]
+  let tmp = -1
+  meas tran tmp avg v($c) from=$&ta to=$&tb
+  let at_s[i] = tmp
+  let i = i + 1
+end
+let crossings_ok = (vecmin(at_r) gt 0) & (vecmin(at_s) gt 0) & (vecmin(tcr) gt 0) & (vecmin(tcs) gt 0) & (i eq nlive)
+let i = 0
+while i lt nlive
+  let ii = i + 1
+  let a = (at_r[i] - colr[i]) * 1e6
+  let b = (at_s[i] - cols[i]) * 1e6
+  echo "crossing $&ii: reset_uv = $&a signal_uv = $&b"
+  let i = i + 1
+end
+
+set reps = ( rcol1 rcol2 rcol3 rcol4 rcol5 rcol6 rcol7 rcol8 )
+let rep_r = vector(8)
+let rep_s = vector(8)
+let k = 0
+foreach c $reps
+  let tmp = -1
+  meas tran tmp avg v($c) from=$&ta_r to=$&tb_r
+  let rep_r[k] = tmp
+  let tmp = -1
+  meas tran tmp avg v($c) from=$&ta_s to=$&tb_s
+  let rep_s[k] = tmp
+  let k = k + 1
+end
+let replicas_ok = (vecmin(rep_r) gt 0) & (vecmin(rep_s) gt 0) & (k eq 8)
+let k = 0
+while k lt 8
+  let kk = k + 1
+  let a = rep_r[k]
+  let b = rep_s[k]
+  echo "replica $&kk: colr_v = $&a cols_v = $&b"
+  let k = k + 1
+end
+let levels_ok = replicas_ok & crossings_ok
+if levels_ok lt 0.5
+  echo "agreement levels: a column's or a replica group's level could not be read"
+end
+echo "levels_ok = $&levels_ok"
+.endc

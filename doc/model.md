@@ -80,7 +80,7 @@ The seeds are fixed (xorshift64* per column and one for the ramp, Box-Muller).
 | bench | what it runs | figures |
 |---|---|---|
 | model (model/model_bench.py) | ramp, cmp_delay, offset and noise benches at the corner; then the model (model/tb_model.sv, 256 columns): a code-density sweep of 16 levels per LSB over the 1.0 V swing at M = 1 with full windows and noise off (each row spread over the whole swing), and 24 rows at M = 1 and at M = 4 with noise on, the 256 columns on a 16 x 16 grid of phases: a column's own offset spreads its reset crossing and its dark level its signal crossing evenly across one count | dnl_lsb, inl_lsb (endpoint line), noise_ratio_m4 with noise_ratio_error (two standard errors), the read noise at each M with its spread over the dark levels, dr_m4_db |
-| agreement (model/agreement_bench.py) | the same block benches; the channel on transistors as channel_full converts it (M = 1, full windows, the four live columns' pixel levels fixed in that deck, logic live); then the model, noise off, at the column levels that run measured, the other 252 columns at the replica groups' levels | code_diff_lsb, fraction_diff_lsb, and each live column's codes and crossing counts on both |
+| agreement (model/agreement_bench.py) | the same block benches; the channel on transistors as channel_full converts it (M = 1, full windows, the four live columns' pixel levels fixed in that deck, logic live); then the model, noise off, given each live column's level over the 8 counts before each of its two crossings in that run, the other 252 columns at the replica groups' window means | code_diff_lsb, fraction_diff_lsb, and each live column's codes and crossing counts on both |
 | logic_bench (tests/logic_bench.sv) | the model with one stated parameter set (tests/cases/logic_params.txt) driving the sequencer and counters through every mode | failures, modes_checked |
 
 Read noise is the rms over the columns of each column's standard deviation of the
@@ -93,11 +93,11 @@ this arithmetic; its known answers are in tests/cases/model_* (make model_tests)
 
 The model gives each column one level per half-row. On transistors the column
 lines move by about +-0.1 mV within a signal window, alike in every column, as the
-other columns trip, so a signal crossing can sit 0.1-0.2 count from the model's
-(note "Agreement: the column lines move within a window"). The model's counter
-samples an edge exactly at the clock edge, while the channel's counter, through its
-level shifter and bridges, takes an edge a few hundredths of a count before the
-clock edge as the next count, so a crossing that close to a clock edge can give
-codes one apart. The agreement bench prints every crossing on both, so such a
-difference shows where it comes from. Mismatch of the comparators and the kick of
-other columns through the bias lines are not modelled.
+other columns trip (note "Agreement: the column lines move within a window"), so
+the agreement bench gives the model each live column's level at its own crossings.
+The model's counter samples an edge exactly at the clock edge, while the channel's
+counter, through its level shifter and bridges, takes an edge a few hundredths of a
+count before the clock edge as the next count, so a crossing that close to a clock
+edge can give codes one apart. The agreement bench prints every crossing on both,
+so such a difference shows where it comes from. Mismatch of the comparators and the
+kick of other columns through the bias lines are not modelled.

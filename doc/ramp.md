@@ -10,7 +10,8 @@ Ports, in order: `ramp vrst ramp_rst vbp vbpc vdd vss`.
 
 All figures below are from the transistor schematic (sg13_hv devices, cap_cmim,
 junction areas on every MOS, 1 pF estimated wire load), bench `ramp`
-(benches/ramp.sp), all four corners with `signoff sim signoff/pier_slope.toml ramp`.
+(benches/ramp.sp), all four corners, in `signoff run signoff/pier_slope.toml` of
+the clean-clone CI run at CIREV.
 The ramp's load is one live comparator and the other 255 columns as one replica
 group (comparator_rep mult=255) that auto-zeroes in the first reset and trips
 past the span top in the first full ramp and mid-span in the second. Nothing here
@@ -36,25 +37,27 @@ over their limits, and a trip disturbance of 3.75 LSB at tt
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot | limit / target |
 |---|---|---|---|---|---|---|
-| inl_mv | mV | 0.098 | 0.097 | 0.086 | 0.115 | <= 0.5 (locked), 0.3 target |
-| current_change_pct | % | 0.090 | 0.079 | 0.086 | 0.103 | <= 0.4 (locked), 0.25 target |
-| span_top_v | V | 2.239 | 2.239 | 2.239 | 2.239 | <= 2.3 (locked) |
-| trip_disturbance_lsb (255 trips mid-span) | LSB | 0.345 | 0.337 | 0.229 | 0.157 | <= 0.5 (project row) |
-| reset_residue_lsb | LSB | 0.0055 | 0.0037 | 0.0043 | 0.0113 | <= 0.1 (project row) |
-| slope_v_per_ms | V/ms | 117.7 | 105.3 | 104.6 | 132.6 | 117.2 at tt |
+| inl_mv | mV | 0.095 | 0.098 | 0.087 | 0.089 | <= 0.5 (locked), 0.3 target |
+| current_change_pct | % | 0.088 | 0.085 | 0.088 | 0.091 | <= 0.4 (locked), 0.25 target |
+| span_top_v | V | 2.238 | 2.234 | 2.236 | 2.245 | <= 2.3 (locked) |
+| trip_disturbance_lsb (255 trips mid-span) | LSB | 0.392 | 0.361 | 0.297 | 0.255 | <= 0.5 (project row) |
+| reset_residue_lsb | LSB | 0.0056 | 0.0020 | 0.0030 | 0.0102 | <= 0.1 (project row) |
+| d_counts (live comparator's trip after the reset window's release) | counts | 32.696 | 30.982 | 32.652 | 34.818 | |
+| trip_lead_counts (replicas' trip to the disturbance's measuring point) | counts | 514.3 | 456.0 | 450.3 | 569.8 | |
+| slope_v_per_ms | V/ms | 117.14 | 104.87 | 104.20 | 131.93 | 117.2 at tt |
 | ramp_current_ua | uA | 64.97 | 63.91 | 63.54 | 65.96 | |
-| ramp_cap_pf | pF | 552.1 | 606.9 | 607.2 | 497.4 | |
-| ramp_top_v (after 1344 clocks) | V | 2.525 | 2.386 | 2.379 | 2.691 | past the span top |
-| top_current_change_pct (span bottom to ramp top) | % | 0.084 | 0.076 | 0.086 | 0.097 | no compliance loss |
-| source_vsd_v (span bottom) | V | 0.257 | 0.233 | 0.288 | 0.288 | about 0.3 |
-| cascode_vsd_top_v (span top) | V | 0.811 | 0.534 | 0.480 | 1.082 | |
+| ramp_cap_pf | pF | 554.7 | 609.4 | 609.8 | 499.9 | |
+| ramp_top_v (after 1344 clocks) | V | 2.518 | 2.381 | 2.374 | 2.684 | past the span top |
+| top_current_change_pct (span bottom to ramp top) | % | 0.084 | 0.082 | 0.089 | 0.087 | no compliance loss |
+| source_vsd_v (span bottom) | V | 0.257 | 0.233 | 0.288 | 0.287 | about 0.3 |
+| cascode_vsd_top_v (span top) | V | 0.811 | 0.539 | 0.483 | 1.077 | |
 | vrst_held_v (ramp line at release) | V | 1.207 | 1.207 | 1.208 | 1.208 | 1.20 + drops |
-| settle_ns (full ramp to 0.1 LSB) | ns | 100.5 | 130.0 | 171.8 | 87.3 | <= 266.7 (32 clocks) |
-| settle_margin_ns | ns | 166.1 | 136.6 | 94.8 | 179.4 | >= 0 |
-| reset_tau_ns | ns | 9.69 | 11.75 | 15.79 | 8.70 | |
-| reset_path_ohm (switch + path) | ohm | 17.6 | 19.4 | 26.0 | 17.5 | <= 130 |
+| settle_ns (full ramp to 0.1 LSB) | ns | 105.4 | 134.2 | 173.5 | 92.3 | <= 266.7 (32 clocks) |
+| settle_margin_ns | ns | 161.3 | 132.5 | 93.2 | 174.3 | >= 0 |
+| reset_tau_ns | ns | 9.77 | 11.82 | 15.92 | 8.80 | |
+| reset_path_ohm (switch + path) | ohm | 17.6 | 19.4 | 26.1 | 17.6 | <= 130 |
 | vrst_pad_sag_uv (during a full ramp) | uV | 78.6 | 77.3 | 76.9 | 79.8 | |
-| vrst_pad_return_uv (pad back after the dump) | uV | 1.24 | 1.32 | 1.31 | 1.15 | |
+| vrst_pad_return_uv (pad back after the dump) | uV | 1.18 | 1.26 | 1.26 | 1.10 | |
 
 A current that changes linearly over the span gives an INL of (dI/I) x 1.0 V / 8,
 so the 0.5 mV INL limit and the 0.4% current-change limit are one requirement.

@@ -28,6 +28,14 @@ clock edge, as measured at the level shifter's output), where the model's counte
 samples its edges exactly at the clock edge. The reset sample then counts one more
 on the transistors than on the model, in every column.
 
-Not changed: the model carries no movement of the column line within a window. The
-agreement bench prints each column's crossings on both, so the difference explains
-itself; the rows hold (code_diff_lsb 1, fraction_diff_lsb at most 0.21 against 0.5).
+Then: the clean-clone CI run at 8b09dc3 read fraction_diff_lsb 0.178 / 0.213 /
+0.421 / 0.197 (tt / ss_cold / ss_hot / ff_hot); at ss_hot column 1's signal
+crossing was 0.47 count late on the model, the same movement at its largest.
+
+Fix: the agreement's level read (benches/lib/agreement_levels.sp) gives the model
+each live column's mean over the 8 counts before each of its ls_down output edges,
+where it was given the window means; the replica groups keep their window means.
+The agreement bench at ss_hot (signoff sim, one run) then read fraction_diff_lsb
+0.120 (column 4), code_diff_lsb 0, column 1's signal crossing 0.151 count late
+and every reset crossing 0.046 count late. The other corners' figures are those of
+the README's results table.
