@@ -40,11 +40,13 @@ transistors over the whole swing. The channel's datasheet is not written yet
 ## Results
 
 Each figure is from `signoff run signoff/pier_slope.toml` in a clean clone's
-.ci/run at 50a9704, whose design files are those of this revision (every corner the row names). The comparator benches
+.ci/run at dbf448f, whose design files are those of this revision (every corner the row names). The comparator benches
 simulate the drawn core's extracted netlist (capacitance only), in the live columns
 and in the replica columns, and every other block is the transistor schematic of
-ip/ (sg13_hv devices, cap_cmim, junction areas, estimated wire loads). Nothing comes
-from the model, which is not built. The counter rows are the routed netlist's
+ip/ (sg13_hv devices, cap_cmim, junction areas, estimated wire loads). The model
+rows come from the real-number model (doc/model.md) with its parameters from those
+block benches at the same corner in the same run; the agreement rows set the model
+against the channel on transistors. The counter rows are the routed netlist's
 (stock OpenROAD flow, OpenSTA on its extracted parasitics). Rows marked "locked" are the specification's,
 the others the project's own budgets. The crossings of every block are in
 doc/crossings.md (make crossings, outside CI, on the extracted core): every
@@ -58,10 +60,10 @@ row holds at every crossing; the closest are stage2_tau at ff_cold_slow_passives
 | codes_full (locked) | channel_full.code_error_lsb | 0.64 LSB at tt | <= 2 | channel_full, tt, extracted core, replicas too |
 | power_analog (locked) | channel_full.analog_power_uw | 75.9 uW at tt | <= 130 (with the counter) | channel_full, tt |
 | ramp_inl (locked) | ramp.inl_mv | 0.087-0.098 mV | <= 0.5 | ramp, four corners, replicas extracted |
-| ramp_current (locked) | ramp.current_change_pct | 0.085-0.090 % | <= 0.4 | ramp, four corners |
+| ramp_current (locked) | ramp.current_change_pct | 0.085-0.091 % | <= 0.4 | ramp, four corners |
 | ramp_span_top (locked) | ramp.span_top_v | 2.234-2.245 V, measured at a live comparator's trip | <= 2.3 | ramp, four corners |
-| ramp_restart | ramp.reset_residue_lsb | 0.004-0.008 LSB | <= 0.1 | ramp, four corners |
-| ramp_disturbance | ramp.trip_disturbance_lsb | 0.25-0.39 LSB, worst at tt | <= 0.5 | ramp, four corners, replicas extracted |
+| ramp_restart | ramp.reset_residue_lsb | 0.002-0.010 LSB | <= 0.1 | ramp, four corners |
+| ramp_disturbance | ramp.trip_disturbance_lsb | 0.26-0.39 LSB, worst at tt | <= 0.5 | ramp, four corners, replicas extracted |
 | delay_spread (locked) | cmp_delay.spread_ns | 0.04-0.61 ns, worst at ff_hot | <= 1.5 | cmp_delay, four corners, extracted core |
 | decision_delay | cmp_delay.delay_ns | 48.2-58.8 ns, worst at ss_hot | <= 60 | cmp_delay, extracted core, at the ls_down output |
 | recovery | cmp_delay.recovery_ns | 73.0-98.9 ns, worst at ss_hot | <= 100 | cmp_delay, extracted core |
@@ -83,6 +85,14 @@ row holds at every crossing; the closest are stage2_tau at ff_cold_slow_passives
 | power_counter (locked) | counter_flow.power_uw | 43.45 uW counting every clock (37.68 and 42.06 uW averaged over M = 1 and M = 16 rows with full windows) | <= 130 | counter_flow, typical Liberty, activity of the routed netlist (453 of 453 pins) |
 | column_power_uw (locked goal) | power_analog + power_counter | 119.4 uW | <= 130 | channel_full and counter_flow, tt |
 | routed_logic | counter_flow.routed_logic_failures | 0 (129 checks) | 0 | counter_flow, the logic's self-check on the routed counter, Icarus |
+| model_dnl (locked) | model.dnl_lsb | 0.0617-0.0620 LSB | <= 0.5 | model, four corners: code density of 16 levels per LSB over the 1.0 V swing, M = 1, full windows, noise off (model) |
+| model_inl (locked) | model.inl_lsb | 0.27 / 0.29 / 0.26 / 0.20 LSB at tt / ss_cold / ss_hot / ff_hot, endpoint line | <= 1 | model, four corners, as above (model) |
+| model_noise_ratio (locked) | model.noise_ratio_m4 | 0.521-0.529 (each within 0.015, two standard errors), worst at tt; read noise 0.50-0.55 LSB at M = 1 and 0.26-0.29 LSB at M = 4, rms over 256 dark levels spread evenly across one count | <= 0.6 | model, four corners, 24 seeded rows at each M (model) |
+| model_dr (locked stretch) | model.dr_m4_db | 71.81 / 72.85 / 72.04 / 70.81 dB at tt / ss_cold / ss_hot / ff_hot: missed at tt and ff_hot, a stretch row that fails nothing | >= 72 | model, four corners (model) |
+| agreement (locked) | agreement.code_diff_lsb | 1 / 1 / 0 / 1 LSB at tt / ss_cold / ss_hot / ff_hot | <= 1 | agreement, four corners: channel_full's four live columns over the 1.0 V swing, M = 1, full windows (model and transistors, extracted core, logic live) |
+| agreement_fraction | agreement.fraction_diff_lsb | 0.082 / 0.160 / 0.120 / 0.091 LSB (signal less reset crossing, in counts); a tighter ngspice tolerance (reltol 1e-5, channel_m2 at tt, make tolerance-check) moved the transistors' signal crossings by up to 0.13 count | <= 0.5 | agreement, as above |
+| logic_failures (locked) | logic_bench.failures | 0 (320 checks) | 0 | logic_bench, the model's comparator edges with one stated parameter set, Icarus |
+| logic_modes (locked) | logic_bench.modes_checked | 5 (M = 1, 2, 4, 8, 16) | >= 5 | logic_bench, as above |
 | reset_unknown (locked) | logic_reset.unknown_bits | 0 | 0 | logic_reset, Icarus |
 
 The channel benches convert rows with four live columns and the other 252 as
@@ -96,12 +106,36 @@ share of the analog supplies from start to done plus the shared blocks' (bias,
 ramp and ls_up drivers) over 256. A run in which the logic did not open 2M windows
 prints code_error_lsb as 9999.
 
-A clean clone's .ci/run at 50a9704 (23 minutes on 8 cores) ended with SIGNOFF PASS
-for the comparator (DRC, LVS, delay_spread on the extracted core at four corners,
-the planted layout fault caught) and SIGNOFF OPEN for pier_slope (33 of 39 spec items
-passed), whose open rows are all on signoff/pending: the rows of the parts not
-built yet (the model and the logic bench). Every built row is met at every corner
-it names.
+A clean clone's .ci/run at dbf448f (44 minutes on 8 cores, exit 0) ended with
+SIGNOFF PASS for the comparator (DRC, LVS, delay_spread on the extracted core at
+four corners, the planted layout fault caught) and SIGNOFF PASS for pier_slope (40
+of 40 spec items, the column power goal, and 3 of 3 planted faults caught:
+fault_circuit by colsink_current, fault_circuit_model by model_inl at 3.56-3.94 LSB,
+fault_logic by logic_failures at 16). The stretch row model_dr is printed as missed
+at tt and ff_hot and fails nothing. signoff/pending, printed at the end of the run,
+still lists the parts not built yet (the M=16 record, the channel's datasheet, the
+remaining known-answer tests and the review's finds); it holds no row that fails.
+
+The benches' times in that run (wall time of each run folder, one ngspice thread a
+run, the runs sharing 8 cores; from the folders' file times, so a bench under 20 s
+is given as such):
+
+| bench | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| agreement | 1259 s | 1615 s | 1242 s | 1287 s |
+| channel_full | 1169 s | | | |
+| channel_m2 | 637 s | 906 s | 642 s | 730 s |
+| model | 191 s | 233 s | 189 s | 192 s |
+| cmp_delay | 89 s | 127 s | 94 s | 89 s |
+| cmp_kick | 83 s | 99 s | 75 s | 77 s |
+| ramp | 36 s | 36 s | 37 s | 35 s |
+| counter_flow | 81 s (no corner) | | | |
+| offset (30 samples each at tt, ss_cold, ff_hot) | 5-9 s a sample | | | |
+| level_shift, noise, az_loops, colsink, logic_bench, logic_reset | under 20 s | | | |
+
+The faults' reruns took 422 s (fault_circuit_model: the model bench at four
+corners), 4 s (fault_logic) and 2 s (fault_circuit: the colsink bench at four corners);
+the spec check took 1999 s of the run and the comparator's sign-off 134 s.
 
 The drawn core is judged alone by `signoff run signoff/comparator.toml`: DRC clean,
 LVS match (28 devices, 9 ports) and delay_spread at the four corners on its
@@ -178,7 +212,9 @@ writes doc/crossings.md.
 
 Other targets: `make model` (the Verilated channel model and its bench top, which
 the model and agreement benches run), `make logic_bench` (the logic's self-check on
-the model's comparator edges), `make cosim` (Verilated logic for d_cosim), `make replica` (the
+the model's comparator edges), `make tolerance-check` (channel_m2 at tt at the
+sign-off's reltol 1e-4 and at 1e-5, two runs at once, about 20 minutes, their
+crossings compared; recorded in notes/, outside CI), `make cosim` (Verilated logic for d_cosim), `make replica` (the
 replica groups' netlist, built from `signoff extract` of the drawn core), `make rows` (the channel decks' generated shell),
 `make synth` (Yosys, generic cells), `make counter_flow` (the counter through the
 stock flow, its slack and power, in build/counter_flow/, about 2 minutes).

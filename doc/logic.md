@@ -90,7 +90,7 @@ The same run simulates the logic's self-check (tests/tb_logic.sv) with the route
 counter in place of its RTL.
 
 Figures of `signoff sim signoff/pier_slope.toml counter_flow --corner tt` (routed
-netlist, extracted parasitics); the clean-clone CI run at 50a9704 printed the same:
+netlist, extracted parasitics); the clean-clone CI runs at 50a9704 and dbf448f printed the same:
 
 | figure | value |
 |---|---|

@@ -11,7 +11,7 @@ Ports, in order: `ramp vrst ramp_rst vbp vbpc vdd vss`.
 All figures below are from the transistor schematic (sg13_hv devices, cap_cmim,
 junction areas on every MOS, 1 pF estimated wire load), bench `ramp`
 (benches/ramp.sp), all four corners, in `signoff run signoff/pier_slope.toml` of
-the clean-clone CI run at CIREV.
+the clean-clone CI run at dbf448f.
 The ramp's load is one live comparator and the other 255 columns as one replica
 group (comparator_rep mult=255) that auto-zeroes in the first reset and trips
 past the span top in the first full ramp and mid-span in the second. Nothing here
