@@ -318,9 +318,9 @@ module channel_model #(
     end
   endtask
 
-  // The comparator levels are applied at the falling clock output_at of the clock
-  // interval in which each output_at falls, so the counter samples them at the next
-  // rising output_at exactly as it would the real output_at.
+  // The comparator levels are applied at the falling clock edge of the clock
+  // interval in which each output edge falls, so the counter samples them at the
+  // next rising edge exactly as it would the real edge.
   always @(posedge clk) now = now + T;
 
   always @(negedge clk or negedge rst_n) begin
