@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""The agreement bench (signoff/pier_slope.toml, bench agreement)."""
 import re
 from pathlib import Path
 

@@ -1,4 +1,3 @@
-"""Block simulations for the model's command benches, run as signoff runs a deck."""
 import os
 import re
 import subprocess

@@ -83,8 +83,7 @@ module channel_model #(
     loaded[k] = 1'b1;
   endtask
 
-  // Reads "bench.figure value" lines (and "#" comment lines); every figure
-  // above must be given exactly once.
+  // parameter file, each figure above once
   task automatic load_params(string path);
     int fd, n;
     string line, name;

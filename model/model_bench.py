@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""The model bench (signoff/pier_slope.toml, bench model)."""
 import blocks
 
 NOISE_ROWS = 24

@@ -1,21 +1,10 @@
 #!/usr/bin/env python3
-"""Compares two channel runs (their run.log files) on what they measured before quantization.
-
-Usage: compare_codes.py REFERENCE_LOG OTHER_LOG [LIMIT_COUNTS]
-
-Each live column's reset and signal crossings (d, cross_s) and their difference
-are compared in counts, its levels (colr_v, cols_v) in counts of the reference
-run's volts per count, and the volts per count as the shift it makes over the
-row's widest crossing. Every shift must be within the limit (0.02 count unless
-given). Codes move in whole counts, so they are printed beside and not judged.
-A missing run, column, field or figure, an unread line or a failed row
-measurement (code_error_lsb 9999) fails the check.
-"""
 import math
 import re
 import sys
 
 CLOCK_HZ = 120e6
+USAGE = "usage: compare_codes.py REFERENCE_LOG OTHER_LOG [LIMIT_COUNTS]"
 FIELDS = ("res", "code", "expected", "error", "d", "step_mv", "cross_s", "colr_v", "cols_v")
 COLUMN = re.compile(r"^column (\d+):(.*)$")
 FIGURE = re.compile(r"^(slope_v_per_ms|code_error_lsb) = (.*)$")
@@ -78,7 +67,7 @@ def read(path):
 
 
 if len(sys.argv) not in (3, 4):
-    sys.exit(__doc__.split("\n\n")[1])
+    sys.exit(USAGE)
 limit = float(sys.argv[3]) if len(sys.argv) == 4 else 0.02
 reference, vpc_a = read(sys.argv[1])
 other, vpc_b = read(sys.argv[2])
