@@ -69,10 +69,11 @@ module tb_model;
   endtask
 
   // one row at the levels of a file: "column reset_v signal_v", N lines
-  task automatic agree(string path);
+  task automatic agree(string path, int ml2);
     int fd, n, c;
     real vr, vs;
     int given [N];
+    realtime t0;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "tb_model: cannot open %s", path);
     while (!$feof(fd)) begin
@@ -83,7 +84,9 @@ module tb_model;
     end
     $fclose(fd);
     for (c = 0; c < N; c++) if (given[c] != 1) $fatal(1, "tb_model: column %0d given %0d times", c, given[c]);
-    run_row(0, 1344);
+    t0 = $realtime;
+    run_row(ml2, 1344);
+    $display("agree row_us = %.4f", ($realtime - t0) / 1.0e6);
     for (c = 0; c < N; c++)
       $display("agree column %0d: res = %0d cross_r = %.6f cross_s = %.6f", c, result(c),
                u_model.first_decision[c][0], u_model.first_decision[c][1]);
@@ -91,7 +94,7 @@ module tb_model;
 
   initial begin
     string params, mode, levels;
-    int seed, rows;
+    int seed, rows, ml2;
     if (!$value$plusargs("params=%s", params)) $fatal(1, "tb_model: no +params");
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "tb_model: no +mode");
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
@@ -116,7 +119,8 @@ module tb_model;
     end else if (mode == "agree") begin
       u_model.noise_on = 0;
       if (!$value$plusargs("levels=%s", levels)) $fatal(1, "tb_model: no +levels");
-      agree(levels);
+      if (!$value$plusargs("m_log2=%d", ml2)) ml2 = 0;
+      agree(levels, ml2);
     end else
       $fatal(1, "tb_model: unknown mode %s", mode);
     $display("tb_model done");
