@@ -24,4 +24,5 @@ tran 1n 201.6u
 .include $ROOT/benches/lib/row4_read.sp
 .include $ROOT/benches/lib/row_measure.sp
 .include $ROOT/benches/lib/window_crossings.sp
+.include $ROOT/benches/lib/agreement_levels.sp
 .end
