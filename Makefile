@@ -52,7 +52,7 @@ REPLICA_SRC := ip/column.sp ip/colsink.sp $(BUILD)/extracted/comparator.spice ip
 ROW_N := 4
 
 .PHONY: all setup rows replica cosim layout unit selfcheck selfcheck_verilator flow_tests counter_flow reset logic_demo measure_tests compare_tests synth signoff crossings pending demo test clean logic_bench
-.PHONY: tolerance-check rows-back-to-back model
+.PHONY: tolerance-check rows-back-to-back model m16-ff-hot
 all: cosim replica layout model unit
 
 setup:
@@ -198,6 +198,13 @@ tolerance-check: cosim replica
 	( time $(SIGNOFF) sim benches/recorded.toml channel_m2_tight --corner tt --out $(TOL)/tight ) > $(TOL)/tight.out 2>&1 & \
 	wait; grep -h "^real" $(TOL)/ci.out $(TOL)/tight.out
 	python3 scripts/compare_codes.py $(TOL)/ci/spec/channel_m2/tt/run.log $(TOL)/tight/spec/channel_m2_tight/tt/run.log
+
+# One M = 16 row with full windows on transistors at ff_hot (about four hours,
+# one thread), then the model at the levels it measured, and the drifts of each
+# live column's crossings and A - B over the row's windows.
+m16-ff-hot: cosim replica model
+	$(SIGNOFF) sim benches/recorded.toml channel_m16 --corner ff_hot --out $(BUILD)/m16/run
+	$(SIGNOFF) sim benches/recorded.toml channel_m16_model --corner ff_hot --out $(BUILD)/m16/model
 
 rows-back-to-back: cosim replica
 	$(SIGNOFF) sim benches/recorded.toml channel_rows --corner tt --out $(BUILD)/rows_back_to_back

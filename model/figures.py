@@ -278,12 +278,14 @@ def agreement(args):
         if n - 1 not in model:
             fail("%s: model column %d (live column %d) missing" % (args.model_log, n - 1, n))
 
+    if args.samples not in (1, 2, 4, 8, 16):
+        fail("M = %d is not one of 1, 2, 4, 8 and 16" % args.samples)
     windows = (("reset", args.reset_window), ("signal", args.signal_window))
     for n in live:
         t, m = transistor[n], model[n - 1]
-        if t["code"] != t["res"]:
-            fail("%s: column %d has code %g and res %g, not a run at M = 1"
-                 % (args.transistor_log, n, t["code"], t["res"]))
+        if abs(t["code"] * args.samples - t["res"]) >= 0.5:
+            fail("%s: column %d has code %g and res %g, not a run at M = %d"
+                 % (args.transistor_log, n, t["code"], t["res"], args.samples))
         sides = (("transistor column %d" % n, (t["d"], t["cross_s"])),
                  ("model column %d" % (n - 1), (m["cross_r"], m["cross_s"])))
         for side, crossings in sides:
@@ -298,11 +300,11 @@ def agreement(args):
         t, m = transistor[n], model[n - 1]
         t_result = t["cross_s"] - t["d"]
         m_result = m["cross_s"] - m["cross_r"]
-        code_diff[n] = m["res"] - t["code"]
+        code_diff[n] = (m["res"] - t["res"]) / args.samples
         fraction_diff[n] = m_result - t_result
-        print("column %d / model column %d: code %g / %g (%+g), reset crossing %.4f / %.4f (%+.4f), "
+        print("column %d / model column %d: code %.10g / %.10g (%+.10g), reset crossing %.4f / %.4f (%+.4f), "
               "signal crossing %.4f / %.4f (%+.4f), signal less reset %.4f / %.4f (%+.4f) counts"
-              % (n, n - 1, t["code"], m["res"], code_diff[n],
+              % (n, n - 1, t["res"] / args.samples, m["res"] / args.samples, code_diff[n],
                  t["d"], m["cross_r"], m["cross_r"] - t["d"],
                  t["cross_s"], m["cross_s"], m["cross_s"] - t["cross_s"],
                  t_result, m_result, fraction_diff[n]))
@@ -313,6 +315,57 @@ def agreement(args):
     size, column = worst(fraction_diff)
     print("fraction_diff_lsb = %.4f" % size)
     print("fraction_diff_column = %d" % column)
+
+
+WINDOW_FIELDS = ("cross", "ab_mv", "col_v")
+
+
+def windows(args):
+    if args.samples not in (1, 2, 4, 8, 16):
+        fail("M = %d is not one of 1, 2, 4, 8 and 16" % args.samples)
+    seen = {}
+    for where, line, tokens in lines_of(args.log, ("window",)):
+        if len(tokens) < 4 or tokens[2] != "column":
+            garbled(where, line)
+        window = integer(tokens[1], where, line)
+        column = column_index(tokens[3], where, line)
+        if (window, column) in seen:
+            fail("%s: window %d column %d printed twice" % (where, window, column))
+        values = pairs(tokens[4:], WINDOW_FIELDS, "window %d column %d" % (window, column), where, line)
+        if values["cross"] <= 0:
+            fail("%s: column %d did not trip in window %d" % (where, column, window))
+        if values["ab_mv"] >= 9999 or values["col_v"] <= 0:
+            fail("%s: window %d column %d: a level could not be read" % (where, window, column))
+        seen[(window, column)] = values
+    if not seen:
+        fail("%s: no window lines" % args.log)
+    columns = sorted({column for _, column in seen})
+    count = 2 * args.samples
+    for window in range(1, count + 1):
+        for column in columns:
+            if (window, column) not in seen:
+                fail("%s: window %d column %d missing" % (args.log, window, column))
+    if max(window for window, _ in seen) > count:
+        fail("%s: more than %d windows" % (args.log, count))
+
+    drifts = {"cross_r": {}, "cross_s": {}, "ab_r": {}, "ab_s": {}}
+    for column in columns:
+        first = {"r": seen[(1, column)], "s": seen[(args.samples + 1, column)]}
+        last = {"r": seen[(args.samples, column)], "s": seen[(count, column)]}
+        for level in "rs":
+            drifts["cross_" + level][column] = last[level]["cross"] - first[level]["cross"]
+            drifts["ab_" + level][column] = last[level]["ab_mv"] - first[level]["ab_mv"]
+        print("column %d: reset crossing %.4f to %.4f (%+.4f) counts, signal crossing %.4f to %.4f "
+              "(%+.4f) counts, A - B %+.4f mV over the reset windows and %+.4f mV over the signal "
+              "windows, column %+.4f mV over the signal windows"
+              % (column, first["r"]["cross"], last["r"]["cross"], drifts["cross_r"][column],
+                 first["s"]["cross"], last["s"]["cross"], drifts["cross_s"][column],
+                 drifts["ab_r"][column], drifts["ab_s"][column],
+                 (last["s"]["col_v"] - first["s"]["col_v"]) * 1e3))
+    for name, unit in (("cross_r", "counts"), ("cross_s", "counts"), ("ab_r", "mv"), ("ab_s", "mv")):
+        size, column = worst(drifts[name])
+        print("%s_drift_%s = %.4f" % (name, unit, size))
+        print("%s_drift_column = %d" % (name, column))
 
 
 class Parser(argparse.ArgumentParser):
@@ -343,7 +396,15 @@ def main(argv=None):
     command.add_argument("model_log")
     command.add_argument("--reset-window", type=float, default=64, help="counts")
     command.add_argument("--signal-window", type=float, default=1344, help="counts")
+    command.add_argument("--samples", type=int, default=1, help="M, samples of each level")
     command.set_defaults(run=agreement)
+
+    command = commands.add_parser(
+        "windows", help="each live column's crossings and A - B over the windows of one row, "
+                        "their drifts from the first to the last window of each level")
+    command.add_argument("log")
+    command.add_argument("--samples", type=int, required=True, help="M, samples of each level")
+    command.set_defaults(run=windows)
 
     args = parser.parse_args(argv)
     try:

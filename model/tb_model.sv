@@ -86,7 +86,7 @@ module tb_model;
     for (c = 0; c < N; c++) if (given[c] != 1) $fatal(1, "tb_model: column %0d given %0d times", c, given[c]);
     t0 = $realtime;
     run_row(ml2, 1344);
-    $display("agree row_us = %.4f", ($realtime - t0) / 1.0e6);
+    $display("row_us = %.4f", ($realtime - t0) / 1.0e6);
     for (c = 0; c < N; c++)
       $display("agree column %0d: res = %0d cross_r = %.6f cross_s = %.6f", c, result(c),
                u_model.first_decision[c][0], u_model.first_decision[c][1]);

@@ -185,3 +185,68 @@ write("agree_model_no_field", "model column 3 without its signal crossing: fail"
 write("agree_model_no_column", "model column 1 (live column 2) missing: fail", model_lines(ORDER_A, drop=[1]))
 write("agree_model_garbled", "a model line with a letter in a number: fail",
       model_lines(ORDER_A, changed={2: lambda line: line.replace("640.650000", "640.65O000")}))
+
+
+# agreement at M = 16: results are sums of 16 samples, codes their sixteenth
+RES_M16 = [197, 3157, 9713, 15795]
+MODEL_M16 = [198, 3149, 9717, 15795]
+
+
+def transistor_m16_lines():
+    def at_m16(n):
+        res = RES_M16[n - 1]
+        return lambda fields: [(key, "%d" % res if key == "res" else "%g" % (res / 16) if key == "code" else text)
+                               for key, text in fields]
+    return transistor_lines(changed={n: at_m16(n) for n in range(1, 5)})
+
+
+def model_m16_lines():
+    lines = model_lines(ORDER_A)
+    for c, res in enumerate(MODEL_M16):
+        lines[c + 1] = re_res(lines[c + 1], res)
+    return lines
+
+
+def re_res(line, res):
+    head, tail = line.split(" res = ", 1)
+    return "%s res = %d %s" % (head, res, tail.split(" ", 1)[1])
+
+
+write("agree_transistor_m16", "four live columns at M = 16 (res the sum of 16 samples), transistor side",
+      transistor_m16_lines())
+write("agree_model_m16", "model side at M = 16, code differences +1/16, -1/2, +1/4 and 0 LSB",
+      model_m16_lines())
+
+
+# windows of one row at M = 2: each live column's crossing, A - B and column
+# level at each window's opening
+def window_lines(drifts, drop=(), changed=None):
+    lines = ["Circuit: channel row at M = 2 (bench sources only)"]
+    for window in range(1, 5):
+        for column, (base_r, base_s, cross_r, cross_s, ab_r, ab_s) in enumerate(drifts, 1):
+            if (window, column) in drop:
+                continue
+            level = "r" if window <= 2 else "s"
+            later = window in (2, 4)
+            cross = (base_r + cross_r * later) if level == "r" else (base_s + cross_s * later)
+            ab = 52.0 + (ab_r * later if level == "r" else 3.0 + ab_s * later)
+            col = 1.7 if level == "r" else 1.7 - base_s * 0.001
+            line = "window %d column %d: cross = %g ab_mv = %g col_v = %g" % (window, column, cross, ab, col)
+            if changed and (window, column) in changed:
+                line = changed[(window, column)](line)
+            lines.append(line)
+    return lines
+
+
+WINDOWS_A = [(32.5, 100.25, 0.5, -1.25, 0.125, -2.5), (33.0, 600.5, -0.75, 0.5, -0.25, 1.5)]
+WINDOWS_B = [(33.0, 600.5, -0.75, 0.5, -0.25, 1.5), (32.5, 100.25, 0.5, -1.25, 0.125, -2.5)]
+write("windows_a", "two columns; worst drifts: reset crossing -0.75 (column 2), signal crossing "
+      "-1.25 (column 1), A - B -0.25 (column 2) and -2.5 mV (column 1)", window_lines(WINDOWS_A))
+write("windows_b", "the same columns swapped", window_lines(WINDOWS_B))
+write("windows_missing", "window 3 of column 2 absent: fail", window_lines(WINDOWS_A, drop=[(3, 2)]))
+write("windows_no_trip", "column 1 never trips in window 4: fail",
+      window_lines(WINDOWS_A, changed={(4, 1): lambda line: line.replace("cross = 99", "cross = -1")}))
+write("windows_unread", "A - B of column 2 unread in window 2: fail",
+      window_lines(WINDOWS_A, changed={(2, 2): lambda line: line.replace("ab_mv = 51.75", "ab_mv = 9999")}))
+write("windows_garbled", "a line cut short: fail",
+      window_lines(WINDOWS_A, changed={(1, 1): lambda line: line[:line.index(" col_v")]}))

@@ -237,5 +237,45 @@ expect_failure("agreement model field missing", "agreement",
 expect_failure("agreement model garbled", "agreement", ["agree_transistor", "agree_model_garbled"],
                "garbled line")
 
+# agreement at M = 16
+expect("agreement at M = 16", "agreement", ["agree_transistor_m16", "agree_model_m16"],
+       {"code_diff_lsb": "0.5", "code_diff_column": "2", "fraction_diff_lsb": "0.4100"},
+       options=["--samples", "16"],
+       lines=["column 1 / model column 0: code 12.3125 / 12.375 (+0.0625)",
+              "column 2 / model column 1: code 197.3125 / 196.8125 (-0.5)"])
+expect_failure("agreement M = 1 run read at M = 16", "agreement", ["agree_transistor", "agree_model_m16"],
+               "not a run at M = 16", ["--samples", "16"])
+expect_failure("agreement M = 16 run read at M = 1", "agreement", ["agree_transistor_m16", "agree_model_m16"],
+               "not a run at M = 1")
+expect_failure("agreement M = 3", "agreement", ["agree_transistor", "agree_model_a"],
+               "M = 3 is not one of", ["--samples", "3"])
+
+# windows: drifts over one row, worst picks in both orders
+expect("windows order a", "windows", ["windows_a"],
+       {"cross_r_drift_counts": "0.7500", "cross_r_drift_column": "2",
+        "cross_s_drift_counts": "1.2500", "cross_s_drift_column": "1",
+        "ab_r_drift_mv": "0.2500", "ab_r_drift_column": "2",
+        "ab_s_drift_mv": "2.5000", "ab_s_drift_column": "1"},
+       options=["--samples", "2"],
+       lines=["column 1: reset crossing 32.5000 to 33.0000 (+0.5000) counts, signal crossing "
+              "100.2500 to 99.0000 (-1.2500) counts, A - B +0.1250 mV over the reset windows and "
+              "-2.5000 mV over the signal windows, column +0.0000 mV"])
+expect("windows order b", "windows", ["windows_b"],
+       {"cross_r_drift_counts": "0.7500", "cross_r_drift_column": "1",
+        "cross_s_drift_counts": "1.2500", "cross_s_drift_column": "2",
+        "ab_r_drift_mv": "0.2500", "ab_r_drift_column": "1",
+        "ab_s_drift_mv": "2.5000", "ab_s_drift_column": "2"},
+       options=["--samples", "2"])
+expect_failure("windows at the wrong M", "windows", ["windows_a"], "window 5 column 1 missing",
+               ["--samples", "4"])
+expect_failure("windows missing", "windows", ["windows_missing"], "window 3 column 2 missing",
+               ["--samples", "2"])
+expect_failure("windows no trip", "windows", ["windows_no_trip"], "column 1 did not trip in window 4",
+               ["--samples", "2"])
+expect_failure("windows unread level", "windows", ["windows_unread"], "window 2 column 2: a level could not be read",
+               ["--samples", "2"])
+expect_failure("windows garbled", "windows", ["windows_garbled"], "has no col_v", ["--samples", "2"])
+expect_failure("windows no lines", "windows", ["agree_transistor"], "no window lines", ["--samples", "2"])
+
 print("model_tests: %s" % ("FAIL (%d cases)" % failures if failures else "pass"))
 sys.exit(1 if failures else 0)
