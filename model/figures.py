@@ -151,7 +151,7 @@ def variance(values):
 def noise(args):
     if args.count_v <= 0 or args.full_scale_v <= 0:
         fail("--count-v and --full-scale-v must be positive")
-    codes = {1: {}, 4: {}}
+    codes = {1: {}, 2: {}, 4: {}, 8: {}, 16: {}}
     for where, line, tokens in lines_of(args.log, ("noise",)):
         if len(tokens) != 4:
             garbled(where, line)
@@ -159,18 +159,19 @@ def noise(args):
         if m not in codes or fraction < 0:
             garbled(where, line)
         codes[m].setdefault(fraction, []).append(res / m)
-    for m in codes:
+    for m in (1, 4):
         if not codes[m]:
             fail("%s: no noise lines at M = %d" % (args.log, m))
+    codes = {m: codes[m] for m in codes if codes[m]}
 
-    fractions = sorted(set(codes[1]) | set(codes[4]))
+    fractions = sorted(set().union(*codes.values()))
     for m in codes:
         for fraction in fractions:
             if fraction not in codes[m]:
                 fail("%s: fraction %d missing at M = %d" % (args.log, fraction, m))
     if fractions != list(range(len(fractions))):
         missing = min(set(range(fractions[-1] + 1)) - set(fractions))
-        fail("%s: fraction %d missing at both M" % (args.log, missing))
+        fail("%s: fraction %d missing at every M" % (args.log, missing))
     if len(fractions) < 8:
         fail("%s: %d fractions, at least 8 needed" % (args.log, len(fractions)))
     for m in codes:
@@ -190,7 +191,7 @@ def noise(args):
     # fraction, because the codes are far from Gaussian where the count's
     # quantization dominates.
     jackknife = 0.0
-    for m in codes:
+    for m in (1, 4):
         other = 1 if m == 4 else 4
         for f in fractions:
             values = codes[m][f]
@@ -218,12 +219,12 @@ def noise(args):
              % (args.log, ratio_error, args.max_ratio_error))
 
     noise_lsb = {m: math.sqrt(pooled[m]) for m in codes}
-    print("noise_m1_lsb = %.4f" % noise_lsb[1])
-    print("noise_m4_lsb = %.4f" % noise_lsb[4])
+    for m in codes:
+        print("noise_m%d_lsb = %.4f" % (m, noise_lsb[m]))
     print("noise_ratio_m4 = %.4f" % ratio)
     print("noise_ratio_error = %.4f" % ratio_error)
-    print("rows_m1 = %d" % sum(len(codes[1][f]) for f in fractions))
-    print("rows_m4 = %d" % sum(len(codes[4][f]) for f in fractions))
+    for m in codes:
+        print("rows_m%d = %d" % (m, sum(len(codes[m][f]) for f in fractions)))
     print("fractions = %d" % len(fractions))
     for m in codes:
         print("noise_m%d_min_lsb = %.4f" % (m, math.sqrt(min(spread[m]))))

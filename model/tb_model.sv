@@ -114,8 +114,12 @@ module tb_model;
       sweep(16);
     end else if (mode == "noise") begin
       u_model.noise_on = 1;
-      noise(0, rows);
-      noise(2, rows);
+      if ($test$plusargs("every_m")) begin
+        for (int k = 0; k <= 4; k++) noise(k, rows);
+      end else begin
+        noise(0, rows);
+        noise(2, rows);
+      end
     end else if (mode == "agree") begin
       u_model.noise_on = 0;
       if (!$value$plusargs("levels=%s", levels)) $fatal(1, "tb_model: no +levels");

@@ -94,6 +94,9 @@ write("noise_known", "16 fractions, 256 rows each, sigma 1.0 LSB at M = 1 and 0.
       noise_lines(11, 16, 256, {1: 1.0, 4: 0.5}))
 write("noise_dark", "8 fractions, 400 rows each, sigma 0.3 LSB at M = 1 and 0.1 LSB at M = 4, "
       "the count's quantization dominant", noise_lines(12, 8, 400, {1: 0.3, 4: 0.1}))
+write("noise_every_m", "16 fractions, 128 rows each, sigma 1.0, 0.7, 0.5, 0.35 and 0.25 LSB at "
+      "M = 1, 2, 4, 8 and 16", noise_lines(19, 16, 128, {1: 1.0, 2: 0.7, 4: 0.5, 8: 0.35, 16: 0.25}))
+write("noise_m3", "rows at M = 3: fail", noise_lines(20, 8, 32, {1: 1.0, 3: 0.6, 4: 0.5}))
 write("noise_seven", "7 fractions: fail", noise_lines(13, 7, 64, {1: 1.0, 4: 0.5}))
 write("noise_no_m4", "no rows at M = 4: fail", noise_lines(14, 16, 32, {1: 1.0}))
 write("noise_fraction_missing", "fraction 3 missing at M = 4: fail",

@@ -184,6 +184,13 @@ expect("noise dark, quantization at each dark level", "noise", ["noise_dark"],
         "noise_m1_min_lsb": (m1_low, 0.2 * m1_low), "noise_m1_max_lsb": (m1_high, 0.08 * m1_high),
         "noise_m4_min_lsb": (m4_low, 0.2 * m4_low), "noise_m4_max_lsb": (m4_high, 0.08 * m4_high)},
        ["--count-v", str(COUNT_V), "--max-ratio-error", "1"])
+expect("noise at every M", "noise", ["noise_every_m"],
+       dict([("noise_m%d_lsb" % m, (exact(m, sigma, 16)[0], 0.06 * exact(m, sigma, 16)[0]))
+             for m, sigma in ((1, 1.0), (2, 0.7), (4, 0.5), (8, 0.35), (16, 0.25))]
+            + [("rows_m16", "2048"), ("rows_m2", "2048")]),
+       ["--count-v", str(COUNT_V), "--max-ratio-error", "1"])
+expect_failure("noise at M = 3", "noise", ["noise_m3"], "garbled line",
+               ["--count-v", str(COUNT_V), "--max-ratio-error", "1"])
 expect_failure("noise 7 fractions", "noise", ["noise_seven"], "7 fractions",
                ["--count-v", str(COUNT_V), "--max-ratio-error", "1"])
 expect_failure("noise M = 4 missing", "noise", ["noise_no_m4"], "no noise lines at M = 4",
