@@ -31,48 +31,25 @@ Iz2 0 xc.xst2.g dc 0 ac 0
 alter Vz1 acmag=1
 alter Iz1 acmag=0
 ac dec 20 1k 10g
-let tv = -v(xc.pout)/v(xc.a)
 alter Vz1 acmag=0
 alter Iz1 acmag=1
 ac dec 20 1k 10g
-let ti = i(Vz1)/(1 - i(Vz1))
-let tp = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tpm = mag(tp)
-let tpdb = db(tp)
-let tpph = 180/pi*cph(tp)
-meas ac ugf_p when tpm=1 fall=1
-meas ac ph_p find tpph when tpm=1 fall=1
-let pm_preamp_deg = 180 + ph_p
-let ugf_preamp_mhz = ugf_p/1e6
-let dc_preamp_db = tpdb[0]
-echo "pm_preamp_deg = $&pm_preamp_deg"
-echo "ugf_preamp_mhz = $&ugf_preamp_mhz"
-echo "loop_preamp_db = $&dc_preamp_db"
-* loop gain for the datasheet plot
-wrdata loop_preamp.txt tpdb tpph
 * stage2 loop
 alter Vz1 acmag=0
 alter Iz1 acmag=0
 alter Vz2 acmag=1
 alter Iz2 acmag=0
 ac dec 20 1k 10g
-let tv2 = -v(out)/v(xc.xst2.g)
 alter Vz2 acmag=0
 alter Iz2 acmag=1
 ac dec 20 1k 10g
-let ti2 = i(Vz2)/(1 - i(Vz2))
-let ts = (ac3.tv2*ti2 - 1)/(ac3.tv2 + ti2 + 2)
-let tsm = mag(ts)
-let tsdb = db(ts)
-let tsph = 180/pi*cph(ts)
-meas ac ugf_s when tsm=1 fall=1
-meas ac ph_s find tsph when tsm=1 fall=1
-let pm_stage2_deg = 180 + ph_s
-let ugf_stage2_mhz = ugf_s/1e6
-let dc_stage2_db = tsdb[0]
-echo "pm_stage2_deg = $&pm_stage2_deg"
-echo "ugf_stage2_mhz = $&ugf_stage2_mhz"
-echo "loop_stage2_db = $&dc_stage2_db"
+.endc
+.include $ROOT/benches/lib/az_loops_measure.sp
+.control
+* loop gains for the datasheet plot
+setplot ac2
+wrdata loop_preamp.txt tpdb tpph
+setplot ac4
 wrdata loop_stage2.txt tsdb tsph
 .endc
 .end

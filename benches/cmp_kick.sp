@@ -69,89 +69,17 @@ XI6 lb6 lo6 vddl 0 sg13g2_buf_1
 .include $ROOT/build/bench/column_rep.sp
 .save v(vdd) v(vddl) v(ramp) v(vbt) v(vb2) v(lor) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6)
 .control
-* the signal ramp starts at 528 clocks
+* inputs of the kick measurement: the clock and the signal ramp's start (528 clocks)
 let tck = 8.333333333n
 let t2 = 528*tck
-let tw = t2 + 20*tck
-let tx0 = t2 + 120*tck
-let tx1 = t2 + 184*tck
+
 * run A: the replicas cross first
 tran 0.2n 6.45u 0 2n
-meas tran vddv find v(vddl) at=1n
-let vhalf = vddv/2
-meas tran ra when v(lor)=$&vhalf rise=1 td=$&tw
-meas tran a1 when v(lo1)=$&vhalf rise=1 td=$&tw
-meas tran a2 when v(lo2)=$&vhalf rise=1 td=$&tw
-meas tran a3 when v(lo3)=$&vhalf rise=1 td=$&tw
-meas tran a4 when v(lo4)=$&vhalf rise=1 td=$&tw
-meas tran a5 when v(lo5)=$&vhalf rise=1 td=$&tw
-meas tran a6 when v(lo6)=$&vhalf rise=1 td=$&tw
-* line moves over the 64 clocks after the replicas' crossing
-meas tran b2x find v(vb2) at=$&tx0
-meas tran b2lo min v(vb2) from=$&tx0 to=$&tx1
-meas tran b2hi max v(vb2) from=$&tx0 to=$&tx1
-meas tran btx find v(vbt) at=$&tx0
-meas tran btlo min v(vbt) from=$&tx0 to=$&tx1
-meas tran bthi max v(vbt) from=$&tx0 to=$&tx1
-let ta = vector(6)
-let ta[0] = a1
-let ta[1] = a2
-let ta[2] = a3
-let ta[3] = a4
-let ta[4] = a5
-let ta[5] = a6
-let vb2_dip_mv = 1000*max(abs(b2lo - b2x), abs(b2hi - b2x))
-let vbt_dip_mv = 1000*max(abs(btlo - btx), abs(bthi - btx))
-let t_rep_a = ra
-* the replicas must cross before every live column in run A
-let order_ok = (ra lt a1)
+
 * run B: the replicas cross 32 counts after the last live column
 alterparam rfall = 164
 reset
 tran 0.2n 6.45u 0 2n
-* Make tck and tw again: vectors made with let belong to the previous plot.
-let tck = 8.333333333n
-let tw = 548*tck
-meas tran vddv find v(vddl) at=1n
-let vhalf = vddv/2
-let order_ok = tran1.order_ok
-meas tran rb when v(lor)=$&vhalf rise=1 td=$&tw
-meas tran b1 when v(lo1)=$&vhalf rise=1 td=$&tw
-meas tran bb2 when v(lo2)=$&vhalf rise=1 td=$&tw
-meas tran b3 when v(lo3)=$&vhalf rise=1 td=$&tw
-meas tran b4 when v(lo4)=$&vhalf rise=1 td=$&tw
-meas tran b5 when v(lo5)=$&vhalf rise=1 td=$&tw
-meas tran b6 when v(lo6)=$&vhalf rise=1 td=$&tw
-let tb = vector(6)
-let tb[0] = b1
-let tb[1] = bb2
-let tb[2] = b3
-let tb[3] = b4
-let tb[4] = b5
-let tb[5] = b6
-let order_ok = order_ok * (rb gt b6)
-* shift of each live column's trip, run A against run B
-let sh = (tran1.ta - tb)/tck
-let s = sh[0]
-echo "shift_1_lsb = $&s"
-let s = sh[1]
-echo "shift_2_lsb = $&s"
-let s = sh[2]
-echo "shift_4_lsb = $&s"
-let s = sh[3]
-echo "shift_8_lsb = $&s"
-let s = sh[4]
-echo "shift_16_lsb = $&s"
-let s = sh[5]
-echo "shift_32_lsb = $&s"
-let kick_shift_lsb = vecmax(abs(sh))
-if order_ok lt 0.5
-  let kick_shift_lsb = 9999
-end
-let v2 = tran1.vb2_dip_mv
-let vt = tran1.vbt_dip_mv
-echo "kick_shift_lsb = $&kick_shift_lsb"
-echo "vb2_dip_mv = $&v2"
-echo "vbt_dip_mv = $&vt"
 .endc
+.include $ROOT/benches/lib/cmp_kick_measure.sp
 .end
