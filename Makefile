@@ -153,9 +153,12 @@ logic_demo: $(BUILD)/cosim/channel_logic_n4.so
 	@grep -E "^(win_edges|pre_ramp_edge|inv_edge|res[0-9]|demo_errors)" $(BUILD)/sim/logic_demo.log
 	@grep -q "^demo_errors = 0$$" $(BUILD)/sim/logic_demo.log
 
-# Known-answer cases of the channel decks' row measurement (tests/cases/, written
-# by tests/gen_row_measure_cases.py): each prints case_result = pass or fail.
-MEASURE_CASES := $(wildcard tests/cases/row_measure_*.sp tests/cases/ramp_noise_*.sp tests/cases/delay_measure_*.sp tests/cases/offset_measure_*.sp tests/cases/agreement_levels_*.sp tests/cases/window_crossings_*.sp)
+# Known-answer cases of the bench measurements (tests/cases/, the row measurement's
+# written by tests/gen_row_measure_cases.py, the comparator benches' by
+# tests/gen_cmp_measure_cases.py, the other block benches' by
+# tests/gen_block_measure_cases.py): each prints case_result = pass or fail.
+MEASURE_CASES := $(wildcard tests/cases/row_measure_*.sp tests/cases/ramp_noise_*.sp tests/cases/delay_measure_*.sp tests/cases/offset_measure_*.sp tests/cases/agreement_levels_*.sp tests/cases/window_crossings_*.sp \
+  tests/cases/az_loops_measure_*.sp tests/cases/colsink_measure_*.sp tests/cases/cmp_kick_measure_*.sp tests/cases/level_shift_measure_*.sp)
 measure_tests:
 	@mkdir -p $(BUILD)/sim
 	@test -n "$(MEASURE_CASES)" || { echo "measure_tests: no cases"; exit 1; }

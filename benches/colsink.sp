@@ -29,27 +29,8 @@ Xi cin out vddl 0 sg13g2_buf_1
 .control
 * column from below the sink's knee to the top of the swing
 dc Vfd 0.6 3.0 5m
+* input of the sink measurement: the source follower's current
 let isf = -i(Vddp)
-meas dc i_mid find isf when v(col)=1.2
-meas dc i_low find isf when v(col)=0.6
-meas dc s_low find v(fd_s) when v(col)=0.6
-meas dc s_top find v(fd_s) when v(col)=1.8
-meas dc i_max max isf from=$&s_low to=$&s_top
-meas dc i_min min isf from=$&s_low to=$&s_top
-* knee: 1% below the current at 0.6 V
-let i_knee = 0.99*i_low
-meas dc v_knee find v(col) when isf=$&i_knee rise=1
-let sf_current_ua = i_mid*1e6
-let current_change_pct = 100*(i_max - i_min)/i_mid
-let knee_v = v_knee
-let margin_v = 0.6 - knee_v
-* col_top_v: FD at 3.0 V, the highest reset level that the reset gate passes
-* at the lowest vdd
-let col_top_v = v(col)[length(v(col)) - 1]
-echo "sf_current_ua = $&sf_current_ua"
-echo "current_change_pct = $&current_change_pct"
-echo "knee_v = $&knee_v"
-echo "margin_v = $&margin_v"
-echo "col_top_v = $&col_top_v"
 .endc
+.include $ROOT/benches/lib/colsink_measure.sp
 .end
