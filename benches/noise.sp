@@ -44,59 +44,14 @@ Btk tk 0 V = temper
 .control
 * gains: column line and node A against the FD stimulus
 ac dec 20 10 1g
-let h0 = v(out)/v(col)
-let hcol = mag(h0)
-let ha = mag(v(xc.a)/v(col))
-let hst = mag(v(out)/v(xc.pout))
-meas ac alpha find ha at=10e3
-meas ac g0 find hcol at=10e3
-meas ac gst0 find hst at=10e3
-let gst3 = gst0 / sqrt(2)
-meas ac f3st when hst=$&gst3 fall=1
-let tau_ns = 1e9 / (2 * pi * f3st)
-let h0mag = hcol
+.endc
+.include $ROOT/benches/lib/noise_gain_measure.sp
+.control
 * output noise, referred to the column line by the gain at 10 kHz
 noise v(out) Vac dec 20 10 1g
-setplot noise1
-let f = frequency
-let g0 = ac1.g0
-let s = onoise_spectrum^2 / g0^2
-* reset-minus-signal weight, crossings 850 clocks apart (mid-scale)
-let dt = 850 / 120e6
-let w = 4 * sin(pi * f * dt)^2
-let sw = s * w
-* white floor at 1 MHz, shaped by the chain's gain
-let gw = ac1.hcol / g0
-let i1m = mean(f lt 1e6) * length(f)
-let s1m = s[i1m]
-let gw1m = gw[i1m]
-* 1/f part: K/f with K from the density at 10 kHz less the white floor
-* there (the floor read at 1 MHz), shaped by the chain's gain
-let i10k = mean(f lt 1e4) * length(f)
-let s10k = s[i10k]
-let sw10k = s1m / gw1m^2 * gw[i10k]^2
-let kf = (s10k - sw10k) * 1e4
-let s_fl = kf / f * gw^2
-* one sample from 1 kHz up, since the auto-zero about a row earlier takes out
-* the noise below it
-let s_hi = s * (f ge 1e3)
-let v_one = sqrt(integ(s_hi))
-let v_cds = sqrt(integ(sw))
-let v_fl = sqrt(integ(s_fl * w))
-let nlast = length(f) - 1
-let one_sample_uv = v_one[nlast] * 1e6
-let input_uv = v_cds[nlast] * 1e6
-let flicker_share = (v_fl[nlast] / v_cds[nlast])^2
-let dt_us = dt * 1e6
-let alpha = ac1.alpha
-let tau_ns = ac1.tau_ns
-echo "alpha = $&alpha"
-echo "tau_ns = $&tau_ns"
-echo "gain_col_to_out = $&g0"
-echo "one_sample_uv = $&one_sample_uv"
-echo "flicker_share = $&flicker_share"
-echo "dt_us = $&dt_us"
-echo "input_uv = $&input_uv"
+.endc
+.include $ROOT/benches/lib/noise_column_measure.sp
+.control
 
 * inputs of the ramp noise estimate
 * ramp capacitance: the block's own at 100 kHz and 256 column inputs of 50 fF
