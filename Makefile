@@ -155,7 +155,7 @@ logic_demo: $(BUILD)/cosim/channel_logic_n4.so
 
 # Known-answer cases of the channel decks' row measurement (tests/cases/, written
 # by tests/gen_row_measure_cases.py): each prints case_result = pass or fail.
-MEASURE_CASES := $(wildcard tests/cases/row_measure_*.sp tests/cases/ramp_noise_*.sp tests/cases/delay_measure_*.sp tests/cases/offset_measure_*.sp tests/cases/agreement_levels_*.sp tests/cases/window_crossings_*.sp tests/cases/ramp_measure_*.sp tests/cases/noise_measure_*.sp)
+MEASURE_CASES := $(wildcard tests/cases/row_measure_*.sp tests/cases/ramp_noise_*.sp tests/cases/delay_measure_*.sp tests/cases/offset_measure_*.sp tests/cases/agreement_levels_*.sp tests/cases/window_crossings_*.sp tests/cases/ramp_measure_*.sp tests/cases/noise_measure_*.sp tests/cases/cmp_load_measure_*.sp)
 measure_tests:
 	@mkdir -p $(BUILD)/sim
 	@test -n "$(MEASURE_CASES)" || { echo "measure_tests: no cases"; exit 1; }
