@@ -153,8 +153,8 @@ logic_demo: $(BUILD)/cosim/channel_logic_n4.so
 	@grep -E "^(win_edges|pre_ramp_edge|inv_edge|res[0-9]|demo_errors)" $(BUILD)/sim/logic_demo.log
 	@grep -q "^demo_errors = 0$$" $(BUILD)/sim/logic_demo.log
 
-# Known-answer cases of the channel decks' row measurement (tests/cases/, written
-# by tests/gen_row_measure_cases.py): each prints case_result = pass or fail.
+# Known-answer cases of the benches' measurements (tests/cases/, most written by
+# the generators tests/gen_*_cases.py): each prints case_result = pass or fail.
 MEASURE_CASES := $(wildcard tests/cases/row_measure_*.sp tests/cases/ramp_noise_*.sp tests/cases/delay_measure_*.sp tests/cases/offset_measure_*.sp tests/cases/agreement_levels_*.sp tests/cases/window_crossings_*.sp tests/cases/ramp_measure_*.sp tests/cases/noise_measure_*.sp tests/cases/cmp_load_measure_*.sp)
 measure_tests:
 	@mkdir -p $(BUILD)/sim
