@@ -1,32 +1,32 @@
 .subckt bias iref vbn vbnc vbp vbpc vbt vb2 vdd vss
 * reference diode, NMOS unit at 1 uA
-XMN0 iref iref vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMN0 iref iref vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * vbn: own NMOS unit diode fed by a PMOS unit, so the 256 column sinks'
 * gates hang on a line apart from the reference node
-XMP8 vbn vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XMN8 vbn vbn vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMP8 vbn vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN8 vbn vbn vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * vbnc: W/L 1/8 of the unit at 1 uA, so its Vgs sits about 0.28 V above the
 * unit's and a unit cascode leaves the bottom unit about 0.25 V of Vds (body
 * effect included)
-XMP2 vbnc vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XMN3 vbnc vbnc vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XMP2 vbnc vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN3 vbnc vbnc vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * PMOS lines, 1 uA pulled out of each diode by an NMOS unit
 * vbp: PMOS unit diode, ramp source reference
-XMN4 vbp iref vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XMP4 vbp vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XMN4 vbp iref vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP4 vbp vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * vbpc: W/L 1/8 of the unit
-XMN5 vbpc iref vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XMP5 vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMN5 vbpc iref vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP5 vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * vbt: own PMOS unit diode for the preamp tails
-XMN6 vbt iref vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XMP6 vbt vbt vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XMN6 vbt iref vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP6 vbt vbt vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * vb2: own NMOS unit diode for the stage2 load references. Each stage2 mirrors
 * this NMOS line into a local PMOS diode, so no stage2 output edge reaches a
 * shared PMOS gate line.
-XMP7 vb2 vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XMN7 vb2 vb2 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMP7 vb2 vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN7 vb2 vb2 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * decoupling to the supply the gates are referred to: holds the bias through
 * supply steps and slows the kick of 255 columns' edges. vb2 gets 9.8 pF, because

@@ -2,11 +2,11 @@
 * current source: 60 PMOS units on vbp, about 65 uA as mirrored at tt (the copy
 * is not 1:1, a fixed gain); with the integrator below it gives 117.2 V/ms,
 * 1 LSB (0.977 mV) per 120 MHz clock
-XMP1 nc vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=60 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XMP1 nc vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=60 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * cascode: 60 units on vbpc; holds the source's Vds at 0.23-0.29 V whatever
 * the ramp level, so the current changes far less than the 0.4% that the
 * 0.5 mV INL limit allows (INL = dI/I x 1.0 V / 8 for a linear change)
-XMP2 ramp vbpc nc vdd sg13_hv_pmos w=4u l=2u ng=1 m=60 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XMP2 ramp vbpc nc vdd sg13_hv_pmos w=4u l=2u ng=1 m=60 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * integrator: 143 x (50 um x 50 um) cap_cmim = 537 pF; with the columns
 * (about 14 pF), the line (about 1 pF) and junctions about 553 pF, so
@@ -18,8 +18,8 @@ XC1 ramp vss cap_cmim w=50u l=50u m=143
 * reset switch into vrst (decoupled off chip): W/L = 180/0.45, minimum L for a
 * switch; reset path 17-26 ohm, time constant 8.7-15.8 ns over the corners, so
 * a full ramp settles to 0.1 LSB in 87-172 ns of the 32 clocks (267 ns); drain
-* junction 72 fF, 0.01% of the ramp's C
-XMN1 ramp ramp_rst vrst vss sg13_hv_nmos w=180u l=0.45u ng=18 as=72p ad=72p ps=360.8u pd=360.8u
+* junction 37 fF at zero bias, under 0.01% of the ramp's C
+XMN1 ramp ramp_rst vrst vss sg13_hv_nmos w=180u l=0.45u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u
 
 * bias line decoupling, 2 pF to vdd: the 60x mirror copies the vbp diode's
 * noise to every column at once (row noise), so band-limit it to a few MHz and

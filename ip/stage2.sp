@@ -9,19 +9,19 @@ XCH2 g in cap_cmim w=8u l=8u
 * ~2.5 MOhm with the load): gain ~50, and with the drains, the wire and the
 * level shifter's input on out, tau 26-40 ns over the corners and crossings
 * (cmp_delay); small W keeps the Miller load on the preamp small
-XM2N out g vss vss sg13_hv_nmos w=0.8u l=0.9u ng=1 as=0.32p ad=0.32p ps=2.4u pd=2.4u
+XM2N out g vss vss sg13_hv_nmos w=0.8u l=0.9u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * load: 2 uA, two PMOS units on the local gate lb. A rail-to-rail swing of out
 * moves about 6 fC through m2p's gate-drain overlap and channel, so the gate
 * is held by this column's own diode (1/gm ~ 60 kOhm, ~0.1 pF: back in
 * ~10 ns), not by a shared line; the charge reaches vb2 only through m2s's
 * drain overlap.
-XM2P out lb vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u
+XM2P out lb vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * local diode: one PMOS unit at 1 uA (mirror ratio 2 into m2p)
-XM2R lb lb vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XM2R lb lb vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * its 1 uA: one NMOS unit on vb2
-XM2S lb vb2 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM2S lb vb2 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * auto-zero switch, minimum size: its channel charge lands on g
-XS2 g az2 out vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XS2 g az2 out vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends stage2

@@ -188,8 +188,9 @@ sign-off cell, so the leaves' own views are the ones simulated.
 | column | `col ramp out az1 az2 vbn vbnc vbt vb2 vdd vddl vss` | colsink, the comparator core and ls_down; out (0 to vddl) goes to the counter, az1 and az2 (0 to vdd) come from the shared ls_up drivers |
 | channel | `iref vrst ramp rst_l az1_l az2_l ramp_rst az1 az2 vbn vbnc vbt vb2 rcol1 .. rcol8 vdd vdd_rep vddl vss`, parameter nlive = 4 | bias, ramp, the three ls_up drivers and the 256 - nlive other columns as eight replica groups; rst_l, az1_l and az2_l are the sequencer's outputs at vddl levels, and ramp_rst, az1 and az2 go to every column at vdd levels. A deck adds its live columns and every pixel model |
 
-The junction areas of single-finger devices are W x 0.4 um drain and source
-stripes with a perimeter of 2(W + 0.4 um).
+Every MOS gives its junction areas and perimeters by the kit's own split of
+the source and drain strips between fingers (note "Junction areas of the MOS
+devices").
 
 ## Commands
 
