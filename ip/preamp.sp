@@ -22,9 +22,9 @@ XM4 out ob vss vss sg13_hv_nmos w=3.5u l=4u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7
 XM6 out out vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * A side: diode m3a and its 1:1 mirror m5, as m3. Each input drain sits on its
-* own NMOS diode, at one Vgs (0.75-0.96 V at tt) while A falls to 0.29 V, so
-* A's device stays saturated. Pole at da ~50 MHz, above the az1 loop's
-* crossover.
+* own NMOS diode, at one Vgs (0.82-0.97 V, cmp_delay at tt) while A falls to
+* 0.38 V, so A's device stays saturated. Pole at da ~50 MHz, above the az1
+* loop's crossover.
 XM3A da da vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM5 pm da vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * PMOS 1:1 mirror of A's current into out: W/L = 0.25 at 3 uA, strong

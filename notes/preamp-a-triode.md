@@ -13,8 +13,9 @@ its auto-zero level: it sat in triode and its gate took the whole W L Cox.
 
 Fix: no cascodes (XMCA, XMCB removed). Each input drain sits on its own NMOS
 diode (XM3 on B as before, new XM3A on A), so A's drain stays at one NMOS Vgs
-(0.77-0.96 V over the run) while A goes down to 0.30 V: saturated. A's current
-reaches out through two 1:1 mirrors (XM5 into a PMOS diode XM8, XM7 into out),
+(0.77-0.96 V in the scratch run above, with the first fix's 8u/1u pair)
+while A goes down to 0.30 V: saturated. A's current reaches out through two
+1:1 mirrors (XM5 into a PMOS diode XM8, XM7 into out),
 B's through the 7/8 mirror XM4 as before, so a up -> out down is kept, the
 auto-zero ties (A to out, B to ob), stage2, ls_down and the benches' loop
 probes are unchanged. The clamp XMCL has its gate on vc2 (the B-side cascode
@@ -86,3 +87,9 @@ Worse than before: spread_ns at ff_hot 0.67 (was at most 0.28), recovery_ns
 up to 59.2 (was at most 50), offset_mv at ss_hot -4.65 (was at least -4.2),
 pm about 10 deg lower, flicker share at ff_hot 0.42, and the preamp draws
 6 uA more (the two mirror branches). Not run: channel_m2, channel_full.
+
+On the present circuit A's drain (da) was read at tt in a copy of the
+cmp_delay deck with da and A probed, its core extracted as in the bench:
+0.82-0.97 V while A is at or below its trip, A going down to 0.38 V at the
+1.0 V step. da falls to 0.72 V only with A far above its trip, where XMA is
+off. The preamp's netlist comment gives this range.
