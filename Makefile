@@ -52,7 +52,7 @@ REPLICA_SRC := ip/column.sp ip/colsink.sp $(BUILD)/extracted/comparator.spice ip
 ROW_N := 4
 
 .PHONY: all setup rows replica cosim layout unit selfcheck selfcheck_verilator flow_tests counter_flow reset logic_demo measure_tests compare_tests synth signoff crossings pending demo test clean logic_bench
-.PHONY: tolerance-check rows-back-to-back model m16-ff-hot
+.PHONY: tolerance-check rows-back-to-back model m16-ff-hot model-plots
 all: cosim replica layout model unit
 
 setup:
@@ -207,6 +207,17 @@ tolerance-check: cosim replica
 m16-ff-hot: cosim replica model
 	$(SIGNOFF) sim benches/recorded.toml channel_m16 --corner ff_hot --out $(BUILD)/m16/run
 	$(SIGNOFF) sim benches/recorded.toml channel_m16_model --corner ff_hot --out $(BUILD)/m16/model
+
+# The datasheet's model plots: the model bench at tt, then the model's read noise
+# at every M on its parameters (24 seeded rows each, about 4 minutes), then
+# doc/plots/model_linearity.png and model_noise.png.
+MODEL_TT := $(BUILD)/plots/model/spec/model/tt
+model-plots: model
+	$(SIGNOFF) sim signoff/pier_slope.toml model --corner tt --out $(BUILD)/plots/model
+	$(BUILD)/model/tb_model +params=$(MODEL_TT)/params.txt +mode=noise +every_m +rows=24 +seed=1 \
+	  > $(MODEL_TT)/noise_every_m.log
+	python3 scripts/plot_model.py $(MODEL_TT)/sweep.log $(MODEL_TT)/noise_every_m.log \
+	  $$(awk '$$1 == "ramp.slope_v_per_ms" { printf "%.9g", $$2 / 120e3 }' $(MODEL_TT)/params.txt)
 
 rows-back-to-back: cosim replica
 	$(SIGNOFF) sim benches/recorded.toml channel_rows --corner tt --out $(BUILD)/rows_back_to_back
