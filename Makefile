@@ -52,7 +52,7 @@ REPLICA_SRC := ip/column.sp ip/colsink.sp $(BUILD)/extracted/comparator.spice ip
 ROW_N := 4
 
 .PHONY: all setup rows replica cosim layout unit selfcheck selfcheck_verilator flow_tests counter_flow reset logic_demo measure_tests compare_tests synth signoff crossings pending demo test clean logic_bench
-.PHONY: tolerance-check rows-back-to-back model m16-ff-hot model-plots
+.PHONY: tolerance-check rows-back-to-back model m16-ff-hot model-plots plots
 all: cosim replica layout model unit
 
 setup:
@@ -218,6 +218,22 @@ model-plots: model
 	  > $(MODEL_TT)/noise_every_m.log
 	python3 scripts/plot_model.py $(MODEL_TT)/sweep.log $(MODEL_TT)/noise_every_m.log \
 	  $$(awk '$$1 == "ramp.slope_v_per_ms" { printf "%.9g", $$2 / 120e3 }' $(MODEL_TT)/params.txt)
+
+# The datasheets' other plots, from the run folders of a whole `signoff run`
+# (SPEC): the ramp's and the comparator's benches at four corners, and the drawn core.
+SPEC ?= $(BUILD)/signoff/pier_slope/spec
+plots: layout
+	@mkdir -p $(BUILD)/ramp_waves $(BUILD)/cmp_waves
+	@for c in tt ss_cold ss_hot ff_hot; do \
+	  cp $(SPEC)/ramp/$$c/ramp_wave.txt $(BUILD)/ramp_waves/$$c.txt && \
+	  cp $(SPEC)/cmp_delay/$$c/cmp_wave.txt $(BUILD)/cmp_waves/cmp_wave_$$c.txt && \
+	  cp $(SPEC)/cmp_delay/$$c/run.log $(BUILD)/cmp_waves/cmp_delay_run_$$c.log && \
+	  cp $(SPEC)/az_loops/$$c/loop_preamp.txt $(BUILD)/cmp_waves/loop_preamp_$$c.txt && \
+	  cp $(SPEC)/az_loops/$$c/loop_stage2.txt $(BUILD)/cmp_waves/loop_stage2_$$c.txt || exit 1; \
+	done
+	python3 scripts/plot_ramp.py
+	python3 scripts/plot_comparator.py
+	$(PYTHON_EXE) scripts/plot_layout.py
 
 rows-back-to-back: cosim replica
 	$(SIGNOFF) sim benches/recorded.toml channel_rows --corner tt --out $(BUILD)/rows_back_to_back

@@ -1,15 +1,4 @@
 #!/usr/bin/env python3
-"""Datasheet plots of the comparator core from its benches' runs.
-
-Reads build/cmp_waves/ (the Makefile puts them there):
-  cmp_wave_CORNER.txt      cmp_delay's wrdata: time, v(ramp), then time, v(out_k)
-                           for the six column levels k1..k6
-  cmp_delay_run_CORNER.log cmp_delay's log (the delay_kN_ns figures)
-  loop_preamp_CORNER.txt, loop_stage2_CORNER.txt  az_loops' wrdata: frequency,
-                           loop gain in dB, frequency, phase in degrees
-and writes doc/plots/cmp_sequence.png, cmp_delay.png and cmp_loops.png.
-The bench timing (clocks of 1/120 MHz) is the cmp_delay deck's.
-"""
 import re
 import sys
 from pathlib import Path
@@ -26,6 +15,8 @@ STEPS = [7.8125e-3, -0.2, -0.4, -0.6, -0.8, -1.0]
 T2 = (120 + 40 + 32 + 64 + 32 + 240) * T
 T2E = T2 + 1344 * T
 T3 = T2E + 32 * T
+# cmp_delay's and az_loops' wrdata and cmp_delay's log at each corner (make plots
+# copies them here)
 WAVES = Path("build/cmp_waves")
 OUT = Path("doc/plots")
 
@@ -41,9 +32,9 @@ def delays(corner):
     text = (WAVES / f"cmp_delay_run_{corner}.log").read_text()
     out = []
     for k in range(1, 7):
-        m = re.search(rf"^delay_k{k}_ns = (\S+)", text, re.M)
+        m = re.search(rf"^delay_ns_k{k} = (\S+)", text, re.M)
         if not m:
-            raise SystemExit(f"{corner}: no delay_k{k}_ns in the log")
+            raise SystemExit(f"{corner}: no delay_ns_k{k} in the log")
         out.append(float(m.group(1)))
     m = re.search(r"^off_mv = (\S+)", text, re.M)
     if not m:

@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Datasheet plots of the ramp generator from the ramp bench's runs.
-
-Reads build/ramp_waves/CORNER.txt, the ramp bench's ramp_wave.txt (time,
-v(ramp), time, v(vrst_ext), as ngspice's wrdata writes them) for each corner (the
-Makefile keeps them there) and writes doc/plots/ramp_inl.png, ramp_reset.png and ramp_sequence.png. The timing
-below is the bench's (clocks of 1/120 MHz).
-"""
 import sys
 from pathlib import Path
 
@@ -16,9 +9,10 @@ import numpy as np
 
 T = 1 / 120e6
 LSB = 1 / 1024
-REL = [96, 192, 1568, 2944, 3040]   # releases (ramp_rst falls), clocks
-RISE3 = 2912                         # ramp_rst rises after the second full ramp
+REL = [168, 505, 1881, 3257, 3353]   # releases (ramp_rst falls) after the pre-ramp, clocks
+RISE3 = 3225                         # ramp_rst rises after the second full ramp
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+# the ramp bench's wrdata at each corner (make plots copies them here)
 RUNS = Path("build/ramp_waves")
 OUT = Path("doc/plots")
 
@@ -84,7 +78,7 @@ def main():
     a1.plot(1e6 * t, v, lw=0.8)
     a1.set_xlabel("time (us)")
     a1.set_ylabel("ramp (V)")
-    a1.set_title("Ramp sequence, tt: 64, 1344, 1344, 64, 32 counts")
+    a1.set_title("Ramp sequence, tt: pre-ramp, then 64, 1344, 1344 and 64 counts")
     a1.grid(True, alpha=0.3)
     for i, c in enumerate(CORNERS):
         tc, vc, _ = waves[c]
