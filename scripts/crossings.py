@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Writes doc/crossings.md from signoff's spec/values.csv and spec/table.md
-in each crossing's run folder (build/crossings/CROSSING)."""
 import csv
 import re
 import sys

@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Writes tests/cases/az_loops_measure_*.sp, colsink_measure_*.sp,
-cmp_kick_measure_*.sp and level_shift_measure_*.sp, known-answer cases of the
-block benches' measurements (benches/lib/<bench>_measure.sp). Each case is a
-deck of ideal sources and controlled sources only, with answers worked out
-here; it includes the measurement and prints `case_result = pass` or `fail`.
-Run from the project root with `make measure_tests` (GENERATED files: edit this
-script, then run it).
-"""
 import cmath
 import math
 from pathlib import Path

@@ -1,15 +1,4 @@
 #!/usr/bin/env python3
-"""Writes tests/cases/cmp_load_measure_*.sp, known-answer cases of the cmp_load
-bench's measurement (benches/lib/cmp_load_measure.sp, then
-benches/lib/cmp_load_shift_measure.sp after each line-step run). Each case is a
-deck of bench sources only on the bench's row: the bench's ramp drives a load of
-known charge per volt (a behavioural current C(t) dv/dt) with charge pulses at
-the az1 release and at the trip, the bias-line ammeters and supply meters carry
-current pulses and steps of known charge and level, and out rises at a trip time
-that the line steps move by known counts. The deck prints `case_result = pass`
-or `fail`. Run from the project root with `make measure_tests` (GENERATED files:
-edit this script, then run it).
-"""
 from pathlib import Path
 
 from gen_row_measure_cases import check_lines

@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Writes tests/cases/delay_measure_*.sp and offset_measure_*.sp, known-answer
-cases of the comparator benches' measurements (benches/lib/delay_measure.sp and
-benches/lib/offset_measure.sp). Each case is a deck of bench sources only that
-draws the waveforms with answers worked out here, includes the measurement and
-prints `case_result = pass` or `fail`. Run from the project root with
-`make measure_tests` (GENERATED files: edit this script, then run it).
-"""
 from pathlib import Path
 
 from gen_row_measure_cases import check_lines

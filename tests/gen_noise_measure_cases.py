@@ -1,15 +1,4 @@
 #!/usr/bin/env python3
-"""Writes tests/cases/noise_measure_*.sp, known-answer cases of the noise bench's
-column estimate (benches/lib/noise_gain_measure.sp after the ac run and
-benches/lib/noise_column_measure.sp after the noise run). Each case is a deck of
-ideal sources, resistors and one capacitor: node A is alpha times the column
-line, stage2's input pout is a gain G times it, and out is pout through R onto C,
-so the output noise is R's 4kTR (and any current put into out, times R) through
-one pole. The answers are worked out here, the integrals on a grid far finer
-than the bench's, and the deck prints `case_result = pass` or `fail`. Run from
-the project root with `make measure_tests` (GENERATED files: edit this script,
-then run it).
-"""
 import math
 from pathlib import Path
 

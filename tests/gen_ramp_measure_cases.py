@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Writes tests/cases/ramp_measure_*.sp, known-answer cases of the ramp bench's
-measurement (benches/lib/ramp_measure.sp). Each case is a deck of bench sources
-only, on the ramp bench's row timing: the ramp as a behavioural source (linear
-short ramps, parabolic full ramps, exponential resets), the pad, the returned
-current, the cascode node, the live comparator's and the replicas' outputs. The
-answers are worked out here from the same closed forms, and the deck prints
-`case_result = pass` or `fail`. Run from the project root with
-`make measure_tests` (GENERATED files: edit this script, then run it).
-"""
 import math
 from pathlib import Path
 

@@ -1,15 +1,4 @@
 #!/usr/bin/env python3
-"""Writes tests/cases/row_measure_*.sp, known-answer cases of the row measurement.
-
-Each case is a plain ngspice deck of bench sources only (no kit device): the
-logic's window line, four column lines, four comparator outputs, the ramp and
-the result bits, shaped as a row at M = 2 would leave them. It includes the row
-shell's read fragment (benches/lib/row4_read.sp) and the measurement
-(benches/lib/row_measure.sp), then compares what they print with the answer
-worked out here and prints `case_result = pass` or `case_result = fail`.
-Run from the project root: `make measure_tests` (GENERATED files: edit this
-script, then `python3 tests/gen_row_measure_cases.py`).
-"""
 from pathlib import Path
 
 T = 1 / 120e6

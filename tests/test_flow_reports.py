@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Known answers of flow/read_reports.py (tests/cases/flow_*)."""
 import os
 import sys
 

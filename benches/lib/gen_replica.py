@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the replica column: every subcircuit of the given netlists again as NAME_rep
-with a parameter mult that multiplies each kit device's m and each plain
-capacitor's value, so a replica group is mult columns sharing one mismatch draw.
-
-ngspice's m= on a subcircuit instance does not reach kit devices two levels down,
-so a group of columns cannot be one `column` instance with m=.
-
-Usage: python3 benches/lib/gen_replica.py OUT.sp NETLIST.sp ... (`make replica`)
-"""
 import re
 import sys
 

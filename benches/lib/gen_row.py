@@ -1,19 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the channel decks' row shell (stdout) and its read fragment (READ_FILE).
-
-The shell holds what repeats per live column or per bit: the live columns with
-their pixels and cell inputs, the replica groups' pixels, and the logic (d_cosim)
-with its bridges. The read fragment sets res, each live column's signed result.
-The including deck sets .param m_log2, n_sig, fdrst, st1 .. stN (the live pixels'
-FD steps) and rs1 .. rs8 (the replica groups').
-
-With ROWS = 2 two rows run back to back. The deck then also sets st1_next ..
-rs8_next and t_next, the time inside the second row's pixel reset at which the
-levels move to them, and the fragment sets res_next from the second row.
-
-Usage: python3 benches/lib/gen_row.py N READ_FILE [ROWS] > ROW_FILE
-(N live columns, 1..8; `make rows` writes the committed ones.)
-"""
 import sys
 
 if (len(sys.argv) not in (3, 4) or not sys.argv[1].isdigit() or not 1 <= int(sys.argv[1]) <= 8
