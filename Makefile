@@ -300,7 +300,7 @@ crossings: replica
 	  grep -E "^row .*(missed|failed)|Error" $(BUILD)/crossings/$$c.log; \
 	done; \
 	minutes=$$(( ($$(date +%s) - start + 30) / 60 )); \
-	python3 scripts/crossings.py $(BUILD)/crossings $$minutes > doc/crossings.md.tmp \
+	python3 scripts/crossings.py $(BUILD)/crossings $$minutes $$(git rev-parse --short HEAD) > doc/crossings.md.tmp \
 	  && mv doc/crossings.md.tmp doc/crossings.md \
 	  || { mv doc/crossings.md.tmp doc/crossings.md; exit 1; }
 	@echo "doc/crossings.md written"

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit existed (R1-R11), again after the first
 channel ran (R12, R13), and the first landing was reviewed with its netlists,
 benches and waveforms (L1-L9). D1-D4 were found on the drawn comparator core, and
-C2-C11 at the review of the drawn core, for the tolerances, the counter, the model
-and its agreement; C3b was found while building the agreement. Each finding is listed with its severity, the fix
+C1-C11 at the review of the drawn core, for the tolerances, the counter, the model
+and its agreement; C3b was found while building the agreement. E1-E4 were found
+while writing the known-answer tests of the benches' measurements and in a text
+pass of ip/. Each finding is listed with its severity, the fix
 or the reason for none, and the run or test that covers it. Figures come from the
 transistor schematics of ip/ through ``signoff sim signoff/pier_slope.toml BENCH
 --corner C`` unless a row names the extracted layout. The four corners are given
@@ -49,7 +51,7 @@ in the order tt / ss_cold / ss_hot / ff_hot.
      - Longest hold (M = 16) unmeasured
      - medium
      - A-B droop budget 0.25 LSB over 93 us
-     - offset bench droop_lsb_93us 0.015 / 0.016 / 0.013 / 0.023 at tt / ss_cold / ss_hot / ff_hot (row droop); the M = 16 ff_hot record on transistors: pending
+     - offset bench droop_lsb_93us -0.0031 / -0.0061 / 0.0020 / 0.0010 LSB (row droop, CI run at ab68104); the M = 16 ff_hot record on transistors, make m16-ff-hot: not recorded yet
    * - R7
      - m_log2 5-7 overflows res
      - medium
@@ -150,6 +152,11 @@ in the order tt / ss_cold / ss_hot / ff_hot.
      - high
      - az1 and az2 released two clocks earlier (22 and 27 clocks into the pre-ramp, pre-ramp still 40), and the preamp clamp XMCL at W=2u L=0.5u (same W/L, a quarter of the junction on the preamp output).
      - channel_m2 d_lsb and cmp_delay recovery_ns at the four corners (README results table); note "Trip reference d above its window", note "Recovery: the trip level and the preamp's clamp"
+   * - C1
+     - The comparator's own timing rows have almost no margin at ss_hot (decision_delay 58.8 ns against 60, recovery 98.9 ns against 100), while the constraints behind them are far looser.
+     - low
+     - No redesign. The channel's datasheet states each of the two rows beside the constraint behind it: the worst reset crossing against the 64-count window, and the worst recovery against the 32-clock ramp reset. A later change that moves a row past its limit is mended in the comparator, never in the row.
+     - doc/datasheet.md, section Timing behind the comparator's budgets: reset crossing 38.2 counts (ff_hot: d 34.84, offset 2.61 mV as 2.4 counts, 1 clock) of 64, recovery 98.9 ns (ss_hot) against 266.7 ns (CI run at ab68104)
    * - C2
      - L6 stayed open once the channel decks ran at the sign-off's reltol 1e-4: 1e-3 against 1e-4 had moved every code by 1.5 LSB, and no tighter run had been made, so whether 1e-4 has converged was not known.
      - medium
@@ -169,12 +176,12 @@ in the order tt / ss_cold / ss_hot / ff_hot.
      - The ramp generator's row noise (24 uV at dark, 286 at mid-scale, 531 at full scale at tt, from .noise) stood in no document and outside the model.
      - medium
      - The model carries it: a slope error common to every sample and column of a row (the part below 1 kHz), and a slope and start error per ramp shared by the columns, sized from the noise bench's figures at the corner. Cutting it is work beyond the specification.
-     - model bench (noise_ratio_m4 and dr_m4_db include it); doc/model.md section Noise
+     - model bench (noise_ratio_m4 and dr_m4_db include it); doc/model.md section Noise; doc/datasheet.md section Noise gives it at dark, mid-scale and full scale at every corner beside the noise row
    * - C5
      - The codes of a pixel beyond full scale, of a column above its reset level by more than the trip reference and of a comparator that never trips were stated nowhere.
      - medium
      - logic_bench converts each of them in every mode: each signal sample counts its whole window. The model itself first counted 1 for the column above its reset level (its comparator rose only inside a window), note "Channel model: a column above its reset level, and noise past a window".
-     - logic_bench: failures 0, modes_checked 5 (320 checks)
+     - logic_bench: failures 0, modes_checked 5 (320 checks); doc/datasheet.md sections Inputs out of range (the codes), Operation (the read window of res) and Transfer (the least n_sig at each corner)
    * - C6
      - An agreement run at M = 2 with 128-count windows cannot fail for most model errors: a common timing error moves a CDS code by at most one count, and only a slope or shape error above about 4% exceeds it.
      - medium
@@ -205,3 +212,23 @@ in the order tt / ss_cold / ss_hot / ff_hot.
      - high
      - A Gray pair on the clock for the two low bits; the upper fourteen bits on the pair's wrap through a cascade of clock gates, counting down as their complement after clr so that inversion toggles none of them; one synchroniser flop instead of the plan's two (a metastable output has about 6 ns to resolve); flags clocked only when they change; one clock buffer and no tree; flip-flops on sg13g2_sdfrbpq_1. The ripple chain of the plan was not built.
      - counter_flow power_uw 43.45 uW (aim 45); tb_logic 129 passed in Icarus, in Verilator and on the routed netlist; logic_demo and the channel benches through d_cosim; note "Counter power counting every clock" has each step with its figure
+   * - E1
+     - The noise bench's column estimate read 8.5% low on a known answer (10 kOhm through a 2 MHz pole): the reset-minus-signal weight 4 sin^2(pi f dt) repeats every 141 kHz, and .noise's grid of 20 points a decade samples it at nearly random phases above a few hundred kHz.
+     - medium
+     - The estimate takes the weight's mean, 2, above 100 kHz and the exact weight below. The noise row rose at every corner and is still met.
+     - make measure_tests (noise_measure cases); noise input_uv 330.8 / 299.2 / 362.1 / 373.6 uV (CI run at ab68104), 303.7 uV at tt before; note "Noise estimate: the reset-minus-signal weight on a coarse grid"
+   * - E2
+     - The column sink's current change left out the swing's two ends: ngspice's max and min over a from-to range skip a sweep point that rounding puts just outside it.
+     - low
+     - The measurement also reads the currents at 0.6 V and 1.8 V by interpolation.
+     - make measure_tests (colsink_measure cases); colsink current_change_pct 0.1661 to 0.1672 % at tt; note "Colsink bench: the current change left out the ends of the swing"
+   * - E3
+     - cmp_load read the ramp load in auto-zero over a level range that spans the az1 and az2 releases, 139.6 fF at tt instead of 103.5 fF.
+     - low
+     - The levels were narrowed to 1.205-1.22 V and are checked against the release time.
+     - make measure_tests (cmp_load_measure cases); note "cmp_load: the auto-zero ramp load read across the switch releases"
+   * - E4
+     - The junction areas of the hand-written netlists followed no one rule: multi-finger devices carried single-finger or halved figures, and single-finger devices W x 0.4 um where the kit draws 0.34 um.
+     - low
+     - Every MOS in ip/ now follows the kit's own finger split (outer strips 0.34 um, shared strips 0.38 um, given areas cover every finger). Block figures at tt moved by less than 1% of their values. The planted circuit fault's patch was regenerated on the relabelled ip/colsink.sp.
+     - note "Junction areas of the MOS devices" (before and after at tt for colsink, level_shift, ramp, cmp_delay, offset, noise, az_loops, cmp_load and cmp_kick); fault_circuit caught by colsink_current

@@ -79,9 +79,9 @@ def number(text):
 
 
 def main():
-    if len(sys.argv) < 3:
-        raise SystemExit("usage: crossings.py BUILD_FOLDER MINUTES")
-    build, minutes = Path(sys.argv[1]), sys.argv[2]
+    if len(sys.argv) < 4:
+        raise SystemExit("usage: crossings.py BUILD_FOLDER MINUTES COMMIT")
+    build, minutes, commit = Path(sys.argv[1]), sys.argv[2], sys.argv[3]
     corners = tomllib.loads(CONFIG.read_text())["corner"]
     names = [corner["name"] for corner in corners]
     rows = spec_rows()
@@ -114,7 +114,8 @@ def main():
         "The offset bench runs with nominal devices (`--samples 0`). "
         f"Netlists as signoff labels its figures: {', '.join(sorted(netlists)) or 'none read'}; "
         f"extracted cells in the {decks} run folders' netlists: {', '.join(sorted(drawn)) or 'none'}. "
-        f"The last `make crossings` took {minutes} minutes of wall time, with at most two simulations at once.",
+        f"The last `make crossings`, at {commit}, took {minutes} minutes of wall time, with at most "
+        "two simulations at once.",
         "",
         "## Crossings",
         "",

@@ -18,8 +18,8 @@ OpenROAD flow (flow/counter_flow.sh) and draws 43.5 uW counting every clock at
 120 MHz, so the column stays inside 130 uW. A real-number SystemVerilog model of
 the channel (doc/model.md) takes its parameters from the block benches at each
 corner, drives the same sequencer and counters, and is compared with the
-transistors over the whole swing. The channel's datasheet is not written yet
-(signoff/pending lists what is open).
+transistors over the whole swing. The channel's datasheet is
+doc/datasheet.md.
 
 ## Block diagram
 
@@ -39,109 +39,100 @@ transistors over the whole swing. The channel's datasheet is not written yet
 
 ## Results
 
-Each figure is from `signoff run signoff/pier_slope.toml` in a clean clone's
-.ci/run at dbf448f, whose design files are those of this revision (every corner the row names). The comparator benches
-simulate the drawn core's extracted netlist (capacitance only), in the live columns
-and in the replica columns, and every other block is the transistor schematic of
-ip/ (sg13_hv devices, cap_cmim, junction areas, estimated wire loads). The model
-rows come from the real-number model (doc/model.md) with its parameters from those
-block benches at the same corner in the same run; the agreement rows set the model
-against the channel on transistors. The counter rows are the routed netlist's
-(stock OpenROAD flow, OpenSTA on its extracted parasitics). Rows marked "locked" are the specification's,
-the others the project's own budgets. The crossings of every block are in
-doc/crossings.md (make crossings, outside CI, on the extracted core): every
-row holds at every crossing; the closest are stage2_tau at ff_cold_slow_passives
-(25.96 ns, min 25) and recovery at ss_hot_narrow_gap (98.87 ns, max 100).
+The channel's datasheet, doc/datasheet.md, states every figure with its limit, its
+margin at the worst corner, its run and its source. The tables below follow it.
+Each figure is from `signoff run signoff/pier_slope.toml` in the clean-clone CI run
+at ab68104. The comparator benches simulate the drawn core's extracted netlist
+(capacitance only), in the live columns and in the replica columns, and every
+other analog block is the transistor schematic of ip/ (sg13_hv devices, cap_cmim,
+the kit's junction areas, estimated wire loads). The model rows come from the
+real-number model (doc/model.md) with its parameters from those block benches at
+the same corner in the same run. The counter rows are the routed netlist's (stock
+OpenROAD flow, OpenSTA on its extracted parasitics). The crossings of every block
+are in doc/crossings.md (make crossings, outside CI, an earlier run on the
+extracted core).
 
-| row | figure | value | limit | run |
+| row | figure, tt / ss_cold / ss_hot / ff_hot | limit | margin at the worst corner | bench | source |
+|---|---|---|---|---|---|
+| ramp_inl | 0.095 / 0.098 / 0.087 / 0.090 mV | <= 0.5 mV | 0.402 mV | ramp | schematic |
+| ramp_current | 0.089 / 0.086 / 0.089 / 0.092 % | <= 0.4 % | 0.308 % | ramp | schematic |
+| ramp_span_top | 2.238 / 2.234 / 2.236 / 2.245 V | <= 2.3 V | 0.055 V | ramp | schematic |
+| delay_spread | 0.04 / 0.04 / 0.04 / 0.61 ns | <= 1.5 ns | 0.89 ns | cmp_delay | extracted layout |
+| offset (\|mean\| + 3 sigma, 30 fixed seeds) | mean +- 3 sigma -1.15 to 0.04 mV at tt, -2.43 to -1.61 mV at ss_cold, 1.03 to 2.61 mV at ff_hot | <= 8 mV | 5.39 mV | offset | extracted layout |
+| noise (estimate from .noise, column and comparator, M = 1) | 330.8 / 299.2 / 362.1 / 373.6 uV | <= 400 uV | 26.4 uV | noise | extracted layout and schematic |
+| pm_preamp | 89.2 / 91.2 / 91.5 / 87.1 deg | >= 60 deg | 27.1 deg | az_loops | extracted layout |
+| pm_stage2 | 96.9 / 96.7 / 99.7 / 96.7 deg | >= 60 deg | 36.7 deg | az_loops | extracted layout |
+| codes_m2 (M = 2, 64- and 128-count windows) | 0.34 / 0.88 / 0.57 / 0.52 LSB | <= 2 LSB | 1.12 LSB | channel_m2 | extracted layout and schematic, logic live |
+| codes_full (M = 1, full swing) | 0.66 LSB at tt | <= 2 LSB | 1.34 LSB | channel_full | extracted layout and schematic, logic live |
+| model_dnl | 0.0618 / 0.0617 / 0.0618 / 0.0620 LSB | <= 0.5 LSB | 0.438 LSB | model | model |
+| model_inl | 0.271 / 0.292 / 0.262 / 0.201 LSB | <= 1 LSB | 0.708 LSB | model | model |
+| model_noise_ratio (M = 4 against M = 1) | 0.526 / 0.518 / 0.529 / 0.526 | <= 0.6 | 0.071 | model | model |
+| model_dr (stretch, M = 4) | 71.47 / 72.51 / 71.63 / 70.48 dB | >= 72 dB | -1.52 dB | model | model |
+| agreement (codes, model against transistors) | 1 / 1 / 0 / 1 LSB | <= 1 LSB | 0 LSB | agreement | model, extracted layout and schematic |
+| power_analog | 75.9 uW at tt | <= 130 uW with the counter | | channel_full | extracted layout and schematic |
+| power_counter | 43.45 uW | <= 130 uW with the analog | | counter_flow | routed netlist, typical Liberty |
+| column power (goal) | 119.4 uW | <= 130 uW | 10.6 uW | channel_full, counter_flow | as above |
+| route_violations | 0 | 0 | | counter_flow | routed netlist |
+| setup slack, slow / fast Liberty | 4.22 / 4.82 ns | >= 0 (5 % derate) | 4.22 ns | counter_flow | routed netlist |
+| hold slack, slow / fast Liberty | 0.14 / 0.08 ns | >= 0 (5 % derate) | 0.08 ns | counter_flow | routed netlist |
+| logic_failures, logic_modes | 0 failures, 5 modes | 0, >= 5 | | logic_bench | RTL on the model's edges |
+| reset_unknown | 0 | 0 | | logic_reset | RTL |
+
+The project's own rows, the budgets of the plan and the cases of its reviews:
+
+| row | figure, tt / ss_cold / ss_hot / ff_hot | limit | bench | source |
 |---|---|---|---|---|
-| codes_m2 (locked) | channel_m2.code_error_lsb | 0.34-1.05 LSB, worst at ss_cold | <= 2 | channel_m2, four corners, extracted core, replicas too, logic live |
-| trip_reference | channel_m2.d_lsb | 32.71 / 30.98 / 32.61 / 34.86 LSB at tt / ss_cold / ss_hot / ff_hot | 28-36 | channel_m2, four corners, extracted core, replicas too |
-| codes_full (locked) | channel_full.code_error_lsb | 0.64 LSB at tt | <= 2 | channel_full, tt, extracted core, replicas too |
-| power_analog (locked) | channel_full.analog_power_uw | 75.9 uW at tt | <= 130 (with the counter) | channel_full, tt |
-| ramp_inl (locked) | ramp.inl_mv | 0.087-0.098 mV | <= 0.5 | ramp, four corners, replicas extracted |
-| ramp_current (locked) | ramp.current_change_pct | 0.085-0.091 % | <= 0.4 | ramp, four corners |
-| ramp_span_top (locked) | ramp.span_top_v | 2.234-2.245 V, measured at a live comparator's trip | <= 2.3 | ramp, four corners |
-| ramp_restart | ramp.reset_residue_lsb | 0.002-0.010 LSB | <= 0.1 | ramp, four corners |
-| ramp_disturbance | ramp.trip_disturbance_lsb | 0.26-0.39 LSB, worst at tt | <= 0.5 | ramp, four corners, replicas extracted |
-| delay_spread (locked) | cmp_delay.spread_ns | 0.04-0.61 ns, worst at ff_hot | <= 1.5 | cmp_delay, four corners, extracted core |
-| decision_delay | cmp_delay.delay_ns | 48.2-58.8 ns, worst at ss_hot | <= 60 | cmp_delay, extracted core, at the ls_down output |
-| recovery | cmp_delay.recovery_ns | 73.0-98.9 ns, worst at ss_hot | <= 100 | cmp_delay, extracted core |
-| stage2_tau | cmp_delay.tau_ns | 30.7-39.7 ns (25.96 at the crossing ff_cold_slow_passives) | 25-45 | cmp_delay, extracted core, column load |
-| alpha | cmp_delay.alpha_ramp | 0.431-0.442, lowest at ff_hot | >= 0.4 | cmp_delay, extracted core |
-| pm_preamp (locked) | az_loops.pm_preamp_deg | 87.1-91.5 deg | >= 60 | az_loops, four corners, extracted core |
-| pm_stage2 (locked) | az_loops.pm_stage2_deg | 96.7-99.7 deg | >= 60 | az_loops, four corners, extracted core |
-| offset (locked) | offset.offset_mv | mean +- 3 sigma of 30 fixed-seed samples within -1.15..0.04 mV at tt | \|mean\| + 3 sigma <= 8 | offset, tt, extracted core |
-| offset_ss_cold, offset_ff_hot | offset.offset_mv | -2.43..-1.61 mV at ss_cold, 1.03..2.60 mV at ff_hot (30 samples each) | \|mean\| + 3 sigma <= 8 | offset, extracted core |
-| droop | offset.droop_lsb_93us | -0.011 to 0.002 LSB (signed) | <= 0.25 | offset, four corners, extracted core |
-| noise (locked) | noise.input_uv | 275-342 uV, worst at ff_hot (an estimate from .noise); the ramp generator adds 24 uV at dark, 286 at mid-scale and 531 at full scale at tt (estimates, from 10 Hz, an earlier run) | <= 400 | noise, four corners, extracted core |
-| kick_shift | cmp_kick.kick_shift_lsb | 0.094-0.149 LSB, worst at ff_hot | <= 0.2 | cmp_kick, four corners, extracted core, replicas too |
-| colsink_margin | colsink.margin_v | 0.31-0.37 V | >= 0.15 | colsink, four corners, schematic |
-| colsink_current | colsink.current_change_pct | 0.06-0.53 % | <= 1 | colsink, four corners, schematic |
-| ls_down_edge | level_shift.down_edge_ns | 0.12-0.26 ns | <= 1 | level_shift, four corners, schematic |
-| route_violations (locked) | counter_flow.route_violations | 0 | 0 | counter_flow, stock flow, ihp-sg13g2 |
-| setup_slow, setup_fast (locked) | counter_flow.setup_slack_slow_ns, _fast_ns | 4.22, 4.82 ns | >= 0 | counter_flow, routed netlist and its parasitics, slow and fast Liberty, 5% derate |
-| hold_slow, hold_fast (locked) | counter_flow.hold_slack_slow_ns, _fast_ns | 0.14, 0.08 ns | >= 0 | counter_flow, as above |
-| power_counter (locked) | counter_flow.power_uw | 43.45 uW counting every clock (37.68 and 42.06 uW averaged over M = 1 and M = 16 rows with full windows) | <= 130 | counter_flow, typical Liberty, activity of the routed netlist (453 of 453 pins) |
-| column_power_uw (locked goal) | power_analog + power_counter | 119.4 uW | <= 130 | channel_full and counter_flow, tt |
-| routed_logic | counter_flow.routed_logic_failures | 0 (129 checks) | 0 | counter_flow, the logic's self-check on the routed counter, Icarus |
-| model_dnl (locked) | model.dnl_lsb | 0.0617-0.0620 LSB | <= 0.5 | model, four corners: code density of 16 levels per LSB over the 1.0 V swing, M = 1, full windows, noise off (model) |
-| model_inl (locked) | model.inl_lsb | 0.27 / 0.29 / 0.26 / 0.20 LSB at tt / ss_cold / ss_hot / ff_hot, endpoint line | <= 1 | model, four corners, as above (model) |
-| model_noise_ratio (locked) | model.noise_ratio_m4 | 0.521-0.529 (each within 0.015, two standard errors), worst at tt; read noise 0.50-0.55 LSB at M = 1 and 0.26-0.29 LSB at M = 4, rms over 256 dark levels spread evenly across one count | <= 0.6 | model, four corners, 24 seeded rows at each M (model) |
-| model_dr (locked stretch) | model.dr_m4_db | 71.81 / 72.85 / 72.04 / 70.81 dB at tt / ss_cold / ss_hot / ff_hot: missed at tt and ff_hot, a stretch row that fails nothing | >= 72 | model, four corners (model) |
-| agreement (locked) | agreement.code_diff_lsb | 1 / 1 / 0 / 1 LSB at tt / ss_cold / ss_hot / ff_hot | <= 1 | agreement, four corners: channel_full's four live columns over the 1.0 V swing, M = 1, full windows (model and transistors, extracted core, logic live) |
-| agreement_fraction | agreement.fraction_diff_lsb | 0.082 / 0.160 / 0.120 / 0.091 LSB (signal less reset crossing, in counts); a tighter ngspice tolerance (reltol 1e-5, channel_m2 at tt, make tolerance-check) moved the transistors' signal crossings by up to 0.13 count | <= 0.5 | agreement, as above |
-| logic_failures (locked) | logic_bench.failures | 0 (320 checks) | 0 | logic_bench, the model's comparator edges with one stated parameter set, Icarus |
-| logic_modes (locked) | logic_bench.modes_checked | 5 (M = 1, 2, 4, 8, 16) | >= 5 | logic_bench, as above |
-| reset_unknown (locked) | logic_reset.unknown_bits | 0 | 0 | logic_reset, Icarus |
+| trip_reference (d) | 32.71 / 30.97 / 32.60 / 34.84 counts | 28-36 | channel_m2 | extracted layout and schematic |
+| decision_delay | 52.1 / 48.2 / 58.7 / 57.1 ns | <= 60 ns | cmp_delay | extracted layout |
+| recovery | 78.7 / 73.0 / 98.9 / 86.4 ns | <= 100 ns | cmp_delay | extracted layout |
+| stage2_tau | 32.1 / 30.7 / 39.7 / 33.0 ns | 25-45 ns | cmp_delay | extracted layout |
+| alpha | 0.437 / 0.442 / 0.442 / 0.431 | >= 0.4 | cmp_delay | extracted layout |
+| droop (A - B over 93 us, M = 16 hold) | -0.0031 / -0.0061 / 0.0020 / 0.0010 LSB | within 0.25 LSB | offset | extracted layout |
+| kick_shift | 0.119 / 0.094 / 0.100 / 0.149 LSB | <= 0.2 LSB | cmp_kick | extracted layout |
+| ramp_restart | 0.0056 / 0.0018 / 0.0030 / 0.0105 LSB | <= 0.1 LSB | ramp | schematic |
+| ramp_disturbance | 0.391 / 0.360 / 0.296 / 0.255 LSB | <= 0.5 LSB | ramp | schematic, extracted replicas |
+| colsink_margin | 0.36 / 0.37 / 0.31 / 0.35 V | >= 0.15 V | colsink | schematic |
+| colsink_current | 0.17 / 0.08 / 0.06 / 0.54 % | <= 1 % | colsink | schematic |
+| ls_down_edge | 0.15 / 0.26 / 0.23 / 0.12 ns | <= 1 ns | level_shift | schematic |
+| agreement_fraction (crossings, unquantized) | 0.080 / 0.152 / 0.120 / 0.093 LSB | <= 0.5 LSB | agreement | model, extracted layout and schematic |
+| routed_logic | 0 failures | 0 | counter_flow | routed netlist |
 
-The channel benches convert rows with four live columns and the other 252 as
-eight replica groups, the logic live through d_cosim. A live column's expected
-code is its column line's step (the mean over the first reset window less the
-mean over the first signal window) over the ramp's volts per count measured in
-the same run, and code_error_lsb is the largest difference of res / M from it.
-d_lsb is the mean over the live columns of the clocks from the first reset
-window's opening to the ls_down output edge. analog_power_uw is a live column's
-share of the analog supplies from start to done plus the shared blocks' (bias,
-ramp and ls_up drivers) over 256. A run in which the logic did not open 2M windows
-prints code_error_lsb as 9999.
-
-A clean clone's .ci/run at dbf448f (44 minutes on 8 cores, exit 0) ended with
-SIGNOFF PASS for the comparator (DRC, LVS, delay_spread on the extracted core at
-four corners, the planted layout fault caught) and SIGNOFF PASS for pier_slope (40
-of 40 spec items, the column power goal, and 3 of 3 planted faults caught:
-fault_circuit by colsink_current, fault_circuit_model by model_inl at 3.56-3.94 LSB,
-fault_logic by logic_failures at 16). The stretch row model_dr is printed as missed
-at tt and ff_hot and fails nothing. signoff/pending, printed at the end of the run,
-still lists the parts not built yet (the M=16 record, the channel's datasheet, the
-remaining known-answer tests and the review's finds); it holds no row that fails.
+A clean clone's .ci/run at ab68104 (53 minutes on 8 cores, exit 0, a long M = 16
+transistor run sharing the machine) ended with SIGNOFF PASS for the comparator (DRC,
+LVS, delay_spread on the extracted core at four corners, the planted layout fault
+caught) and SIGNOFF PASS for pier_slope (40 of 40 spec items, the column power
+goal, and 3 of 3 planted faults caught: fault_circuit by colsink_current at
+2.40-3.83 %, fault_circuit_model by model_inl at 3.56-3.94 LSB, fault_logic by
+logic_failures at 16). The stretch row model_dr is printed as missed at tt, ss_hot
+and ff_hot and fails nothing. The run before it, at ca19662 with the same design,
+gave the same figures and failed only on the ramp fault's patch (note "Planted
+fault: the ramp patch no longer applied").
 
 The benches' times in that run (wall time of each run folder, one ngspice thread a
-run, the runs sharing 8 cores; from the folders' file times, so a bench under 20 s
-is given as such):
+run, the runs sharing 8 cores; from the folders' file times):
 
 | bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| agreement | 1259 s | 1615 s | 1242 s | 1287 s |
-| channel_full | 1169 s | | | |
-| channel_m2 | 637 s | 906 s | 642 s | 730 s |
-| model | 191 s | 233 s | 189 s | 192 s |
-| cmp_delay | 89 s | 127 s | 94 s | 89 s |
-| cmp_kick | 83 s | 99 s | 75 s | 77 s |
-| ramp | 36 s | 36 s | 37 s | 35 s |
-| counter_flow | 81 s (no corner) | | | |
-| offset (30 samples each at tt, ss_cold, ff_hot) | 5-9 s a sample | | | |
-| level_shift, noise, az_loops, colsink, logic_bench, logic_reset | under 20 s | | | |
+| agreement | 1419 s | 1909 s | 1409 s | 1568 s |
+| channel_full | 1342 s | | | |
+| channel_m2 | 800 s | 1153 s | 765 s | 868 s |
+| model | 243 s | 285 s | 235 s | 224 s |
+| cmp_delay | 113 s | 151 s | 111 s | 117 s |
+| cmp_kick | 111 s | 142 s | 97 s | 105 s |
+| ramp | 43 s | 45 s | 42 s | 43 s |
+| counter_flow | 128 s (no corner) | | | |
+| level_shift | 16 s | 17 s | 13 s | 16 s |
+| offset (30 samples each at tt, ss_cold, ff_hot) | 5-8 s a sample | | | |
+| noise, az_loops, colsink, logic_bench, logic_reset | 5 s or less | | | |
 
-The faults' reruns took 422 s (fault_circuit_model: the model bench at four
-corners), 4 s (fault_logic) and 2 s (fault_circuit: the colsink bench at four corners);
-the spec check took 1999 s of the run and the comparator's sign-off 134 s.
+The faults' reruns took 468 s (fault_circuit_model: the model bench at four
+corners), 5 s (fault_logic) and 3 s (fault_circuit: the colsink bench at four
+corners); the spec check took 2424 s of the run and the comparator's sign-off
+about 2 minutes.
 
-The drawn core is judged alone by `signoff run signoff/comparator.toml`: DRC clean,
-LVS match (28 devices, 9 ports) and delay_spread at the four corners on its
-extracted netlist.
 
-Datasheets: doc/comparator.md, doc/ramp.md, doc/logic.md, and the model's reference doc/model.md; the review table:
+Datasheets: doc/datasheet.md (the channel), doc/comparator.md, doc/ramp.md,
+doc/logic.md, and the model's reference doc/model.md; the review table:
 doc/design_review.rst; design failures and their fixes: notes/.
 
 ## Bias lines and small blocks
@@ -218,7 +209,12 @@ sign-off's reltol 1e-4 and at 1e-5, two runs at once, about 20 minutes, their
 crossings compared; recorded in notes/, outside CI), `make cosim` (Verilated logic for d_cosim), `make replica` (the
 replica groups' netlist, built from `signoff extract` of the drawn core), `make rows` (the channel decks' generated shell),
 `make synth` (Yosys, generic cells), `make counter_flow` (the counter through the
-stock flow, its slack and power, in build/counter_flow/, about 2 minutes).
+stock flow, its slack and power, in build/counter_flow/, about 2 minutes),
+`make m16-ff-hot` (one M = 16 row with full windows on transistors at ff_hot, one
+thread, then the model at the levels it measured; recorded in notes/, outside CI),
+`make model-plots` (the model bench at tt and the read noise at every M, and the
+datasheet's model plots) and `make plots SPEC=...` (the ramp's, the comparator's and
+the layout's plots from the run folders of a whole `signoff run`).
 
 ## Sign-off
 

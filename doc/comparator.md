@@ -15,12 +15,8 @@ az1 and az2 are 0/vdd levels, high = auto-zero. vbt is the bias block's PMOS uni
 line (W=4u L=2u at 1 uA); vb2 its NMOS unit line (W=2u L=2u at 1 uA), which sets
 the current of each stage2's own load reference.
 
-The figures of the section Figures come from the transistor schematics (sg13_hv
-devices, cap_cmim, junction areas on every MOS, estimated wire loads as plain C), one
-run per bench and corner through `signoff sim signoff/pier_slope.toml BENCH --corner
-C`, made before the benches carried the column's load and before the core was drawn.
-The section Drawn core gives the figures on its extracted netlist with the column's
-load. Nothing here comes from the model.
+Every bench of the core simulates the drawn core's extracted netlist (section
+Figures). Nothing here comes from the model.
 
 ## How it works
 
@@ -28,9 +24,9 @@ load. Nothing here comes from the model.
   both inputs sit at one NMOS Vgs (about 0.9 V) and the pair's offset is stored on
   A - B. az2 ties the stage2 gate to its drain; the hold cap stores the preamp's
   output level, including its residual offset and the charge of the az1 release
-  (in the benches of this datasheet az2 falls 8 clocks after az1; the sequencer
-  releases it 5 clocks after, for d = 32 as measured). The trip reference d is the
-  ramp level at the az2 release.
+  (az2 falls 5 clocks after az1, 27 clocks into the pre-ramp, in the sequencer
+  and in every bench, for d of about 32 counts). The trip reference d is the ramp
+  level at the az2 release.
 - Preamp: each input drain sits on its own NMOS diode (no cascodes), so the
   summing node's device stays saturated however far below its trip A sits, and
   its drain moves little at a trip. B's diode is mirrored 7/8 into the output as
@@ -49,7 +45,7 @@ load. Nothing here comes from the model.
 
 | device | size | reason |
 |---|---|---|
-| XCR, XCP, XCB1, XCB2 | cap_cmim 8u x 8u (~97 fF) each | equal units: trip when ramp rise = column fall; Cb = Cr + Cp matches A's injection, kT/C and leakage; alpha 0.48 |
+| XCR, XCP, XCB1, XCB2 | cap_cmim 8u x 8u (~97 fF) each | equal units: trip when ramp rise = column fall; Cb = Cr + Cp matches A's injection, kT/C and leakage; alpha 0.48 on the schematic, 0.43-0.44 drawn |
 | preamp XMT tail | W=24u L=2u (6 units) on vbt | 6 uA |
 | XMA, XMB pair | W=6u L=0.5u, bulk on the tail node | W/L = 12 for white noise against the six load devices; 3 um2 of gate keeps the ramp-side load swing at a trip small (note "Preamp: the summing-node device in triode far below its trip") |
 | XM3A, XM5 / XM8, XM7 (A side) | NMOS diode + 1:1 mirror W=4u L=4u; PMOS diode + 1:1 mirror W=1u L=4u | each input drain on an NMOS diode, so A's device stays saturated over A's swing (note "Preamp: the summing-node device in triode far below its trip"); A's current reaches out through two 1:1 mirrors |
@@ -64,8 +60,6 @@ load. Nothing here comes from the model.
 | XS2 az2 switch | NMOS W=0.3u L=0.45u | minimum charge on the stage2 gate |
 | Cw_* | 0.5-2 fF plain C | estimated wire loads |
 
-Supply current of one comparator (tt, bench cmp_load): 16.6 uA in auto-zero, 23.1 uA
-before a trip with A far below it, 13.9 uA after it: 46-76 uW at 3.3 V.
 
 ## Drawn core
 
@@ -98,103 +92,79 @@ unit top plates to their neighbours. The preamp output carries about 23 fF of
 wiring and g about 14 fF, so the preamp's pole is about twice as slow as on the
 schematic.
 
-cmp_delay on the extracted core (`signoff sim signoff/pier_slope.toml cmp_delay
---corner C`, one run each, column load, the sequencer's az2 timing):
+At the crossings, cmp_delay by `signoff sim benches/crossings.toml cmp_delay
+--corner C` (an earlier run, doc/crossings.md): tau_ns 25.96 at
+ff_cold_slow_passives (the lowest; min 25), and delay_ns 58.66 with recovery_ns
+98.87 at ss_hot_narrow_gap.
 
-| figure | tt | ss_cold | ss_hot | ff_hot | limit / target |
+The extraction couples each stage2's local load gate to vb2, so vb2 holds 9.8 pF in
+the bias block (note "Replicas with the drawn core: the vb2 line kicked by 255 trips").
+
+## Figures
+
+Every figure here is from `signoff run signoff/pier_slope.toml` in the clean-clone
+CI run at ab68104, on the drawn core's extracted netlist with the column's load,
+except cmp_load, which CI does not run: its figures are from `signoff sim
+signoff/pier_slope.toml cmp_load --corner tt` at 2fb272d. The channel's figures
+and limits are in the channel's datasheet (doc/datasheet.md).
+
+cmp_delay (six columns on one ramp, from dark at -3 sigma to full scale; each
+conversion preceded by a full-height ramp and its reset):
+
+| figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| alpha_ramp | 0.437 | 0.442 | 0.442 | 0.431 | >= 0.4 |
-| delay_ns (decision delay, at the ls_down output) | 52.1 | 48.2 | 58.8 | 57.1 | 60 |
-| spread_ns | 0.04 | 0.04 | 0.04 | 0.61 | 1.5 / 1.0 |
-| recovery_ns | 78.7 | 73.0 | 98.9 | 86.4 | 100 |
+| alpha_ramp (ramp to A) | 0.437 | 0.442 | 0.442 | 0.431 | >= 0.4 |
+| delay_ns (decision delay, at the ls_down output) | 52.1 | 48.2 | 58.7 | 57.1 | <= 60 |
+| spread_ns (after a full-height ramp) | 0.04 | 0.04 | 0.04 | 0.61 | <= 1.5 |
+| spread1_ns (after the 64-clock reset ramp) | 0.02 | 0.02 | 0.02 | 0.31 | |
+| recovery_ns | 78.7 | 73.0 | 98.9 | 86.4 | <= 100 |
 | tau_ns (stage2) | 32.1 | 30.7 | 39.7 | 33.0 | 25-45 |
 | tau_pre_ns (preamp) | 25.9 | 24.1 | 29.9 | 28.4 | |
 | gain_preamp | 13.6 | 13.2 | 13.8 | 13.8 | |
 | gain_stage2 | 51.3 | 54.7 | 51.6 | 46.3 | |
 | off_mv (static trip against d, nominal) | -0.27 | -2.00 | -2.00 | 2.04 | |
 
-At the crossings, cmp_delay by `signoff sim benches/crossings.toml cmp_delay
---corner C`: tau_ns 25.96 at ff_cold_slow_passives (the lowest; min 25), and
-delay_ns 58.66 with recovery_ns 98.87 at ss_hot_narrow_gap.
-
-cmp_kick with 255 replica columns built from the extracted core: kick_shift_lsb
-0.105 at tt and 0.133 at ff_hot (limit 0.2). The extraction couples each stage2's
-local load gate to vb2, so vb2 holds 9.8 pF in the bias block.
-
-## Figures
-
-Runs: `signoff sim signoff/pier_slope.toml BENCH` (all four corners) on the
-schematics of an earlier revision, before the core was drawn, benches cmp_delay,
-az_loops, offset (nominal devices: `--samples 0`), noise, cmp_kick and cmp_load (tt).
-The schematics have changed since (the clamp XMCL was W=4u L=1u, XM2N L=0.8u, and
-the auto-zero releases were at 24 and 29 clocks into the pre-ramp), and these runs
-were not repeated; the figures of the present revision are those of the drawn core
-above and of the README's results table.
-
-cmp_delay (six columns on one ramp, from dark at -3 sigma to full scale; each
-conversion preceded by a full-height ramp and its reset):
-
-| figure | tt | ss_cold | ss_hot | ff_hot | limit / target |
-|---|---|---|---|---|---|
-| spread_ns (after a full-height ramp) | 0.11 | 0.10 | 0.11 | 0.67 | 1.5 / 1.0 |
-| spread1_ns (after the 64-clock reset ramp) | 0.09 | 0.08 | 0.09 | 0.39 | |
-| delay_ns (decision delay, offset removed) | 41.7 | 38.0 | 46.1 | 46.0 | 60 |
-| delay_raw_ns (against the az2-release level) | 11.9 | 1.6 | 6.4 | 23.6 | |
-| off_mv (static trip against d, nominal) | -3.50 | -4.27 | -4.65 | -2.62 | |
-| recovery_ns | 49.6 | 44.9 | 59.2 | 56.2 | 100 |
-| tau_ns (stage2) | 29.0 | 27.5 | 36.0 | 29.9 | 25-45 |
-| tau_pre_ns (preamp) | 12.2 | 11.4 | 13.8 | 13.3 | |
-| gain_preamp | 11.8 | 11.6 | 12.1 | 11.9 | |
-| gain_stage2 | 51.0 | 54.2 | 51.0 | 46.2 | |
-| alpha_ramp (ramp to A) | 0.479 | 0.481 | 0.482 | 0.477 | >= 0.4 |
-| d_lsb (ramp at az2 release) | 32.06 | 32.06 | 32.06 | 32.06 | |
-
 az_loops (loop gain by double injection at each auto-zero switch):
 
-| figure | tt | ss_cold | ss_hot | ff_hot | limit / target |
+| figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| pm_preamp_deg | 92.3 | 94.0 | 94.6 | 90.3 | 60 / 70 |
-| ugf_preamp_mhz | 7.89 | 7.53 | 6.28 | 8.10 | |
-| loop_preamp_db | 16.3 | 16.0 | 16.4 | 16.4 | |
-| pm_stage2_deg | 96.3 | 96.4 | 99.4 | 96.1 | 60 / 70 |
-| ugf_stage2_mhz | 35.7 | 36.8 | 26.9 | 34.5 | |
-| loop_stage2_db | 35.0 | 35.5 | 34.9 | 34.2 | |
+| pm_preamp_deg | 89.2 | 91.2 | 91.5 | 87.1 | >= 60 |
+| ugf_preamp_mhz | 7.52 | 7.24 | 6.02 | 7.62 | |
+| loop_preamp_db | 16.4 | 16.2 | 16.6 | 16.5 | |
+| pm_stage2_deg | 96.9 | 96.7 | 99.7 | 96.7 | >= 60 |
+| ugf_stage2_mhz | 29.3 | 30.5 | 22.1 | 27.9 | |
+| loop_stage2_db | 35.6 | 36.1 | 35.5 | 34.8 | |
 
-offset (nominal devices at each corner; the hold is in the tripped state, past a
-full-height ramp):
+offset (nominal devices; the hold is in the tripped state, past a full-height ramp;
+the offset row's 30 fixed-seed samples are in the channel's datasheet):
 
-| figure | tt | ss_cold | ss_hot | ff_hot | limit / target |
+| figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| offset_mv | -3.59 | -4.27 | -4.65 | -2.70 | |
-| droop_lsb_93us | 0.015 | 0.016 | 0.013 | 0.023 | 0.25 |
-
-The offset row itself (30 fixed-seed samples with the kit's mismatch) is run by
-`signoff run`.
+| offset_mv | -0.55 | -2.02 | -2.08 | 1.83 | |
+| droop_lsb_93us | -0.0031 | -0.0061 | 0.0020 | 0.0010 | within 0.25 |
 
 noise (an estimate from .noise of column and comparator, one reset-minus-signal
-result at M = 1; the bench pixel's FD is 100 fF, and with 3 fF the estimate at
-tt is 319.2 uV: note "Bench pixel: the reset gate's charge moved FD by hundreds of mV"):
+result at M = 1):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| input_uv | 305.8 | 279.6 | 337.1 | 342.7 | 400 |
-| flicker_share | 0.147 | 0.154 | 0.158 | 0.138 | (plan: 0.2) |
+| input_uv | 330.8 | 299.2 | 362.1 | 373.6 | <= 400 |
+| one_sample_uv | 242.2 | 219.5 | 266.0 | 273.1 | |
+| flicker_share | 0.155 | 0.164 | 0.168 | 0.145 | |
 
-cmp_kick (a live column tripping 1, 2, 4, 8, 16 and 32 counts after the other
-255, against the same column tripping before them):
+cmp_kick (a live column tripping 1, 2, 4, 8, 16 and 32 counts after 255 extracted
+replica columns, against the same column tripping before them):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| kick_shift_lsb (worst spacing) | 0.023 | 0.019 | 0.022 | 0.025 | 0.2 |
-| vb2_dip_mv | 0.19 | 0.17 | 0.19 | 0.20 | |
+| kick_shift_lsb (worst spacing) | 0.119 | 0.094 | 0.100 | 0.149 | <= 0.2 |
+| vb2_dip_mv | 0.53 | 0.45 | 0.45 | 0.62 | |
 
-cmp_load at tt: ramp load 103.5 fF while az1 holds A, 50.65 fF just before a trip
-and 50.71 fF just after; charge step at the trip -0.0001 fC; charge into vbt and
-vb2 per edge at most 0.0021 fC; supply current 16.6 uA in auto-zero, 23.1 uA
-before a trip (A far below it: the A side's whole tail current through its
-mirrors) and 13.9 uA after it. The ramp-side load from far below the trip to past
-it moves by 1.6 fF (49.5 to 51.1 fF in a scratch run at tt;
-note "Preamp: the summing-node device in triode far below its trip"), against 4.4 fF in the first cut.
+cmp_load at tt: ramp load 103.5 fF while az1 holds A, 60.8 fF just
+before a trip and 61.6 fF just after; charge step at the trip -0.0018 fC;
+supply current 16.9 uA in auto-zero, 23.6 uA before a trip (A far below
+it: the A side's whole tail current through its mirrors) and 14.2 uA after
+it; trip shift -0.24 LSB per mV on vb2 and -0.20 LSB per mV on vbt.
 
 ## How the benches measure
 

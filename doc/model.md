@@ -91,21 +91,21 @@ this arithmetic; its known answers are in tests/cases/model_* (make model_tests)
 
 ## Figures
 
-From `signoff run signoff/pier_slope.toml` in the clean-clone CI run at dbf448f
+From `signoff run signoff/pier_slope.toml` in the clean-clone CI run at ab68104
 (the model rows from the model; the agreement from the model and the channel on
 transistors with the extracted comparator core):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
 | model.dnl_lsb | 0.0618 | 0.0617 | 0.0618 | 0.0620 | <= 0.5 |
-| model.inl_lsb | 0.2664 | 0.2886 | 0.2589 | 0.2016 | <= 1 |
-| model.noise_m1_lsb (spread over dark levels) | 0.497 (0-0.780) | 0.500 (0-0.830) | 0.546 (0.204-0.807) | 0.499 (0-0.794) | |
-| model.noise_m4_lsb (spread) | 0.263 (0.090-0.428) | 0.261 (0.095-0.452) | 0.288 (0.141-0.440) | 0.262 (0.095-0.445) | |
-| model.noise_ratio_m4 (two standard errors) | 0.529 (0.015) | 0.521 (0.014) | 0.528 (0.014) | 0.525 (0.015) | <= 0.6 |
-| model.dr_m4_db | 71.81 | 72.85 | 72.04 | 70.81 | >= 72 (stretch) |
-| model.count_mv | 0.976 | 0.874 | 0.868 | 1.099 | |
+| model.inl_lsb | 0.2712 | 0.2921 | 0.2620 | 0.2011 | <= 1 |
+| model.noise_m1_lsb (spread over dark levels) | 0.520 (0.000-0.806) | 0.523 (0.204-0.850) | 0.571 (0.204-0.847) | 0.518 (0.000-0.797) | |
+| model.noise_m4_lsb (spread) | 0.273 (0.116-0.460) | 0.271 (0.126-0.448) | 0.302 (0.165-0.448) | 0.272 (0.120-0.481) | |
+| model.noise_ratio_m4 (two standard errors) | 0.526 (0.015) | 0.518 (0.014) | 0.529 (0.014) | 0.526 (0.014) | <= 0.6 |
+| model.dr_m4_db | 71.47 | 72.51 | 71.63 | 70.48 | >= 72 (stretch) |
+| model.count_mv | 0.976 | 0.874 | 0.868 | 1.100 |  |
 | agreement.code_diff_lsb | 1 | 1 | 0 | 1 | <= 1 |
-| agreement.fraction_diff_lsb | 0.082 | 0.160 | 0.120 | 0.091 | <= 0.5 (project row) |
+| agreement.fraction_diff_lsb | 0.080 | 0.152 | 0.120 | 0.093 | <= 0.5 (project row) |
 
 At ss_cold every live column's code is one higher on the model: the transistors'
 reset crossings land 0.978 of a count into their window, where the channel's

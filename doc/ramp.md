@@ -11,7 +11,7 @@ Ports, in order: `ramp vrst ramp_rst vbp vbpc vdd vss`.
 All figures below are from the transistor schematic (sg13_hv devices, cap_cmim,
 junction areas on every MOS, 1 pF estimated wire load), bench `ramp`
 (benches/ramp.sp), all four corners, in `signoff run signoff/pier_slope.toml` of
-the clean-clone CI run at dbf448f.
+the clean-clone CI run at ab68104.
 The ramp's load is one live comparator and the other 255 columns as one replica
 group (comparator_rep mult=255) that auto-zeroes in the first reset and trips
 past the span top in the first full ramp and mid-span in the second. Nothing here
@@ -37,24 +37,24 @@ over their limits, and a trip disturbance of 3.75 LSB at tt
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot | limit / target |
 |---|---|---|---|---|---|---|
-| inl_mv | mV | 0.095 | 0.098 | 0.087 | 0.089 | <= 0.5 (locked), 0.3 target |
-| current_change_pct | % | 0.088 | 0.085 | 0.088 | 0.091 | <= 0.4 (locked), 0.25 target |
+| inl_mv | mV | 0.095 | 0.098 | 0.087 | 0.090 | <= 0.5 (locked), 0.3 target |
+| current_change_pct | % | 0.089 | 0.086 | 0.089 | 0.092 | <= 0.4 (locked), 0.25 target |
 | span_top_v | V | 2.238 | 2.234 | 2.236 | 2.245 | <= 2.3 (locked) |
-| trip_disturbance_lsb (255 trips mid-span) | LSB | 0.392 | 0.361 | 0.297 | 0.255 | <= 0.5 (project row) |
-| reset_residue_lsb | LSB | 0.0056 | 0.0020 | 0.0030 | 0.0102 | <= 0.1 (project row) |
-| d_counts (live comparator's trip after the reset window's release) | counts | 32.696 | 30.982 | 32.652 | 34.818 | |
-| trip_lead_counts (replicas' trip to the disturbance's measuring point) | counts | 514.3 | 456.0 | 450.3 | 569.8 | |
-| slope_v_per_ms | V/ms | 117.14 | 104.87 | 104.20 | 131.93 | 117.2 at tt |
+| trip_disturbance_lsb (255 trips mid-span) | LSB | 0.391 | 0.360 | 0.296 | 0.255 | <= 0.5 (project row) |
+| reset_residue_lsb | LSB | 0.0056 | 0.0018 | 0.0030 | 0.0105 | <= 0.1 (project row) |
+| d_counts (live comparator's trip after the reset window's release) | counts | 32.690 | 30.979 | 32.648 | 34.817 | |
+| trip_lead_counts (replicas' trip to the disturbance's measuring point) | counts | 514.4 | 456.0 | 450.4 | 569.8 | |
+| slope_v_per_ms | V/ms | 117.15 | 104.88 | 104.20 | 131.94 | 117.2 at tt |
 | ramp_current_ua | uA | 64.97 | 63.91 | 63.54 | 65.96 | |
-| ramp_cap_pf | pF | 554.7 | 609.4 | 609.8 | 499.9 | |
-| ramp_top_v (after 1344 clocks) | V | 2.518 | 2.381 | 2.374 | 2.684 | past the span top |
-| top_current_change_pct (span bottom to ramp top) | % | 0.084 | 0.082 | 0.089 | 0.087 | no compliance loss |
+| ramp_cap_pf | pF | 554.6 | 609.4 | 609.8 | 499.9 | |
+| ramp_top_v (after 1344 clocks) | V | 2.519 | 2.381 | 2.374 | 2.684 | past the span top |
+| top_current_change_pct (span bottom to ramp top) | % | 0.085 | 0.083 | 0.090 | 0.088 | no compliance loss |
 | source_vsd_v (span bottom) | V | 0.257 | 0.233 | 0.288 | 0.287 | about 0.3 |
 | cascode_vsd_top_v (span top) | V | 0.811 | 0.539 | 0.483 | 1.077 | |
 | vrst_held_v (ramp line at release) | V | 1.207 | 1.207 | 1.208 | 1.208 | 1.20 + drops |
-| settle_ns (full ramp to 0.1 LSB) | ns | 105.4 | 134.2 | 173.5 | 92.3 | <= 266.7 (32 clocks) |
-| settle_margin_ns | ns | 161.3 | 132.5 | 93.2 | 174.3 | >= 0 |
-| reset_tau_ns | ns | 9.77 | 11.82 | 15.92 | 8.80 | |
+| settle_ns (full ramp to 0.1 LSB) | ns | 103.9 | 134.3 | 174.8 | 91.6 | <= 266.7 (32 clocks) |
+| settle_margin_ns | ns | 162.8 | 132.3 | 91.9 | 175.1 | >= 0 |
+| reset_tau_ns | ns | 9.76 | 11.82 | 15.91 | 8.80 | |
 | reset_path_ohm (switch + path) | ohm | 17.6 | 19.4 | 26.1 | 17.6 | <= 130 |
 | vrst_pad_sag_uv (during a full ramp) | uV | 78.6 | 77.3 | 76.9 | 79.8 | |
 | vrst_pad_return_uv (pad back after the dump) | uV | 1.18 | 1.26 | 1.26 | 1.10 | |
@@ -158,8 +158,8 @@ by a source, through which the current noise is read. C is the block's own
 capacitance at 100 kHz plus 256 column inputs of 50 fF. Above 10 MHz the kernel is
 replaced by its mean, 1/(pi f)^2. The bench prints ramp_dark_uv, ramp_mid_uv and
 ramp_full_uv integrated from 10 Hz, and the same from 1 kHz (ramp_dark_1k_uv and
-so on). They are estimates from .noise, and the figures at tt are in the README's
-Results section (noise row).
+so on). They are estimates from .noise, and their figures at every corner are in the
+channel's datasheet (doc/datasheet.md, section Noise).
 
 ## Plots (bench ramp, all four corners)
 

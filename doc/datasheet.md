@@ -1,0 +1,304 @@
+# pier-slope: channel datasheet
+
+pier-slope is one column of a column-parallel 10-bit single-slope ADC for the
+readout of a low-light CMOS image sensor on IHP SG13G2. A shared ramp and the
+column line meet on one summing node through equal cap_cmim capacitors. The
+comparator is auto-zeroed once per row, and a bit-wise-inversion counter adds M
+signal samples and subtracts M reset samples (digital correlated multiple
+sampling, M = 1, 2, 4, 8 or 16). The result keeps log2(M) fractional bits, so read
+noise falls with M while the code scale stays the same.
+
+One channel holds, per column, the column current sink, the comparator core
+(preamp, second stage and their capacitors, drawn), the level shifter down to the
+logic supply and the counter. The bias block, the ramp generator, the three
+control-line level shifters and the sequencer are shared by 256 columns.
+
+## Block diagram
+
+```
+ shared, one per 256 columns                     | per column (x256)
+ iref (1 uA) -> [bias] -- vbn vbnc vbp vbpc vbt vb2 ---------------+-------------+
+ vrst (1.20 V, decoupled) -> [ramp] -- ramp ----+--Cr--+           |             |
+                    ^ ramp_rst (3.3 V)          |      A  [preamp] -> [stage2] -> [ls_down] -> [counter] -> res[15:0]
+ clk 120 MHz -> {sequencer} -> [ls_up] x3       |  +-Cp+  B  ^ az1      ^ az2       (3.3->1.2 V)   ^ clk clr win inv
+    m_log2, n_sig    |  (ramp_rst, az1, az2)    |  |      |  |          |
+                     +-> pix_rst, pix_tx        |  | Cb---+  +-- comparator core (drawn)
+                                                |  |   (Cb = Cr + Cp)
+ pixel (4T, source follower) -> col ------------|--+
+                                        col -> [colsink] (vbn, vbnc)
+ [ ] transistors (ip/)   { } SystemVerilog (rtl/)
+```
+
+## Ports and supplies
+
+| signal | direction | level | function |
+|---|---|---|---|
+| col | in, one per column | 0.6-1.8 V | pixel column line: reset level about 1.6-1.8 V, signal up to 1.0 V below it |
+| res[15:0] | out, one per column | vddl | sum of the M signal counts less the M reset counts, two's complement, log2(M) fractional bits; valid at done |
+| clk | in | vddl | 120 MHz counter and sequencer clock |
+| rst_n | in | vddl | asynchronous reset, active low |
+| start | in | vddl | starts a row; sampled while idle |
+| m_log2[2:0] | in | vddl | M = 2^min(m_log2, 4); captured at start |
+| n_sig[10:0] | in | vddl | signal window in counts (1344 for the full swing at every corner); captured at start, 0 reads as 1 |
+| done | out | vddl | high from the end of a row until the next start |
+| pix_rst, pix_tx | out | vddl | pixel reset and transfer, to the row drivers |
+| iref | in | 1 uA into the pin | bias reference |
+| vrst | in | 1.20 V | ramp reset level; an external ceramic capacitor of at least 10 uF at the pad (doc/ramp.md) |
+| vdd | supply | 3.0-3.6 V | analog (sg13_hv devices) |
+| vddl | supply | 1.08-1.32 V | logic and the level shifters' low side |
+| vss | ground | | |
+
+The channel works from -20 to 85 C.
+
+## Operation
+
+A row starts with a clear of every counter, the pixel reset and 120 clocks of
+settling. A 40-clock pre-ramp follows, in which az1 and az2 release 22 and 27 clocks
+in, so the trip reference d sits about 32 counts above the ramp's reset level. Then
+M reset samples, each a 64-count window and 32 clocks of ramp reset, the inversion
+of every counter, the pixel transfer (60 clocks) with 180 clocks of settling, and M
+signal samples of n_sig counts each. A window counts until the first clock after its
+comparator has crossed, and a window without a crossing counts in full.
+
+The row takes 466 + 96 M + (n_sig + 32) M clocks from start to done:
+
+| M | row at n_sig = 1344 | row at n_sig = 128 |
+|---|---|---|
+| 1 | 1938 clocks, 16.15 us | 722 clocks, 6.02 us |
+| 2 | 3410 clocks, 28.42 us | 978 clocks, 8.15 us |
+| 4 | 6354 clocks, 52.95 us | 1490 clocks, 12.42 us |
+| 8 | 12242 clocks, 102.0 us | 2514 clocks, 20.95 us |
+| 16 | 24018 clocks, 200.2 us | 4562 clocks, 38.02 us |
+
+The code is res / M. It rises as the column falls below its reset level, by one
+count for each volt per count of the ramp (below). Every column decides at the same
+operating point of its summing node, so the comparator's delay is common to both
+samples of a result and cancels with the offset.
+
+res is valid from done until the clock at which the next row's start is taken,
+which clears it. With start held high, rows follow back to back and done is high
+for one clock only, so res must then be captured in that clock.
+
+## Figures
+
+Every figure below comes from `signoff run signoff/pier_slope.toml` in the
+clean-clone CI run at ab68104 unless another run is named. Sources: the extracted
+layout for the comparator core (every comparator bench and every live and replica
+column simulates the drawn core's extracted netlist), the schematic (transistors of
+ip/ with junction areas and estimated wire loads) for the other analog blocks, the
+model for the model rows, and the routed netlist for the counter. Margins are at
+the worst corner.
+
+| corner | process | vdd | vddl | temperature | passives |
+|---|---|---|---|---|---|
+| tt | typical | 3.3 V | 1.2 V | 27 C | typical |
+| ss_cold | slow | 3.0 V | 1.08 V | -20 C | worst case |
+| ss_hot | slow | 3.0 V | 1.08 V | 85 C | worst case |
+| ff_hot | fast | 3.6 V | 1.32 V | 85 C | best case |
+
+doc/crossings.md adds the specification's crossings (an earlier run).
+
+| row | figure, tt / ss_cold / ss_hot / ff_hot | limit | margin at the worst corner | bench | source |
+|---|---|---|---|---|---|
+| ramp_inl | 0.095 / 0.098 / 0.087 / 0.090 mV | <= 0.5 mV | 0.402 mV | ramp | schematic |
+| ramp_current | 0.089 / 0.086 / 0.089 / 0.092 % | <= 0.4 % | 0.308 % | ramp | schematic |
+| ramp_span_top | 2.238 / 2.234 / 2.236 / 2.245 V | <= 2.3 V | 0.055 V | ramp | schematic |
+| delay_spread | 0.04 / 0.04 / 0.04 / 0.61 ns | <= 1.5 ns | 0.89 ns | cmp_delay | extracted layout |
+| offset (\|mean\| + 3 sigma, 30 fixed seeds) | mean +- 3 sigma -1.15 to 0.04 mV at tt, -2.43 to -1.61 mV at ss_cold, 1.03 to 2.61 mV at ff_hot | <= 8 mV | 5.39 mV | offset | extracted layout |
+| noise (estimate from .noise, column and comparator, M = 1) | 330.8 / 299.2 / 362.1 / 373.6 uV | <= 400 uV | 26.4 uV | noise | extracted layout and schematic |
+| pm_preamp | 89.2 / 91.2 / 91.5 / 87.1 deg | >= 60 deg | 27.1 deg | az_loops | extracted layout |
+| pm_stage2 | 96.9 / 96.7 / 99.7 / 96.7 deg | >= 60 deg | 36.7 deg | az_loops | extracted layout |
+| codes_m2 (M = 2, 64- and 128-count windows) | 0.34 / 0.88 / 0.57 / 0.52 LSB | <= 2 LSB | 1.12 LSB | channel_m2 | extracted layout and schematic, logic live |
+| codes_full (M = 1, full swing) | 0.66 LSB at tt | <= 2 LSB | 1.34 LSB | channel_full | extracted layout and schematic, logic live |
+| model_dnl | 0.0618 / 0.0617 / 0.0618 / 0.0620 LSB | <= 0.5 LSB | 0.438 LSB | model | model |
+| model_inl | 0.271 / 0.292 / 0.262 / 0.201 LSB | <= 1 LSB | 0.708 LSB | model | model |
+| model_noise_ratio (M = 4 against M = 1) | 0.526 / 0.518 / 0.529 / 0.526 | <= 0.6 | 0.071 | model | model |
+| model_dr (stretch, M = 4) | 71.47 / 72.51 / 71.63 / 70.48 dB | >= 72 dB | -1.52 dB | model | model |
+| agreement (codes, model against transistors) | 1 / 1 / 0 / 1 LSB | <= 1 LSB | 0 LSB | agreement | model, extracted layout and schematic |
+| power_analog | 75.9 uW at tt | <= 130 uW with the counter | | channel_full | extracted layout and schematic |
+| power_counter | 43.45 uW | <= 130 uW with the analog | | counter_flow | routed netlist, typical Liberty |
+| column power (goal) | 119.4 uW | <= 130 uW | 10.6 uW | channel_full, counter_flow | as above |
+| route_violations | 0 | 0 | | counter_flow | routed netlist |
+| setup slack, slow / fast Liberty | 4.22 / 4.82 ns | >= 0 (5 % derate) | 4.22 ns | counter_flow | routed netlist |
+| hold slack, slow / fast Liberty | 0.14 / 0.08 ns | >= 0 (5 % derate) | 0.08 ns | counter_flow | routed netlist |
+| logic_failures, logic_modes | 0 failures, 5 modes | 0, >= 5 | | logic_bench | RTL on the model's edges |
+| reset_unknown | 0 | 0 | | logic_reset | RTL |
+
+The project's own rows, the budgets of the plan and the cases of its reviews:
+
+| row | figure, tt / ss_cold / ss_hot / ff_hot | limit | bench | source |
+|---|---|---|---|---|
+| trip_reference (d) | 32.71 / 30.97 / 32.60 / 34.84 counts | 28-36 | channel_m2 | extracted layout and schematic |
+| decision_delay | 52.1 / 48.2 / 58.7 / 57.1 ns | <= 60 ns | cmp_delay | extracted layout |
+| recovery | 78.7 / 73.0 / 98.9 / 86.4 ns | <= 100 ns | cmp_delay | extracted layout |
+| stage2_tau | 32.1 / 30.7 / 39.7 / 33.0 ns | 25-45 ns | cmp_delay | extracted layout |
+| alpha | 0.437 / 0.442 / 0.442 / 0.431 | >= 0.4 | cmp_delay | extracted layout |
+| droop (A - B over 93 us, M = 16 hold) | -0.0031 / -0.0061 / 0.0020 / 0.0010 LSB | within 0.25 LSB | offset | extracted layout |
+| kick_shift | 0.119 / 0.094 / 0.100 / 0.149 LSB | <= 0.2 LSB | cmp_kick | extracted layout |
+| ramp_restart | 0.0056 / 0.0018 / 0.0030 / 0.0105 LSB | <= 0.1 LSB | ramp | schematic |
+| ramp_disturbance | 0.391 / 0.360 / 0.296 / 0.255 LSB | <= 0.5 LSB | ramp | schematic, extracted replicas |
+| colsink_margin | 0.36 / 0.37 / 0.31 / 0.35 V | >= 0.15 V | colsink | schematic |
+| colsink_current | 0.17 / 0.08 / 0.06 / 0.54 % | <= 1 % | colsink | schematic |
+| ls_down_edge | 0.15 / 0.26 / 0.23 / 0.12 ns | <= 1 ns | level_shift | schematic |
+| agreement_fraction (crossings, unquantized) | 0.080 / 0.152 / 0.120 / 0.093 LSB | <= 0.5 LSB | agreement | model, extracted layout and schematic |
+| routed_logic | 0 failures | 0 | counter_flow | routed netlist |
+
+The stretch row model_dr is met where it reads 72 dB or more and fails nothing
+where it does not.
+
+## Transfer
+
+The ramp is not trimmed, so its slope follows the corner. The volts per count are
+the model's (the ramp bench's slope over one clock), and the counts across the 1.0 V
+swing are their inverse. The least n_sig that still converts the whole swing is
+d + (1.0 V + 8 mV) / (volts per count) + 1, rounded up: the trip reference, the
+swing, an offset at its 8 mV limit and the synchroniser's clock.
+
+| corner | volts per count | counts across 1.0 V | d (channel_m2) | least n_sig | margin at n_sig = 1344 |
+|---|---|---|---|---|---|
+| tt | 0.976 mV | 1024 | 32.71 | 1067 | 277 counts |
+| ss_cold | 0.874 mV | 1144 | 30.97 | 1186 | 158 counts |
+| ss_hot | 0.868 mV | 1152 | 32.60 | 1195 | 149 counts |
+| ff_hot | 1.100 mV | 909 | 34.84 | 953 | 391 counts |
+
+## Timing behind the comparator's budgets
+
+The comparator's rows decision_delay and recovery are budgets of the plan, and at
+ss_hot they have little margin. The constraints they protect are looser.
+
+| row | worst figure | limit | constraint behind it | figure against it | margin |
+|---|---|---|---|---|---|
+| decision_delay | 58.7 ns (ss_hot) | 60 ns | the reset crossing (d, which includes the decision delay, the largest offset of the offset rows and the synchroniser's clock) must fall inside the 64-count reset window | 38.2 counts (ff_hot: d 34.84, offset 2.61 mV as 2.4 counts, 1 clock) | 25.8 counts (215 ns) |
+| recovery | 98.9 ns (ss_hot) | 100 ns | the comparator must read low again within the 32-clock (266.7 ns) ramp reset, because a window arms only after it has seen the comparator low | 98.9 ns (ss_hot) | 168 ns |
+
+The decision delay itself is common to the reset and signal samples and cancels in
+the result. What matters to the code is its spread over the pixel range
+(delay_spread, above).
+
+## Noise
+
+The specification's noise row counts the column and the comparator, referred to
+the input, for one reset-minus-signal result at M = 1. It is an estimate from
+.noise, because ngspice has no periodic noise analysis. The auto-zero's kT/C is
+sampled before both samples and cancels.
+
+The ramp generator adds row noise: its bias mirror's noise is copied to all 256
+columns at once, so it is the same in every column of a row, and its low-frequency
+part does not fall with M. It grows with the distance from the ramp's start. The
+noise bench estimates it at the signal crossing of a dark, a mid-scale and a
+full-scale pixel (integrated from 10 Hz, and from 1 kHz in brackets). It is not
+part of the noise row. The model carries it in its read noise.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| column and comparator (noise row), uV | 330.8 | 299.2 | 362.1 | 373.6 |
+| ramp, dark, uV | 24.2 | 21.4 | 21.0 | 27.2 |
+| ramp, mid-scale, uV | 286 (214) | 259 (192) | 259 (193) | 313 (235) |
+| ramp, full scale, uV | 531 (370) | 482 (334) | 480 (335) | 578 (405) |
+| model read noise, M = 1, LSB | 0.520 | 0.523 | 0.571 | 0.518 |
+| model read noise, M = 4, LSB | 0.273 | 0.271 | 0.302 | 0.272 |
+
+From mid-scale up the ramp's row noise is above the column's own. Cutting it (a
+sampled ramp bias, held through each ramp) is outside this design.
+
+The model's read noise is the rms over 256 dark levels spread evenly across one
+count, because a sample's noise is about a quarter of an LSB and the count's
+quantization depends on where the dark level falls within a count. At tt the
+model gives 0.520, 0.367, 0.266, 0.205 and 0.159 LSB at M = 1, 2, 4, 8 and 16 (`make model-plots`,
+24 seeded rows at each M on the parameters of a model bench run at tt at 2fb272d).
+Above M = 4 the fall is slower than 1/sqrt(M), because the 1/f parts of the column's,
+the comparator's and the ramp's noise fall more slowly with M.
+
+![read noise against M](plots/model_noise.png)
+
+## Linearity
+
+The ramp's INL over its 1.0 V span is at most 0.098 mV (about
+0.10 LSB). The model's code density over the swing, 16 levels per LSB at
+M = 1 without noise, gives the DNL and INL rows above. The model leaves out the
+comparators' mismatch and the columns' kick through the bias lines, which the
+transistor benches bound (offset, kick_shift).
+
+![ramp INL](plots/ramp_inl.png)
+
+![model DNL and INL at tt](plots/model_linearity.png)
+
+Decision delay against the pixel level, after a full-height ramp (cmp_delay, four
+corners):
+
+![decision delay against level](plots/cmp_delay.png)
+
+## Inputs out of range
+
+| input | what the counter sees | code (res / M) |
+|---|---|---|
+| signal level above the reset level by less than the trip reference | each signal sample crosses before the reset samples did | negative; the bench pixel's dark level, about 15-18 mV above its reset level, reads -17 / -20 / -19 / -15 (channel_full, tt / ss_cold / ss_hot / ff_hot) |
+| pixel beyond full scale | no crossing in a signal window, which then counts in full | n_sig less the mean reset count: about 1311 at tt with n_sig = 1344 |
+| column above its reset level by more than the trip reference (about 32-38 mV) | the comparator is high from the signal window's opening, so the window never arms and counts in full | the same as beyond full scale |
+| comparator that never trips | every window counts in full | n_sig - 64, 1280 with n_sig = 1344 |
+
+The logic bench (tests/logic_bench.sv) runs all four cases at every M and checks
+each result against the arithmetic of the edges it saw.
+
+## M = 16 record
+
+`make m16-ff-hot` converts one M = 16 row with full windows on transistors at
+ff_hot (about four hours on one thread, outside CI), then runs the model at the
+levels that row measured. Its record is not in yet.
+
+## Power
+
+Analog power is a live column's share of the supplies from start to done plus the
+shared blocks' share over 256, from the channel_full bench at tt (M = 1, full
+windows). The counter's is the routed netlist's at the typical Liberty, counting
+every clock (a pixel beyond full scale), from counter_flow.
+
+| block | power at tt | source |
+|---|---|---|
+| pixel source follower and column sink (the sink's 5.14 uA from vdd) | 16.9 uW | colsink bench, schematic |
+| comparator and ls_down (the column's share less the above) | 58.0 uW | channel_full, extracted layout and schematic |
+| shared blocks (bias, ramp, ls_up drivers), over 256 | 0.96 uW | channel_full |
+| analog, per column | 75.9 uW | channel_full |
+| counter | 43.45 uW | counter_flow, routed netlist |
+| column | 119.4 uW, goal 130 uW | |
+
+The counter averages 37.7 uW over an M = 1 row and 42.1 uW over an M = 16 row,
+every window counted in full. Both are below the figure above because the counter
+idles between windows (doc/logic.md).
+
+## Comparison with the reference paper
+
+"Column-Parallel Single Slope ADC with Digital Correlated Multiple Sampling for
+Low Noise CMOS Image Sensors" (Chen, Theuwissen and Chae, Eurosensors XXV, 2011)
+describes the same scheme. Its section 3 and Table II give measured figures of a
+fabricated test sensor. The figures here are
+simulated, and the DNL and INL come from the model without mismatch or noise, so
+the comparison shows the design's own limits, not a silicon result.
+
+| figure | reference paper, measured (section 3) | this channel |
+|---|---|---|
+| resolution, clock | 10 bit (12 bit mode too), 120 MHz | 10 bit, 120 MHz |
+| M | 1, 2, 4, 8, 16 at 10 bit | 1, 2, 4, 8, 16 |
+| DNL | -0.8 / +0.6 LSB | 0.062 LSB (model, worst corner) |
+| INL | -2.0 / +4.0 LSB (0.58 % nonlinearity) | 0.292 LSB (model, worst corner) |
+| dark read noise, M = 1 to 16 | 1.5 to 0.53 LSB, 65 % less | 0.52 to 0.16 LSB at tt, 69 % less (model) |
+| pixel read time at M = 16 | 65 us | 200.2 us at n_sig = 1344 (38.0 us at n_sig = 128) |
+| supplies | 3.3 V analog, 1.8 V digital | 3.0-3.6 V analog, 1.08-1.32 V logic |
+
+The paper reads a pixel in 65 us at M = 16 in its 10-bit mode, less than the 273 us
+that 32 full 1024-count ramps take at 120 MHz, so its samples there either span less
+than the whole code range or count faster than the clock. The paper does not say
+which. Here n_sig is an input, so a shorter signal window trades swing for row time.
+
+## Plots
+
+| plot | content | run | source |
+|---|---|---|---|
+| plots/ramp_inl.png | ramp deviation from its endpoint line over the 1.0 V span, four corners | ramp bench, CI run at ab68104 (`make plots`) | schematic |
+| plots/cmp_delay.png | decision delay against the column's fall, four corners | cmp_delay, CI run at ab68104 (`make plots`) | extracted layout |
+| plots/model_linearity.png | model DNL and INL at tt | model bench at tt at 2fb272d (`make model-plots`) | model |
+| plots/model_noise.png | model read noise against M at tt, with the paper's two points | as above | model |
+| plots/comparator_layout.png | the drawn comparator core, 82.3 x 70.2 um | layout/comparator.py (`make plots`) | layout |
+
+doc/comparator.md, doc/ramp.md, doc/logic.md and doc/model.md are the blocks'
+datasheets, and doc/crossings.md holds the specification's crossings.
