@@ -49,8 +49,10 @@ the kit's junction areas, estimated wire loads). The model rows come from the
 real-number model (doc/model.md) with its parameters from those block benches at
 the same corner in the same run. The counter rows are the routed netlist's (stock
 OpenROAD flow, OpenSTA on its extracted parasitics). The crossings of every block
-are in doc/crossings.md (make crossings, outside CI, an earlier run on the
-extracted core).
+are in doc/crossings.md (make crossings at ee8f35e, outside CI, on the extracted
+core): every row holds at every crossing, the closest being stage2_tau at
+ff_cold_slow_passives (25.96 ns, min 25) and recovery at ss_hot_narrow_gap
+(98.94 ns, max 100).
 
 | row | figure, tt / ss_cold / ss_hot / ff_hot | limit | margin at the worst corner | bench | source |
 |---|---|---|---|---|---|

@@ -93,9 +93,9 @@ wiring and g about 14 fF, so the preamp's pole is about twice as slow as on the
 schematic.
 
 At the crossings, cmp_delay by `signoff sim benches/crossings.toml cmp_delay
---corner C` (an earlier run, doc/crossings.md): tau_ns 25.96 at
-ff_cold_slow_passives (the lowest; min 25), and delay_ns 58.66 with recovery_ns
-98.87 at ss_hot_narrow_gap.
+--corner C` (`make crossings` at ee8f35e, doc/crossings.md): tau_ns 25.96 at
+ff_cold_slow_passives (the lowest; min 25), and delay_ns 58.64 with recovery_ns
+98.94 at ss_hot_narrow_gap.
 
 The extraction couples each stage2's local load gate to vb2, so vb2 holds 9.8 pF in
 the bias block (note "Replicas with the drawn core: the vb2 line kicked by 255 trips").

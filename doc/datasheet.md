@@ -96,7 +96,8 @@ the worst corner.
 | ss_hot | slow | 3.0 V | 1.08 V | 85 C | worst case |
 | ff_hot | fast | 3.6 V | 1.32 V | 85 C | best case |
 
-doc/crossings.md adds the specification's crossings (an earlier run).
+doc/crossings.md adds the specification's crossings (`make crossings` at ee8f35e,
+the design of this run; every row held at every crossing).
 
 | row | figure, tt / ss_cold / ss_hot / ff_hot | limit | margin at the worst corner | bench | source |
 |---|---|---|---|---|---|
