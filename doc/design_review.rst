@@ -51,7 +51,7 @@ in the order tt / ss_cold / ss_hot / ff_hot.
      - Longest hold (M = 16) unmeasured
      - medium
      - A-B droop budget 0.25 LSB over 93 us
-     - offset bench droop_lsb_93us -0.0031 / -0.0061 / 0.0020 / 0.0010 LSB (row droop, CI run at ab68104); the M = 16 ff_hot record on transistors, make m16-ff-hot: not recorded yet
+     - offset bench droop_lsb_93us -0.0031 / -0.0061 / 0.0020 / 0.0010 LSB (row droop, CI run at ab68104); the M = 16 ff_hot record on transistors, make m16-ff-hot at 842986c: A - B droop about 0.03 LSB between the sums' centres (95 us apart), codes within 0.875 LSB of the model's at M = 16 (note "M = 16 record at ff_hot")
    * - R7
      - m_log2 5-7 overflows res
      - medium

@@ -244,8 +244,22 @@ each result against the arithmetic of the edges it saw.
 ## M = 16 record
 
 `make m16-ff-hot` converts one M = 16 row with full windows on transistors at
-ff_hot (about four hours on one thread, outside CI), then runs the model at the
-levels that row measured. Its record is not in yet.
+ff_hot (235 minutes on one thread, outside CI, at 842986c, before the junction-area
+rule), then runs the model at the levels that row measured. Source: schematic and
+extracted layout, logic live, and the model.
+
+| live column | code, transistors | code, model | model less transistors |
+|---|---|---|---|
+| 1 (dark) | -15.3125 | -16 | -0.6875 LSB |
+| 2 | 287.0625 | 287 | -0.0625 LSB |
+| 3 | 589.9375 | 590 | +0.0625 LSB |
+| 4 (near full scale) | 897.125 | 898 | +0.875 LSB |
+
+The first samples' crossings agree within 0.16 count. The codes differ because the
+column lines rise by 0.27-2.63 mV over the 172 us of signal windows while the model
+holds each column at its first windows' level. The A - B droop is about 0.03 LSB
+between the centres of the reset and signal sums (95 us apart), against a budget
+of 0.25 LSB. The record, with its misses, is in notes/m16-ff-hot.md.
 
 ## Power
 
