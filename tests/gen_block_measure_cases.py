@@ -12,8 +12,15 @@ def checks(expect):
     in the last plot) against (value, tolerance), then the verdict."""
     w = [".control", "let ok = 1"]
     for fig, (val, tol) in expect.items():
+        # A figure that does not evaluate leaves the sentinel, which no
+        # check accepts.
+        w.append("let shown = 1e30")
         w.append("let shown = %s" % fig)
-        w.append("if abs(shown - (%r)) gt %r" % (val, tol))
+        w.append("let within = 0")
+        w.append("if abs(shown - (%r)) le %r" % (val, tol))
+        w.append("  let within = 1")
+        w.append("end")
+        w.append("if within lt 0.5")
         w.append("  echo \"case check: %s = $&shown, expected %r +- %r\"" % (fig, val, tol))
         w.append("  let ok = 0")
         w.append("end")

@@ -11,7 +11,13 @@ def check_lines(expect, texts=None):
     text variable against its exact string, then the verdict."""
     w = [".control", "let ok = 1"]
     for fig, (val, tol) in expect.items():
-        w.append("if abs(%s - (%r)) gt %r" % (fig, val, tol))
+        # A condition on a vector that does not exist reads false, so each
+        # check must find its figure within tolerance to pass.
+        w.append("let within = 0")
+        w.append("if abs(%s - (%r)) le %r" % (fig, val, tol))
+        w.append("  let within = 1")
+        w.append("end")
+        w.append("if within lt 0.5")
         shown = fig
         if "[" in fig:
             # echo reads no element of a vector: copy it first
