@@ -1,6 +1,6 @@
 channel_full bench: the whole channel at M = 1 over the full swing
 .param m_log2 = 0
-.param n_sig = 1344
+.param n_sig = 1360
 .param fdrst = 2.75
 * live pixels' FD steps, for column steps of about 0.88 st
 .param st1 = 0 st2 = 0.37 st3 = 0.74 st4 = 1.12
@@ -13,13 +13,14 @@ channel_full bench: the whole channel at M = 1 over the full swing
 .control
 * inputs of the row measurement
 let m_cms = 1
-let win_r = 64
-let win_s = 1344
+let win_r = 96
+let win_s = 1360
 * slope over the span, from d to d + 1024 counts
 let slope_a = 32
 let slope_b = 1056
-* one row, done at about 16.7 us
-tran 1n 16.9u
+let dark_col = 0
+* one row, done at about 16.8 us
+tran 1n 17.6u
 .endc
 .include $ROOT/benches/lib/row4_read.sp
 .include $ROOT/benches/lib/row_measure.sp

@@ -1,6 +1,6 @@
 channel_m16 bench: the whole channel at M = 16 over the full swing
 .param m_log2 = 4
-.param n_sig = 1344
+.param n_sig = 1360
 .param fdrst = 2.75
 * live pixels' FD steps, as channel_full
 .param st1 = 0 st2 = 0.37 st3 = 0.74 st4 = 1.12
@@ -14,12 +14,13 @@ channel_m16 bench: the whole channel at M = 16 over the full swing
 .control
 * inputs of the row measurement
 let m_cms = 16
-let win_r = 64
-let win_s = 1344
+let win_r = 96
+let win_s = 1360
 let slope_a = 32
 let slope_b = 1056
-* one row, done at about 200.7 us
-tran 1n 201.6u
+let dark_col = 0
+* one row, done at about 206.8 us
+tran 1n 208.2u
 .endc
 .include $ROOT/benches/lib/row4_read.sp
 .include $ROOT/benches/lib/row_measure.sp

@@ -9,8 +9,8 @@ channel_rows bench: two rows back to back at M = 2
 .param st1_next = 0 st2_next = 15m st3_next = 30m st4_next = 45m
 .param rs1_next = 0 rs2_next = 6m rs3_next = 12m rs4_next = 18m
 .param rs5_next = 24m rs6_next = 30m rs7_next = 36m rs8_next = 42m
-* time of the change, inside the second row's pixel reset (8.26-8.76 us)
-.param t_next = 8.45u
+* time of the change, inside the second row's pixel reset (8.98-9.48 us)
+.param t_next = 9.2u
 .include $ROOT/benches/lib/row4x2.sp
 * step control
 .option xtrtol=7
@@ -18,12 +18,13 @@ channel_rows bench: two rows back to back at M = 2
 .control
 * inputs of the row measurement
 let m_cms = 2
-let win_r = 64
+let win_r = 96
 let win_s = 128
 let slope_a = 8
 let slope_b = 120
-* two rows, the second done at about 16.4 us
-tran 1n 16.65u
+let dark_col = 0
+* two rows, the second done at about 17.9 us
+tran 1n 18.2u
 .endc
 .include $ROOT/benches/lib/row4x2_read.sp
 .include $ROOT/benches/lib/row_measure.sp

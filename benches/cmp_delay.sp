@@ -2,9 +2,9 @@ cmp_delay bench: decision delay, its spread, recovery and stage2's time constant
 .param tc=8.333333333n lsb=0.9765625m vrst=1.2 vcr=1.7
 * row timing, as the sequencer makes it
 .include $ROOT/benches/lib/az_release.sp
-.param tpr={120*tc} taz1={tpr+az1_clk*tc} taz2={tpr+az2_clk*tc} tpe={tpr+40*tc}
-.param t1={tpe+32*tc} t1e={t1+64*tc} ttx={t1e+32*tc} t2={ttx+240*tc}
-.param t2e={t2+1344*tc} t3={t2e+32*tc} t3e={t3+1120*tc} tend={t3e+32*tc}
+.param tpr={120*tc} taz1={tpr+az1_clk*tc} taz2={tpr+az2_clk*tc} tpe={tpr+pre_clk*tc}
+.param t1={tpe+32*tc} t1e={t1+rwin_clk*tc} ttx={t1e+32*tc} t2={ttx+240*tc}
+.param t2e={t2+1360*tc} t3={t2e+32*tc} t3e={t3+1120*tc} tend={t3e+32*tc}
 .param tf=40n tff=60n
 
 * Lower gmin for the transient: at 1e-12 S it leaks the floating summing nodes
@@ -22,10 +22,10 @@ Vddl vddl 0 {vddl}
 Iref vdd iref 1u
 XB iref vbn vbnc vbp vbpc vbt vb2 vdd 0 bias
 
-* shared ramp: pre-ramp, 64-count reset ramp, full n_sig ramp, measured ramp
-Vr ramp0 0 pwl(0 {vrst} {tpr} {vrst} {tpe} {vrst+40*lsb} {tpe+tf} {vrst}
-+ {t1} {vrst} {t1e} {vrst+64*lsb} {t1e+tf} {vrst}
-+ {t2} {vrst} {t2e} {vrst+1344*lsb} {t2e+tff} {vrst}
+* shared ramp: pre-ramp, reset ramp, full n_sig ramp, measured ramp
+Vr ramp0 0 pwl(0 {vrst} {tpr} {vrst} {tpe} {vrst+pre_clk*lsb} {tpe+tf} {vrst}
++ {t1} {vrst} {t1e} {vrst+rwin_clk*lsb} {t1e+tf} {vrst}
++ {t2} {vrst} {t2e} {vrst+1360*lsb} {t2e+tff} {vrst}
 + {t3} {vrst} {t3e} {vrst+1120*lsb} {t3e+tff} {vrst})
 Rr ramp0 ramp 100
 
@@ -35,50 +35,63 @@ Raz1 az10 az1 500
 Vaz2 az20 0 pwl(0 {vdd} {taz2} {vdd} {taz2+1n} 0)
 Raz2 az20 az2 500
 
-* one column per level, each loaded as in the column, from a dark pixel at
-* -3 sigma (k1) to full scale (k6)
-Vc1 c10 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr+(0.0078125)})
+* one column per level, each loaded as in the column, from the darkest
+* crossing (k1: a dark level 22 mV above reset, an 8 mV offset and 1 mV of
+* noise, about 19 counts into the window) to full scale (k8)
+Vc1 c10 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr+(0.031)})
 Rc1 c10 c1 1k
 X1 ramp c1 so1 az1 az2 vbt vb2 vdd 0 comparator
 Cw1 so1 0 2f
 XL1 so1 az2 lo1 vdd vddl 0 ls_down
 XI1 lb1 lo1 vddl 0 sg13g2_buf_1
-Vc2 c20 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr+(-0.2)})
+Vc2 c20 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr+(0.020)})
 Rc2 c20 c2 1k
 X2 ramp c2 so2 az1 az2 vbt vb2 vdd 0 comparator
 Cw2 so2 0 2f
 XL2 so2 az2 lo2 vdd vddl 0 ls_down
 XI2 lb2 lo2 vddl 0 sg13g2_buf_1
-Vc3 c30 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr+(-0.4)})
+Vc3 c30 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr+(0.0078125)})
 Rc3 c30 c3 1k
 X3 ramp c3 so3 az1 az2 vbt vb2 vdd 0 comparator
 Cw3 so3 0 2f
 XL3 so3 az2 lo3 vdd vddl 0 ls_down
 XI3 lb3 lo3 vddl 0 sg13g2_buf_1
-Vc4 c40 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr+(-0.6)})
+Vc4 c40 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr+(-0.2)})
 Rc4 c40 c4 1k
 X4 ramp c4 so4 az1 az2 vbt vb2 vdd 0 comparator
 Cw4 so4 0 2f
 XL4 so4 az2 lo4 vdd vddl 0 ls_down
 XI4 lb4 lo4 vddl 0 sg13g2_buf_1
-Vc5 c50 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr+(-0.8)})
+Vc5 c50 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr+(-0.4)})
 Rc5 c50 c5 1k
 X5 ramp c5 so5 az1 az2 vbt vb2 vdd 0 comparator
 Cw5 so5 0 2f
 XL5 so5 az2 lo5 vdd vddl 0 ls_down
 XI5 lb5 lo5 vddl 0 sg13g2_buf_1
-Vc6 c60 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr+(-1.0)})
+Vc6 c60 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr+(-0.6)})
 Rc6 c60 c6 1k
 X6 ramp c6 so6 az1 az2 vbt vb2 vdd 0 comparator
 Cw6 so6 0 2f
 XL6 so6 az2 lo6 vdd vddl 0 ls_down
 XI6 lb6 lo6 vddl 0 sg13g2_buf_1
+Vc7 c70 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr+(-0.8)})
+Rc7 c70 c7 1k
+X7 ramp c7 so7 az1 az2 vbt vb2 vdd 0 comparator
+Cw7 so7 0 2f
+XL7 so7 az2 lo7 vdd vddl 0 ls_down
+XI7 lb7 lo7 vddl 0 sg13g2_buf_1
+Vc8 c80 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr+(-1.0)})
+Rc8 c80 c8 1k
+X8 ramp c8 so8 az1 az2 vbt vb2 vdd 0 comparator
+Cw8 so8 0 2f
+XL8 so8 az2 lo8 vdd vddl 0 ls_down
+XI8 lb8 lo8 vddl 0 sg13g2_buf_1
 
-* offset comparator: after the pre-ramp, 16 LSB at the real slope, then 32 LSB
+* offset comparator: after the pre-ramp, 40 LSB at the real slope, then 32 LSB
 * at 1/32 of it
-.param tob={t1+16*tc} toc={tob+1024*tc}
-Vro rampo0 0 pwl(0 {vrst} {tpr} {vrst} {tpe} {vrst+40*lsb} {tpe+tf} {vrst}
-+ {t1} {vrst} {tob} {vrst+16*lsb} {toc} {vrst+48*lsb} {toc+tf} {vrst})
+.param tob={t1+40*tc} toc={tob+1024*tc}
+Vro rampo0 0 pwl(0 {vrst} {tpr} {vrst} {tpe} {vrst+pre_clk*lsb} {tpe+tf} {vrst}
++ {t1} {vrst} {tob} {vrst+40*lsb} {toc} {vrst+72*lsb} {toc+tf} {vrst})
 Rro rampo0 rampo 100
 Vco colo0 0 {vcr}
 Rco colo0 colo 1k
@@ -103,30 +116,34 @@ La1 xa.pout xa.a 1e-12
 La2 xa.b xa.xpre.ob 1e-12
 La3 soa xa.xst2.g 1e-12
 
-.save v(vdd) v(vddl) v(ramp) v(az2) v(rampo) v(loo) v(soa) v(xa.pout) v(xa.a) v(so1) v(lo1) v(so2) v(lo2) v(so3) v(lo3) v(so4) v(lo4) v(so5) v(lo5) v(so6) v(lo6)
+.save v(vdd) v(vddl) v(ramp) v(az2) v(rampo) v(loo) v(soa) v(xa.pout) v(xa.a) v(so1) v(lo1) v(so2) v(lo2) v(so3) v(lo3) v(so4) v(lo4) v(so5) v(lo5) v(so6) v(lo6) v(so7) v(lo7) v(so8) v(lo8)
 .control
-tran 0.2n 25425n 0 2n
+tran 0.2n 26025n 0 2n
 * inputs of the delay measurement
 let lsb = 0.9765625m
 let slope_mv_ns = 0.1171875
-let t_r1 = 4395n
-let t_f1 = 15599n
-let t_r2 = 15861.667n
-let t_end_rec = 15900n
-let t_o = 1600n
-let dcol = vector(6)
-let dcol[0] = 0.0078125
-let dcol[1] = -0.2
-let dcol[2] = -0.4
-let dcol[3] = -0.6
-let dcol[4] = -0.8
-let dcol[5] = -1.0
-set levels = ( 1 2 3 4 5 6 )
+let tck = 8.333333333n
+let t_r1 = 4861.667n
+let t_f1 = 16199n
+let t_r2 = 16461.667n
+let t_open2 = 16466.667n
+let t_end_rec = 16500n
+let t_o = 1800n
+let dcol = vector(8)
+let dcol[0] = 0.031
+let dcol[1] = 0.020
+let dcol[2] = 0.0078125
+let dcol[3] = -0.2
+let dcol[4] = -0.4
+let dcol[5] = -0.6
+let dcol[6] = -0.8
+let dcol[7] = -1.0
+set levels = ( 1 2 3 4 5 6 7 8 )
 .endc
 .include $ROOT/benches/lib/delay_measure.sp
 .control
 * waves for the datasheet plots
-wrdata cmp_wave.txt v(ramp) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6)
+wrdata cmp_wave.txt v(ramp) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) v(lo8)
 
 * time constants at the trip point
 option gmin=1e-12

@@ -2,8 +2,8 @@ cmp_kick bench: a live column's trip shift when the 255 others trip before it
 * row timing and the replicas' fall at the transfer (rfall, 100 in run A)
 .param tc=8.333333333n lsb=0.9765625m vrst=1.2 vcr=1.7 rfall=100
 .include $ROOT/benches/lib/az_release.sp
-.param tpr={120*tc} taz1={tpr+az1_clk*tc} taz2={tpr+az2_clk*tc} tpe={tpr+40*tc}
-.param t1={tpe+32*tc} t1e={t1+64*tc} ttx={t1e+32*tc} t2={ttx+240*tc}
+.param tpr={120*tc} taz1={tpr+az1_clk*tc} taz2={tpr+az2_clk*tc} tpe={tpr+pre_clk*tc}
+.param t1={tpe+32*tc} t1e={t1+rwin_clk*tc} ttx={t1e+32*tc} t2={ttx+240*tc}
 .param t2e={t2+240*tc} tend={t2e+32*tc}
 .param tf=40n
 * supplies and bias
@@ -12,8 +12,8 @@ Vddl vddl 0 {vddl}
 Iref vdd iref 1u
 XB iref vbn vbnc vbp vbpc vbt vb2 vdd 0 bias
 * ramp: pre-ramp, reset ramp and signal ramp at 1 LSB per clock
-Vr ramp0 0 pwl(0 {vrst} {tpr} {vrst} {tpe} {vrst+40*lsb} {tpe+tf} {vrst}
-+ {t1} {vrst} {t1e} {vrst+64*lsb} {t1e+tf} {vrst}
+Vr ramp0 0 pwl(0 {vrst} {tpr} {vrst} {tpe} {vrst+pre_clk*lsb} {tpe+tf} {vrst}
++ {t1} {vrst} {t1e} {vrst+rwin_clk*lsb} {t1e+tf} {vrst}
 + {t2} {vrst} {t2e} {vrst+240*lsb} {t2e+tf} {vrst})
 Rr ramp0 ramp 100
 * control lines from the level shifters
@@ -69,17 +69,17 @@ XI6 lb6 lo6 vddl 0 sg13g2_buf_1
 .include $ROOT/build/bench/column_rep.sp
 .save v(vdd) v(vddl) v(ramp) v(vbt) v(vb2) v(lor) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6)
 .control
-* inputs of the kick measurement: the clock and the signal ramp's start (528 clocks)
+* inputs of the kick measurement: the clock and the signal ramp's start (584 clocks)
 let tck = 8.333333333n
-let t2 = 528*tck
+let t2 = 584*tck
 
 * run A: the replicas cross first
-tran 0.2n 6.45u 0 2n
+tran 0.2n 6.92u 0 2n
 
 * run B: the replicas cross 32 counts after the last live column
 alterparam rfall = 164
 reset
-tran 0.2n 6.45u 0 2n
+tran 0.2n 6.92u 0 2n
 .endc
 .include $ROOT/benches/lib/cmp_kick_measure.sp
 .end

@@ -3,9 +3,9 @@ level_shift bench: ls_up on its real loads, ls_down into a cell input
 .include $ROOT/benches/lib/pixel.sp
 .include $ROOT/build/bench/column_rep.sp
 .include $ROOT/benches/lib/az_release.sp
-* row timing: auto-zero 120, pre-ramp 40, reset 32, window 64, reset 32
+* row timing: auto-zero 120, pre-ramp, reset 32, window, reset 32
 .param tc=8.333333333n
-.param tpr={120*tc} tgap={tpr+40*tc} twin={tgap+32*tc} trst={twin+64*tc} taz={trst+32*tc}
+.param tpr={120*tc} tgap={tpr+pre_clk*tc} twin={tgap+32*tc} trst={twin+rwin_clk*tc} taz={trst+32*tc}
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -61,11 +61,11 @@ Crout rout 0 0.5p
 * the .param times again, inputs of the level shifter measurement
 let tc = 8.333333333n
 let tpr = 120*tc
-let tgap = 160*tc
-let twin = 192*tc
-let trst = 256*tc
-let taz = 288*tc
-let tend = 318*tc
+let tgap = 184*tc
+let twin = 216*tc
+let trst = 312*tc
+let taz = 344*tc
+let tend = 374*tc
 tran 0.1n $&tend 0 1n
 .endc
 .include $ROOT/benches/lib/level_shift_measure.sp

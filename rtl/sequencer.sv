@@ -1,11 +1,11 @@
 module sequencer #(
     parameter int T_PIX   = 60,        // pix_rst and pix_tx pulse, clocks
     parameter int T_SET1  = 120,       // settle after pixel reset
-    parameter int AZ1     = 22,        // az1 falls at this count of the pre-ramp
-    parameter int AZ2     = AZ1 + 5,   // az2 falls here: sets d = 32 +- 4 LSB (as measured)
-    parameter int PRE_LEN = 40,        // pre-ramp length
+    parameter int AZ1     = 45,        // az1 falls at this count of the pre-ramp
+    parameter int AZ2     = AZ1 + 5,   // az2 falls here: sets d = 56 +- 4 LSB (as measured)
+    parameter int PRE_LEN = 64,        // pre-ramp length
     parameter int T_GAP   = 32,        // ramp reset between ramps
-    parameter int T_RWIN  = 64,        // reset window
+    parameter int T_RWIN  = 96,        // reset window
     parameter int T_TX    = 60,        // transfer pulse
     parameter int T_SET2  = 180,       // settle after transfer
     parameter int T_TAIL  = 4          // counts settle before done
@@ -14,7 +14,7 @@ module sequencer #(
     input  logic        rst_n,     // asynchronous reset, active low
     input  logic        start,     // start a row (sampled in idle)
     input  logic [2:0]  m_log2,    // CMS factor M = 2^m_log2, clamped to 16
-    input  logic [10:0] n_sig,     // signal window, clocks (1344 full, 128 short)
+    input  logic [10:0] n_sig,     // signal window, clocks (1360 full, 128 short)
     output logic        clr,
     output logic        pix_rst,
     output logic        pix_tx,

@@ -10,10 +10,10 @@ import numpy as np
 
 T = 1 / 120e6
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-# column steps of k1..k6 (V) and the signal ramps' starts (s), as in cmp_delay
-STEPS = [7.8125e-3, -0.2, -0.4, -0.6, -0.8, -1.0]
-T2 = (120 + 40 + 32 + 64 + 32 + 240) * T
-T2E = T2 + 1344 * T
+# column steps of k1..k8 (V) and the signal ramps' starts (s), as in cmp_delay
+STEPS = [0.031, 0.020, 7.8125e-3, -0.2, -0.4, -0.6, -0.8, -1.0]
+T2 = (120 + 64 + 32 + 96 + 32 + 240) * T
+T2E = T2 + 1360 * T
 T3 = T2E + 32 * T
 # cmp_delay's and az_loops' wrdata and cmp_delay's log at each corner (make plots
 # copies them here)
@@ -30,22 +30,23 @@ def load(path, ncols):
 
 def delays(corner):
     text = (WAVES / f"cmp_delay_run_{corner}.log").read_text()
-    out = []
-    for k in range(1, 7):
-        m = re.search(rf"^delay_ns_k{k} = (\S+)", text, re.M)
-        if not m:
-            raise SystemExit(f"{corner}: no delay_ns_k{k} in the log")
-        out.append(float(m.group(1)))
+    out, counts = [], []
+    for k in range(1, len(STEPS) + 1):
+        for name, into in (("delay_ns", out), ("cross_count", counts)):
+            m = re.search(rf"^{name}_k{k} = (\S+)", text, re.M)
+            if not m:
+                raise SystemExit(f"{corner}: no {name}_k{k} in the log")
+            into.append(float(m.group(1)))
     m = re.search(r"^off_mv = (\S+)", text, re.M)
     if not m:
         raise SystemExit(f"{corner}: no off_mv in the log")
-    return np.array(out) - float(m.group(1)) / 0.1171875
+    return np.array(counts), np.array(out) - float(m.group(1)) / 0.1171875
 
 
 def sequence():
-    d = load(WAVES / "cmp_wave_tt.txt", 14)
+    d = load(WAVES / "cmp_wave_tt.txt", 18)
     t, ramp = d[:, 0], d[:, 1]
-    outs = [d[:, 2 * i + 3] for i in range(6)]
+    outs = [d[:, 2 * i + 3] for i in range(len(STEPS))]
     fig, ax = plt.subplots(1, 2, figsize=(10, 3.6))
     for a, (lo, hi) in zip(ax, [(T2 - 50 * T, T3 + 1130 * T), (T2E - 8 * T, T3 + 40 * T)]):
         m = (t > lo) & (t < hi)
@@ -55,7 +56,7 @@ def sequence():
         a.set_xlabel("time (us)")
         a.set_ylabel("V")
         a.grid(alpha=0.3)
-    ax[0].set_title("two signal ramps, six column levels (tt)")
+    ax[0].set_title("two signal ramps, eight column levels (tt)")
     ax[1].set_title("full-height ramp's reset, then the dark crossing")
     ax[0].legend(fontsize=6, loc="upper left")
     fig.tight_layout()
@@ -65,8 +66,9 @@ def sequence():
 def delay_plot():
     fig, ax = plt.subplots(figsize=(5.5, 3.6))
     for c in CORNERS:
-        ax.plot([-s for s in STEPS], delays(c), "o-", label=c)
-    ax.set_xlabel("signal (column fall, V)")
+        counts, delay = delays(c)
+        ax.semilogx(counts, delay, "o-", label=c)
+    ax.set_xlabel("ramp crossing, counts into the window")
     ax.set_ylabel("decision delay (ns)")
     ax.set_title("cmp_delay: delay after a full-height ramp")
     ax.grid(alpha=0.3)

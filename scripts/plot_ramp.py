@@ -9,8 +9,8 @@ import numpy as np
 
 T = 1 / 120e6
 LSB = 1 / 1024
-REL = [168, 505, 1881, 3257, 3353]   # releases (ramp_rst falls) after the pre-ramp, clocks
-RISE3 = 3225                         # ramp_rst rises after the second full ramp
+REL = [192, 561, 1953, 3345, 3441]   # releases (ramp_rst falls) after the pre-ramp, clocks
+RISE3 = 3313                         # ramp_rst rises after the second full ramp
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 # the ramp bench's wrdata at each corner (make plots copies them here)
 RUNS = Path("build/ramp_waves")
@@ -78,7 +78,7 @@ def main():
     a1.plot(1e6 * t, v, lw=0.8)
     a1.set_xlabel("time (us)")
     a1.set_ylabel("ramp (V)")
-    a1.set_title("Ramp sequence, tt: pre-ramp, then 64, 1344, 1344 and 64 counts")
+    a1.set_title("Ramp sequence, tt: pre-ramp, then 96, 1360, 1360 and 64 counts")
     a1.grid(True, alpha=0.3)
     for i, c in enumerate(CORNERS):
         tc, vc, _ = waves[c]

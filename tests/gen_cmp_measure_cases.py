@@ -66,6 +66,8 @@ def delay_case(name, about, delays2, delays1, recs, off_mv, missing=None, expect
     w("let t_r1 = %r" % (T_R1 - 5e-9))
     w("let t_f1 = %r" % (T_F1 - 1e-9))
     w("let t_r2 = %r" % (T_R2 - 5e-9))
+    w("let t_open2 = %r" % T_R2)
+    w("let tck = %r" % (LSB / S))
     w("let t_end_rec = %r" % (T_R2 + 30e-9))
     w("let t_o = %r" % (t_o - 5e-9))
     w("let dcol = vector(%d)" % len(DCOL))
@@ -112,6 +114,7 @@ delay_ns = lambda raw, off: raw - off / 0.1171875
 delay_case("known", "delays 30 and 32 ns, recoveries 40 and 50 ns, offset -2 mV",
            (30, 32), (25, 25.5), (40, 50), -2.0,
            expect={"d_lsb": (32.0, 0.02), "spread_ns": (2.0, 0.05), "spread1_ns": (0.5, 0.05),
+                   "cx[0]": (32.0, 0.02), "cx[1]": (134.4, 0.02),
                    "delay_raw_ns": (31.0, 0.05), "off_mv": (-2.0, 0.02),
                    "delay_ns": (delay_ns(31.0, -2.0), 0.2), "recovery_ns": (50.0, 0.3)})
 delay_case("swapped", "the same delays and recoveries in the other order, offset +1.5 mV",
@@ -121,7 +124,8 @@ delay_case("swapped", "the same delays and recoveries in the other order, offset
                    "recovery_ns": (50.0, 0.3)})
 delay_case("missing", "level 2 never switches on ramp 2: every figure must read 9999",
            (30, 32), (25, 25), (40, 50), -2.0, missing=2,
-           expect={"spread_ns": (9999, 0), "delay_ns": (9999, 0), "recovery_ns": (9999, 0)})
+           expect={"spread_ns": (9999, 0), "delay_ns": (9999, 0), "recovery_ns": (9999, 0),
+                   "cx[0]": (9999, 0)})
 offset_case("known", "offset -2.5 mV, droop +0.5 LSB", -2.5, 0.5,
             expect={"offset_mv": (-2.5, 0.02), "droop_lsb_93us": (0.5, 0.02), "d_lsb": (32.0, 0.02)})
 offset_case("sign", "offset +1.25 mV, droop -0.25 LSB", 1.25, -0.25,

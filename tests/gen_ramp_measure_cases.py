@@ -196,6 +196,7 @@ def case(name, about, r, trip_counts, trip_v_target, lead_counts, sag_uv=80.0, r
     for j, t in enumerate(RISE):
         w("let rise[%d] = %r" % (j, t))
     w("let t_reset_end = %r" % ENDS[1])
+    w("let top_counts = 1057")
     w(".endc")
     w(".include benches/lib/ramp_measure.sp")
     if expect is None:

@@ -47,10 +47,11 @@ LATER_S = 2.5
 
 
 def deck(name, about, res, steps_mv, windows=WINDOWS, edges=((0, 1, 2, 3),) * 4, held=(),
-         expect=None, texts=None):
+         expect=None, texts=None, dark=0, late=(0.0, 0.0, 0.0, 0.0)):
     """res: four results; steps_mv: column steps (reset minus signal, mV).
     edges: per column, the windows (0 to 3) in which its output rises; held:
-    columns whose output never falls once risen.
+    columns whose output never falls once risen; dark: the dark column (from 1,
+    0 for none); late: counts added to each column's first signal crossing.
     expect: dict of figure -> (value, tolerance) the measurement must print;
     texts: dict of text variable -> the exact string it must hold."""
     w = []
@@ -73,7 +74,7 @@ def deck(name, about, res, steps_mv, windows=WINDOWS, edges=((0, 1, 2, 3),) * 4,
     # after its window closes
     for i, (up, st) in enumerate(zip(edges, steps_mv), 1):
         d, signal = D_COUNTS[i - 1], signal_counts(D_COUNTS[i - 1], st)
-        counts = (d, d + LATER_R, signal, signal + LATER_S)
+        counts = (d, d + LATER_R, signal + late[i - 1], signal + LATER_S)
         pts = [(0.0, 0.0)]
         for k in up:
             t0 = windows[k]
@@ -98,6 +99,7 @@ def deck(name, about, res, steps_mv, windows=WINDOWS, edges=((0, 1, 2, 3),) * 4,
     a("let win_s = 128")
     a("let slope_a = 8")
     a("let slope_b = 120")
+    a("let dark_col = %d" % dark)
     a(".endc")
     a(".include benches/lib/row4_read.sp")
     a(".include benches/lib/row_measure.sp")
@@ -150,13 +152,22 @@ def main():
     sb = (sa[1], sa[0], sa[2], sa[3])
     deck("worst_b", "worst error in column 1 (the same columns swapped)", rb, sb,
          expect=dict(columns(sb), code_error_lsb=(wa, 0.005)))
+    # dark column: its unquantized result, signal less reset crossing, against
+    # its step, late by 0.3 count in column 4 and early by 0.2 in column 1
+    deck("dark_late", "dark column 4 crossing 0.3 count late", res, steps, dark=4,
+         late=(0.0, 0.0, 0.0, 0.3),
+         expect={"dark_error_lsb": (0.3, 0.002), "dark_room_counts": (D_COUNTS[3] - 1 + 0.3, 0.002)})
+    deck("dark_early", "dark column 1 crossing 0.2 count early", res, steps, dark=1,
+         late=(-0.2, 0.0, 0.0, 0.0),
+         expect={"dark_error_lsb": (0.2, 0.002),
+                 "dark_room_counts": (signal_counts(D_COUNTS[0], steps[0]) - 0.2, 0.002)})
     # missing input: the logic opened only three windows
     deck("missing_window", "three window openings of four: must print 9999", res, steps,
          windows=(1e-6, 2e-6, 3e-6, 9e-6), expect={"code_error_lsb": (9999, 0)})
     # garbled input: column 3's output never rises
     deck("dead_output", "a comparator output that never rises: must print 9999", res, steps,
-         edges=((0, 1, 2, 3), (0, 1, 2, 3), (), (0, 1, 2, 3)),
-         expect={"code_error_lsb": (9999, 0), "d_lsb": (9999, 0)})
+         edges=((0, 1, 2, 3), (0, 1, 2, 3), (), (0, 1, 2, 3)), dark=3,
+         expect={"code_error_lsb": (9999, 0), "d_lsb": (9999, 0), "dark_error_lsb": (9999, 0)})
     # column 2's output does not rise in the first signal window, but in the
     # second: no signal crossing, while d stands
     deck("signal_missing", "no edge in column 2's first signal window: must print 9999",

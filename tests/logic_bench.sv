@@ -2,7 +2,7 @@
 module logic_bench;
   localparam int     N       = 8;
   localparam longint TCLK    = 8334;              // ps, 120 MHz within 0.01%
-  localparam int     T_RWIN  = 64;
+  localparam int     T_RWIN  = 96;
   localparam int     MAXW    = 40;
   localparam int     BOUND   = 150000;            // clocks
   localparam real    T       = 1.0 / 120.0e6;     // the model's clock period, s
@@ -22,8 +22,8 @@ module logic_bench;
   // rows
   localparam int ROWS = 16;
   int  row_m_log2 [ROWS] = '{0, 1, 2, 3, 4, 5, 2, 7, 4, 0, 3, 6, 1, 0, 2, 4};
-  int  row_n_sig  [ROWS] = '{128, 128, 128, 200, 128, 128, 1344, 100, 2047,
-                             1344, 64, 128, 128, 1344, 1344, 256};
+  int  row_n_sig  [ROWS] = '{128, 128, 128, 200, 128, 128, 1360, 100, 2047,
+                             1360, 64, 128, 128, 1360, 1360, 256};
   bit  row_noise  [ROWS] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1};
   // start stays high after the row, so the next one follows at once
   bit  row_held   [ROWS] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 0, 1, 1, 0};
@@ -73,7 +73,7 @@ module logic_bench;
     count_v = u_model.slope0 * T;
     for (int c = 0; c < N; c++) begin
       case (role_of(c))
-        LIT:      step = uniform(0.0, width - 45.0) * count_v;
+        LIT:      step = uniform(0.0, width - 70.0) * count_v;
         NEGATIVE: step = -uniform(3.0e-3, 15.0e-3);
         BEYOND:   step = (width + 40.0) * count_v > 1.1 ? (width + 40.0) * count_v : 1.1;
         ABOVE:    step = -uniform(0.05, 0.2);

@@ -10,15 +10,15 @@
 // pre-ramp's az1/az2 release counts, one clr and one inv a row.
 // Rows run back to back with no rst_n between them: M = 1, 2, 4, 8, 16,
 // m_log2 = 5 and 7 (clamped to 16), M = 16 at n_sig = 2047 (sum 32752), negative
-// results, a full n_sig = 1344 row, M changing row to row, and rows with start
+// results, a full n_sig = 1360 row, M changing row to row, and rows with start
 // held high. Prints "N passed, N failed" and the figures failures and
 // modes_checked.
 `timescale 1ps/1ps
 module tb_logic;
   localparam int N      = 4;
-  localparam int AZ1    = 22;
-  localparam int AZ2    = 27;
-  localparam int T_RWIN = 64;
+  localparam int AZ1    = 45;
+  localparam int AZ2    = 50;
+  localparam int T_RWIN = 96;
   localparam int TCLK   = 8333;          // 120 MHz
   localparam int MAXW   = 32;            // 2 x 16 windows
 
@@ -77,7 +77,7 @@ module tb_logic;
         rec[c][w] = (w > 0 && rnd(0, 2) == 0) ? rnd(1, 6) : 0;
         case (kind)
           1: kcross[c][w] = (w < m_row) ? rec[c][w] + 3 : 0;
-          2: kcross[c][w] = (w < m_row) ? rnd(50, 64) : rec[c][w] + rnd(3, 10);
+          2: kcross[c][w] = (w < m_row) ? rnd(80, 96) : rec[c][w] + rnd(3, 10);
           default: kcross[c][w] = (rnd(0, 9) == 0) ? 0 : rnd(rec[c][w] + 3, W);
         endcase
       end
@@ -188,7 +188,7 @@ module tb_logic;
     check(idx == 1, $sformatf("m_log2=%0d: a window length differs", ml2));
     check(az1_fall == AZ1 && az2_fall == AZ2,
           $sformatf("az releases at %0d/%0d, expected %0d/%0d", az1_fall, az2_fall, AZ1, AZ2));
-    check(pre_clk == 40, $sformatf("pre-ramp %0d clocks", pre_clk));
+    check(pre_clk == 64, $sformatf("pre-ramp %0d clocks", pre_clk));
     check(clr_n == 1 && inv_n == 1, $sformatf("clr %0d, inv %0d a row", clr_n, inv_n));
     if (failed == 0 && ml2 <= 4) mode_ok[ml2] = 1;
     $display("row m_log2=%0d (M=%0d) n_sig=%0d: res = %0d %0d %0d %0d", ml2, m_exp, ns,
@@ -221,7 +221,7 @@ module tb_logic;
     run_row(2, 200, 0);         // M falls back to 4, no reset between
     run_row(7, 100, 0);         // clamps to 16
     run_row(4, 2047, 1);        // sum(Ds) = 32752, long carries
-    run_row(0, 1344, 0);        // full signal window
+    run_row(0, 1360, 0);        // full signal window
     run_row(1, 128, 0, 1, 3, 64);   // start held high: rows back to back
     run_row(3, 64, 0, 1, 6, 128);
     run_row(6, 128, 0, 0);

@@ -23,6 +23,7 @@ let nlev = length(dcol)
 let dl = vector(nlev)
 let dl1 = vector(nlev)
 let rec = vector(nlev)
+let cx = vector(nlev)
 let k = 0
 foreach n $levels
   let lvl = vaz2 - dcol[k]
@@ -43,6 +44,7 @@ foreach n $levels
     let bad = 1
   end
   let dl[k] = to2 - ti2
+  let cx[k] = (ti2 - t_open2) / tck
   let dl1[k] = to1 - ti1
   let rec[k] = tl - tb
   let tls = tl + 5n
@@ -75,6 +77,7 @@ let delay_raw_ns = mean(dl)
 let delay_ns = delay_raw_ns - off_mv / slope_mv_ns
 let recovery_ns = vecmax(rec)
 if bad ne 0
+  let cx = 0 * cx + 9999
   let spread_ns = 9999
   let spread1_ns = 9999
   let delay_ns = 9999
@@ -86,8 +89,10 @@ let k = 0
 foreach n $levels
   let dk = dl[k]
   let sk = -dcol[k]
+  let ck = cx[k]
   echo "delay_ns_k$n = $&dk"
   echo "step_v_k$n = $&sk"
+  echo "cross_count_k$n = $&ck"
   let k = k + 1
 end
 echo "d_lsb = $&d_lsb"

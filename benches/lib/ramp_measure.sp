@@ -134,9 +134,9 @@ let vrst_held_v = sv[9]
 * trip disturbance
 let tq = vector(4)
 let tq[0] = rel[2] + tck
-let tq[1] = rel[2] + 1057*tck
+let tq[1] = rel[2] + top_counts*tck
 let tq[2] = rel[3] + tck
-let tq[3] = rel[3] + 1057*tck
+let tq[3] = rel[3] + top_counts*tck
 let sq = vector(4)
 let j = 0
 while j < 4

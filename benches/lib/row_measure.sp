@@ -137,6 +137,24 @@ if vecmin(cols) lt 0
   echo "row measurement: a column's signal level could not be read"
   let code_error_lsb = 9999
 end
+* The dark column (dark_col, counted from 1; 0 for none) holds a dark pixel
+* raised by the whole offset. Its result is judged unquantized, the signal less
+* the reset crossing in counts, because one count of quantization is twice the
+* limit.
+if dark_col gt 0
+  let j = dark_col - 1
+  let dark_error_lsb = abs((s_cnt[j] - d_cnt[j]) - expect[j])
+  let dark_code_error_lsb = abs(err[j])
+  let dark_room_counts = s_cnt[j]
+  if code_error_lsb gt 9998
+    let dark_error_lsb = 9999
+    let dark_code_error_lsb = 9999
+    let dark_room_counts = -9999
+  end
+  echo "dark_error_lsb = $&dark_error_lsb"
+  echo "dark_code_error_lsb = $&dark_code_error_lsb"
+  echo "dark_room_counts = $&dark_room_counts"
+end
 echo "windows = $&windows"
 echo "slope_v_per_ms = $&slope_v_per_ms"
 echo "d_lsb = $&d_lsb"
