@@ -5,7 +5,6 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/counter.sv $(PROJECT_ROOT)/flow/clock_gate_cell.sv
 export SDC_FILE           = $(PROJECT_ROOT)/flow/counter.sdc
 export SYNTH_HDL_FRONTEND = slang
-export DFF_MAP_FILE       = $(PROJECT_ROOT)/flow/dff_map.v
 
 export CORNERS           = slow fast
 export CORE_UTILIZATION  = 30

@@ -8,7 +8,12 @@ ENDPOINT = re.compile(r"^(\S+)\s+\((sg13g2_\w+)\)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-
 SECTION = re.compile(r"^(max_delay/setup|min_delay/hold) group (\S+)\s*$")
 DATA_PINS = ("D", "GATE")
 MIN_ANNOTATED = 0.95
-WINDOW_COUNTS = 1344 - 64
+DESIGN_RULES = ("max slew", "max capacitance", "max fanout")
+RULE_ROW = re.compile(r"^(\S+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+\((MET|VIOLATED)\)\s*$")
+# rows x columns x two routed counters in flow/tb_sdf.sv
+SDF_RESULTS = 128
+# shortest clock-to-res of an annotated routed counter; zero means no delays
+MIN_CLOCK_TO_RES_PS = 50
 
 
 class ReportError(Exception):
@@ -80,6 +85,67 @@ def timing(report_text, register_names, asynchronous):
         (float(area[-1]) if area else None), len(expected)
 
 
+def design_rules(report_text):
+    """Violations of the Liberty's maximum transition, capacitance and fanout,
+    counted from report_check_types -violators and checked against the worst
+    of each rule, which must be present."""
+    try:
+        worst = report_text.split("design rules worst\n", 1)[1]
+        worst, violators = worst.split("design rules violators\n", 1)
+        violators = violators.split("design rules end", 1)[0]
+    except IndexError:
+        raise ReportError("design rules: section missing")
+
+    def rows(text, where):
+        found = {}
+        rule = None
+        for line in text.splitlines():
+            stripped = line.strip()
+            if stripped in DESIGN_RULES:
+                rule = stripped
+                found[rule] = []
+            elif not stripped or stripped.startswith(("Pin ", "---")):
+                continue
+            elif rule and (m := RULE_ROW.match(stripped)):
+                found[rule].append(m.group(5))
+            else:
+                raise ReportError(f"design rules ({where}): unparsed line '{stripped}'")
+        return found
+
+    worst_rows = rows(worst, "worst")
+    counts = {}
+    for rule in DESIGN_RULES:
+        if len(worst_rows.get(rule, [])) != 1:
+            raise ReportError(f"design rules: no worst {rule}")
+        listed = rows(violators, "violators").get(rule, [])
+        if "MET" in listed:
+            raise ReportError(f"design rules: a met {rule} among the violators")
+        counts[rule] = len(listed)
+        if (worst_rows[rule][0] == "VIOLATED") != (counts[rule] > 0):
+            raise ReportError(f"design rules: worst {rule} and its violators disagree")
+    return counts
+
+
+def timed_check(log_text):
+    """Failures and results compared of the self-check with the routed delays."""
+    for bad in ("SDF ERROR", "SDF WARNING", "Unable to open"):
+        if bad in log_text:
+            raise ReportError(f"timed self-check: '{bad}' in the log")
+    fields = {}
+    for name in ("clock_to_res_ps", "results", "failures"):
+        m = re.findall(rf"^{name} = (\d+)$", log_text, re.M)
+        if len(m) != 1:
+            raise ReportError(f"timed self-check: no {name}")
+        fields[name] = int(m[0])
+    if fields["clock_to_res_ps"] < MIN_CLOCK_TO_RES_PS:
+        raise ReportError(f"timed self-check: clock to res {fields['clock_to_res_ps']} ps, "
+                          "the delays are not in force")
+    if fields["results"] < SDF_RESULTS:
+        raise ReportError(f"timed self-check: {fields['results']} results, "
+                          f"expected {SDF_RESULTS}")
+    return fields["failures"], fields["results"]
+
+
 def power(report_text):
     """Total power in uW and the fraction of pins that the activity reached."""
     sources = dict((k, int(v)) for k, v in
@@ -99,13 +165,17 @@ def power(report_text):
 
 def simulation(log_text):
     """The routed netlist's result must be every window counted in full."""
-    m = re.search(r"^m = (\d+)$", log_text, re.M)
-    r = re.search(r"^res = (-?\d+)$", log_text, re.M)
-    if not m or not r:
-        raise ReportError("simulation log: no result")
-    expected = int(m.group(1)) * WINDOW_COUNTS
-    if int(r.group(1)) != expected:
-        raise ReportError(f"simulation: res {r.group(1)}, expected {expected}")
+    fields = {}
+    for name in ("m", "n_sig", "reset_window", "res"):
+        found = re.findall(rf"^{name} = (-?\d+)$", log_text, re.M)
+        if len(found) != 1:
+            raise ReportError(f"simulation log: no {name}")
+        fields[name] = int(found[0])
+    if fields["reset_window"] <= 0:
+        raise ReportError("simulation log: no reset window seen")
+    expected = fields["m"] * (fields["n_sig"] - fields["reset_window"])
+    if fields["res"] != expected:
+        raise ReportError(f"simulation: res {fields['res']}, expected {expected}")
 
 
 def routed_logic(log_text):
@@ -128,6 +198,8 @@ def main():
     p.add_argument("--row-m16", required=True)
     p.add_argument("--sim-logs", nargs="+", required=True)
     p.add_argument("--routed-logic", required=True)
+    p.add_argument("--sdf-slow", required=True)
+    p.add_argument("--sdf-fast", required=True)
     # registers whose data pin is untimed by design: the synchroniser samples cmp,
     # which is asynchronous, and the carry gate's enable is hold_carry alone
     p.add_argument("--asynchronous", nargs="*", default=["cmp_sync", "u_cg_carry"])
@@ -142,6 +214,13 @@ def main():
             setup, hold, area, timed = timing(read(path), regs, a.asynchronous)
             figures[f"setup_slack_{corner}_ns"] = setup
             figures[f"hold_slack_{corner}_ns"] = hold
+        for corner, path in (("slow", a.slow), ("fast", a.fast)):
+            for rule, count in design_rules(read(path)).items():
+                figures[f"{rule.replace(' ', '_')}_violations_{corner}"] = count
+        for corner, path in (("slow", a.sdf_slow), ("fast", a.sdf_fast)):
+            failures, results = timed_check(read(path))
+            figures[f"timed_failures_{corner}"] = failures
+            figures[f"timed_results_{corner}"] = results
         figures["power_uw"], figures["annotated_fraction"] = power(read(a.power))
         figures["row_power_m1_uw"], _ = power(read(a.row_m1))
         figures["row_power_m16_uw"], _ = power(read(a.row_m16))

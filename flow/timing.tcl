@@ -17,3 +17,10 @@ report_checks -path_delay max -format end -group_path_count 10000 -endpoint_path
 report_checks -path_delay min -format end -group_path_count 10000 -endpoint_path_count 1
 report_checks -path_delay max -digits 3
 report_checks -path_delay min -digits 3
+
+# design rules: the worst of each check, then every violator
+puts "design rules worst"
+report_check_types -max_slew -max_capacitance -max_fanout
+puts "design rules violators"
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "design rules end"

@@ -35,3 +35,8 @@ stayed at 30%.
 The ripple chain of the plan (every upper bit clocked by the bit below it through
 a clock multiplexer and a gate, with a generated clock a stage) was not built. The
 form of step 7 keeps one generated clock and draws under the 45 uW aim.
+
+The scan flop of step 4 reads low only because its Liberty has no CLK power for
+the functional toggle states (note "Counter power read low on the scan flop"),
+so the flow now keeps the stock sg13g2_dfrbpq_1 and the counter draws about
+50 uW counting every clock, above the 45 uW aim.
