@@ -67,42 +67,93 @@ which reads every report and fails on a missing or unparsed one.
 |---|---|---|
 | clock | 8.333 ns, 0.1 ns uncertainty, one sg13g2_buf_1 at the input and no tree (flow/clock_buffer.tcl) | the clock arrives on one line; each gate drives its own bit and the next gate |
 | carry clock | generated from clk, divided by 4, at the first upper gate's output | at most one edge in four clocks |
-| clr, win, inv, rst_n | input delay 3.0 ns max, 0.3 ns min, 0.5 ns transition | lines from the shared sequencer, about 5 mm of Metal4 across 256 columns (3.2 kOhm, 0.8 pF and 256 cell inputs) |
+| clr, win, inv, rst_n | input delay 3.0 ns max, 0.3 ns min; transition 0.4 ns max, 0.12 ns min | lines from the shared sequencer, repeated (below) |
 | cmp | no input delay, false path | asynchronous, into the synchroniser |
 | res | 5 fF load, no output delay | read after done |
 | clk to carry clock paths | false path | hold_carry, up_down and the upper bits' clear change only while hold_carry blocks the carry clock |
-| flip-flops | sg13g2_sdfrbpq_1, scan input held off (flow/dff_map.v) | 5.2 uW held and 9.6 uW toggling at 120 MHz, against 6.4 and 11.3 for sg13g2_dfrbpq_1 |
+| flip-flops | sg13g2_dfrbpq_1, the stock mapping | see below |
 | derate | 0.95 early, 1.05 late | the specification's 5% |
+
+Each sequencer line runs about 5 mm of Metal4 across the 256 columns (3.2 kOhm,
+0.8 pF of wire and 0.8 pF of cell inputs). Unrepeated, its far column would see a
+2.9 ns edge (20-80%, the Liberty's measure) from an ideal driver, above the
+2.51 ns maximum transition of the counter's first cells. Every line is therefore
+repeated by one sg13g2_buf_8 every 64 columns, so each repeater drives 0.8 kOhm
+and 0.41 pF. The far column then sees 0.39 ns and 2.8 ns of delay at the slow
+Liberty (the sequencer's clock-to-output and four segments), and the near column
+0.12 ns and 0.35 ns at the fast Liberty. The SDC takes these edges, and its input
+delays (3.0 and 0.3 ns) bound these delays.
 
 Timing counts the data pin of every register, flip-flop and clock gate, except two
 by design: the synchroniser's (cmp) and the carry gate's enable (hold_carry alone).
 read_reports.py fails the run if any other register's data pin is missing from the
-setup or the hold report.
+setup or the hold report. The Liberty's maximum transition, capacitance and fanout
+are checked on the same netlist and parasitics at each corner (OpenSTA's
+report_check_types), and every violating pin is counted.
 
 Power is OpenSTA's on the routed netlist at the typical Liberty (1.2 V, 25 C), its
 activity from an Icarus simulation of that netlist in the same run
 (flow/tb_power.sv: the RTL sequencer drives clr, win and inv, and cmp never
 crosses, so every window clock counts). power_uw is the last signal window of an
-M = 1 row with n_sig = 1344, every clock counting. The row averages are over whole
+M = 1 row at the full-swing n_sig of the channel's full-swing deck
+(benches/channel_full.sp), every clock counting. The row averages are over whole
 rows, start to done, with every window counted in full. Each simulation's res must
-be M x 1280, and a run whose activity reaches under 95% of the netlist's pins fails.
-The same run simulates the logic's self-check (tests/tb_logic.sv) with the routed
-counter in place of its RTL.
+be M x (n_sig - reset window), the reset window measured on win, and a run whose
+activity reaches under 95% of the netlist's pins fails.
 
-Figures of `signoff sim signoff/pier_slope.toml counter_flow --corner tt` (routed
-netlist, extracted parasitics); the clean-clone CI runs at 50a9704 and dbf448f printed the same:
+The flip-flops are the plain sg13g2_dfrbpq_1. The scan flop sg13g2_sdfrbpq_1 with
+its scan input held off was used before and read about 11% lower, but only because
+its Liberty CLK pin has no internal-power group for the functional toggle states
+(D != Q with SCE low), so OpenSTA falls back to a lower unconditioned group. The
+counter misses the plan's 45 uW budget.
+
+The same run checks the routed counter's function in two ways:
+
+- The logic's self-check (tests/tb_logic.sv) with the routed counter in place of
+  its RTL, at zero delay. Event order resolves the latch-gated cascade's races, so
+  this is a function check only.
+- A timed self-check (flow/tb_sdf.sv, Icarus with `-gspecify -ginterconnect`). The
+  routed delays come from OpenSTA's write_sdf on copies of the netlist, SPEF and
+  SDC with plain instance names (flow/sdf_prepare.py), at the slow Liberty taking
+  the maxima and at the fast Liberty taking the minima. Icarus ignores path
+  conditions and timing checks, so the copy keeps one value a triple, folds each
+  conditional path into its unconditional one (largest or smallest delay), and
+  drops the checks. The RTL sequencer drives four columns, each with the RTL
+  counter and two routed counters, one reached by the lines at the SDC's minimum
+  input delay (near column) and one at its maximum (far column). The comparator
+  edges are asynchronous, kept 1 ns from every clock edge (the routed
+  synchroniser samples 0.1-0.3 ns from the RTL's ideal edge, plus its setup and
+  hold), with recovering comparators and windows that never cross. The rows are
+  M = 1, 2, 4, 8, 16 and m_log2 = 5, n_sig from 64 to 2047, four rows back to back
+  with start held, and one row cut by rst_n in its first signal window. Every
+  result of each routed counter is compared with the RTL's, and the RTL's with
+  the count of the edges the bench made. A race shows only as a wrong result.
+  read_reports.py fails the run on fewer than 128 results, on any SDF error or
+  warning, or when no routed res changes later than its clock edge (delays not in
+  force). A run cut by the bench's watchdog (200 000 clocks) counts one failure.
+
+Figures of `signoff sim signoff/pier_slope.toml counter_flow --out build/cf` at
+f40914c (routed netlist, extracted parasitics, power at the typical Liberty):
 
 | figure | value |
 |---|---|
 | route_violations (detailed route and antenna) | 0 |
-| setup slack, slow / fast Liberty | 4.22 / 4.82 ns |
-| hold slack, slow / fast Liberty | 0.14 / 0.08 ns |
-| power counting every clock (power_uw) | 43.45 uW (sequential 25.3, clock 12.4, combinational 5.7) |
-| power, M = 1 row average, full windows | 37.68 uW |
-| power, M = 16 row average, full windows | 42.06 uW |
-| pins reached by the activity | 453 of 453 |
-| routed self-check | 129 passed, 0 failed |
-| cells | 153 (fill and decap left out), 2870 um2: 23 flip-flops, 15 clock gates, 46 tie cells for the scan pins, 10 buffers |
+| setup slack, slow / fast Liberty | 3.72 / 4.57 ns |
+| hold slack, slow / fast Liberty | 0.04 / 0.06 ns |
+| maximum transition, capacitance and fanout violations, slow / fast Liberty | 0, 0, 0 / 0, 0, 0 |
+| power counting every clock (power_uw) | 50.31 uW (sequential 32.1, clock 12.7, combinational 5.5) |
+| power, M = 1 row average, full windows | 44.48 uW |
+| power, M = 16 row average, full windows | 48.92 uW |
+| pins reached by the activity | 367 of 367 |
+| routed self-check, zero delay | 129 passed, 0 failed |
+| timed self-check, slow Liberty maxima | 128 results, 0 failures |
+| timed self-check, fast Liberty minima | 128 results, 0 failures |
+| cells | 110 (fill and decap left out), 2252 um2: 23 flip-flops, 15 clock gates, 10 buffers, 3 hold delay cells |
+
+The same flow with the earlier SDC (one 0.5 ns edge on the sequencer lines) read
+49.86 uW, setup slack 4.03 / 4.69 ns and hold slack 0.08 / 0.05 ns. The lines'
+edges of 0.12-0.4 ns change the flow's repair, and the routed counter draws
+0.45 uW more.
 
 ## sequencer (rtl/sequencer.sv), shared
 
@@ -176,8 +227,9 @@ N = 4 and 8), about 9 s wall with `make -j2` on this machine.
 | the same self-check compiled by Verilator | `make selfcheck_verilator` (Verilator 5 --binary --timing) | 129 passed, 0 failed |
 | logic bench: the channel model's comparator edges (doc/model.md, one stated parameter set, tests/cases/logic_params.txt) into the sequencer and eight counters, 16 rows without rst_n at M = 1, 2, 4, 8, 16 and m_log2 = 5, 6, 7, n_sig 64 to 2047 (M = 16 at 2047), start held, noise on in three rows; dark, lit, negative, beyond full scale, above the reset level by more than the trip reference, never tripping; each count taken from the edge times the bench saw | logic_bench bench, `make logic_bench` (Icarus, tests/logic_bench.sv) | 320 passed, 0 failed; failures = 0; modes_checked = 5 |
 | the same self-check on the routed counter (zero delay) | counter_flow bench (Icarus, the platform's cell models) | 129 passed, 0 failed |
+| timed self-check: routed counters at the near and far column against the RTL counter, SDF at the slow and fast Liberty | counter_flow bench (Icarus, flow/tb_sdf.sv) | 128 results, 0 failures at each |
 | counter through the stock flow | counter_flow bench, `make counter_flow` | section Routed counter |
-| report reading of counter_flow: slacks in both orders, a violated slack, "No paths found", an untimed register, low and missing activity annotation, route counts, a short count | `make flow_tests` (tests/test_flow_reports.py, tests/cases/flow_*) | flow_tests: pass |
+| report reading of counter_flow: slacks in both orders, a violated slack, "No paths found", an untimed register, low and missing activity annotation, route counts, a short count, design-rule counts (none, a violation present, a missing rule, a garbled line, a worst without violators), the timed self-check (a failure, a cut-off log, the watchdog's early end, a missing SDF, zero delay), the SDF copy (folded conditions, one value a triple, plain names) | `make flow_tests` (tests/test_flow_reports.py, tests/cases/flow_*) | flow_tests: pass |
 | reset: no unknown output bit, reset with clk held high and with clk running | `make reset` (Icarus, tests/tb_reset.sv) | unknown_bits = 0 |
 | synthesis | `make synth` (Yosys read_slang, generic) | counter 117 cells, sequencer 312 cells, 0 check problems |
 | d_cosim demonstration, M = 2, n_sig = 128, N = 4 | `make logic_demo`, part of `make unit` (ngspice 45, benches/logic_demo.sp) | res = 109, 0, 161, -60 (expected 109, 0, 161, -60); window, az and done edges as planned; demo_errors = 0 |

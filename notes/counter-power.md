@@ -38,5 +38,5 @@ form of step 7 keeps one generated clock and draws under the 45 uW aim.
 
 The scan flop of step 4 reads low only because its Liberty has no CLK power for
 the functional toggle states (note "Counter power read low on the scan flop"),
-so the flow now keeps the stock sg13g2_dfrbpq_1 and the counter draws about
-50 uW counting every clock, above the 45 uW aim.
+so the flow now keeps the stock sg13g2_dfrbpq_1, and the counter draws 50.31 uW
+counting every clock (with the sequencer lines' real edges), above the 45 uW aim.

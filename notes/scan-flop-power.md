@@ -16,8 +16,8 @@ characterisations, not on their power.
 Fix: flow/dff_map.v and its DFF_MAP_FILE line were removed, so the stock mapping
 places sg13g2_dfrbpq_1 again. The same flow then read 49.86 uW counting every
 clock (setup slack 4.03 / 4.69 ns, hold 0.08 / 0.05 ns at the slow / fast
-Liberty, no route violation). With the sequencer lines' real edge in the SDC
-(note "Sequencer lines' edge at the far column") the routed counter reads the
-figure in the logic datasheet. The plan's 45 uW counter budget is missed.
+Liberty, no route violation). With the sequencer lines' real edges in the SDC
+(note "Sequencer lines' edge at the far column") it reads 50.31 uW. The plan's
+45 uW counter budget is missed.
 Compare two cells' power only where both Liberty entries characterise the same
 states.
