@@ -69,9 +69,11 @@ XI6 lb6 lo6 vddl 0 sg13g2_buf_1
 .include $ROOT/build/bench/column_rep.sp
 .save v(vdd) v(vddl) v(ramp) v(vbt) v(vb2) v(lor) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6)
 .control
-* inputs of the kick measurement: the clock and the signal ramp's start (528 clocks)
+* inputs of the kick measurement: the clock, the signal ramp's start (528
+* clocks) and the replica group's columns
 let tck = 8.333333333n
 let t2 = 528*tck
+let others = 255
 
 * run A: the replicas cross first
 tran 0.2n 6.45u 0 2n

@@ -56,7 +56,7 @@ Xg rcol ramp rout az1 az2 vbn vbnc vbt vb2 vdd vddl 0 column_rep mult=255
 * the replicas' 255 cell inputs, about 2 fF each
 Crout rout 0 0.5p
 
-.save v(vdd) v(vddl) v(rst_l) v(az1_l) v(az2_l) v(ramp_rst) v(az1) v(az2) v(xc.cmp_o) v(out)
+.save v(vdd) v(vddl) v(rst_l) v(az1_l) v(az2_l) v(ramp_rst) v(az1) v(az2) v(xc.cmp_o) v(out) v(cin) v(rr_a)
 .control
 * the .param times again, inputs of the level shifter measurement
 let tc = 8.333333333n

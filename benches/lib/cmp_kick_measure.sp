@@ -2,8 +2,8 @@
 * Keep a line above .control, or ngspice cuts each ' $variable' below as a
 * netlist comment (its comment pass starts at a file's second line).
 .control
-* The deck runs two transients and gives tck and t2 (the signal ramp's start)
-* before them: run A (tran1), the replicas crossing before every live column,
+* The deck runs two transients and gives tck, t2 (the signal ramp's start) and
+* others (the columns of the replica group) before them: run A (tran1), the replicas crossing before every live column,
 * and run B (tran2), after them. A missing crossing, a run missing or the
 * replicas out of order print every shift as 9999.
 set kick_bad = 0
@@ -85,10 +85,13 @@ end
 * shift of each live column's trip, run A against run B
 let sh = (tran1.ta - tb)/tck
 let kick_shift_lsb = vecmax(abs(sh))
+* the model's kick: the mean shift over the six leads, per column tripped
+let kick_lsb_per_column = mean(sh)/others
 if $kick_bad ne 0
   echo "cmp_kick measure: a crossing or a run is missing, or the replicas are out of order"
   let sh = 9999 + 0*sh
   let kick_shift_lsb = 9999
+  let kick_lsb_per_column = 9999
 end
 let s = sh[0]
 echo "shift_1_lsb = $&s"
@@ -109,6 +112,7 @@ if $run_a_bad eq 0
   let vt = tran1.vbt_dip_mv
 end
 echo "kick_shift_lsb = $&kick_shift_lsb"
+echo "kick_lsb_per_column = $&kick_lsb_per_column"
 echo "vb2_dip_mv = $&v2"
 echo "vbt_dip_mv = $&vt"
 .endc

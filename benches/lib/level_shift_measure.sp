@@ -96,6 +96,32 @@ meas tran ce_f9 when v(out)=$&l9 fall=1 td=$&tr
 meas tran ce_f1 when v(out)=$&l1 fall=1 td=$&tr
 let down_edge_ns = 1e9*max(ce_r9 - ce_r1, ce_f1 - ce_f9)
 let trip_counts = (ci_r - twin)/tc
+
+* count boundary: ls_down's rising output to the counter's first cell output,
+* and the ramp release's cell input to its output (rst_l), all at vddl/2
+* The model's time starts at the release reaching ls_up, so its clock edge is
+* the release cell's delay earlier. The clock and the cell output reach the
+* logic through alike bridges: an edge the sum of both delays before a clock
+* edge is counted in the next count.
+let co_r = -1
+let cb_r = -1
+let cr_f = -1
+meas tran co_r when v(out)=$&lh rise=1 td=$&tw
+meas tran cb_r when v(cin)=$&lh rise=1 td=$&tw
+meas tran cr_f when v(rr_a)=$&lh fall=1
+let cell_delay_ns = 1e9*(cb_r - co_r)
+let release_delay_ns = 1e9*(ri_f - cr_f)
+let count_boundary_ns = cell_delay_ns + release_delay_ns
+if (co_r lt 0) | (cb_r le co_r)
+  echo "level_shift measure: the counter's first cell input, no edge after ls_down's"
+  let cell_delay_ns = 9999
+  let count_boundary_ns = 9999
+end
+if (cr_f lt 0) | (ri_f le cr_f)
+  echo "level_shift measure: the release cell, no edge or its output first"
+  let release_delay_ns = 9999
+  let count_boundary_ns = 9999
+end
 let tdh = trst - 1n
 let tdl = taz - 1n
 meas tran dh find v(out) at=$&tdh
@@ -132,4 +158,7 @@ echo "trip_counts = $&trip_counts"
 echo "down_edge_ns = $&down_edge_ns"
 echo "down_high_v = $&down_high_v"
 echo "down_low_v = $&down_low_v"
+echo "cell_delay_ns = $&cell_delay_ns"
+echo "release_delay_ns = $&release_delay_ns"
+echo "count_boundary_ns = $&count_boundary_ns"
 .endc
