@@ -215,8 +215,9 @@ MODEL_TT := $(BUILD)/plots/model/spec/model/tt
 model-plots: model
 	$(SIGNOFF) sim signoff/pier_slope.toml model --corner tt --out $(BUILD)/plots/model
 	$(BUILD)/model/tb_model +params=$(MODEL_TT)/params.txt +mode=noise +every_m +rows=24 +seed=1 \
+	  +n_sig=$$(sed -n 's/^\.param n_sig = \([0-9]*\)$$/\1/p' benches/channel_full.sp) \
 	  > $(MODEL_TT)/noise_every_m.log
-	python3 scripts/plot_model.py $(MODEL_TT)/sweep.log $(MODEL_TT)/noise_every_m.log \
+	python3 scripts/plot_model.py $(MODEL_TT)/transitions.log $(MODEL_TT)/noise_every_m.log \
 	  $$(awk '$$1 == "ramp.slope_v_per_ms" { printf "%.9g", $$2 / 120e3 }' $(MODEL_TT)/params.txt)
 
 # The datasheets' other plots, from the run folders of a whole `signoff run`
@@ -242,10 +243,10 @@ rows-back-to-back: cosim replica
 flow_tests:
 	python3 tests/test_flow_reports.py
 
-# Known answers of model/figures.py (tests/cases/model_*, written by
-# tests/gen_model_cases.py).
+# Known answers of model/figures.py and of the model's delay levels
+# (tests/cases/model_*, written by tests/gen_model_cases.py).
 .PHONY: model_tests
-model_tests:
+model_tests: model
 	python3 tests/test_model_figures.py
 
 # The counter through the stock flow, its timing and its power (the bench

@@ -7,52 +7,61 @@ import blocks
 LIVE = 4
 GROUPS = [32] * 7 + [32 - LIVE]
 COLUMN = re.compile(r"^column (\d+): .* colr_v = (\S+) cols_v = (\S+)$")
-CROSSING = re.compile(r"^crossing (\d+): reset_uv = (\S+) signal_uv = (\S+)$")
+BEFORE = re.compile(r"^before (\d+): reset_uv = (\S+) signal_uv = (\S+)$")
 REPLICA = re.compile(r"^replica (\d+): colr_v = (\S+) cols_v = (\S+)$")
 
 
 def levels_of(text):
-    """Each live column at its crossings (window mean plus its offset there),
-    then each replica group's window means, one row per column of the model."""
-    live, at_crossing, groups = {}, {}, {}
+    """Each live column settled before its first reset and first signal
+    windows (window mean plus its offset there), then each replica group's
+    window means, one row per column of the model."""
+    live, before, groups = {}, {}, {}
     for line in text.splitlines():
-        for pattern, table in ((COLUMN, live), (CROSSING, at_crossing), (REPLICA, groups)):
+        for pattern, table in ((COLUMN, live), (BEFORE, before), (REPLICA, groups)):
             match = pattern.match(line.strip())
             if match:
                 try:
                     table[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
                 except ValueError:
                     blocks.fail("unread level line: %s" % line)
-    for name, table in (("live columns", live), ("crossings", at_crossing)):
+    for name, table in (("live columns", live), ("levels before the windows", before)):
         if sorted(table) != list(range(1, LIVE + 1)):
             blocks.fail("the transistor run gives %s %s" % (name, sorted(table)))
     if sorted(groups) != list(range(1, len(GROUPS) + 1)):
         blocks.fail("the transistor run gives replica groups %s" % sorted(groups))
-    rows = [(live[n][0] + at_crossing[n][0] * 1e-6, live[n][1] + at_crossing[n][1] * 1e-6)
+    rows = [(live[n][0] + before[n][0] * 1e-6, live[n][1] + before[n][1] * 1e-6)
             for n in range(1, LIVE + 1)]
     for group, size in enumerate(GROUPS, 1):
         rows += [groups[group]] * size
     return rows
 
 
+def windows(deck):
+    """The row's n_sig and the model's plus-arguments and figures.py's window options for it."""
+    n_sig = blocks.deck_parameter(deck, "n_sig")
+    return (["+n_sig=%d" % n_sig],
+            ["--reset-window", str(blocks.sequencer_parameter("T_RWIN")), "--signal-window", str(n_sig)])
+
+
 def main():
     env = blocks.environment()
     params = blocks.model_parameters(env)
+    model_args, figure_args = windows("benches/channel_full.sp")
 
     figures, text = blocks.simulate(
         "channel", "benches/channel_full.sp", env,
         ["code_error_lsb", "d_lsb", "slope_v_per_ms", "levels_ok"],
         extra=["benches/lib/agreement_levels.sp"])
     if figures["levels_ok"] != 1:
-        blocks.fail("channel: the levels at the crossings or the replica groups' were not read")
+        blocks.fail("channel: the levels before the windows or the replica groups' were not read")
     rows = levels_of(text)
     levels = Path(env["SIGNOFF_DIR"]) / "levels.txt"
     levels.write_text("".join("%d %.9g %.9g\n" % (c, r, s) for c, (r, s) in enumerate(rows)))
 
     model = blocks.run_model(env, "agree", ["+params=%s" % params, "+mode=agree",
-                                            "+levels=%s" % levels])
+                                            "+levels=%s" % levels] + model_args)
     print(blocks.figures_script(["agreement", str(Path(env["SIGNOFF_DIR"]) / "channel" / "run.log"),
-                                 str(model)]), end="")
+                                 str(model)] + figure_args), end="")
 
 
 if __name__ == "__main__":

@@ -124,18 +124,39 @@ def simulate(name, deck, env, wanted, extra=()):
     return figures, text
 
 
-# the block figures the model reads, by bench
+# the block figures the model reads, by bench; cmp_delay's levels follow
 MODEL_FIGURES = {
     "ramp": ["slope_v_per_ms", "d_lsb", "d_counts", "current_change_pct",
              "top_current_change_pct", "reset_residue_lsb", "ramp_top_v", "vrst_held_v",
              "trip_shift_lsb", "trip_lead_counts"],
-    "cmp_delay": ["delay_ns_k%d" % k for k in range(1, 7)]
-                 + ["step_v_k%d" % k for k in range(1, 7)]
-                 + ["delay_ns", "delay_raw_ns", "recovery_ns"],
+    "cmp_delay": ["delay_ns", "delay_raw_ns", "recovery_ns"],
     "offset": ["offset_mv", "droop_lsb_93us"],
     "noise": ["input_uv", "flicker_share", "dt_us", "ramp_dark_uv", "ramp_full_uv",
               "ramp_full_1k_uv"],
+    "cmp_kick": ["kick_lsb_per_column"],
+    "level_shift": ["count_boundary_ns"],
 }
+LEVEL = re.compile(r"^(delay_ns|step_v)_k([1-9][0-9]*)$")
+MAX_LEVELS = 12
+
+
+def delay_levels(figures):
+    """The cmp_delay bench's delay levels: delay_ns_kN and step_v_kN for N = 1..K."""
+    found = {}
+    for name in figures:
+        match = LEVEL.match(name)
+        if match:
+            found.setdefault(int(match.group(2)), set()).add(match.group(1))
+    count = max(found, default=0)
+    if not 2 <= count <= MAX_LEVELS:
+        fail("cmp_delay: %d delay levels, 2 to %d expected" % (count, MAX_LEVELS))
+    for n in range(1, count + 1):
+        if found.get(n) != {"delay_ns", "step_v"}:
+            fail("cmp_delay: level %d lacks its delay or its step" % n)
+        for name in ("delay_ns_k%d" % n, "step_v_k%d" % n):
+            if figures[name] >= 9999:
+                fail("cmp_delay: %s = 9999, its measurement failed" % name)
+    return ["%s_k%d" % (kind, n) for n in range(1, count + 1) for kind in ("delay_ns", "step_v")]
 
 
 def model_parameters(env):
@@ -143,11 +164,39 @@ def model_parameters(env):
     lines = []
     for bench, names in MODEL_FIGURES.items():
         figures, _ = simulate(bench, "benches/%s.sp" % bench, env, names)
+        if bench == "cmp_delay":
+            names = delay_levels(figures) + names
         lines.append("# %s bench at %s" % (bench, env["SIGNOFF_CORNER"]))
         lines += ["%s.%s %.9g" % (bench, name, figures[name]) for name in names]
     path = Path(env["SIGNOFF_DIR"]) / "params.txt"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def deck_parameter(deck, name):
+    """A .param of a deck, as a whole number (the row's n_sig)."""
+    pattern = re.compile(r"^\.param\s+%s\s*=\s*(\d+)\s*$" % re.escape(name), re.I)
+    try:
+        lines = (ROOT / deck).read_text().splitlines()
+    except OSError as error:
+        fail("%s: %s" % (deck, error.strerror))
+    values = [int(m.group(1)) for m in map(pattern.match, lines) if m]
+    if len(values) != 1:
+        fail("%s: %d lines .param %s = N, 1 expected" % (deck, len(values), name))
+    return values[0]
+
+
+def sequencer_parameter(name):
+    """A parameter's default in rtl/sequencer.sv, a whole number of clocks."""
+    pattern = re.compile(r"^\s*parameter\s+int\s+%s\s*=\s*(\d+)\s*[,)]" % re.escape(name))
+    try:
+        lines = (ROOT / "rtl" / "sequencer.sv").read_text().splitlines()
+    except OSError as error:
+        fail("rtl/sequencer.sv: %s" % error.strerror)
+    values = [int(m.group(1)) for m in map(pattern.match, lines) if m]
+    if len(values) != 1:
+        fail("rtl/sequencer.sv: %d parameters %s, 1 expected" % (len(values), name))
+    return values[0]
 
 
 def run_model(env, name, args):

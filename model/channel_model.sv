@@ -29,16 +29,34 @@ module channel_model #(
   end
 
   // block figures, as the benches print them
+  localparam int KMAX = 12;              // delay levels of the cmp_delay bench, at most
   real slope_v_per_ms, d_lsb, d_counts, current_change_pct, top_current_change_pct;
   real reset_residue_lsb, ramp_top_v, vrst_held_v, trip_shift_lsb, trip_lead_counts;
-  real delay_ns_k [6], step_v_k [6], delay_ns, delay_raw_ns, recovery_ns;
-  real offset_mv, droop_lsb_93us;
+  real delay_ns_k [KMAX], step_v_k [KMAX], delay_ns, delay_raw_ns, recovery_ns;
+  real offset_mv, droop_lsb_93us, kick_lsb_per_column, count_boundary_ns;
   real input_uv, flicker_share, dt_us, ramp_dark_uv, ramp_full_uv, ramp_full_1k_uv;
-  localparam int NPAR = 33;
+  localparam int NPAR = 23;
   bit [NPAR-1:0] loaded;
+  bit [KMAX-1:0] delay_loaded, step_loaded;
+  int levels;                            // delay levels given, K
+
+  // N of a figure named prefix + N, 1 <= N <= KMAX; 0 for any other name
+  function automatic int level_of(string name, string prefix);
+    string tail;
+    int n;
+    if (name.len() <= prefix.len() || name.substr(0, prefix.len() - 1) != prefix) return 0;
+    tail = name.substr(prefix.len(), name.len() - 1);
+    for (int i = 0; i < tail.len(); i++)
+      if (tail[i] < "0" || tail[i] > "9") return 0;
+    n = tail.atoi();
+    return (n >= 1 && n <= KMAX && tail[0] != "0") ? n : 0;
+  endfunction
 
   task automatic set_param(string name, real value);
-    int k;
+    int k, delay_level, step_level;
+    k = -1;
+    delay_level = level_of(name, "cmp_delay.delay_ns_k");
+    step_level = level_of(name, "cmp_delay.step_v_k");
     if      (name == "ramp.slope_v_per_ms"            ) begin slope_v_per_ms = value; k = 0; end
     else if (name == "ramp.d_lsb"                     ) begin d_lsb = value; k = 1; end
     else if (name == "ramp.d_counts"                  ) begin d_counts = value; k = 2; end
@@ -49,41 +67,47 @@ module channel_model #(
     else if (name == "ramp.vrst_held_v"               ) begin vrst_held_v = value; k = 7; end
     else if (name == "ramp.trip_shift_lsb"            ) begin trip_shift_lsb = value; k = 8; end
     else if (name == "ramp.trip_lead_counts"          ) begin trip_lead_counts = value; k = 9; end
-    else if (name == "cmp_delay.delay_ns_k1"          ) begin delay_ns_k[0] = value; k = 10; end
-    else if (name == "cmp_delay.delay_ns_k2"          ) begin delay_ns_k[1] = value; k = 11; end
-    else if (name == "cmp_delay.delay_ns_k3"          ) begin delay_ns_k[2] = value; k = 12; end
-    else if (name == "cmp_delay.delay_ns_k4"          ) begin delay_ns_k[3] = value; k = 13; end
-    else if (name == "cmp_delay.delay_ns_k5"          ) begin delay_ns_k[4] = value; k = 14; end
-    else if (name == "cmp_delay.delay_ns_k6"          ) begin delay_ns_k[5] = value; k = 15; end
-    else if (name == "cmp_delay.step_v_k1"            ) begin step_v_k[0] = value; k = 16; end
-    else if (name == "cmp_delay.step_v_k2"            ) begin step_v_k[1] = value; k = 17; end
-    else if (name == "cmp_delay.step_v_k3"            ) begin step_v_k[2] = value; k = 18; end
-    else if (name == "cmp_delay.step_v_k4"            ) begin step_v_k[3] = value; k = 19; end
-    else if (name == "cmp_delay.step_v_k5"            ) begin step_v_k[4] = value; k = 20; end
-    else if (name == "cmp_delay.step_v_k6"            ) begin step_v_k[5] = value; k = 21; end
-    else if (name == "cmp_delay.delay_ns"             ) begin delay_ns = value; k = 22; end
-    else if (name == "cmp_delay.delay_raw_ns"         ) begin delay_raw_ns = value; k = 23; end
-    else if (name == "cmp_delay.recovery_ns"          ) begin recovery_ns = value; k = 24; end
-    else if (name == "offset.offset_mv"               ) begin offset_mv = value; k = 25; end
-    else if (name == "offset.droop_lsb_93us"          ) begin droop_lsb_93us = value; k = 26; end
-    else if (name == "noise.input_uv"                 ) begin input_uv = value; k = 27; end
-    else if (name == "noise.flicker_share"            ) begin flicker_share = value; k = 28; end
-    else if (name == "noise.dt_us"                    ) begin dt_us = value; k = 29; end
-    else if (name == "noise.ramp_dark_uv"             ) begin ramp_dark_uv = value; k = 30; end
-    else if (name == "noise.ramp_full_uv"             ) begin ramp_full_uv = value; k = 31; end
-    else if (name == "noise.ramp_full_1k_uv"          ) begin ramp_full_1k_uv = value; k = 32; end
-    else begin
+    else if (name == "cmp_delay.delay_ns"             ) begin delay_ns = value; k = 10; end
+    else if (name == "cmp_delay.delay_raw_ns"         ) begin delay_raw_ns = value; k = 11; end
+    else if (name == "cmp_delay.recovery_ns"          ) begin recovery_ns = value; k = 12; end
+    else if (name == "offset.offset_mv"               ) begin offset_mv = value; k = 13; end
+    else if (name == "offset.droop_lsb_93us"          ) begin droop_lsb_93us = value; k = 14; end
+    else if (name == "noise.input_uv"                 ) begin input_uv = value; k = 15; end
+    else if (name == "noise.flicker_share"            ) begin flicker_share = value; k = 16; end
+    else if (name == "noise.dt_us"                    ) begin dt_us = value; k = 17; end
+    else if (name == "noise.ramp_dark_uv"             ) begin ramp_dark_uv = value; k = 18; end
+    else if (name == "noise.ramp_full_uv"             ) begin ramp_full_uv = value; k = 19; end
+    else if (name == "noise.ramp_full_1k_uv"          ) begin ramp_full_1k_uv = value; k = 20; end
+    else if (name == "cmp_kick.kick_lsb_per_column"   ) begin kick_lsb_per_column = value; k = 21; end
+    else if (name == "level_shift.count_boundary_ns"  ) begin count_boundary_ns = value; k = 22; end
+    else if (delay_level > 0) begin
+      if (delay_loaded[delay_level - 1]) begin
+        $display("channel_model: figure %s given twice", name);
+        $fatal(1);
+      end
+      delay_ns_k[delay_level - 1] = value;
+      delay_loaded[delay_level - 1] = 1'b1;
+    end else if (step_level > 0) begin
+      if (step_loaded[step_level - 1]) begin
+        $display("channel_model: figure %s given twice", name);
+        $fatal(1);
+      end
+      step_v_k[step_level - 1] = value;
+      step_loaded[step_level - 1] = 1'b1;
+    end else begin
       $display("channel_model: unknown figure %s", name);
       $fatal(1);
     end
-    if (loaded[k]) begin
-      $display("channel_model: figure %s given twice", name);
-      $fatal(1);
+    if (k >= 0) begin
+      if (loaded[k]) begin
+        $display("channel_model: figure %s given twice", name);
+        $fatal(1);
+      end
+      loaded[k] = 1'b1;
     end
-    loaded[k] = 1'b1;
   endtask
 
-  // parameter file, each figure above once
+  // parameter file, each figure above once, and the delay levels 1 to K
   task automatic load_params(string path);
     int fd, n;
     string line, name;
@@ -94,6 +118,8 @@ module channel_model #(
       $fatal(1);
     end
     loaded = '0;
+    delay_loaded = '0;
+    step_loaded = '0;
     while ($fgets(line, fd) > 0) begin
       if (line.len() > 0 && line[0] != "#" && line != "\n") begin
         n = $sscanf(line, "%s %g", name, value);
@@ -109,6 +135,13 @@ module channel_model #(
       $display("channel_model: %0d figures in %s, %0d expected", $countones(loaded), path, NPAR);
       $fatal(1);
     end
+    levels = 0;
+    for (int k = 0; k < KMAX; k++) if (delay_loaded[k] || step_loaded[k]) levels = k + 1;
+    if (levels < 2 || delay_loaded != step_loaded || delay_loaded != KMAX'((1 << levels) - 1)) begin
+      $display("channel_model: %s gives delay levels %b and steps %b, levels 1 to K (2 <= K <= %0d) expected",
+               path, delay_loaded, step_loaded, KMAX);
+      $fatal(1);
+    end
     derive();
   endtask
 
@@ -119,7 +152,10 @@ module channel_model #(
   real v_ref;          // trip reference above the ramp's start, offset removed, V
   real v_os;           // residual offset, V
   real droop_rate;     // A-B droop, V/s
-  real delay_s [6];    // decision delay at each step of the delay bench, s
+  real delay_s [KMAX]; // decision delay at each step of the delay bench, by step, s
+  real step_s [KMAX];  // those steps, rising, V
+  real kick_v;         // trip level shift per other column tripped, V
+  real boundary;       // an edge this close before a clock edge counts in the next count, s
   real recovery;       // s
   real residue;        // start residue after a full ramp, V
   real full_rise;      // rise of the ramp bench's full ramp, V
@@ -146,17 +182,16 @@ module channel_model #(
 
   // decision delay against the step (reset level less column level)
   function automatic real delay_at(real step);
-    int k;
-    if (step <= step_v_k[0]) return delay_s[0];
-    for (k = 1; k < 6; k++)
-      if (step <= step_v_k[k])
+    if (step <= step_s[0]) return delay_s[0];
+    for (int k = 1; k < levels; k++)
+      if (step <= step_s[k])
         return delay_s[k - 1] + (delay_s[k] - delay_s[k - 1]) *
-               (step - step_v_k[k - 1]) / (step_v_k[k] - step_v_k[k - 1]);
-    return delay_s[5];
+               (step - step_s[k - 1]) / (step_s[k] - step_s[k - 1]);
+    return delay_s[levels - 1];
   endfunction
 
   task automatic derive();
-    real slope, x_d, span_v, cds_white, cds_flicker, flicker_weight, window_v, x_lo, x_hi;
+    real slope, x_d, span_v, cds_white, cds_flicker, flicker_weight, window_v, x_lo, x_hi, swap;
     int k;
 
     // ramp: the bench's slope is the mean over the span d .. d + 1.0 V of a ramp
@@ -173,13 +208,34 @@ module channel_model #(
     full_rise = ramp_top_v - vrst_held_v;
     trip_slope = -trip_shift_lsb * LSB / (255.0 * slope0 * trip_lead_counts * T);
 
-    // comparator
-    for (k = 0; k < 6; k++)
+    // comparator: delay levels sorted by step
+    for (k = 0; k < levels; k++) begin
+      step_s[k] = step_v_k[k];
       delay_s[k] = (delay_ns_k[k] - (delay_raw_ns - delay_ns)) * 1.0e-9;
+    end
+    for (int i = 1; i < levels; i++)
+      for (int j = i; j > 0 && step_s[j - 1] > step_s[j]; j--) begin
+        swap = step_s[j];
+        step_s[j] = step_s[j - 1];
+        step_s[j - 1] = swap;
+        swap = delay_s[j];
+        delay_s[j] = delay_s[j - 1];
+        delay_s[j - 1] = swap;
+      end
+    for (k = 1; k < levels; k++)
+      if (step_s[k] <= step_s[k - 1]) begin
+        $display("channel_model: two delay levels at the step %g V", step_s[k]);
+        $fatal(1);
+      end
     recovery = recovery_ns * 1.0e-9;
     v_os = offset_mv * 1.0e-3;
     v_ref = rise_at(time_to(x_d) - delay_at(0.0)) - v_os;
     droop_rate = droop_lsb_93us * LSB / 93.0e-6;
+
+    // The kick bench's ramp rises one LSB a clock, so its shift in counts is a
+    // shift of the trip level in LSB.
+    kick_v = kick_lsb_per_column * LSB;
+    boundary = count_boundary_ns * 1.0e-9;
 
     // column and comparator noise: white and 1/f shares of one result at M = 1
     cds_white = (1.0 - flicker_share) * (input_uv * 1.0e-6) ** 2;
@@ -194,13 +250,13 @@ module channel_model #(
 
     // ramp generator: a slope error common to the row (below 1 kHz), one per
     // ramp (above it) and a start error per ramp, fitted to full scale and dark
-    // (crossings at 32 and 32 + 1024 counts)
+    // (crossings at d and d + 1024 counts)
     span_v = 1024.0 * slope0 * T;
     ramp_row = $sqrt(max0((ramp_full_uv ** 2 - ramp_full_1k_uv ** 2) * 1.0e-12)) / span_v;
-    window_v = $sqrt((1056.0 ** 2 + 32.0 ** 2)) * slope0 * T;
+    window_v = $sqrt(((d_counts + 1024.0) ** 2 + d_counts ** 2)) * slope0 * T;
     ramp_win = ramp_full_1k_uv * 1.0e-6 / window_v;
     ramp_start_v = $sqrt(max0(((ramp_dark_uv * 1.0e-6) ** 2 -
-                              2.0 * (32.0 * slope0 * T * ramp_win) ** 2) / 2.0));
+                              2.0 * (d_counts * slope0 * T * ramp_win) ** 2) / 2.0));
   endtask
 
   function automatic real max0(real x);
@@ -257,7 +313,8 @@ module channel_model #(
   real flicker [N][NFL];         // flicker processes and the time of their last value
   real flicker_t [N];
   real flicker_az [N];
-  real decision [N];             // output edge after the window opened, s
+  real edge_at [N];              // output edge after the window opened, s
+  real decision [N];             // the edge as the counter takes it, s
   real first_decision [N][2];    // first reset and first signal window, counts
   bit  above [N];                // tripped from the window's start
   real row_slope, last_rise;
@@ -283,7 +340,8 @@ module channel_model #(
 
   // one window: the crossing of every column on the shared ramp
   task automatic open_window();
-    real theta [N], reach [N], output_at [N], lost, start_v, gain, step, x;
+    real theta [N], reach [N], output_at [N], step [N], lost, start_v, gain, x;
+    int tripped;
 
     gain = 1.0 + row_slope;
     start_v = residue * last_rise / full_rise;
@@ -295,15 +353,29 @@ module channel_model #(
     // threshold of each column: trip reference, the column's step since the
     // auto-zero, droop and its own noise
     for (int c = 0; c < N; c++) begin
-      step = col_az[c] - (after_tx ? col_signal[c] : col_reset[c]);
-      theta[c] = v_ref + v_os + col_offset[c] + step + droop_rate * (t_open - t_az);
+      step[c] = col_az[c] - (after_tx ? col_signal[c] : col_reset[c]);
+      theta[c] = v_ref + v_os + col_offset[c] + step[c] + droop_rate * (t_open - t_az);
       if (noise_on) begin
         theta[c] += white_v * gauss(c);
         theta[c] += flicker_at(c, t_open + lag + time_to(max0(theta[c]))) - flicker_az[c];
       end
       above[c] = (theta[c] - start_v <= 0.0);
       reach[c] = lag + time_to(max0(theta[c] - start_v) / gain);
-      output_at[c] = reach[c] + delay_at(step);
+      output_at[c] = reach[c] + delay_at(step[c]);
+    end
+
+    // kick of the columns that have tripped, on every column line
+    if (kick_v != 0.0) begin
+      for (int c = 0; c < N; c++) begin
+        tripped = 0;
+        for (int j = 0; j < N; j++)
+          if (j != c && output_at[j] < reach[c]) tripped++;
+        theta[c] += kick_v * tripped;
+      end
+      for (int c = 0; c < N; c++) begin
+        reach[c] = lag + time_to(max0(theta[c] - start_v) / gain);
+        output_at[c] = reach[c] + delay_at(step[c]);
+      end
     end
 
     // every column that has tripped costs the ramp a little slope from then on
@@ -313,13 +385,14 @@ module channel_model #(
         if (j != c && output_at[j] < reach[c])
           lost += trip_slope * slope0 * (reach[c] - output_at[j]);
       x = rise_at(reach[c] - lag) * gain;
-      decision[c] = output_at[c] + lost / (gain * slope0 * (1.0 - bow * x));
+      edge_at[c] = output_at[c] + lost / (gain * slope0 * (1.0 - bow * x));
+      decision[c] = edge_at[c] + boundary;
     end
   endtask
 
   // The comparator levels are applied at the falling clock edge of the clock
-  // interval in which each output edge falls, so the counter samples them at the
-  // next rising edge exactly as it would the real edge.
+  // interval in which each edge falls, moved on by the count's boundary, so the
+  // counter samples them at the rising edge at which it samples the real edge.
   always @(posedge clk) now = now + T;
 
   always @(negedge clk or negedge rst_n) begin
@@ -357,8 +430,8 @@ module channel_model #(
         clocks = 0;
         open_window();
         for (int c = 0; c < N; c++) begin
-          if (window == 0) first_decision[c][0] = decision[c] / T;
-          if (after_tx && !signal_seen) first_decision[c][1] = decision[c] / T;
+          if (window == 0) first_decision[c][0] = edge_at[c] / T;
+          if (after_tx && !signal_seen) first_decision[c][1] = edge_at[c] / T;
         end
         if (after_tx) signal_seen = 1;
         window++;

@@ -75,72 +75,77 @@ def worst(values):
     return abs(values[key]), key
 
 
-def code_density(path):
-    levels = []
-    given = []
-    for where, line, tokens in lines_of(path, ("sweep", "sweep_levels")):
-        if tokens[0] == "sweep_levels":
+def transition_levels(path):
+    """Code transition levels (V) and their bisection brackets (V), by code:
+    every transition from the code at the swing's bottom to the code at its top."""
+    spans, counts, levels, widths = [], [], {}, {}
+    for where, line, tokens in lines_of(path, ("transition", "transition_span", "transitions")):
+        if tokens[0] == "transition_span":
+            if len(tokens) != 3:
+                garbled(where, line)
+            spans.append((integer(tokens[1], where, line), integer(tokens[2], where, line)))
+        elif tokens[0] == "transitions":
             if len(tokens) != 2:
                 garbled(where, line)
-            given.append(integer(tokens[1], where, line))
-            continue
-        if len(tokens) != 3:
-            garbled(where, line)
-        levels.append((real(tokens[1], where, line), integer(tokens[2], where, line)))
+            counts.append(integer(tokens[1], where, line))
+        else:
+            if len(tokens) != 4:
+                garbled(where, line)
+            code = integer(tokens[1], where, line)
+            if code in levels:
+                fail("%s: transition %d printed twice" % (where, code))
+            levels[code] = real(tokens[2], where, line)
+            widths[code] = real(tokens[3], where, line)
+            if widths[code] <= 0:
+                garbled(where, line)
     if not levels:
-        fail("%s: no sweep lines" % path)
-    if len(given) != 1 or given[0] != len(levels):
-        fail("%s: the sweep holds %d levels, its sweep_levels line says %s"
-             % (path, len(levels), given or "nothing"))
-
-    levels.sort()
-    spacing = (levels[-1][0] - levels[0][0]) / max(len(levels) - 1, 1)
-    if spacing <= 0 or any(abs(b[0] - a[0] - spacing) > 1e-3 * spacing
-                           for a, b in zip(levels, levels[1:])):
-        fail("%s: the sweep's steps are not a uniform ramp" % path)
-    codes = [code for _, code in levels]
-    low, high = min(codes), max(codes)
-    if low > 0:
-        fail("%s: the sweep starts at code %d, above code 0" % (path, low))
-
-    # Judge every code with both edges inside the sweep: the codes of the swing,
-    # which run past 1023 where the ramp is slow and stop short of it where fast.
-    first = low + 1
-    last = high - 1
-    if last - first < 2:
-        fail("%s: the sweep spans codes %d to %d only" % (path, low, high))
-    count = {k: 0 for k in range(first, last + 1)}
-    for code in codes:
-        if code in count:
-            count[code] += 1
-    mean = sum(count.values()) / len(count)
-    if mean < 4:
-        fail("%s: %.2f levels per code, at least 4 needed" % (path, mean))
-
-    dnl = {k: count[k] / mean - 1 for k in count}
-
-    # INL at the lower edge of each code, against the line through the first
-    # and last transition
-    inl = {}
-    below = 0
-    for k in range(first, last + 2):
-        inl[k] = below / mean - (k - first)
-        below += count.get(k, 0)
-    return dnl, inl
+        fail("%s: no transition lines" % path)
+    if len(spans) != 1:
+        fail("%s: %d transition_span lines, 1 expected" % (path, len(spans)))
+    low, high = spans[0]
+    if high - low < 3:
+        fail("%s: the swing spans codes %d to %d only" % (path, low, high))
+    if len(counts) != 1 or counts[0] != high - low:
+        fail("%s: the transitions line says %s, the span %d" % (path, counts or "nothing", high - low))
+    for code in range(low + 1, high + 1):
+        if code not in levels:
+            fail("%s: transition %d missing" % (path, code))
+    if len(levels) != high - low:
+        fail("%s: transition %d outside the span %d to %d"
+             % (path, min(set(levels) - set(range(low + 1, high + 1))), low, high))
+    return levels, widths
 
 
-def sweep(args):
-    dnl, inl = code_density(args.log)
+def linearity(levels, widths):
+    """DNL of each code between the first and the last transition, and INL at
+    each transition, in LSB of the mean code width, against the line through
+    the first and last transition (endpoint line)."""
+    first, last = min(levels), max(levels)
+    lsb = (levels[last] - levels[first]) / (last - first)
+    if lsb <= 0:
+        fail("the last transition lies at or below the first")
+    dnl = {k: (levels[k + 1] - levels[k]) / lsb - 1 for k in range(first, last)}
+    inl = {k: (levels[k] - levels[first]) / lsb - (k - first) for k in range(first, last + 1)}
+    return dnl, inl, lsb, max(widths.values()) / lsb
+
+
+def transitions(args):
+    levels, widths = transition_levels(args.log)
+    dnl, inl, lsb, resolution = linearity(levels, widths)
+    if resolution > args.max_resolution:
+        fail("%s: transitions bisected to %.2g LSB, %g needed" % (args.log, resolution, args.max_resolution))
     dnl_lsb, dnl_code = worst(dnl)
     inl_lsb, inl_code = worst(inl)
     print("dnl_lsb = %.4f" % dnl_lsb)
     print("dnl_code = %d" % dnl_code)
     print("inl_lsb = %.4f" % inl_lsb)
     print("inl_code = %d" % inl_code)
+    print("transition_resolution_lsb = %.6f" % resolution)
+    print("lsb_mv = %.6f" % (lsb * 1e3))
     print("codes = %d" % len(dnl))
     print("first_code = %d" % min(dnl))
     print("last_code = %d" % max(dnl))
-    print("missing_codes = %d" % sum(1 for k in dnl if dnl[k] == -1))
+    print("missing_codes = %d" % sum(1 for k in dnl if dnl[k] <= resolution - 1))
 
 
 def variance(values):
@@ -379,9 +384,11 @@ def main(argv=None):
     parser = Parser(prog="figures.py", description="Figures of the channel model's runs.")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
 
-    command = commands.add_parser("sweep", help="code-density DNL and INL")
+    command = commands.add_parser("transitions", help="DNL and INL from the code transition levels")
     command.add_argument("log")
-    command.set_defaults(run=sweep)
+    command.add_argument("--max-resolution", type=float, default=1e-3,
+                         help="widest bisection bracket allowed, LSB")
+    command.set_defaults(run=transitions)
 
     command = commands.add_parser("noise", help="read noise at M = 1 and 4, their ratio and the range")
     command.add_argument("log")

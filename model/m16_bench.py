@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 import blocks
-from agreement_bench import levels_of
+from agreement_bench import levels_of, windows
 
 
 def main():
@@ -24,12 +24,14 @@ def main():
     samples = int(figures["windows"]) // 2
 
     params = blocks.model_parameters(env)
+    model_args, figure_args = windows("benches/channel_m16.sp")
     levels = Path(env["SIGNOFF_DIR"]) / "levels.txt"
     levels.write_text("".join("%d %.9g %.9g\n" % (c, r, s) for c, (r, s) in enumerate(levels_of(text))))
     model = blocks.run_model(env, "agree", ["+params=%s" % params, "+mode=agree",
                                             "+levels=%s" % levels,
-                                            "+m_log2=%d" % (samples.bit_length() - 1)])
-    print(blocks.figures_script(["agreement", str(log), str(model), "--samples", str(samples)]), end="")
+                                            "+m_log2=%d" % (samples.bit_length() - 1)] + model_args)
+    print(blocks.figures_script(["agreement", str(log), str(model), "--samples", str(samples)]
+                                + figure_args), end="")
     print(blocks.figures_script(["windows", str(log), "--samples", str(samples)]), end="")
 
 

@@ -20,10 +20,10 @@ PAPER = {1: 1.5, 16: 0.53}
 
 def main():
     if len(sys.argv) != 4:
-        sys.exit("usage: plot_model.py SWEEP_LOG NOISE_LOG COUNT_V")
-    sweep, noise, count_v = sys.argv[1], sys.argv[2], sys.argv[3]
+        sys.exit("usage: plot_model.py TRANSITIONS_LOG NOISE_LOG COUNT_V")
+    levels, noise, count_v = sys.argv[1], sys.argv[2], sys.argv[3]
     try:
-        dnl, inl = figures.code_density(sweep)
+        dnl, inl, _, resolution = figures.linearity(*figures.transition_levels(levels))
     except figures.Unusable as reason:
         sys.exit("plot_model.py: %s" % reason)
     done = subprocess.run([sys.executable, str(ROOT / "model" / "figures.py"), "noise", noise,
@@ -46,11 +46,11 @@ def main():
     bottom.plot(codes, [inl[k] for k in codes], lw=0.8)
     bottom.set_ylabel("INL (LSB)")
     bottom.set_ylim(-1, 1)
-    bottom.set_xlabel("code")
+    bottom.set_xlabel("code (INL at its lower transition)")
     for ax in (top, bottom):
         ax.grid(True, alpha=0.3)
-    top.set_title("Model, tt, M = 1: code density over the 1.0 V swing (limits 0.5 and 1 LSB)",
-                  fontsize=9)
+    top.set_title("Model, tt, M = 1: code transition levels over the 1.0 V swing, each to %.4f LSB\n"
+                  "(endpoint line; limits 0.5 and 1 LSB)" % resolution, fontsize=9)
     fig.tight_layout()
     fig.savefig(OUT / "model_linearity.png")
     plt.close(fig)

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import bisect
 import math
 import random
 from pathlib import Path
@@ -14,66 +13,91 @@ def write(name, about, lines):
     (OUT / ("model_%s.log" % name)).write_text("\n".join(text) + "\n")
 
 
-# sweep: levels from one LSB below zero to one above full scale, each given
-# the code whose transition levels (in LSB) it has passed
-def sweep_lines(transition, per_lsb=16, top=1025, clip=False, shuffle=None, levels=None):
-    ks = range(-8, 1200)
-    edges = [transition(k) for k in ks]
-    lines = []
-    for i in range((top + 1) * per_lsb):
-        x = -1 + i / per_lsb
-        code = ks[0] - 1 + bisect.bisect_right(edges, x)
-        if clip:
-            code = min(max(code, 0), 1023)
-        lines.append("sweep %.9e %d" % (x * LSB, code))
+# transitions: level of transition k (code k - 1 to k) in volts, codes 0 to
+# 1024 over the swing, each with its bisection bracket
+WIDTH_V = 0.97e-3
+OFFSET_V = 0.3e-3
+BRACKET_V = 4.7e-7
+
+
+def transition_lines(shift=lambda k: 0.0, low=0, high=1024, drop=(), extra=(), width=BRACKET_V,
+                     count=None, span=True, shuffle=None):
+    lines = ["transition %d %.12e %.3e" % (k, OFFSET_V + (k + shift(k)) * WIDTH_V, width)
+             for k in list(range(low + 1, high + 1)) + list(extra) if k not in drop]
     if shuffle is not None:
         random.Random(shuffle).shuffle(lines)
-    return lines + ["sweep_levels %d" % (levels if levels is not None else len(lines))]
+    head = ["transition_span %d %d" % (low, high)] if span else []
+    return head + lines + ["transitions %d" % (high - low if count is None else count)]
 
 
-def wide(k):
-    return {500: 499.5, 501: 501.5}.get(k, float(k))
+def steps(moves):
+    return lambda k: moves.get(k, 0.0)
 
 
-def missing(k):
-    return {700: 700.5, 701: 700.5}.get(k, float(k))
-
-
-BOW_LSB = 2.0
+ORDER_A = {201: 0.45, 202: 0.15, 701: -0.3, 702: -0.1}
+ORDER_B = {201: 0.3, 202: 0.1, 701: -0.45, 702: -0.15}
+BOW_LSB = 0.6
 
 
 def bow(k):
-    return 0.99 * (k + 4 * BOW_LSB * k * (1024 - k) / 1024 ** 2) + 0.4
+    x = (k - 1) / 1023
+    return 4 * BOW_LSB * x * (1 - x)
 
 
-def ideal(k):
-    return 0.998 * (k + 0.3)
+write("transitions_ideal", "every code %.2f mV wide: DNL and INL 0" % (WIDTH_V * 1e3), transition_lines())
+write("transitions_order_a", "transition 201 0.45 LSB late and 202 0.15 late, 701 0.3 early and 702 "
+      "0.1 early, lines shuffled: DNL +0.45 at code 200, INL +0.45 at transition 201",
+      transition_lines(steps(ORDER_A), shuffle=3))
+write("transitions_order_b", "transition 201 0.3 LSB late and 202 0.1 late, 701 0.45 early and 702 "
+      "0.15 early: DNL -0.45 at code 700, INL -0.45 at transition 701", transition_lines(steps(ORDER_B)))
+write("transitions_bow", "transitions %.1f LSB late at mid-swing on a parabola through the ends: "
+      "INL +%.1f at transition 512, DNL within 0.003" % (BOW_LSB, BOW_LSB), transition_lines(bow))
+write("transitions_missing_code", "transitions 400 and 401 at one level: code 400 missing, DNL -1",
+      transition_lines(steps({400: 0.5, 401: -0.5})))
+write("transitions_slow", "codes -2 to 1136 over the swing (a slow ramp)",
+      transition_lines(low=-2, high=1136))
+write("transitions_gap", "transition 500 absent: fail", transition_lines(drop=[500]))
+write("transitions_twice", "transition 300 printed twice: fail", transition_lines(extra=[300]))
+write("transitions_outside", "a transition beyond the span: fail", transition_lines(extra=[1030]))
+write("transitions_coarse", "brackets of 0.002 LSB: fail", transition_lines(width=2e-3 * WIDTH_V))
+write("transitions_no_span", "no transition_span line: fail", transition_lines(span=False))
+write("transitions_count", "the transitions line says 1000: fail", transition_lines(count=1000))
+lines = transition_lines()
+lines[600] = lines[600][:14]
+write("transitions_garbled", "one line cut short: fail", lines)
+write("transitions_none", "no transition lines: fail", ["tb_model done"])
 
 
-write("sweep_ideal", "ideal converter, gain 0.998, offset 0.3 LSB, clipped to codes 0 to 1023: "
-      "codes 1 to 1022 judged, DNL and INL 0 within a level",
-      sweep_lines(ideal, clip=True))
-write("sweep_wide", "code 500 twice as wide, codes 499 and 501 half as wide, 8 levels per LSB, "
-      "lines shuffled, clipped to codes 0 to 1023: DNL +1 at 500, -0.5 at 499 and 501, "
-      "INL -0.5 at 500 and +0.5 at 501", sweep_lines(wide, per_lsb=8, shuffle=5, clip=True))
-write("sweep_bow", "quadratic bow of +2 LSB at code 512, gain 0.99, offset 0.4 LSB, clipped "
-      "to codes 0 to 1023", sweep_lines(bow, clip=True))
-write("sweep_slow", "transitions at 0.9 k + 0.2 LSB (a slow ramp: the sweep spans codes -2 to "
-      "1138), 8 levels per LSB: codes -1 to 1137 judged", sweep_lines(lambda k: 0.9 * k + 0.2, per_lsb=8))
-write("sweep_missing", "code 700 missing, codes 699 and 701 1.5 LSB wide, 8 levels per LSB, "
-      "clipped to codes 0 to 1023", sweep_lines(missing, per_lsb=8, clip=True))
-write("sweep_short", "sweep cut off at 900 LSB, 4 levels per LSB, its sweep_levels line "
-      "giving the whole swing's 4104 levels: fail",
-      sweep_lines(ideal, per_lsb=4, top=900, levels=4104))
-write("sweep_coarse", "3 levels per LSB: fail",
-      sweep_lines(ideal, per_lsb=3, clip=True))
-lines = sweep_lines(ideal, per_lsb=4, clip=True)
-lines[1000] = lines[1000][:12]
-write("sweep_garbled", "4 levels per LSB, one line cut short: fail", lines)
-write("sweep_none", "no sweep lines: fail", ["tb_model done"])
-write("sweep_above", "sweep starting at 3 LSB, in code 2, 4 levels per LSB: fail",
-      [line for line in sweep_lines(ideal, per_lsb=4, clip=True)[16:-1]]
-      + ["sweep_levels %d" % (4104 - 16)])
+# delay levels: parameter files of the model whose cmp_delay levels are given
+# out of order, at most 12 and at least 2; the other figures are the logic
+# bench's
+def fixed_figures():
+    lines = (OUT / "logic_params.txt").read_text().splitlines()
+    return [line for line in lines if line.strip() and not line.startswith("#")
+            and not line.startswith(("cmp_delay.delay_ns_k", "cmp_delay.step_v_k"))]
+
+
+def write_params(name, about, levels, extra=()):
+    lines = ["# known-answer case of the model's delay levels: %s" % about, "# " + MARK]
+    lines += fixed_figures()
+    for n, step, delay in levels:
+        if delay is not None:
+            lines.append("cmp_delay.delay_ns_k%d %.9g" % (n, delay))
+        if step is not None:
+            lines.append("cmp_delay.step_v_k%d %.9g" % (n, step))
+    (OUT / ("model_params_%s.txt" % name)).write_text("\n".join(lines + list(extra)) + "\n")
+
+
+FIVE = [(1, 0.4, 52.0), (2, -0.031, 58.0), (3, 1.0, 50.0), (4, -0.0078, 54.0), (5, 0.0, 53.5)]
+TWELVE = [(n, -0.031 + 0.0939 * (n - 1), 60.0 - 0.8 * (n - 1) + 0.3 * (n % 3)) for n in range(1, 13)]
+write_params("five", "five levels out of order, steps -31 mV to 1.0 V", FIVE)
+write_params("twelve", "twelve levels in order, delays not monotonic", TWELVE)
+write_params("two", "two levels, the least allowed", [(1, 0.5, 51.0), (2, -0.02, 56.0)])
+write_params("one", "one level: fail", [(1, 0.5, 51.0)])
+write_params("thirteen", "a thirteenth level: fail", TWELVE + [(13, 1.2, 49.0)])
+write_params("gap", "levels 1, 2 and 4: fail", [FIVE[0], FIVE[1], FIVE[3]])
+write_params("no_step", "level 3 without its step: fail", FIVE[:2] + [(3, None, 50.0)] + FIVE[3:])
+write_params("same_step", "two levels at one step: fail", FIVE[:4] + [(5, 0.4, 53.5)])
 
 
 # noise: code = floor(M (u + n)) / M at dark levels u = f / F, n Gaussian

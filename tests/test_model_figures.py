@@ -88,48 +88,57 @@ def case_path(case):
     return os.path.join(CASES, "model_%s.log" % case)
 
 
-def density(name, case, dnl_want, inl_want, elsewhere):
+def linearity(name, case, dnl_want, inl_want, elsewhere):
     try:
-        dnl, inl = figures.code_density(case_path(case))
+        dnl, inl, _, _ = figures.linearity(*figures.transition_levels(case_path(case)))
     except figures.Unusable as reason:
         return report(name, [str(reason)])
     report(name, signed("DNL", dnl, dnl_want, elsewhere) + signed("INL", inl, inl_want, elsewhere))
 
 
-# sweep
-expect("sweep ideal", "sweep", ["sweep_ideal"],
-       {"codes": "1022", "missing_codes": "0", "dnl_lsb": (0.0, 0.07), "inl_lsb": (0.0, 0.07)})
-expect("sweep wide code", "sweep", ["sweep_wide"],
-       {"codes": "1022", "missing_codes": "0", "dnl_lsb": "1.0000", "dnl_code": "500",
-        "inl_lsb": "0.5000", "inl_code": "500"})
-density("sweep wide code, signs and neighbours", "sweep_wide",
-        {499: -0.5, 500: 1.0, 501: -0.5}, {500: -0.5, 501: 0.5}, 1e-9)
-expect("sweep bow", "sweep", ["sweep_bow"],
-       {"codes": "1022", "missing_codes": "0", "inl_lsb": (2.0, 0.07), "inl_code": (512, 128),
-        "dnl_lsb": (0.0, 0.08)})
+# transitions
+expect("transitions ideal", "transitions", ["transitions_ideal"],
+       {"codes": "1023", "first_code": "1", "last_code": "1023", "missing_codes": "0",
+        "dnl_lsb": "0.0000", "inl_lsb": "0.0000", "lsb_mv": "0.970000",
+        "transition_resolution_lsb": (4.7e-7 / 0.97e-3, 1e-6)})
+expect("transitions order a", "transitions", ["transitions_order_a"],
+       {"dnl_lsb": "0.4500", "dnl_code": "200", "inl_lsb": "0.4500", "inl_code": "201", "lsb_mv": "0.970000"})
+linearity("transitions order a, signs and neighbours", "transitions_order_a",
+          {199: 0.0, 200: 0.45, 201: -0.30, 202: -0.15, 700: -0.30, 701: 0.20, 702: 0.10},
+          {201: 0.45, 202: 0.15, 701: -0.30, 702: -0.10}, 1e-9)
+expect("transitions order b", "transitions", ["transitions_order_b"],
+       {"dnl_lsb": "0.4500", "dnl_code": "700", "inl_lsb": "0.4500", "inl_code": "701"})
+linearity("transitions order b, signs", "transitions_order_b",
+          {200: 0.30, 201: -0.20, 202: -0.10, 700: -0.45, 701: 0.30, 702: 0.15},
+          {201: 0.30, 202: 0.10, 701: -0.45, 702: -0.15}, 1e-9)
+expect("transitions bow", "transitions", ["transitions_bow"],
+       {"inl_lsb": (0.6, 1e-3), "inl_code": (512, 1), "dnl_lsb": (0.0, 3e-3), "missing_codes": "0"})
+linearity("transitions bow, sign and endpoints", "transitions_bow",
+          {}, {1: 0.0, 1024: 0.0}, None)
 try:
-    _, bow_inl = figures.code_density(case_path("sweep_bow"))
-    report("sweep bow, sign and endpoints",
-           [] if bow_inl[512] > 1.9 and bow_inl[1] == 0 and abs(bow_inl[1023]) < 1e-9
-           else ["INL %.4f at 1, %.4f at 512, %.4f at 1023" % (bow_inl[1], bow_inl[512], bow_inl[1023])])
+    _, bow_inl, _, _ = figures.linearity(*figures.transition_levels(case_path("transitions_bow")))
+    report("transitions bow, sign at mid-swing", [] if 0.59 < bow_inl[512] < 0.61
+           else ["INL %.4f at 512" % bow_inl[512]])
 except (figures.Unusable, KeyError) as reason:
-    report("sweep bow, sign and endpoints", [repr(reason)])
-expect("sweep missing code", "sweep", ["sweep_missing"],
-       {"codes": "1022", "missing_codes": "1", "dnl_lsb": "1.0000", "dnl_code": "700",
-        "inl_lsb": "0.5000", "inl_code": "700"})
-density("sweep missing code, neighbours", "sweep_missing",
-        {699: 0.5, 700: -1.0, 701: 0.5}, {700: 0.5, 701: -0.5}, 1e-9)
-expect("sweep slow ramp, past code 1023", "sweep", ["sweep_slow"],
-       {"codes": "1139", "first_code": "-1", "last_code": "1137", "missing_codes": "0",
-        "dnl_lsb": (0.0, 0.3)})
-expect_failure("sweep cut off", "sweep", ["sweep_short"], "holds 3604 levels")
-expect_failure("sweep above code 0", "sweep", ["sweep_above"], "starts at code 2")
-expect_failure("sweep too coarse", "sweep", ["sweep_coarse"], "levels per code")
-expect_failure("sweep garbled", "sweep", ["sweep_garbled"], "garbled line")
-expect_failure("sweep none", "sweep", ["sweep_none"], "no sweep lines")
-done = subprocess.run([sys.executable, SCRIPT, "sweep", case_path("sweep_absent")],
+    report("transitions bow, sign at mid-swing", [repr(reason)])
+expect("transitions missing code", "transitions", ["transitions_missing_code"],
+       {"missing_codes": "1", "dnl_lsb": "1.0000", "dnl_code": "400", "inl_lsb": "0.5000", "inl_code": "400"})
+expect("transitions slow ramp, past code 1023", "transitions", ["transitions_slow"],
+       {"codes": "1137", "first_code": "-1", "last_code": "1135", "dnl_lsb": "0.0000"})
+expect_failure("transitions gap", "transitions", ["transitions_gap"], "transition 500 missing")
+expect_failure("transitions twice", "transitions", ["transitions_twice"], "transition 300 printed twice")
+expect_failure("transitions outside the span", "transitions", ["transitions_outside"],
+               "transition 1030 outside the span")
+expect_failure("transitions too coarse", "transitions", ["transitions_coarse"], "bisected to 0.002 LSB")
+expect("transitions coarse, limit raised", "transitions", ["transitions_coarse"],
+       {"transition_resolution_lsb": "0.002000"}, ["--max-resolution", "0.003"])
+expect_failure("transitions no span", "transitions", ["transitions_no_span"], "0 transition_span lines")
+expect_failure("transitions count", "transitions", ["transitions_count"], "the transitions line says [1000]")
+expect_failure("transitions garbled", "transitions", ["transitions_garbled"], "garbled line")
+expect_failure("transitions none", "transitions", ["transitions_none"], "no transition lines")
+done = subprocess.run([sys.executable, SCRIPT, "transitions", case_path("transitions_absent")],
                       capture_output=True, text=True)
-report("sweep missing file", [] if done.returncode == 1 and "No such file" in done.stderr
+report("transitions missing file", [] if done.returncode == 1 and "No such file" in done.stderr
        else ["exit %d: %s" % (done.returncode, done.stderr.strip())])
 
 
@@ -283,6 +292,82 @@ expect_failure("windows unread level", "windows", ["windows_unread"], "window 2 
                ["--samples", "2"])
 expect_failure("windows garbled", "windows", ["windows_garbled"], "has no col_v", ["--samples", "2"])
 expect_failure("windows no lines", "windows", ["agree_transistor"], "no window lines", ["--samples", "2"])
+
+
+# the model's delay levels (build/model/tb_model, make model): K levels out of
+# order, sorted by step and interpolated; a wrong set must stop the model
+MODEL = os.path.join(root, "build", "model", "tb_model")
+
+
+def run_model(case):
+    path = os.path.join(CASES, "model_params_%s.txt" % case)
+    if not os.path.isfile(path):
+        return None, "no case file %s" % path
+    if not os.access(MODEL, os.X_OK):
+        return None, "%s missing (make model)" % MODEL
+    return subprocess.run([MODEL, "+params=%s" % path, "+mode=delays"], capture_output=True, text=True), None
+
+
+def expected_delays(case):
+    figures_of = {}
+    for line in open(os.path.join(CASES, "model_params_%s.txt" % case)):
+        if line.strip() and not line.startswith("#"):
+            name, value = line.split()
+            figures_of[name] = float(value)
+    shift = figures_of["cmp_delay.delay_raw_ns"] - figures_of["cmp_delay.delay_ns"]
+    levels = sorted((figures_of["cmp_delay.step_v_k%d" % n], (figures_of["cmp_delay.delay_ns_k%d" % n] - shift) * 1e-9)
+                    for n in range(1, 13) if "cmp_delay.step_v_k%d" % n in figures_of)
+
+    def at(step):
+        if step <= levels[0][0]:
+            return levels[0][1]
+        for (s0, d0), (s1, d1) in zip(levels, levels[1:]):
+            if step <= s1:
+                return d0 + (d1 - d0) * (step - s0) / (s1 - s0)
+        return levels[-1][1]
+    return levels, at
+
+
+def delays(name, case, count):
+    done, problem = run_model(case)
+    if problem:
+        return report(name, [problem])
+    if done.returncode != 0 or "tb_model done" not in done.stdout:
+        return report(name, ["exit %d: %s" % (done.returncode, (done.stdout + done.stderr).strip()[-300:])])
+    levels, at = expected_delays(case)
+    problems = []
+    given = [line.split() for line in done.stdout.splitlines() if line.startswith("delay_level ")]
+    if len(given) != count or len(levels) != count:
+        problems.append("%d levels read, %d expected" % (len(given), count))
+    for (_, _, step, delay), (want_step, want_delay) in zip(given, levels):
+        if abs(float(step) - want_step) > 1e-9 or abs(float(delay) - want_delay) > 1e-15:
+            problems.append("level at %s V, %s s; expected %g V, %g s" % (step, delay, want_step, want_delay))
+    points = [line.split() for line in done.stdout.splitlines() if line.startswith("delay_at ")]
+    if len(points) != 2 * count + 1:
+        problems.append("%d delays printed, %d expected" % (len(points), 2 * count + 1))
+    for _, step, delay in points:
+        if abs(float(delay) - at(float(step))) > 1e-15:
+            problems.append("delay %s s at %s V, expected %g" % (delay, step, at(float(step))))
+    report(name, problems)
+
+
+def delays_refused(name, case, reason):
+    done, problem = run_model(case)
+    if problem:
+        return report(name, [problem])
+    text = done.stdout + done.stderr
+    report(name, [] if done.returncode != 0 and reason in text and "tb_model done" not in text
+           else ["exit %d: %s" % (done.returncode, text.strip()[-300:])])
+
+
+delays("delay levels, five out of order", "five", 5)
+delays("delay levels, twelve", "twelve", 12)
+delays("delay levels, two", "two", 2)
+delays_refused("delay levels, one", "one", "levels 1 to K")
+delays_refused("delay levels, a thirteenth", "thirteen", "unknown figure cmp_delay.delay_ns_k13")
+delays_refused("delay levels, a gap", "gap", "levels 1 to K")
+delays_refused("delay levels, a step missing", "no_step", "levels 1 to K")
+delays_refused("delay levels, two at one step", "same_step", "two delay levels at the step")
 
 print("model_tests: %s" % ("FAIL (%d cases)" % failures if failures else "pass"))
 sys.exit(1 if failures else 0)

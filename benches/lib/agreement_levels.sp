@@ -1,36 +1,34 @@
-* levels the model is given: each live column at its own crossings, the replica
-* groups over the first reset and first signal windows
+* levels the model is given: each live column settled before the first reset
+* and first signal windows open, the replica groups over those windows
 .save v(rcol1) v(rcol2) v(rcol3) v(rcol4) v(rcol5) v(rcol6) v(rcol7) v(rcol8)
 * Keep a line above .control, or ngspice cuts each ' $variable' below as a
 * netlist comment (its comment pass starts at a file's second line).
 .control
-* live columns over the 8 counts before each output edge, against their window
+* live columns over the 8 counts before each window opens, against their window
 * means, in uV
-* The column lines move by about 0.1 mV within a window as the other columns
-* trip, so a window's mean can sit a tenth of a count from the level at a trip.
-let at_r = vector(nlive)
-let at_s = vector(nlive)
+let before_r = vector(nlive)
+let before_s = vector(nlive)
 let i = 0
 foreach c $cols
-  let ta = tcr[i] - 8 * tclk
-  let tb = tcr[i]
+  let ta = ta_r - 8 * tclk
+  let tb = ta_r
   let tmp = -1
   meas tran tmp avg v($c) from=$&ta to=$&tb
-  let at_r[i] = tmp
-  let ta = tcs[i] - 8 * tclk
-  let tb = tcs[i]
+  let before_r[i] = tmp
+  let ta = ta_s - 8 * tclk
+  let tb = ta_s
   let tmp = -1
   meas tran tmp avg v($c) from=$&ta to=$&tb
-  let at_s[i] = tmp
+  let before_s[i] = tmp
   let i = i + 1
 end
-let crossings_ok = (vecmin(at_r) gt 0) & (vecmin(at_s) gt 0) & (vecmin(tcr) gt 0) & (vecmin(tcs) gt 0) & (i eq nlive)
+let before_ok = (vecmin(before_r) gt 0) & (vecmin(before_s) gt 0) & (ta_r gt 8 * tclk) & (ta_s gt ta_r) & (i eq nlive)
 let i = 0
 while i lt nlive
   let ii = i + 1
-  let a = (at_r[i] - colr[i]) * 1e6
-  let b = (at_s[i] - cols[i]) * 1e6
-  echo "crossing $&ii: reset_uv = $&a signal_uv = $&b"
+  let a = (before_r[i] - colr[i]) * 1e6
+  let b = (before_s[i] - cols[i]) * 1e6
+  echo "before $&ii: reset_uv = $&a signal_uv = $&b"
   let i = i + 1
 end
 
@@ -56,7 +54,7 @@ while k lt 8
   echo "replica $&kk: colr_v = $&a cols_v = $&b"
   let k = k + 1
 end
-let levels_ok = replicas_ok & crossings_ok
+let levels_ok = replicas_ok & before_ok
 if levels_ok lt 0.5
   echo "agreement levels: a column's or a replica group's level could not be read"
 end

@@ -1,4 +1,4 @@
-* agreement levels case: live columns rising 1 mV/us through the signal window, each at its own crossing; eight replica groups at their own levels
+* agreement levels case: live columns 0.2 to 0.8 mV above their reset window means before the reset window, 0.2 mV below to 0.7 mV above their signal window means before the signal window; eight replica groups at their own levels
 Vddl vddl 0 1.2
 .save v(col1) v(col2) v(col3) v(col4)
 Vr1 rcol1 0 PWL(0 1.610 2.5u 1.610 2.6u 1.510)
@@ -9,10 +9,10 @@ Vr5 rcol5 0 PWL(0 1.650 2.5u 1.650 2.6u 1.150)
 Vr6 rcol6 0 PWL(0 1.660 2.5u 1.660 2.6u 1.060)
 Vr7 rcol7 0 PWL(0 1.670 2.5u 1.670 2.6u 0.970)
 Vr8 rcol8 0 PWL(0 1.680 2.5u 1.680 2.6u 0.880)
-Vc1 col1 0 PWL(0 1.7 2.5u 1.7 2.6u 1.500000 3u 1.500000 4u 1.501000)
-Vc2 col2 0 PWL(0 1.7 2.5u 1.7 2.6u 1.300000 3u 1.300000 4u 1.301000)
-Vc3 col3 0 PWL(0 1.7 2.5u 1.7 2.6u 1.100000 3u 1.100000 4u 1.101000)
-Vc4 col4 0 PWL(0 1.7 2.5u 1.7 2.6u 0.900000 3u 0.900000 4u 0.901000)
+Vc1 col1 0 PWL(0 1.700200 1u 1.700200 1.001u 1.7 2.5u 1.7 2.6u 1.500300 3u 1.500300 3.001u 1.500000 4u 1.501000)
+Vc2 col2 0 PWL(0 1.700400 1u 1.700400 1.001u 1.7 2.5u 1.7 2.6u 1.300600 3u 1.300600 3.001u 1.300000 4u 1.301000)
+Vc3 col3 0 PWL(0 1.700600 1u 1.700600 1.001u 1.7 2.5u 1.7 2.6u 1.100900 3u 1.100900 3.001u 1.100000 4u 1.101000)
+Vc4 col4 0 PWL(0 1.700800 1u 1.700800 1.001u 1.7 2.5u 1.7 2.6u 0.901200 3u 0.901200 3.001u 0.900000 4u 0.901000)
 .control
 tran 1n 5u 0 1n
 let tclk = 8.333333333333e-09
@@ -24,14 +24,10 @@ let ta_s = 3e-6
 let tb_s = 4e-6
 let colr = vector(4)
 let cols = vector(4)
-let tcr = vector(4)
-let tcs = vector(4)
 let i = 0
 while i lt 4
   let colr[i] = 1.7
   let cols[i] = 1.7 - 0.2*(i + 1) + 0.0005
-  let tcr[i] = 1.2e-6
-  let tcs[i] = 3.2e-6 + 0.2e-6*i
   let i = i + 1
 end
 .endc
@@ -43,8 +39,9 @@ if levels_ok lt 0.5
 end
 let i = 0
 while i lt 4
-  let want_s = ((0.2 + 0.2*i - 4*tclk*1e6) - 0.5) * 1000
-  if abs(at_r[i] - 1.7) gt 1e-7 or abs((at_s[i] - cols[i])*1e6 - want_s) gt 1
+  let want_r = 200*(i + 1)
+  let want_s = 300*(i + 1) - 500
+  if abs((before_r[i] - colr[i])*1e6 - want_r) gt 1 or abs((before_s[i] - cols[i])*1e6 - want_s) gt 1
     echo "case check: column $&i off"
     let ok = 0
   end
