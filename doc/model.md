@@ -37,16 +37,23 @@ Three more ramp effects are carried:
 
 A column trips when the ramp's rise since its start reaches
 
-    theta = v_ref + v_os + (v_col,az - v_col) + droop (t - t_az) + noise
+    theta = v_ref + v_os + (v_col,az - v_col) + droop (t - t_az) + k n + noise
 
 where v_col,az is the column's level held at the az2 release and v_col its level in
 this window (the reset level before pix_tx, the signal level after). v_os is the
 offset bench's residual offset (offset_mv) and v_ref the rest of the trip level,
 taken from the ramp bench's trip less the ramp's rise during the decision delay.
-The droop rate is droop_lsb_93us over 93 us. The output edge follows the crossing by
-the decision delay at that step, interpolated over the six levels of the cmp_delay
-bench (delay_ns_k1 to k6 at step_v_k1 to k6, with the offset's share taken out as
-delay_raw_ns less delay_ns).
+The droop rate is droop_lsb_93us over 93 us. n is the number of other columns
+whose output edges precede this column's crossing, and k is the kick that each of
+them puts on the column through the shared lines: the cmp_kick bench's mean trip
+shift over its six leads (255 columns tripping 1 to 32 counts before a live
+column, on a ramp of one LSB a count) divided by 255 (kick_lsb_per_column). The
+output edge follows the crossing by the decision delay at that step, interpolated
+over the cmp_delay bench's levels (delay_ns_kN at step_v_kN for N = 1 to K, with
+the offset's share taken out as delay_raw_ns less delay_ns). The model reads K
+from the parameter file (2 to 12 levels) and sorts the levels by step, so a bench
+with more levels needs no change to the model. Below the lowest step and above the
+highest the delay is held at its end value.
 
 The comparator output is high while az2 is high and through the pre-ramp, and falls
 recovery_ns after each ramp reset. A column's own offset can be added to its threshold (the model bench
@@ -56,10 +63,19 @@ from the window's start, so its counter never arms and counts the whole window. 
 level beyond the ramp's reach never trips, and its counter also counts the whole
 window.
 
-Each edge is applied at the falling clock edge of the clock interval in which it
-falls, so the counter's synchroniser samples it on the same rising edge as the real
-edge. The edge time itself is kept as a real number: first_decision holds the first
-reset and first signal window's crossing counts that the agreement bench prints.
+The counter takes an edge that reaches ls_down's output less than
+count_boundary_ns before a clock edge as falling in the next count. The level_shift
+bench gives this boundary as the sum of two delays, both between vddl/2 crossings:
+ls_down's output to the output of the counter's first cell (sg13g2_buf_1), and the
+ramp release's driver cell, from its input to rst_l at the ls_up input. The second
+is there because the model's time starts at the ramp bench's release edge at the
+ls_up input, which the clock edge precedes by that cell's delay. The clock and the
+cell output enter the logic through alike bridges, so their own delays cancel.
+Each edge, moved on by the boundary, is applied at the falling clock edge of the
+clock interval in which it falls, so the counter's synchroniser samples it on the
+same rising edge as the real edge. The edge time itself is kept as a real number:
+first_decision holds the first reset and first signal window's crossing counts
+(without the boundary) that the agreement bench prints.
 
 ## Noise
 
@@ -70,7 +86,7 @@ One sample's noise is added to its threshold:
 | column and comparator, white | independent Gaussian per sample, sigma^2 = (1 - flicker_share) input_uv^2 / 2 | noise bench |
 | column and comparator, 1/f | thirteen first-order processes per column with corners from 10 Hz to 10 MHz, half a decade apart, of equal variance, scaled so that one result at M = 1 (samples dt_us apart) carries flicker_share of input_uv^2; the value at the az2 release is subtracted | noise bench |
 | ramp, low frequency | a slope error common to every sample and column of a row, sized so that full scale carries ramp_full_uv^2 less ramp_full_1k_uv^2 | noise bench (estimates from .noise) |
-| ramp, per ramp | a slope error and a start error per ramp, shared by every column, sized to ramp_full_1k_uv at full scale and ramp_dark_uv at dark | noise bench |
+| ramp, per ramp | a slope error and a start error per ramp, shared by every column, sized to ramp_full_1k_uv at full scale (crossings at d and d + 1024 counts) and ramp_dark_uv at dark | noise bench |
 | quantization | the counter itself | - |
 
 The seeds are fixed (xorshift64* per column and one for the ramp, Box-Muller).
@@ -79,47 +95,91 @@ The seeds are fixed (xorshift64* per column and one for the ramp, Box-Muller).
 
 | bench | what it runs | figures |
 |---|---|---|
-| model (model/model_bench.py) | ramp, cmp_delay, offset and noise benches at the corner; then the model (model/tb_model.sv, 256 columns): a code-density sweep of 16 levels per LSB over the 1.0 V swing at M = 1 with full windows and noise off (each row spread over the whole swing), and 24 rows at M = 1 and at M = 4 with noise on, the 256 columns on a 16 x 16 grid of phases: a column's own offset spreads its reset crossing and its dark level its signal crossing evenly across one count | dnl_lsb, inl_lsb (endpoint line), noise_ratio_m4 with noise_ratio_error (two standard errors), the read noise at each M with its spread over the dark levels, dr_m4_db |
-| agreement (model/agreement_bench.py) | the same block benches; the channel on transistors as channel_full converts it (M = 1, full windows, the four live columns' pixel levels fixed in that deck, logic live); then the model, noise off, given each live column's level over the 8 counts before each of its two crossings in that run, the other 252 columns at the replica groups' window means | code_diff_lsb, fraction_diff_lsb, and each live column's codes and crossing counts on both |
+| model (model/model_bench.py) | ramp, cmp_delay, offset, noise, cmp_kick and level_shift benches at the corner; then the model (model/tb_model.sv, 256 columns): the code transition levels over the 1.0 V swing at M = 1 with full windows and noise off, and 24 rows at M = 1 and at M = 4 with noise on, the 256 columns on a 16 x 16 grid of phases: a column's own offset spreads its reset crossing and its dark level its signal crossing evenly across one count | dnl_lsb, inl_lsb, transition_resolution_lsb, lsb_mv, noise_ratio_m4 with noise_ratio_error (two standard errors), the read noise at each M with its spread over the dark levels, dr_m4_db |
+| agreement (model/agreement_bench.py) | the same block benches; the channel on transistors as channel_full converts it (M = 1, full windows, the four live columns' pixel levels fixed in that deck, logic live); then the model, noise off, given each live column's level settled before its windows open (the mean over the 8 counts before the first reset window and before the first signal window), the other 252 columns at the replica groups' window means | code_diff_lsb, fraction_diff_lsb, and each live column's codes and crossing counts on both |
 | logic_bench (tests/logic_bench.sv) | the model with one stated parameter set (tests/cases/logic_params.txt) driving the sequencer and counters through every mode | failures, modes_checked |
+
+The signal window of both benches is the n_sig of benches/channel_full.sp, and the
+agreement's reset window the sequencer's T_RWIN.
+
+Each transition (code k - 1 to k) is found by bisection on the column step. The
+codes at the swing's two ends (steps of 0 and 1.0 V) give the transitions to find,
+every one whose level lies inside the swing. Each row bisects 256 transitions at
+once, column c of group g taking transition first + c G + g of the G groups, so
+every row spreads its columns over the whole swing and the ramp carries the trips
+of a full row. A bracket of four mean code widths around the straight line through
+the two ends is checked and widened where needed, then halved until every bracket
+is at most 1/2000 of the mean code width. The transition level is the bracket's
+middle, and the widest bracket is printed as transition_resolution_lsb (a row
+holds it within 0.001 LSB). DNL is each code's width between its transitions, and
+INL each transition's distance from the endpoint line through the first and the
+last, both in LSB of the mean code width.
 
 Read noise is the rms over the columns of each column's standard deviation of the
 code (res / M), so the count's quantization enters as it falls at every phase of
 both samples, as it does over the columns of a sensor whose offsets differ. The
 range is full scale (1.0 V) over the M = 4 read noise in volts. model/figures.py does
-this arithmetic; its known answers are in tests/cases/model_* (make model_tests).
+this arithmetic; its known answers, and those of the model's delay levels, are in
+tests/cases/model_* (make model_tests).
 
 ## Figures
 
-From `signoff run signoff/pier_slope.toml` in the clean-clone CI run at ab68104
-(the model rows from the model; the agreement from the model and the channel on
-transistors with the extracted comparator core):
+At the typical corner, commit ea6869e: the model rows from `signoff sim
+signoff/pier_slope.toml model --corner tt`, the agreement from `signoff sim
+signoff/pier_slope.toml agreement --corner tt` (the model, and the channel on
+transistors with the extracted comparator core). The other corners have not been
+run with this model. The datasheet's model plots (plots/model_linearity.png, DNL
+and INL from the transition levels, and plots/model_noise.png) are from `make
+model-plots` at ea6869e, on the model at tt.
 
-| figure | tt | ss_cold | ss_hot | ff_hot | limit |
+| figure | tt | limit |
+|---|---|---|
+| model.dnl_lsb (code) | 0.0032 (1012) | <= 0.5 |
+| model.inl_lsb (transition) | 0.2129 (504) | <= 1 |
+| model.transition_resolution_lsb | 0.000488 | <= 0.001 (project row) |
+| model.lsb_mv (mean code width) | 0.9764 | |
+| model.noise_m1_lsb (spread over dark levels) | 0.518 (0.000-0.833) | |
+| model.noise_m4_lsb (spread) | 0.274 (0.116-0.438) | |
+| model.noise_ratio_m4 (two standard errors) | 0.529 (0.015) | <= 0.6 |
+| model.dr_m4_db | 71.45 | >= 72 (stretch) |
+| model.count_mv | 0.976 | |
+| cmp_kick.kick_lsb_per_column | -0.000380 | |
+| level_shift.count_boundary_ns (cell 0.076, release 0.152) | 0.228 | |
+| agreement.code_diff_lsb | 1 | <= 1 |
+| agreement.fraction_diff_lsb | 0.413 | <= 0.5 (project row) |
+
+The agreement run's crossings, in counts from each window's opening
+(transistors / model):
+
+| live column | step (mV) | reset crossing | signal crossing | signal less reset | code |
 |---|---|---|---|---|---|
-| model.dnl_lsb | 0.0618 | 0.0617 | 0.0618 | 0.0620 | <= 0.5 |
-| model.inl_lsb | 0.2712 | 0.2921 | 0.2620 | 0.2011 | <= 1 |
-| model.noise_m1_lsb (spread over dark levels) | 0.520 (0.000-0.806) | 0.523 (0.204-0.850) | 0.571 (0.204-0.847) | 0.518 (0.000-0.797) | |
-| model.noise_m4_lsb (spread) | 0.273 (0.116-0.460) | 0.271 (0.126-0.448) | 0.302 (0.165-0.448) | 0.272 (0.120-0.481) | |
-| model.noise_ratio_m4 (two standard errors) | 0.526 (0.015) | 0.518 (0.014) | 0.529 (0.014) | 0.526 (0.014) | <= 0.6 |
-| model.dr_m4_db | 71.47 | 72.51 | 71.63 | 70.48 | >= 72 (stretch) |
-| model.count_mv | 0.976 | 0.874 | 0.868 | 1.100 |  |
-| agreement.code_diff_lsb | 1 | 1 | 0 | 1 | <= 1 |
-| agreement.fraction_diff_lsb | 0.080 | 0.152 | 0.120 | 0.093 | <= 0.5 (project row) |
+| 1 | -17.1 | 32.708 / 32.690 | 15.037 / 14.957 | -17.671 / -17.733 (-0.062) | -17 / -18 |
+| 2 | 310.8 | 32.708 / 32.690 | 351.047 / 350.616 | 318.339 / 317.926 (-0.413) | 319 / 318 |
+| 3 | 640.7 | 32.708 / 32.690 | 688.894 / 688.558 | 656.186 / 655.869 (-0.317) | 656 / 656 |
+| 4 | 977.8 | 32.708 / 32.690 | 1034.120 / 1033.922 | 1001.412 / 1001.232 (-0.180) | 1002 / 1001 |
 
-At ss_cold every live column's code is one higher on the model: the transistors'
-reset crossings land 0.978 of a count into their window, where the channel's
-counter already takes the next count (What the model leaves out, below).
+The model's signal crossings are early by 0.08 to 0.43 count, most where the
+replica groups trip (counts 50 to 350). The columns are given their levels before
+the windows, and on transistors every column line falls within the signal window
+as the other columns trip (What the model leaves out, below).
 
 ## What the model leaves out
 
-The model gives each column one level per half-row. On transistors the column
-lines move by about +-0.1 mV within a signal window, alike in every column, as the
-other columns trip (note "Agreement: the column lines move within a window"), so
-the agreement bench gives the model each live column's level at its own crossings.
-The model's counter samples an edge exactly at the clock edge, while the channel's
-counter, through its level shifter and bridges, takes an edge a few hundredths of a
-count before the clock edge as the next count, so a crossing that close to a clock
-edge can give codes one apart. The agreement bench prints every crossing on both,
-so such a difference shows where it comes from. Mismatch of the comparators and the
-kick of other columns through the bias lines are not modelled.
+The model gives each column one level per half-row, the level it settles to before
+the window opens. On transistors the column lines move within a signal window,
+alike in every column, as the other columns trip: their mean over the window lies
+117 to 123 uV below their level before it at tt, and most of the fall comes while
+the replica groups trip (note "Agreement: the column lines move within a window").
+The kick that the model carries is the cmp_kick bench's, whose live columns are
+driven from stiff sources, so it holds the kick through the comparator's shared
+bias lines (about 0.1 LSB for 255 columns, towards an earlier trip) but not a
+movement of the column line itself. That movement acts towards a later trip, so the
+model's signal crossings come early.
+
+Mismatch of the comparators is not modelled. The model's time starts at the ramp
+bench's release edge at the ls_up input. On the channel that edge comes through
+the bridges and the logic's output delay (about 0.02 ns, not carried) and through
+an or2 cell, where the level_shift bench measures a buffer. The channel's crossing
+counts are read from the window line's edge, so the two sides' crossing counts can
+differ by about a hundredth of a count alike in both windows, which cancels in
+the signal less reset difference.
