@@ -49,6 +49,9 @@ ac dec 20 10 1g
 .control
 * output noise, referred to the column line by the gain at 10 kHz
 noise v(out) Vac dec 20 10 1g
+* a mid-scale pixel's reset and signal crossings at M = 1, in clocks: the
+* first windows' openings 369 apart, and 512 counts of signal
+set dt_clocks = 881
 .endc
 .include $ROOT/benches/lib/noise_column_measure.sp
 .control

@@ -63,6 +63,7 @@ def case(name, about, alpha=0.5, gain=300.0, r=10e3, fp=2e6, flicker=None, noisy
     w(".include benches/lib/noise_gain_measure.sp")
     w(".control")
     w("noise v(out) Vac dec 20 10 1g")
+    w("set dt_clocks = 850")
     w(".endc")
     w(".include benches/lib/noise_column_measure.sp")
     if expect is None:

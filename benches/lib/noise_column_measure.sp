@@ -6,10 +6,10 @@ setplot noise1
 let f = frequency
 let g0 = ac1.g0
 let s = onoise_spectrum^2 / g0^2
-* reset-minus-signal weight, crossings 850 clocks apart (mid-scale)
-let dt = 850 / 120e6
+* reset-minus-signal weight, crossings dt_clocks apart
+let dt = $dt_clocks / 120e6
 * Above 100 kHz the weight swings faster than the grid resolves (a period of
-* 1/dt, 141 kHz, against steps of 12 % of f): take its mean, 2, there.
+* 1/dt, about 140 kHz, against steps of 12 % of f): take its mean, 2, there.
 let fav = 100e3
 let w = (f le fav) * 4 * sin(pi * f * dt)^2 + (f gt fav) * 2
 let sw = s * w
