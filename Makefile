@@ -157,7 +157,8 @@ logic_demo: $(BUILD)/cosim/channel_logic_n4.so
 # the generators tests/gen_*_cases.py): each prints case_result = pass or fail.
 MEASURE_CASES := $(wildcard tests/cases/row_measure_*.sp tests/cases/ramp_noise_*.sp tests/cases/delay_measure_*.sp tests/cases/offset_measure_*.sp tests/cases/agreement_levels_*.sp tests/cases/window_crossings_*.sp \
   tests/cases/ramp_measure_*.sp tests/cases/noise_measure_*.sp tests/cases/cmp_load_measure_*.sp \
-  tests/cases/az_loops_measure_*.sp tests/cases/colsink_measure_*.sp tests/cases/cmp_kick_measure_*.sp tests/cases/level_shift_measure_*.sp)
+  tests/cases/az_loops_measure_*.sp tests/cases/colsink_measure_*.sp tests/cases/cmp_kick_measure_*.sp tests/cases/level_shift_measure_*.sp \
+  tests/cases/ramp_drift_measure_*.sp)
 measure_tests:
 	@mkdir -p $(BUILD)/sim
 	@test -n "$(MEASURE_CASES)" || { echo "measure_tests: no cases"; exit 1; }

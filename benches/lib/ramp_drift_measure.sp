@@ -33,7 +33,10 @@ while more > 0.5
       let k = 1
     end
     let km = k - 1
-    let tr = tt[km] + (vh - vc[km])*(tt[k] - tt[km])/(vc[k] - vc[km])
+    let tr = tt[k]
+    if vc[k] ne vc[km]
+      let tr = tt[km] + (vh - vc[km])*(tt[k] - tt[km])/(vc[k] - vc[km])
+    end
     let c = (vc gt vh) & (tt gt tr)
     let k = vecmin(c*idxv + (1 - c)*np)
     if k ge np
@@ -41,7 +44,10 @@ while more > 0.5
       let more = 0
     else
       let km = k - 1
-      let te = tt[km] + (vh - vc[km])*(tt[k] - tt[km])/(vc[k] - vc[km])
+      let te = tt[k]
+      if vc[k] ne vc[km]
+        let te = tt[km] + (vh - vc[km])*(tt[k] - tt[km])/(vc[k] - vc[km])
+      end
     end
     if nw lt nroom
       let rel[nw] = tr
@@ -157,84 +163,99 @@ let trip = vector(nlive*nwin)
 let ab = vector(nlive*nwin)
 let col_ok = vector(nlive)
 if windows_ok gt 0.5
-let i = 0
-foreach o $live
-  let ii = i + 1
-  let vl = v($o)
-  let va = v($side_a[$&ii])
-  let vb = v($side_b[$&ii])
-  let col_ok[i] = 1
-  let w = 0
-  while w lt nwin
-    let t0 = rel[w + 1]
-    let c = tt ge t0
-    let k = vecmin(c*idxv + (1 - c)*np)
-    if (k ge np) | (k lt 1)
-      let col_ok[i] = 0
-      let k = np - 1
+  let i = 0
+  foreach o $live
+    let ii = i + 1
+    let vl = v($o)
+    let va = v($side_a[$&ii])
+    let vb = v($side_b[$&ii])
+    let col_ok[i] = 1
+    let w = 0
+    while w lt nwin
+      let ww = w + 1
+      let t0 = rel[w + 1]
+      let c = tt ge t0
+      let k = vecmin(c*idxv + (1 - c)*np)
+      if (k ge np) | (k lt 1)
+        let col_ok[i] = 0
+        let k = np - 1
+      end
+      let km = k - 1
+      let f = (t0 - tt[km])/(tt[k] - tt[km])
+      let ab[i*nwin + w] = 1000*((va[km] + f*(va[k] - va[km])) - (vb[km] + f*(vb[k] - vb[km])))
+      if vl[km] ge vh
+        echo "column $&ii: output high at the opening of window $&ww"
+        let col_ok[i] = 0
+      end
+      let c = (vl ge vh) & (tt gt t0) & (tt lt fin[w + 1])
+      let k = vecmin(c*idxv + (1 - c)*np)
+      if k ge np
+        echo "column $&ii: no crossing in window $&ww"
+        let col_ok[i] = 0
+        let k = np - 1
+      end
+      let km = k - 1
+      let tx = tt[k]
+      if vl[k] ne vl[km]
+        let tx = tt[km] + (vh - vl[km])*(tt[k] - tt[km])/(vl[k] - vl[km])
+      end
+      let f = (tx - tt[km])/(tt[k] - tt[km])
+      let cross[i*nwin + w] = (tx - t0)/tck
+      let trip[i*nwin + w] = vr[km] + f*(vr[k] - vr[km])
+      let cx = cross[i*nwin + w]
+      let abw = ab[i*nwin + w]
+      echo "window $&ww column $&ii: cross = $&cx ab_mv = $&abw"
+      let w = w + 1
     end
-    let km = k - 1
-    let f = (t0 - tt[km])/(tt[k] - tt[km])
-    let ab[i*nwin + w] = 1000*((va[km] + f*(va[k] - va[km])) - (vb[km] + f*(vb[k] - vb[km])))
-    if vl[km] ge vh
-      echo "column $&ii: output high at the opening of window $&w"
-      let col_ok[i] = 0
-    end
-    let c = (vl ge vh) & (tt gt t0) & (tt lt fin[w + 1])
-    let k = vecmin(c*idxv + (1 - c)*np)
-    if k ge np
-      echo "column $&ii: no crossing in window $&w"
-      let col_ok[i] = 0
-      let k = np - 1
-    end
-    let km = k - 1
-    let tx = tt[km] + (vh - vl[km])*(tt[k] - tt[km])/(vl[k] - vl[km])
-    let f = (tx - tt[km])/(tt[k] - tt[km])
-    let cross[i*nwin + w] = (tx - t0)/tck
-    let trip[i*nwin + w] = vr[km] + f*(vr[k] - vr[km])
-    let ww = w + 1
-    let cx = cross[i*nwin + w]
-    let abw = ab[i*nwin + w]
-    echo "window $&ww column $&ii: cross = $&cx ab_mv = $&abw"
-    let w = w + 1
+    let i = i + 1
   end
-  let i = i + 1
-end
 end
 
 * Split each column's drift over the full ramps into the part that the ramp's
 * own start and slope explain and the rest, which is the comparator's.
+let reset_change_counts = vector(nlive)
+let cross_change_counts = vector(nlive)
+let ramp_part_counts = vector(nlive)
+let cmp_part_counts = vector(nlive)
+let trip_change_lsb = vector(nlive)
+let ab_change_mv = vector(nlive)
 let i = 0
 while i lt nlive
   let ii = i + 1
   let rf = i*nwin
   let sf = i*nwin + m_cms
   let sl = i*nwin + nwin - 1
-  let reset_change = cross[sf - 1] - cross[rf]
-  let cross_change = cross[sl] - cross[sf]
   let cross_pred = 1 + ((cross[sf] - 1)*slope[0] - (start[last] - start[0]))/slope[last]
-  let ramp_part = cross_pred - cross[sf]
-  let cmp_part = cross[sl] - cross_pred
-  let trip_change = (trip[sl] - trip[sf])/lsb
-  let ab_change = ab[sl] - ab[sf]
+  let reset_change_counts[i] = cross[sf - 1] - cross[rf]
+  let cross_change_counts[i] = cross[sl] - cross[sf]
+  let ramp_part_counts[i] = cross_pred - cross[sf]
+  let cmp_part_counts[i] = cross[sl] - cross_pred
+  let trip_change_lsb[i] = (trip[sl] - trip[sf])/lsb
+  let ab_change_mv[i] = ab[sl] - ab[sf]
   if (col_ok[i] lt 0.5) | (windows_ok lt 0.5)
-    let reset_change = 9999
-    let cross_change = 9999
-    let ramp_part = 9999
-    let cmp_part = 9999
-    let trip_change = 9999
-    let ab_change = 9999
+    let reset_change_counts[i] = 9999
+    let cross_change_counts[i] = 9999
+    let ramp_part_counts[i] = 9999
+    let cmp_part_counts[i] = 9999
+    let trip_change_lsb[i] = 9999
+    let ab_change_mv[i] = 9999
   end
   if ramp_ok lt 0.5
-    let ramp_part = 9999
-    let cmp_part = 9999
+    let ramp_part_counts[i] = 9999
+    let cmp_part_counts[i] = 9999
   end
-  echo "reset_change_counts_$&ii = $&reset_change"
-  echo "cross_change_counts_$&ii = $&cross_change"
-  echo "ramp_part_counts_$&ii = $&ramp_part"
-  echo "cmp_part_counts_$&ii = $&cmp_part"
-  echo "trip_change_lsb_$&ii = $&trip_change"
-  echo "ab_change_mv_$&ii = $&ab_change"
+  let x = reset_change_counts[i]
+  echo "reset_change_counts_$&ii = $&x"
+  let x = cross_change_counts[i]
+  echo "cross_change_counts_$&ii = $&x"
+  let x = ramp_part_counts[i]
+  echo "ramp_part_counts_$&ii = $&x"
+  let x = cmp_part_counts[i]
+  echo "cmp_part_counts_$&ii = $&x"
+  let x = trip_change_lsb[i]
+  echo "trip_change_lsb_$&ii = $&x"
+  let x = ab_change_mv[i]
+  echo "ab_change_mv_$&ii = $&x"
   let i = i + 1
 end
 let cross_ok = vecmin(col_ok)
