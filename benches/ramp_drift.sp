@@ -101,6 +101,7 @@ XG4 ramp colg4 outg4 az1 az2 vbt vb2 vdd 0 comparator_rep mult=61
 Cwg4 outg4 0 122f
 XGD4 outg4 az2 lsg4 vdd vddl 0 ls_down_rep mult=61
 XGI4 cmpg4 lsg4 vddl 0 sg13g2_buf_1 m=61
+* 1000 operating-point iterations, as bench ramp needs with the cells in
 .option itl1=1000
 .include $ROOT/build/bench/column_rep.sp
 

@@ -136,18 +136,19 @@ the ramp's own start and slope explain (ramp_part_counts_N) and the rest
 
 Figures from the schematic of ramp and bias with the extracted comparator core in
 the live and replica columns, `signoff sim signoff/pier_slope.toml ramp_drift
---corner CORNER --out build/rd_CORNER` at COMMIT, one thread, MINUTES. The other
+--corner CORNER --out build/rd_CORNER` at 29e1ba0, one thread, 13.0 minutes at
+ff_hot and 13.1 at tt with the two runs sharing the machine. The other
 two corners have not been run.
 
 | figure | unit | tt | ff_hot | limit |
 |---|---|---|---|---|
-| slope_drift_lsb (worst full ramp against the first) | LSB | TT_DRIFT | FF_DRIFT | <= 0.25 (project row ramp_drift) |
-| slope_change_lsb (full ramp 16 against 1) | LSB | TT_CHANGE | FF_CHANGE | |
-| start_change_lsb (full ramp 16 against 1) | LSB | TT_START | FF_START | |
-| pad_change_uv (vrst pad before ramp 16 against ramp 1) | uV | TT_PAD | FF_PAD | |
-| vbpc_change_uv (vdd - vbpc before ramp 16 against ramp 1) | uV | TT_VBPC | FF_VBPC | |
-| cross_change_counts_1 / _2 / _3 (dark, mid, near full) | counts | TT_CROSS | FF_CROSS | |
-| ramp_part_counts_1 / _2 / _3 | counts | TT_RAMP | FF_RAMP | |
+| slope_drift_lsb (worst full ramp against the first) | LSB | 0.0082 | 0.0117 | <= 0.25 (project row ramp_drift) |
+| slope_change_lsb (full ramp 16 against 1) | LSB | -0.0082 | -0.0117 | |
+| start_change_lsb (full ramp 16 against 1) | LSB | +0.0077 | +0.0079 | |
+| pad_change_uv (vrst pad before ramp 16 against ramp 1) | uV | +5.7 | +5.8 | |
+| vbpc_change_uv (vdd - vbpc before ramp 16 against ramp 1) | uV | +13145 | +16391 | |
+| cross_change_counts_1 / _2 / _3 (dark, mid, near full) | counts | +0.109 / +0.084 / -0.004 | +0.108 / -0.118 / -0.331 | |
+| ramp_part_counts_1 / _2 / _3 | counts | -0.007 / -0.003 / +0.000 | -0.006 / -0.001 / +0.003 | |
 
 The whole slope change is a step between the first full ramp and the second.
 The reset drops the ramp by about 1.3 V in a few tens of ns, which kicks vbpc
@@ -159,9 +160,14 @@ vrst or no replicas leave it as it is (note "The drift of a long row is the
 comparator's, not the ramp's").
 
 The crossings move by more than the ramp explains, by up to a third of a count
-near full scale at ff_hot. That part belongs to the comparator: stage2's hold node
-leaks through its off auto-zero switch while the column waits below its trip.
-The bench prints it, and no row holds it.
+near full scale at ff_hot. At ff_hot most of it is the comparator's: stage2's hold
+node leaks through its off auto-zero switch while the column waits below its trip.
+At tt about 0.005 count a ramp remains in the dark and mid-scale columns, which
+ideal auto-zero switches do not remove and which has not been traced. Against the
+first pair of crossings alone, the M = 16 result (mean signal less mean reset
+crossing) moves by +0.05 / -0.09 / -0.20 count at ff_hot and +0.05 / +0.01 /
+-0.04 count at tt (dark, mid, near full). The bench prints the crossings, and no
+row holds them.
 
 ## vrst specification
 

@@ -11,7 +11,8 @@ the other 253 columns as four replica groups. The column lines are ideal sources
 behind 1 kohm, so nothing on them moves during the row. Runs at 41461ee,
 `signoff sim signoff/pier_slope.toml ramp_drift --corner ff_hot --out build/rd_ff`
 and the same at tt (14.8 and 14.6 minutes on one thread, two runs sharing the
-machine with other work):
+machine with other work; repeated at 29e1ba0 with the same figures to the printed
+digits, 13.0 and 13.1 minutes):
 
 | figure | tt | ff_hot |
 |---|---|---|
