@@ -5,8 +5,8 @@ ramp_drift bench: the ramp's slope and start over the 16 full ramps of an M = 16
 
 * row timing in clocks, an M = 16 row as rtl/sequencer.sv makes it
 .include $ROOT/benches/lib/az_release.sp
-.param m_cms = 16 n_sig = 1344
-.param pre_len = 40 t_gap = 32 t_rwin = 64
+.param m_cms = 16 n_sig = 1360
+.param pre_len = {pre_clk} t_gap = 32 t_rwin = {rwin_clk}
 * idle to the pre-ramp (clr, pix_rst, settle) and the last reset window to the
 * first full ramp (gap, inv, pix_tx, settle)
 .param t_lead = 181 t_turn = 273 t_tx = 33
