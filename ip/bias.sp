@@ -5,11 +5,15 @@ XMN0 iref iref vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * gates hang on a line apart from the reference node
 XMP8 vbn vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMN8 vbn vbn vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* vbnc: W/L 1/8 of the unit at 1 uA, so its Vgs sits about 0.28 V above the
-* unit's and a unit cascode leaves the bottom unit about 0.25 V of Vds (body
-* effect included)
-XMP2 vbnc vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN3 vbnc vbnc vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* vbnc: 16 units' current into 16 times the diode of W/L 1/8 of the unit, so its
+* Vgs sits about 0.28 V above the unit's and a unit cascode leaves the bottom
+* unit about 0.25 V of Vds (body effect included)
+* The pixel transfer steps every column line at once, and the 256 cascodes' Cgd
+* kick this line by tens of mV. At 1 uA it recovered with a time constant of about
+* 1 us and was still 19 mV off in the signal windows, moving the column lines by
+* 0.1-0.3 mV. At 16 uA it settles within the transfer's 180 clocks.
+XMP2 vbnc vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN3 vbnc vbnc vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * PMOS lines, 1 uA pulled out of each diode by an NMOS unit
 * vbp: PMOS unit diode, ramp source reference

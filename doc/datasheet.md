@@ -39,7 +39,7 @@ control-line level shifters and the sequencer are shared by 256 columns.
 | rst_n | in | vddl | asynchronous reset, active low |
 | start | in | vddl | starts a row; sampled while idle |
 | m_log2[2:0] | in | vddl | M = 2^min(m_log2, 4); captured at start |
-| n_sig[10:0] | in | vddl | signal window in counts (1344 for the full swing at every corner); captured at start, 0 reads as 1 |
+| n_sig[10:0] | in | vddl | signal window in counts (1360 for the full swing at every corner); captured at start, 0 reads as 1 |
 | done | out | vddl | high from the end of a row until the next start |
 | pix_rst, pix_tx | out | vddl | pixel reset and transfer, to the row drivers |
 | iref | in | 1 uA into the pin | bias reference |
@@ -53,22 +53,22 @@ The channel works from -20 to 85 C.
 ## Operation
 
 A row starts with a clear of every counter, the pixel reset and 120 clocks of
-settling. A 40-clock pre-ramp follows, in which az1 and az2 release 22 and 27 clocks
-in, so the trip reference d sits about 32 counts above the ramp's reset level. Then
-M reset samples, each a 64-count window and 32 clocks of ramp reset, the inversion
+settling. A 64-clock pre-ramp follows, in which az1 and az2 release 45 and 50 clocks
+in, so the trip reference d sits about 56 counts above the ramp's reset level. Then
+M reset samples, each a 96-count window and 32 clocks of ramp reset, the inversion
 of every counter, the pixel transfer (60 clocks) with 180 clocks of settling, and M
 signal samples of n_sig counts each. A window counts until the first clock after its
 comparator has crossed, and a window without a crossing counts in full.
 
-The row takes 466 + 96 M + (n_sig + 32) M clocks from start to done:
+The row takes 490 + 128 M + (n_sig + 32) M clocks from start to done:
 
-| M | row at n_sig = 1344 | row at n_sig = 128 |
+| M | row at n_sig = 1360 | row at n_sig = 128 |
 |---|---|---|
-| 1 | 1938 clocks, 16.15 us | 722 clocks, 6.02 us |
-| 2 | 3410 clocks, 28.42 us | 978 clocks, 8.15 us |
-| 4 | 6354 clocks, 52.95 us | 1490 clocks, 12.42 us |
-| 8 | 12242 clocks, 102.0 us | 2514 clocks, 20.95 us |
-| 16 | 24018 clocks, 200.2 us | 4562 clocks, 38.02 us |
+| 1 | 2010 clocks, 16.75 us | 778 clocks, 6.48 us |
+| 2 | 3530 clocks, 29.42 us | 1066 clocks, 8.88 us |
+| 4 | 6570 clocks, 54.75 us | 1642 clocks, 13.68 us |
+| 8 | 12650 clocks, 105.4 us | 2794 clocks, 23.28 us |
+| 16 | 24810 clocks, 206.8 us | 5098 clocks, 42.48 us |
 
 The code is res / M. It rises as the column falls below its reset level, by one
 count for each volt per count of the ramp (below). Every column decides at the same
@@ -175,6 +175,48 @@ ss_hot they have little margin. The constraints they protect are looser.
 The decision delay itself is common to the reset and signal samples and cancels in
 the result. What matters to the code is its spread over the pixel range
 (delay_spread, above).
+
+## Dark pixel and the trip reference
+
+A dark pixel's signal crossing lands before the reset crossing, because the bench
+pixel's dark level sits above its reset level. The pixel model's reset and
+transfer gates are equal CMOS transmission gates onto a 100 fF floating
+diffusion. At turn-off each injects its channel charge and clock feedthrough. The
+reset gate's charge partly returns to its stiff source, while the transfer gate's
+lands on the floating diffusion from behind the 20 kohm signal source, so after
+the transfer a dark pixel's column sits 12-22 mV above its reset level, depending
+on the corner (16-18 mV at the four corners, 21.6 mV at ff, 3.0 V, -20 C with fast
+passives). A real pixel's dark level follows its own transfer-gate feedthrough.
+
+The trip reference d must clear the darkest crossing with room for the comparator
+to settle after the ramp reset: the highest dark level (22 mV), the whole 8 mV
+offset of the specification and 1 mV of noise (three sigma), 36 counts at the
+slowest ramp, plus about 9 counts of ramp for the comparator to settle and its
+decision delay (6-7 counts). d is therefore set to about 56 counts (az2 released
+50 clocks into the pre-ramp), and the reset window is 96 counts so that a reset
+crossing with the whole offset the other way stays inside it.
+
+The project row dark_pixel converts a dark pixel whose column is raised by the
+whole 8 mV (channel_m2's first column) and holds its unquantized result, the
+signal less the reset crossing in counts, within 0.5 LSB of its step over the
+volts per count. Its signal crossing, printed as dark_room_counts, is the room
+left between the window's opening and the darkest crossing. From `signoff sim
+signoff/pier_slope.toml channel_m2 --corner C` at 57985ac (extracted core,
+schematic elsewhere, logic live):
+
+| corner | d | dark column raised by 8 mV: step | its crossing (room) | error, unquantized | code error |
+|---|---|---|---|---|---|
+| tt | 55.26 | -24.9 mV | 29.75 counts | 0.027 LSB | 0.46 LSB |
+| ss_cold | 53.51 | -24.0 mV | 26.13 counts | 0.027 LSB | 0.41 LSB |
+| ss_hot | 55.14 | -23.2 mV | 28.40 counts | 0.033 LSB | 0.23 LSB |
+| ff_hot | 57.39 | -25.2 mV | 34.51 counts | 0.030 LSB | 0.09 LSB |
+| ff, 3.0 V, -20 C, fast passives | 53.50 | -29.2 mV | 26.61 counts | 0.024 LSB | 0.08 LSB |
+
+The code error is the count's quantization of two whole-count samples. cmp_delay's
+darkest level is a column 31 mV above its reset level, which crosses about 18 counts
+into the window on the bench's ideal ramp. Its decision delay stays within the
+delay_spread row with the other seven levels (delay against the crossing's count in
+plots/cmp_delay.png).
 
 ## Noise
 
