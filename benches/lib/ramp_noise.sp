@@ -8,9 +8,9 @@ setplot previous
 let f = frequency
 let si = onoise_spectrum^2
 let cr = $cramp_s
-* reset window of d = 32 counts
+* reset window of d counts ($ramp_d)
 let tck = 1/120e6
-let lr = 32*tck
+let lr = $ramp_d*tck
 let ar = sin(pi*f*lr)/(pi*f)
 
 * above 10 MHz the kernel swings faster than the grid: its mean, 1/(pi f)^2
@@ -18,7 +18,7 @@ let fav = 10e6
 let kav = (f gt fav)/(pi*f)^2
 
 * dark, mid-scale and full scale: signal windows of d + code counts that open
-* 337 clocks after the reset window (M = 1)
+* $ramp_spacing clocks after the reset window (M = 1)
 let code = vector(3)
 let code[0] = 0
 let code[1] = 512
@@ -28,8 +28,8 @@ let rv1k = vector(3)
 let nl = length(f) - 1
 let j = 0
 while j < 3
-  let ls = (32 + code[j])*tck
-  let dd = 337*tck + ls/2 - lr/2
+  let ls = ($ramp_d + code[j])*tck
+  let dd = $ramp_spacing*tck + ls/2 - lr/2
   let as = sin(pi*f*ls)/(pi*f)
   let w2 = (f le fav)*(ar^2 + as^2 - 2*ar*as*cos(2*pi*f*dd)) + kav
   let q = integ(si*w2)

@@ -12,6 +12,10 @@ set tk_s = 300.15
 set cramp_s = 1e-12
 set noise_src = Vin
 .endc
+.control
+set ramp_d = 32
+set ramp_spacing = 337
+.endc
 .include benches/lib/ramp_noise.sp
 .control
 let kb = 1.380649e-23

@@ -24,8 +24,8 @@ Figures). Nothing here comes from the model.
   both inputs sit at one NMOS Vgs (about 0.9 V) and the pair's offset is stored on
   A - B. az2 ties the stage2 gate to its drain; the hold cap stores the preamp's
   output level, including its residual offset and the charge of the az1 release
-  (az2 falls 5 clocks after az1, 27 clocks into the pre-ramp, in the sequencer
-  and in every bench, for d of about 32 counts). The trip reference d is the ramp
+  (az2 falls 5 clocks after az1, 50 clocks into the 64-clock pre-ramp, in the
+  sequencer and in every bench, for d of about 56 counts). The trip reference d is the ramp
   level at the az2 release.
 - Preamp: each input drain sits on its own NMOS diode (no cascodes), so the
   summing node's device stays saturated however far below its trip A sits, and
@@ -108,15 +108,17 @@ except cmp_load, which CI does not run: its figures are from `signoff sim
 signoff/pier_slope.toml cmp_load --corner tt` at 2fb272d. The channel's figures
 and limits are in the channel's datasheet (doc/datasheet.md).
 
-cmp_delay (six columns on one ramp, from dark at -3 sigma to full scale; each
-conversion preceded by a full-height ramp and its reset):
+cmp_delay (eight columns on one ramp, from the darkest crossing, a column 31 mV
+above its reset level, about 18 counts into the window, through 20 mV and 7.8 mV
+above it to full scale; each conversion preceded by a full-height ramp and its
+reset; each level's crossing count is printed beside its delay):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
 | alpha_ramp (ramp to A) | 0.437 | 0.442 | 0.442 | 0.431 | >= 0.4 |
 | delay_ns (decision delay, at the ls_down output) | 52.1 | 48.2 | 58.7 | 57.1 | <= 60 |
 | spread_ns (after a full-height ramp) | 0.04 | 0.04 | 0.04 | 0.61 | <= 1.5 |
-| spread1_ns (after the 64-clock reset ramp) | 0.02 | 0.02 | 0.02 | 0.31 | |
+| spread1_ns (after the 96-clock reset ramp) | 0.02 | 0.02 | 0.02 | 0.31 | |
 | recovery_ns | 78.7 | 73.0 | 98.9 | 86.4 | <= 100 |
 | tau_ns (stage2) | 32.1 | 30.7 | 39.7 | 33.0 | 25-45 |
 | tau_pre_ns (preamp) | 25.9 | 24.1 | 29.9 | 28.4 | |
@@ -213,10 +215,10 @@ vb2, then vbt, by 1 mV after the auto-zero and give the trip shift per mV
 
 ## Plots
 
-- plots/cmp_sequence.png: two signal ramps with the six outputs (tt), and the
-  full-height ramp's reset followed by the dark crossing.
-- plots/cmp_delay.png: decision delay against the signal after a full-height ramp,
-  each corner.
+- plots/cmp_sequence.png: two signal ramps with the eight outputs (tt), and the
+  full-height ramp's reset followed by the dark crossings.
+- plots/cmp_delay.png: decision delay against the ramp crossing's count in the
+  window after a full-height ramp, each corner.
 - plots/cmp_loops.png: both auto-zero loop gains, each corner.
 
 ## What the channel must know

@@ -276,9 +276,9 @@ corners):
 | input | what the counter sees | code (res / M) |
 |---|---|---|
 | signal level above the reset level by less than the trip reference | each signal sample crosses before the reset samples did | negative; the bench pixel's dark level, about 15-18 mV above its reset level, reads -17 / -20 / -19 / -15 (channel_full, tt / ss_cold / ss_hot / ff_hot) |
-| pixel beyond full scale | no crossing in a signal window, which then counts in full | n_sig less the mean reset count: about 1311 at tt with n_sig = 1344 |
-| column above its reset level by more than the trip reference (about 32-38 mV) | the comparator is high from the signal window's opening, so the window never arms and counts in full | the same as beyond full scale |
-| comparator that never trips | every window counts in full | n_sig - 64, 1280 with n_sig = 1344 |
+| pixel beyond full scale | no crossing in a signal window, which then counts in full | n_sig less the mean reset count: about 1305 at tt with n_sig = 1360 |
+| column above its reset level by more than the trip reference (about 47-63 mV) | the comparator is high from the signal window's opening, so the window never arms and counts in full | the same as beyond full scale |
+| comparator that never trips | every window counts in full | n_sig - 96, 1264 with n_sig = 1360 |
 
 The logic bench (tests/logic_bench.sv) runs all four cases at every M and checks
 each result against the arithmetic of the edges it saw.
@@ -339,7 +339,7 @@ the comparison shows the design's own limits, not a silicon result.
 | DNL | -0.8 / +0.6 LSB | 0.062 LSB (model, worst corner) |
 | INL | -2.0 / +4.0 LSB (0.58 % nonlinearity) | 0.292 LSB (model, worst corner) |
 | dark read noise, M = 1 to 16 | 1.5 to 0.53 LSB, 65 % less | 0.52 to 0.16 LSB at tt, 69 % less (model) |
-| pixel read time at M = 16 | 65 us | 200.2 us at n_sig = 1344 (38.0 us at n_sig = 128) |
+| pixel read time at M = 16 | 65 us | 206.8 us at n_sig = 1360 (42.5 us at n_sig = 128) |
 | supplies | 3.3 V analog, 1.8 V digital | 3.0-3.6 V analog, 1.08-1.32 V logic |
 
 The paper reads a pixel in 65 us at M = 16 in its 10-bit mode, less than the 273 us

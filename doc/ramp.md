@@ -47,7 +47,7 @@ over their limits, and a trip disturbance of 3.75 LSB at tt
 | slope_v_per_ms | V/ms | 117.15 | 104.88 | 104.20 | 131.94 | 117.2 at tt |
 | ramp_current_ua | uA | 64.97 | 63.91 | 63.54 | 65.96 | |
 | ramp_cap_pf | pF | 554.6 | 609.4 | 609.8 | 499.9 | |
-| ramp_top_v (after 1344 clocks) | V | 2.519 | 2.381 | 2.374 | 2.684 | past the span top |
+| ramp_top_v (after 1360 clocks) | V | 2.519 | 2.381 | 2.374 | 2.684 | past the span top |
 | top_current_change_pct (span bottom to ramp top) | % | 0.085 | 0.083 | 0.090 | 0.088 | no compliance loss |
 | source_vsd_v (span bottom) | V | 0.257 | 0.233 | 0.288 | 0.287 | about 0.3 |
 | cascode_vsd_top_v (span top) | V | 0.811 | 0.539 | 0.483 | 1.077 | |
@@ -75,13 +75,13 @@ against the channel's"). ramp_rst runs through this sequence (clocks of 8.333 ns
 | phase | clocks |
 |---|---|
 | reset | 96 |
-| pre-ramp (az1 released 22 clocks in, az2 27) | 40 |
+| pre-ramp (az1 released 45 clocks in, az2 50) | 64 |
 | reset | 32 |
-| reset window | 64 |
+| reset window | 96 |
 | reset, with the pixel transfer | 273 |
-| full ramp 1 | 1344 |
+| full ramp 1 | 1360 |
 | reset | 32 |
-| full ramp 2 | 1344 |
+| full ramp 2 | 1360 |
 | reset | 32 |
 | ramp | 64 |
 | reset | 32 |
@@ -115,8 +115,8 @@ in double precision.
 ## Drift over an M = 16 row (bench ramp_drift)
 
 Bench ramp_drift (benches/ramp_drift.sp) runs one M = 16 row as the sequencer
-times it: the pre-ramp, 16 reset windows of 64 counts, the 273-clock turn with the
-pixel transfer, then 16 full ramps of 1344 counts with 32 clocks of reset between
+times it: the pre-ramp, 16 reset windows of 96 counts, the 273-clock turn with the
+pixel transfer, then 16 full ramps of 1360 counts with 32 clocks of reset between
 them. The ramp, the bias block, the vrst path of the specification below and the
 three ls_up drivers are those of the bench ramp. The ramp is loaded by three live
 comparator columns, each with its ls_down and a cell input, whose column lines step
@@ -208,8 +208,8 @@ releases. The kernel falls to zero at low frequency only when L_s = L_r, so the 
 part depends on the lowest frequency taken. Every column of a row sees the same
 error (row noise), which averaging M samples does not reduce.
 
-Bench noise evaluates this at M = 1 with d = 32 counts, the signal window opening
-337 clocks after the reset window (64 + 32 + 1 + 60 + 180), and codes 0, 512 and
+Bench noise evaluates this at M = 1 with d = 56 counts, the signal window opening
+369 clocks after the reset window (96 + 32 + 1 + 60 + 180), and codes 0, 512 and
 1024 for dark, mid-scale and full scale. The ramp block's output is held at 1.74 V
 by a source, through which the current noise is read. C is the block's own
 capacitance at 100 kHz plus 256 column inputs of 50 fF. Above 10 MHz the kernel is
