@@ -7,7 +7,8 @@ benches and waveforms (L1-L9). D1-D4 were found on the drawn comparator core, an
 C1-C11 at the review of the drawn core, for the tolerances, the counter, the model
 and its agreement; C3b was found while building the agreement. E1-E4 were found
 while writing the known-answer tests of the benches' measurements and in a text
-pass of ip/. Each finding is listed with its severity, the fix
+pass of ip/. P1-P13 were found at the review of the built specification; P6-P12
+belong to the work beyond it and are listed as open. Each finding is listed with its severity, the fix
 or the reason for none, and the run or test that covers it. Figures come from the
 transistor schematics of ip/ through ``signoff sim signoff/pier_slope.toml BENCH
 --corner C`` unless a row names the extracted layout. The four corners are given
@@ -31,7 +32,7 @@ in the order tt / ss_cold / ss_hot / ff_hot.
      - Column power over 130 uW with a synchronous counter
      - high
      - The counter's form follows C11: the synchronous low nibble of the first landing drew 161 uW routed
-     - counter_flow power_uw 43.45 uW counting every clock; with channel_full analog_power_uw the column is inside 130 uW (goal column_power_uw, README results table)
+     - counter_flow power_uw 50.27 uW counting every clock on plain flip-flops (43.45 uW on the scan flop before P1); with channel_full analog_power_uw the column is inside 130 uW (goal column_power_uw, README results table); the plan's 45 uW counter budget is missed
    * - R3
      - Off by one; no per-row start
      - high
@@ -210,8 +211,8 @@ in the order tt / ss_cold / ss_hot / ff_hot.
    * - C11
      - The counter of the first landing, routed by the stock flow, drew 161 uW counting every clock: eight flip-flops on the 120 MHz clock and a clock tree of 13 buffers for 20 flip-flops. With the analog 75.9 uW the column needs the counter under about 54 uW.
      - high
-     - A Gray pair on the clock for the two low bits; the upper fourteen bits on the pair's wrap through a cascade of clock gates, counting down as their complement after clr so that inversion toggles none of them; one synchroniser flop instead of the plan's two (a metastable output has about 6 ns to resolve); flags clocked only when they change; one clock buffer and no tree; flip-flops on sg13g2_sdfrbpq_1. The ripple chain of the plan was not built.
-     - counter_flow power_uw 43.45 uW (aim 45); tb_logic 129 passed in Icarus, in Verilator and on the routed netlist; logic_demo and the channel benches through d_cosim; note "Counter power counting every clock" has each step with its figure
+     - A Gray pair on the clock for the two low bits; the upper fourteen bits on the pair's wrap through a cascade of clock gates, counting down as their complement after clr so that inversion toggles none of them; one synchroniser flop instead of the plan's two (a metastable output has about 6 ns to resolve); flags clocked only when they change; one clock buffer and no tree. The flip-flops were first mapped to sg13g2_sdfrbpq_1, whose Liberty reads low (P1), and are now the stock plain ones. The ripple chain of the plan was not built.
+     - counter_flow power_uw 50.27 uW on plain flip-flops (aim 45, missed; 43.45 uW read on the scan flop); tb_logic 129 passed in Icarus, in Verilator and on the routed netlist; logic_demo and the channel benches through d_cosim; note "Counter power counting every clock" has each step with its figure
    * - E1
      - The noise bench's column estimate read 8.5% low on a known answer (10 kOhm through a 2 MHz pole): the reset-minus-signal weight 4 sin^2(pi f dt) repeats every 141 kHz, and .noise's grid of 20 points a decade samples it at nearly random phases above a few hundred kHz.
      - medium
@@ -232,3 +233,68 @@ in the order tt / ss_cold / ss_hot / ff_hot.
      - low
      - Every MOS in ip/ now follows the kit's own finger split (outer strips 0.34 um, shared strips 0.38 um, given areas cover every finger). Block figures at tt moved by less than 1% of their values. The planted circuit fault's patch was regenerated on the relabelled ip/colsink.sp.
      - note "Junction areas of the MOS devices" (before and after at tt for colsink, level_shift, ramp, cmp_delay, offset, noise, az_loops, cmp_load and cmp_kick); fault_circuit caught by colsink_current
+   * - P1
+     - The counter's 43.45 uW rested on the scan flop sg13g2_sdfrbpq_1, whose Liberty CLK pin has no internal-power group for its functional toggle states (D != Q with SCE low), so OpenSTA fell back to a lower unconditioned group. The stock mapping reads 49.86 uW on the same flow.
+     - high
+     - The DFF map was removed and the flip-flops are the stock mapping's plain ones. The plan's 45 uW counter budget is missed; the column stays inside 130 uW.
+     - counter_flow power_uw 50.27 uW counting every clock (row averages at M = 1 and M = 16 printed beside), slack and violations in the README results table; note "Counter power read low on the scan flop"
+   * - P2
+     - The agreement bench gave the model each live column's level read at the transistors' own crossings, so the model's input depended on the transistors' decision times; the model carried neither the kick of other columns' trips nor the count's boundary.
+     - high
+     - The model carries the kick per tripped column (cmp_kick kick_lsb_per_column) and the count boundary (level_shift count_boundary_ns, the cell and release delays), and the agreement bench gives it each column's level settled before its reset and signal windows. With those levels agreement_fraction read 0.61 LSB at ss_hot: the shared vbnc line, kicked by the 256 cascodes' Cgd at the pixel transfer, was still recovering in the signal windows (time constant near 1 us) and moved the column lines by up to 0.34 mV. vbnc is now driven by 16 units (ip/bias.sp).
+     - agreement and agreement_fraction at every corner (README results table); before the vbnc fix 0.3735 / 0.268 / 0.6106 / 0.4728 LSB, after it 0.0924 at ss_hot and 0.0766 at ff_hot by signoff sim; notes "Agreement with levels fixed before the windows" and "Agreement at ss_hot: the vbnc line's slow recovery from the pixel transfer"
+   * - P3
+     - model_dnl read 0.0617-0.0620 LSB at every corner, the 1/16-LSB step of the code-density sweep, not the design's DNL.
+     - medium
+     - DNL and INL come from the code transition levels, each bisected on the column step to 1/2000 of the mean code width (endpoint line); the widest bracket is printed and a project row holds it within 0.001 LSB. The datasheet's linearity plot is drawn from the transition levels.
+     - model dnl_lsb, inl_lsb and transition_resolution_lsb at every corner (README results table); make model_tests (known transitions, worst picked in both orders, a missing and a garbled transition); note "model_dnl read the sweep's step, not the DNL"
+   * - P4
+     - The M = 16 record mixed two designs, and its columns 2-4 drifted by 0.46-0.63 count over the row beyond their column lines' rise, as if the ramp were 0.07 % steeper by the row's end; not traced.
+     - medium
+     - Bench ramp_drift runs the 16 full ramps of an M = 16 row on the real ramp, bias and vrst path with live and replica columns, and prints each ramp's start and slope and each column's crossings. The ramp does not drift (one step of about 0.01 LSB between its first and second full ramps, from vbpc's recovery after a reset). The crossings' drift at ff_hot is the comparator's: stage2's hold node leaks through its off az2 switch, up to -0.33 count over the row near full scale (about -0.2 LSB on an M = 16 result); it is stated open, no row holds it. make m16-ff-hot was rerun on one design.
+     - row ramp_drift (slope change over the row within 0.25 LSB at full scale) at every corner; note "The drift of a long row is the comparator's, not the ramp's"; the M = 16 record in the datasheet and note "M = 16 record at ff_hot"
+   * - P5
+     - counter.sdc gave the sequencer lines a 0.5 ns edge, while its own RC figures put the far column near 4.5 ns, where the input buffers exceed the library's maximum transition; the routed self-check ran at zero delay, so it checked function only.
+     - medium
+     - Each sequencer line is repeated by one sg13g2_buf_8 every 64 columns, so the far column sees 0.39 ns at the slow Liberty, and the SDC states the line as built (0.4 / 0.12 ns). counter_flow prints the maximum transition, capacitance and fanout violations at the slow and fast Liberty, held at 0 by six rows, and runs a timed self-check: SDF from OpenSTA at the slow (maxima) and fast (minima) Liberty in Icarus, routed counters at the near and far column beside the RTL counter, asynchronous comparator edges kept 1 ns from the clock edges, every M, n_sig 64 to 2047, back-to-back rows and a reset mid-row.
+     - counter_flow: rows max_transition_slow/fast, max_capacitance_slow/fast, max_fanout_slow/fast (0) and timed_logic_slow/fast (0 failures of 128 results each); make flow_tests; notes "Sequencer lines' edge at the far column" and "Icarus takes the typical value of an SDF triple"
+   * - P6
+     - model_dr misses 72 dB at three corners: at a quarter-LSB sample noise the count's quantization is about 0.2 of the 0.27 LSB read noise at M = 4.
+     - low (stretch row)
+     - Open: the half-count mode, item 1 of "Beyond the specification" in pier-slope: architecture.
+     - model dr_m4_db printed at every corner (stretch, fails nothing)
+   * - P7
+     - Today's comparator core is 82.3 um wide, so 256 columns would span 21 mm against a 20 um pitch.
+     - high (product)
+     - Open: the column at pitch, item 2 of "Beyond the specification" in pier-slope: architecture.
+     - not yet built
+   * - P8
+     - Gain steps x4 and x8 would lose the reset crossing, because d is fixed in counts while the offset and noise it must clear are in volts.
+     - high (planned mode)
+     - Open: ramp trim and gain steps, item 3 of "Beyond the specification" in pier-slope: architecture (d and the reset window held in volts at every gain). The d of this design (about 56 counts) is the x1 value.
+     - not yet built
+   * - P9
+     - At a 20 um pitch the comparator's symmetry goes: neighbours' units become lateral neighbours, col runs the tile's height and the ramp crosses at one height.
+     - high (planned layout)
+     - Open: the column at pitch (mirrored ramp and col, grounded shields, an extracted row of three tiles).
+     - not yet built
+   * - P10
+     - A flop clocked by cmp for the half count would cost about 2.5 uW and can disagree with D by a whole count in the synchroniser's aperture.
+     - medium (planned mode)
+     - Open: the half-count mode samples cmp on the falling clock edge through a clock gate enabled by fine and win. The counter now draws 50.27 uW, so the column has about 3.6 uW left for it.
+     - not yet built
+   * - P11
+     - The counter's square floorplan stays off the pitch; a 20 um strip needs about 480 um of height.
+     - medium (planned layout)
+     - Open: the column at pitch (counter flow on a 20 um die).
+     - not yet built
+   * - P12
+     - Columns read at top and bottom have a ramp each; trimmed only to 1 %, neighbouring columns can differ by 2 %.
+     - medium (planned mode)
+     - Open: ramp trim and gain steps (trim steps of 0.1 % or finer).
+     - not yet built
+   * - P13
+     - A dark pixel's signal crossing landed only a few counts into its window (dark level 12-22 mV above reset, d about 32 counts), so a dark column raised by an offset within the specification's 8 mV kept the comparator high at the window's opening and read as full scale: 95-96 at tt, ss_cold and ss_hot, and 96 at a cold, low-supply fast crossing.
+     - high
+     - d moved to about 56 counts: az1 and az2 fall 45 and 50 clocks into a 64-clock pre-ramp, the reset windows are 96 counts and the full n_sig is 1360. cmp_delay reaches the darkest crossing (a column 31 mV above reset) and prints each level's crossing count; channel_m2's first column is a dark pixel raised by 8 mV, and the project row dark_pixel holds its unquantized result within 0.5 LSB. The specification's codes_m2 row names 64-count reset ramps; the channel's reset windows are now 96 counts, because 64 cannot hold a reset crossing with +8 mV of offset and the darkest crossing with -8 mV with room for the comparator to settle (about 64 counts of spread at the slowest ramp). The row's limit is unchanged.
+     - rows dark_pixel and trip_reference (52-60) at every corner, cmp_delay spread with the darkest level, channel_m2 at ff, 3.0 V, -20 C, fast passives (dark_error 0.024 LSB, outside CI); datasheet section "Dark pixel and the trip reference"; note "Dark pixel: room between the darkest crossing and the window's opening"

@@ -157,8 +157,8 @@ edges of 0.12-0.4 ns change the flow's repair, and the routed counter draws
 
 ## sequencer (rtl/sequencer.sv), shared
 
-`sequencer #(T_PIX=60, T_SET1=120, AZ1=22, AZ2=AZ1+5, PRE_LEN=40, T_GAP=32,
-T_RWIN=64, T_TX=60, T_SET2=180, T_TAIL=4) (clk, rst_n, start, m_log2[2:0],
+`sequencer #(T_PIX=60, T_SET1=120, AZ1=45, AZ2=AZ1+5, PRE_LEN=64, T_GAP=32,
+T_RWIN=96, T_TX=60, T_SET2=180, T_TAIL=4) (clk, rst_n, start, m_log2[2:0],
 n_sig[10:0], clr, pix_rst, pix_tx, ramp_rst, az1, az2, win, inv, done)`
 
 Row, in clocks from the edge S at which start is taken (a state entered at edge E
@@ -169,11 +169,11 @@ holds until E + length; a window opened at edge b has window clocks b+1 .. b+W):
 | 0 | CLR, 1 | clr |
 | 1 | PIX_RST, 60 | pix_rst |
 | 61 | SETTLE1, 120 | - |
-| 181 | PRE, 40 | ramp_rst low; az1 high for 22 clocks, az2 for 27 |
-| 221 | GAP, 32 | ramp_rst high |
-| 253 + 96 i | RWIN i (i = 0..M-1), 64 | ramp_rst low, win |
+| 181 | PRE, 64 | ramp_rst low; az1 high for 45 clocks, az2 for 50 |
+| 245 | GAP, 32 | ramp_rst high |
+| 277 + 128 i | RWIN i (i = 0..M-1), 96 | ramp_rst low, win |
 | then | GAP, 32, after each reset window | ramp_rst high |
-| 253 + 96 M | INV, 1 | inv |
+| 277 + 128 M | INV, 1 | inv |
 | +1 | PIX_TX, 60 | pix_tx |
 | +61 | SETTLE2, 180 | - |
 | +241 + (n_sig + 32) j | SWIN j (j = 0..M-1), n_sig | ramp_rst low, win |
@@ -181,8 +181,8 @@ holds until E + length; a window opened at edge b has window clocks b+1 .. b+W):
 | after the last | TAIL, 4 | - |
 | end | IDLE | done high until the next start |
 
-At M = 2, n_sig = 128 the windows open at S+253, S+349, S+686, S+846 and done rises
-at S+978 (demonstration deck, below). Idle: ramp_rst, az1, az2 high; win, clr, inv,
+At M = 2, n_sig = 128 the windows open at S+277, S+405, S+774, S+934 and done rises
+at S+1066 (demonstration deck, below). Idle: ramp_rst, az1, az2 high; win, clr, inv,
 pix_rst, pix_tx low; done low after reset. az1/az2 stay low from their release to
 the end of the row. M = 2^min(m_log2, 4). m_log2 and n_sig are captured at start;
 n_sig = 0 reads as 1. start is sampled in idle only. With start held high rows
@@ -223,7 +223,7 @@ N = 4 and 8), about 9 s wall with `make -j2` on this machine.
 
 | check | run | result |
 |---|---|---|
-| self-check, rows at M = 1, 2, 4, 8, 16, m_log2 = 5, 6, 7, M = 16 at n_sig = 2047, n_sig = 1344, negative results, recovering comparators, back-to-back rows without rst_n, start held | `make selfcheck` (Icarus, tests/tb_logic.sv, N = 4, fixed seed) | 129 passed, 0 failed; failures = 0; modes_checked = 5 |
+| self-check, rows at M = 1, 2, 4, 8, 16, m_log2 = 5, 6, 7, M = 16 at n_sig = 2047, n_sig = 1360, negative results, recovering comparators, back-to-back rows without rst_n, start held | `make selfcheck` (Icarus, tests/tb_logic.sv, N = 4, fixed seed) | 129 passed, 0 failed; failures = 0; modes_checked = 5 |
 | the same self-check compiled by Verilator | `make selfcheck_verilator` (Verilator 5 --binary --timing) | 129 passed, 0 failed |
 | logic bench: the channel model's comparator edges (doc/model.md, one stated parameter set, tests/cases/logic_params.txt) into the sequencer and eight counters, 16 rows without rst_n at M = 1, 2, 4, 8, 16 and m_log2 = 5, 6, 7, n_sig 64 to 2047 (M = 16 at 2047), start held, noise on in three rows; dark, lit, negative, beyond full scale, above the reset level by more than the trip reference, never tripping; each count taken from the edge times the bench saw | logic_bench bench, `make logic_bench` (Icarus, tests/logic_bench.sv) | 320 passed, 0 failed; failures = 0; modes_checked = 5 |
 | the same self-check on the routed counter (zero delay) | counter_flow bench (Icarus, the platform's cell models) | 129 passed, 0 failed |
