@@ -158,11 +158,8 @@ module tb_sdf;
     end
   endtask
 
-  // one row; with hold set, start stays high and the next row's m_log2 and
-  // n_sig are set once this row has started
-  task automatic run_row(int ml2, int ns, bit hold = 0, int next_ml2 = 0, int next_ns = 128);
-    int sum, clr_before;
-    clr_before = clr_count;
+  // a row's stimulus, then start for one clock
+  task automatic start_row(int ml2, int ns);
     m_row = (ml2 > 4) ? 16 : (1 << ml2);
     n_row = ns;
     draw_row();
@@ -171,6 +168,14 @@ module tb_sdf;
     n_sig  = 11'(ns);
     start  = 1'b1;
     @(negedge clk);
+  endtask
+
+  // one row; with hold set, start stays high and the next row's m_log2 and
+  // n_sig are set once this row has started
+  task automatic run_row(int ml2, int ns, bit hold = 0, int next_ml2 = 0, int next_ns = 128);
+    int sum, clr_before;
+    clr_before = clr_count;
+    start_row(ml2, ns);
     if (hold) begin
       while (clr_count == clr_before) @(negedge clk);
       m_log2 = 3'(next_ml2);
@@ -192,14 +197,7 @@ module tb_sdf;
 
   // a row cut by rst_n in its first signal window: every result reads 0
   task automatic reset_row(int ml2, int ns);
-    m_row = (ml2 > 4) ? 16 : (1 << ml2);
-    n_row = ns;
-    draw_row();
-    @(negedge clk);
-    m_log2 = 3'(ml2);
-    n_sig  = 11'(ns);
-    start  = 1'b1;
-    @(negedge clk);
+    start_row(ml2, ns);
     start = 1'b0;
     while (!(widx == m_row && wedge > ns / 2)) @(posedge clk);
     rst_n <= 1'b0;
