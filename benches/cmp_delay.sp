@@ -37,7 +37,7 @@ Raz2 az20 az2 500
 
 * one column per level, each loaded as in the column, from the darkest
 * crossing (k1: a dark level 22 mV above reset, an 8 mV offset and 1 mV of
-* noise, about 19 counts into the window) to full scale (k8)
+* noise, about 21 counts into the window) to full scale (k8)
 Vc1 c10 0 pwl(0 {vcr} {ttx} {vcr} {ttx+100n} {vcr+(0.031)})
 Rc1 c10 c1 1k
 X1 ramp c1 so1 az1 az2 vbt vb2 vdd 0 comparator
@@ -118,17 +118,17 @@ La3 soa xa.xst2.g 1e-12
 
 .save v(vdd) v(vddl) v(ramp) v(az2) v(rampo) v(loo) v(soa) v(xa.pout) v(xa.a) v(so1) v(lo1) v(so2) v(lo2) v(so3) v(lo3) v(so4) v(lo4) v(so5) v(lo5) v(so6) v(lo6) v(so7) v(lo7) v(so8) v(lo8)
 .control
-tran 0.2n 26025n 0 2n
+tran 0.2n 26058n 0 2n
 * inputs of the delay measurement
 let lsb = 0.9765625m
 let slope_mv_ns = 0.1171875
 let tck = 8.333333333n
-let t_r1 = 4861.667n
-let t_f1 = 16199n
-let t_r2 = 16461.667n
-let t_open2 = 16466.667n
-let t_end_rec = 16500n
-let t_o = 1800n
+let t_r1 = 4895n
+let t_f1 = 16232.333n
+let t_r2 = 16495n
+let t_open2 = 16500n
+let t_end_rec = 16533.333n
+let t_o = 1833.333n
 let dcol = vector(8)
 let dcol[0] = 0.031
 let dcol[1] = 0.020

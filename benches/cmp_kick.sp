@@ -69,19 +69,19 @@ XI6 lb6 lo6 vddl 0 sg13g2_buf_1
 .include $ROOT/build/bench/column_rep.sp
 .save v(vdd) v(vddl) v(ramp) v(vbt) v(vb2) v(lor) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6)
 .control
-* inputs of the kick measurement: the clock, the signal ramp's start (584
+* inputs of the kick measurement: the clock, the signal ramp's start (588
 * clocks) and the replica group's columns
 let tck = 8.333333333n
-let t2 = 584*tck
+let t2 = 588*tck
 let others = 255
 
 * run A: the replicas cross first
-tran 0.2n 6.92u 0 2n
+tran 0.2n 6.96u 0 2n
 
 * run B: the replicas cross 32 counts after the last live column
 alterparam rfall = 164
 reset
-tran 0.2n 6.92u 0 2n
+tran 0.2n 6.96u 0 2n
 .endc
 .include $ROOT/benches/lib/cmp_kick_measure.sp
 .end

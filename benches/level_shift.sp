@@ -61,11 +61,11 @@ Crout rout 0 0.5p
 * the .param times again, inputs of the level shifter measurement
 let tc = 8.333333333n
 let tpr = 120*tc
-let tgap = 184*tc
-let twin = 216*tc
-let trst = 312*tc
-let taz = 344*tc
-let tend = 374*tc
+let tgap = 188*tc
+let twin = 220*tc
+let trst = 316*tc
+let taz = 348*tc
+let tend = 378*tc
 tran 0.1n $&tend 0 1n
 .endc
 .include $ROOT/benches/lib/level_shift_measure.sp

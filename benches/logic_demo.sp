@@ -6,10 +6,10 @@ logic_demo: the row logic through d_cosim, M = 2, n_sig = 128
 * first clock edge at the logic: 2 ns delay, half the 0.5 ns rise, 10 ps bridge
 .param tc0 = 2.26n
 .param s = 4
-.param rw1 = {s + 277}
-.param rw2 = {s + 405}
-.param sw1 = {s + 774}
-.param sw2 = {s + 934}
+.param rw1 = {s + 281}
+.param rw2 = {s + 409}
+.param sw1 = {s + 778}
+.param sw2 = {s + 938}
 * time half a clock after edge e, and of a crossing that counts d in a window
 * opened at edge b (a crossing between window clocks k-1 and k counts k)
 .func th(e) {tc0 + (e + 0.5) * tclk}
@@ -119,7 +119,7 @@ cl_done done_a 0 10f
 .save v(r3_15_a) v(r3_14_a) v(r3_13_a) v(r3_12_a) v(r3_11_a) v(r3_10_a) v(r3_9_a) v(r3_8_a) v(r3_7_a) v(r3_6_a) v(r3_5_a) v(r3_4_a) v(r3_3_a) v(r3_2_a) v(r3_1_a) v(r3_0_a)
 
 .control
-* the row ends at edge s + 1066 (about 8.89 us)
+* the row ends at edge s + 1070 (about 8.92 us)
 tran 0.5n 9.1u
 * the .param values again, for the control language
 let vddl = 1.2
@@ -157,9 +157,9 @@ let e_az1 = floor((t_az1 - t_pre) / tclk + 0.5)
 let e_az2 = floor((t_az2 - t_pre) / tclk + 0.5)
 let e_inv = floor((t_inv - tc0) / tclk + 0.5)
 let e_done = floor((t_done - tc0) / tclk + 0.5)
-echo "win_edges = $&e_win1 $&e_win2 $&e_win3 $&e_win4 (expected 281 409 778 938)"
-echo "pre_ramp_edge = $&e_pre (expected 185); az1, az2 fall $&e_az1, $&e_az2 clocks into it (expected 45, 50)"
-echo "inv_edge = $&e_inv (expected 537); done_edge = $&e_done (expected 1070)"
+echo "win_edges = $&e_win1 $&e_win2 $&e_win3 $&e_win4 (expected 285 413 782 942)"
+echo "pre_ramp_edge = $&e_pre (expected 185); az1, az2 fall $&e_az1, $&e_az2 clocks into it (expected 48, 53)"
+echo "inv_edge = $&e_inv (expected 541); done_edge = $&e_done (expected 1074)"
 * res of each column: bits read at the end of the run, weighted, 16-bit signed
 let u0 = 1*(v(r0_0_a)[last] gt vddl/2) + 2*(v(r0_1_a)[last] gt vddl/2) + 4*(v(r0_2_a)[last] gt vddl/2) + 8*(v(r0_3_a)[last] gt vddl/2) + 16*(v(r0_4_a)[last] gt vddl/2) + 32*(v(r0_5_a)[last] gt vddl/2) + 64*(v(r0_6_a)[last] gt vddl/2) + 128*(v(r0_7_a)[last] gt vddl/2) + 256*(v(r0_8_a)[last] gt vddl/2) + 512*(v(r0_9_a)[last] gt vddl/2) + 1024*(v(r0_10_a)[last] gt vddl/2) + 2048*(v(r0_11_a)[last] gt vddl/2) + 4096*(v(r0_12_a)[last] gt vddl/2) + 8192*(v(r0_13_a)[last] gt vddl/2) + 16384*(v(r0_14_a)[last] gt vddl/2) + 32768*(v(r0_15_a)[last] gt vddl/2)
 let u1 = 1*(v(r1_0_a)[last] gt vddl/2) + 2*(v(r1_1_a)[last] gt vddl/2) + 4*(v(r1_2_a)[last] gt vddl/2) + 8*(v(r1_3_a)[last] gt vddl/2) + 16*(v(r1_4_a)[last] gt vddl/2) + 32*(v(r1_5_a)[last] gt vddl/2) + 64*(v(r1_6_a)[last] gt vddl/2) + 128*(v(r1_7_a)[last] gt vddl/2) + 256*(v(r1_8_a)[last] gt vddl/2) + 512*(v(r1_9_a)[last] gt vddl/2) + 1024*(v(r1_10_a)[last] gt vddl/2) + 2048*(v(r1_11_a)[last] gt vddl/2) + 4096*(v(r1_12_a)[last] gt vddl/2) + 8192*(v(r1_13_a)[last] gt vddl/2) + 16384*(v(r1_14_a)[last] gt vddl/2) + 32768*(v(r1_15_a)[last] gt vddl/2)
@@ -175,8 +175,8 @@ echo "res1 = $&res1 (expected 0)"
 echo "res2 = $&res2 (expected 161)"
 echo "res3 = $&res3 (expected -60)"
 let errors = (res0 ne 109) + (res1 ne 0) + (res2 ne 161) + (res3 ne -60)
-let errors = errors + (e_win1 ne 281) + (e_win2 ne 409) + (e_win3 ne 778) + (e_win4 ne 938)
-let errors = errors + (e_az1 ne 45) + (e_az2 ne 50) + (e_inv ne 537) + (e_done ne 1070)
+let errors = errors + (e_win1 ne 285) + (e_win2 ne 413) + (e_win3 ne 782) + (e_win4 ne 942)
+let errors = errors + (e_az1 ne 48) + (e_az2 ne 53) + (e_inv ne 541) + (e_done ne 1074)
 echo "demo_errors = $&errors"
 .endc
 .end

@@ -71,7 +71,7 @@ alter @vac[acmag] = 1
 set noise_src = Vac
 * d, and the reset window's opening to the signal window's at M = 1 (96 + 32 +
 * 1 + 60 + 180 clocks)
-set ramp_d = 56
+set ramp_d = 59
 set ramp_spacing = 369
 .endc
 .include $ROOT/benches/lib/ramp_noise.sp

@@ -42,11 +42,11 @@ XI lb lo vddl 0 sg13g2_buf_1
 
 .save v(vdd) v(vddl) v(ramp) v(az2) v(lo)
 .control
-tran 0.5n 113.2u 0 20n
+tran 0.5n 113.25u 0 20n
 * inputs of the offset measurement
 let lsb = 0.9765625m
-let t_trip1 = 1.8u
-let t_trip2 = 104.0u
+let t_trip1 = 1.83u
+let t_trip2 = 104.04u
 .endc
 .include $ROOT/benches/lib/offset_measure.sp
 .end

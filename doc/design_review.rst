@@ -271,7 +271,7 @@ in the order tt / ss_cold / ss_hot / ff_hot.
    * - P8
      - Gain steps x4 and x8 would lose the reset crossing, because d is fixed in counts while the offset and noise it must clear are in volts.
      - high (planned mode)
-     - Open: ramp trim and gain steps, item 3 of "Beyond the specification" in pier-slope: architecture (d and the reset window held in volts at every gain). The d of this design (about 56 counts) is the x1 value.
+     - Open: ramp trim and gain steps, item 3 of "Beyond the specification" in pier-slope: architecture (d and the reset window held in volts at every gain). The d of this design (about 59 counts) is the x1 value.
      - not yet built
    * - P9
      - At a 20 um pitch the comparator's symmetry goes: neighbours' units become lateral neighbours, col runs the tile's height and the ramp crosses at one height.
@@ -296,5 +296,5 @@ in the order tt / ss_cold / ss_hot / ff_hot.
    * - P13
      - A dark pixel's signal crossing landed only a few counts into its window (dark level 12-22 mV above reset, d about 32 counts), so a dark column raised by an offset within the specification's 8 mV kept the comparator high at the window's opening and read as full scale: 95-96 at tt, ss_cold and ss_hot, and 96 at a cold, low-supply fast crossing.
      - high
-     - d moved to about 56 counts: az1 and az2 fall 45 and 50 clocks into a 64-clock pre-ramp, the reset windows are 96 counts and the full n_sig is 1360. cmp_delay reaches the darkest crossing (a column 31 mV above reset) and prints each level's crossing count; channel_m2's first column is a dark pixel raised by 8 mV, and the project row dark_pixel holds its unquantized result within 0.5 LSB. The specification's codes_m2 row names 64-count reset ramps; the channel's reset windows are now 96 counts, because 64 cannot hold a reset crossing with +8 mV of offset and the darkest crossing with -8 mV with room for the comparator to settle (about 64 counts of spread at the slowest ramp). The row's limit is unchanged.
-     - rows dark_pixel and trip_reference (52-60) at every corner, cmp_delay spread with the darkest level, channel_m2 at ff, 3.0 V, -20 C, fast passives (dark_error 0.024 LSB, outside CI); datasheet section "Dark pixel and the trip reference"; note "Dark pixel: room between the darkest crossing and the window's opening"
+     - d moved to about 59 counts: az1 and az2 fall 48 and 53 clocks into a 68-clock pre-ramp, the reset windows are 96 counts and the full n_sig is 1360. cmp_delay reaches the darkest crossing (a column 31 mV above reset) and prints each level's crossing count; channel_m2's first column is a dark pixel raised by 8 mV, and the project row dark_pixel holds its unquantized result within 0.5 LSB. The specification's codes_m2 row names 64-count reset ramps; the channel's reset windows are now 96 counts, because 64 cannot hold a reset crossing with +8 mV of offset and the darkest crossing with -8 mV with room for the comparator to settle (about 64 counts of spread at the slowest ramp). The row's limit is unchanged.
+     - rows dark_pixel and trip_reference (54-62) at every corner, cmp_delay spread with the darkest level, channel_m2 at ff, 3.0 V, -20 C, fast passives (dark_error 0.024 LSB, outside CI); datasheet section "Dark pixel and the trip reference"; note "Dark pixel: room between the darkest crossing and the window's opening"

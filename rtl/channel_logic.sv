@@ -1,6 +1,6 @@
 module channel_logic #(
     parameter int N   = 4,             // live columns
-    parameter int AZ1 = 45,            // sequencer: az1 release count
+    parameter int AZ1 = 48,            // sequencer: az1 release count
     parameter int AZ2 = AZ1 + 5        // sequencer: az2 release count (sets d)
 ) (
     // The co-simulation build reorders ports, so the top has one input and one

@@ -1,9 +1,9 @@
 module sequencer #(
     parameter int T_PIX   = 60,        // pix_rst and pix_tx pulse, clocks
     parameter int T_SET1  = 120,       // settle after pixel reset
-    parameter int AZ1     = 45,        // az1 falls at this count of the pre-ramp
-    parameter int AZ2     = AZ1 + 5,   // az2 falls here: sets d = 56 +- 4 LSB (as measured)
-    parameter int PRE_LEN = 64,        // pre-ramp length
+    parameter int AZ1     = 48,        // az1 falls at this count of the pre-ramp
+    parameter int AZ2     = AZ1 + 5,   // az2 falls here: sets d = 58 +- 4 LSB (as measured)
+    parameter int PRE_LEN = 68,        // pre-ramp length
     parameter int T_GAP   = 32,        // ramp reset between ramps
     parameter int T_RWIN  = 96,        // reset window
     parameter int T_TX    = 60,        // transfer pulse

@@ -12,7 +12,7 @@ T = 1 / 120e6
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 # column steps of k1..k8 (V) and the signal ramps' starts (s), as in cmp_delay
 STEPS = [0.031, 0.020, 7.8125e-3, -0.2, -0.4, -0.6, -0.8, -1.0]
-T2 = (120 + 64 + 32 + 96 + 32 + 240) * T
+T2 = (120 + 68 + 32 + 96 + 32 + 240) * T
 T2E = T2 + 1360 * T
 T3 = T2E + 32 * T
 # cmp_delay's and az_loops' wrdata and cmp_delay's log at each corner (make plots

@@ -9,8 +9,8 @@ import numpy as np
 
 T = 1 / 120e6
 LSB = 1 / 1024
-REL = [192, 561, 1953, 3345, 3441]   # releases (ramp_rst falls) after the pre-ramp, clocks
-RISE3 = 3313                         # ramp_rst rises after the second full ramp
+REL = [196, 565, 1957, 3349, 3445]   # releases (ramp_rst falls) after the pre-ramp, clocks
+RISE3 = 3317                         # ramp_rst rises after the second full ramp
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 # the ramp bench's wrdata at each corner (make plots copies them here)
 RUNS = Path("build/ramp_waves")

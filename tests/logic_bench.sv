@@ -73,7 +73,7 @@ module logic_bench;
     count_v = u_model.slope0 * T;
     for (int c = 0; c < N; c++) begin
       case (role_of(c))
-        LIT:      step = uniform(0.0, width - 70.0) * count_v;
+        LIT:      step = uniform(0.0, width - 75.0) * count_v;
         NEGATIVE: step = -uniform(3.0e-3, 15.0e-3);
         BEYOND:   step = (width + 40.0) * count_v > 1.1 ? (width + 40.0) * count_v : 1.1;
         ABOVE:    step = -uniform(0.05, 0.2);

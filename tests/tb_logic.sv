@@ -16,8 +16,8 @@
 `timescale 1ps/1ps
 module tb_logic;
   localparam int N      = 4;
-  localparam int AZ1    = 45;
-  localparam int AZ2    = 50;
+  localparam int AZ1    = 48;
+  localparam int AZ2    = 53;
   localparam int T_RWIN = 96;
   localparam int TCLK   = 8333;          // 120 MHz
   localparam int MAXW   = 32;            // 2 x 16 windows
@@ -188,7 +188,7 @@ module tb_logic;
     check(idx == 1, $sformatf("m_log2=%0d: a window length differs", ml2));
     check(az1_fall == AZ1 && az2_fall == AZ2,
           $sformatf("az releases at %0d/%0d, expected %0d/%0d", az1_fall, az2_fall, AZ1, AZ2));
-    check(pre_clk == 64, $sformatf("pre-ramp %0d clocks", pre_clk));
+    check(pre_clk == 68, $sformatf("pre-ramp %0d clocks", pre_clk));
     check(clr_n == 1 && inv_n == 1, $sformatf("clr %0d, inv %0d a row", clr_n, inv_n));
     if (failed == 0 && ml2 <= 4) mode_ok[ml2] = 1;
     $display("row m_log2=%0d (M=%0d) n_sig=%0d: res = %0d %0d %0d %0d", ml2, m_exp, ns,

@@ -24,8 +24,8 @@ Figures). Nothing here comes from the model.
   both inputs sit at one NMOS Vgs (about 0.9 V) and the pair's offset is stored on
   A - B. az2 ties the stage2 gate to its drain; the hold cap stores the preamp's
   output level, including its residual offset and the charge of the az1 release
-  (az2 falls 5 clocks after az1, 50 clocks into the 64-clock pre-ramp, in the
-  sequencer and in every bench, for d of about 56 counts). The trip reference d is the ramp
+  (az2 falls 5 clocks after az1, 53 clocks into the 68-clock pre-ramp, in the
+  sequencer and in every bench, for d of about 59 counts). The trip reference d is the ramp
   level at the az2 release.
 - Preamp: each input drain sits on its own NMOS diode (no cascodes), so the
   summing node's device stays saturated however far below its trip A sits, and
@@ -109,7 +109,7 @@ signoff/pier_slope.toml cmp_load --corner tt` at 2fb272d. The channel's figures
 and limits are in the channel's datasheet (doc/datasheet.md).
 
 cmp_delay (eight columns on one ramp, from the darkest crossing, a column 31 mV
-above its reset level, about 18 counts into the window, through 20 mV and 7.8 mV
+above its reset level, about 21 counts into the window, through 20 mV and 7.8 mV
 above it to full scale; each conversion preceded by a full-height ramp and its
 reset; each level's crossing count is printed beside its delay):
 

@@ -53,22 +53,22 @@ The channel works from -20 to 85 C.
 ## Operation
 
 A row starts with a clear of every counter, the pixel reset and 120 clocks of
-settling. A 64-clock pre-ramp follows, in which az1 and az2 release 45 and 50 clocks
-in, so the trip reference d sits about 56 counts above the ramp's reset level. Then
+settling. A 68-clock pre-ramp follows, in which az1 and az2 release 48 and 53 clocks
+in, so the trip reference d sits about 59 counts above the ramp's reset level. Then
 M reset samples, each a 96-count window and 32 clocks of ramp reset, the inversion
 of every counter, the pixel transfer (60 clocks) with 180 clocks of settling, and M
 signal samples of n_sig counts each. A window counts until the first clock after its
 comparator has crossed, and a window without a crossing counts in full.
 
-The row takes 490 + 128 M + (n_sig + 32) M clocks from start to done:
+The row takes 494 + 128 M + (n_sig + 32) M clocks from start to done:
 
 | M | row at n_sig = 1360 | row at n_sig = 128 |
 |---|---|---|
-| 1 | 2010 clocks, 16.75 us | 778 clocks, 6.48 us |
-| 2 | 3530 clocks, 29.42 us | 1066 clocks, 8.88 us |
-| 4 | 6570 clocks, 54.75 us | 1642 clocks, 13.68 us |
-| 8 | 12650 clocks, 105.4 us | 2794 clocks, 23.28 us |
-| 16 | 24810 clocks, 206.8 us | 5098 clocks, 42.48 us |
+| 1 | 2014 clocks, 16.78 us | 782 clocks, 6.52 us |
+| 2 | 3534 clocks, 29.45 us | 1070 clocks, 8.92 us |
+| 4 | 6574 clocks, 54.78 us | 1646 clocks, 13.72 us |
+| 8 | 12654 clocks, 105.5 us | 2798 clocks, 23.32 us |
+| 16 | 24814 clocks, 206.8 us | 5102 clocks, 42.52 us |
 
 The code is res / M. It rises as the column falls below its reset level, by one
 count for each volt per count of the ramp (below). Every column decides at the same

@@ -157,7 +157,7 @@ edges of 0.12-0.4 ns change the flow's repair, and the routed counter draws
 
 ## sequencer (rtl/sequencer.sv), shared
 
-`sequencer #(T_PIX=60, T_SET1=120, AZ1=45, AZ2=AZ1+5, PRE_LEN=64, T_GAP=32,
+`sequencer #(T_PIX=60, T_SET1=120, AZ1=48, AZ2=AZ1+5, PRE_LEN=68, T_GAP=32,
 T_RWIN=96, T_TX=60, T_SET2=180, T_TAIL=4) (clk, rst_n, start, m_log2[2:0],
 n_sig[10:0], clr, pix_rst, pix_tx, ramp_rst, az1, az2, win, inv, done)`
 
@@ -169,11 +169,11 @@ holds until E + length; a window opened at edge b has window clocks b+1 .. b+W):
 | 0 | CLR, 1 | clr |
 | 1 | PIX_RST, 60 | pix_rst |
 | 61 | SETTLE1, 120 | - |
-| 181 | PRE, 64 | ramp_rst low; az1 high for 45 clocks, az2 for 50 |
-| 245 | GAP, 32 | ramp_rst high |
-| 277 + 128 i | RWIN i (i = 0..M-1), 96 | ramp_rst low, win |
+| 181 | PRE, 68 | ramp_rst low; az1 high for 48 clocks, az2 for 53 |
+| 249 | GAP, 32 | ramp_rst high |
+| 281 + 128 i | RWIN i (i = 0..M-1), 96 | ramp_rst low, win |
 | then | GAP, 32, after each reset window | ramp_rst high |
-| 277 + 128 M | INV, 1 | inv |
+| 281 + 128 M | INV, 1 | inv |
 | +1 | PIX_TX, 60 | pix_tx |
 | +61 | SETTLE2, 180 | - |
 | +241 + (n_sig + 32) j | SWIN j (j = 0..M-1), n_sig | ramp_rst low, win |
@@ -181,8 +181,8 @@ holds until E + length; a window opened at edge b has window clocks b+1 .. b+W):
 | after the last | TAIL, 4 | - |
 | end | IDLE | done high until the next start |
 
-At M = 2, n_sig = 128 the windows open at S+277, S+405, S+774, S+934 and done rises
-at S+1066 (demonstration deck, below). Idle: ramp_rst, az1, az2 high; win, clr, inv,
+At M = 2, n_sig = 128 the windows open at S+281, S+409, S+778, S+938 and done rises
+at S+1070 (demonstration deck, below). Idle: ramp_rst, az1, az2 high; win, clr, inv,
 pix_rst, pix_tx low; done low after reset. az1/az2 stay low from their release to
 the end of the row. M = 2^min(m_log2, 4). m_log2 and n_sig are captured at start;
 n_sig = 0 reads as 1. start is sampled in idle only. With start held high rows

@@ -75,7 +75,7 @@ against the channel's"). ramp_rst runs through this sequence (clocks of 8.333 ns
 | phase | clocks |
 |---|---|
 | reset | 96 |
-| pre-ramp (az1 released 45 clocks in, az2 50) | 64 |
+| pre-ramp (az1 released 48 clocks in, az2 53) | 68 |
 | reset | 32 |
 | reset window | 96 |
 | reset, with the pixel transfer | 273 |
@@ -208,7 +208,7 @@ releases. The kernel falls to zero at low frequency only when L_s = L_r, so the 
 part depends on the lowest frequency taken. Every column of a row sees the same
 error (row noise), which averaging M samples does not reduce.
 
-Bench noise evaluates this at M = 1 with d = 56 counts, the signal window opening
+Bench noise evaluates this at M = 1 with d = 59 counts, the signal window opening
 369 clocks after the reset window (96 + 32 + 1 + 60 + 180), and codes 0, 512 and
 1024 for dark, mid-scale and full scale. The ramp block's output is held at 1.74 V
 by a source, through which the current noise is read. C is the block's own
