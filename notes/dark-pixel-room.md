@@ -20,7 +20,7 @@ timing at tt (ideal ramp, d about 27 counts of ramp) showed it: a level crossing
 below vdd/10 through the ramp reset, a level crossing 1 count in never switched,
 and from 9 counts on the delay was within 0.06 ns of full scale's.
 
-Fix: d moves to about 56 counts. az1 and az2 fall 45 and 50 clocks into a 64-clock
+Fix: d moves to about 59 counts. az1 and az2 fall 48 and 53 clocks into a 68-clock
 pre-ramp (the gap of five kept), the reset windows grow from 64 to 96 counts so
 that a reset crossing with the whole offset stays inside them, and the full
 signal window n_sig from 1344 to 1360 (d, the swing, the offset, the delay, the
@@ -52,3 +52,14 @@ against 50.06-50.11 ns for the other seven levels (spread 0.07 ns).
 Cost: each row is 24 + 32 M clocks longer (the pre-ramp and the M reset windows),
 0.47 us at M = 1 and 4.5 us at M = 16. The span's top rises with d, ramp_span_top
 2.2605 V at tt (2.238 V before), inside 2.3 V.
+
+Second step. The first cut put az1 and az2 at 45 and 50 clocks into a 64-clock
+pre-ramp (d about 56 counts). With it the CI run at 07d7b65 read cmp_delay
+recovery_ns 101.46 ns at ss_hot against the recovery row's 100: the new darkest
+level, 31 mV above reset, crossed 18.3 counts into the window, so the ramp back at
+vrst left its comparator the smallest overdrive of any level (the other seven
+recovered in 27-79 ns). Three clocks more (48 / 53 in a 68-clock pre-ramp) put that
+crossing at 21.3 counts: recovery 93.66 ns at ss_hot and 74.65 ns at tt (`signoff
+sim signoff/pier_slope.toml cmp_delay --corner C` at 0492078), trip_reference's
+window moved to 54-62 with d. The table above is from the first cut; the figures of
+the design as it stands are in the datasheet.
