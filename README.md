@@ -14,8 +14,8 @@ channel converts at every corner. The comparator core (preamp, stage2 and their
 capacitors) is drawn by layout/comparator.py (82.3 x 70.2 um, 5782 um2,
 doc/plots/comparator_layout.png), and every bench of it simulates its extracted
 netlist, the replica columns of the benches too. The counter goes through the stock
-OpenROAD flow (flow/counter_flow.sh) and draws 43.5 uW counting every clock at
-120 MHz, so the column stays inside 130 uW. A real-number SystemVerilog model of
+OpenROAD flow (flow/counter_flow.sh) and draws 50.3 uW on plain flip-flops
+counting every clock at 120 MHz, so the column stays inside 130 uW. A real-number SystemVerilog model of
 the channel (doc/model.md) takes its parameters from the block benches at each
 corner, drives the same sequencer and counters, and is compared with the
 transistors over the whole swing. The channel's datasheet is
@@ -42,96 +42,100 @@ doc/datasheet.md.
 The channel's datasheet, doc/datasheet.md, states every figure with its limit, its
 margin at the worst corner, its run and its source. The tables below follow it.
 Each figure is from `signoff run signoff/pier_slope.toml` in the clean-clone CI run
-at ab68104. The comparator benches simulate the drawn core's extracted netlist
+at 4a85151. The comparator benches simulate the drawn core's extracted netlist
 (capacitance only), in the live columns and in the replica columns, and every
 other analog block is the transistor schematic of ip/ (sg13_hv devices, cap_cmim,
 the kit's junction areas, estimated wire loads). The model rows come from the
 real-number model (doc/model.md) with its parameters from those block benches at
 the same corner in the same run. The counter rows are the routed netlist's (stock
 OpenROAD flow, OpenSTA on its extracted parasitics). The crossings of every block
-are in doc/crossings.md (make crossings at ee8f35e, outside CI, on the extracted
-core): every row holds at every crossing, the closest being stage2_tau at
-ff_cold_slow_passives (25.96 ns, min 25) and recovery at ss_hot_narrow_gap
-(98.94 ns, max 100).
+are in doc/crossings.md (make crossings, outside CI, on the extracted core).
 
 | row | figure, tt / ss_cold / ss_hot / ff_hot | limit | margin at the worst corner | bench | source |
 |---|---|---|---|---|---|
-| ramp_inl | 0.095 / 0.098 / 0.087 / 0.090 mV | <= 0.5 mV | 0.402 mV | ramp | schematic |
-| ramp_current | 0.089 / 0.086 / 0.089 / 0.092 % | <= 0.4 % | 0.308 % | ramp | schematic |
-| ramp_span_top | 2.238 / 2.234 / 2.236 / 2.245 V | <= 2.3 V | 0.055 V | ramp | schematic |
-| delay_spread | 0.04 / 0.04 / 0.04 / 0.61 ns | <= 1.5 ns | 0.89 ns | cmp_delay | extracted layout |
-| offset (\|mean\| + 3 sigma, 30 fixed seeds) | mean +- 3 sigma -1.15 to 0.04 mV at tt, -2.43 to -1.61 mV at ss_cold, 1.03 to 2.61 mV at ff_hot | <= 8 mV | 5.39 mV | offset | extracted layout |
-| noise (estimate from .noise, column and comparator, M = 1) | 330.8 / 299.2 / 362.1 / 373.6 uV | <= 400 uV | 26.4 uV | noise | extracted layout and schematic |
+| ramp_inl | 0.092 / 0.096 / 0.084 / 0.086 mV | <= 0.5 mV | 0.404 mV | ramp | schematic |
+| ramp_current | 0.073 / 0.072 / 0.075 / 0.073 % | <= 0.4 % | 0.325 % | ramp | schematic |
+| ramp_span_top | 2.263 / 2.256 / 2.258 / 2.273 V | <= 2.3 V | 0.027 V | ramp | schematic |
+| delay_spread | 0.06 / 0.07 / 0.08 / 0.68 ns | <= 1.5 ns | 0.82 ns | cmp_delay | extracted layout |
+| offset (\|mean\| + 3 sigma, 30 fixed seeds) | mean +- 3 sigma -1.15 to 0.04 mV at tt, -2.43 to -1.61 mV at ss_cold, 1.03 to 2.60 mV at ff_hot | <= 8 mV | 5.40 mV | offset | extracted layout |
+| noise (estimate from .noise, column and comparator, M = 1) | 330.6 / 299.1 / 361.7 / 373.2 uV | <= 400 uV | 26.8 uV | noise | extracted layout and schematic |
 | pm_preamp | 89.2 / 91.2 / 91.5 / 87.1 deg | >= 60 deg | 27.1 deg | az_loops | extracted layout |
 | pm_stage2 | 96.9 / 96.7 / 99.7 / 96.7 deg | >= 60 deg | 36.7 deg | az_loops | extracted layout |
-| codes_m2 (M = 2, 64- and 128-count windows) | 0.34 / 0.88 / 0.57 / 0.52 LSB | <= 2 LSB | 1.12 LSB | channel_m2 | extracted layout and schematic, logic live |
-| codes_full (M = 1, full swing) | 0.66 LSB at tt | <= 2 LSB | 1.34 LSB | channel_full | extracted layout and schematic, logic live |
-| model_dnl | 0.0618 / 0.0617 / 0.0618 / 0.0620 LSB | <= 0.5 LSB | 0.438 LSB | model | model |
-| model_inl | 0.271 / 0.292 / 0.262 / 0.201 LSB | <= 1 LSB | 0.708 LSB | model | model |
-| model_noise_ratio (M = 4 against M = 1) | 0.526 / 0.518 / 0.529 / 0.526 | <= 0.6 | 0.071 | model | model |
-| model_dr (stretch, M = 4) | 71.47 / 72.51 / 71.63 / 70.48 dB | >= 72 dB | -1.52 dB | model | model |
-| agreement (codes, model against transistors) | 1 / 1 / 0 / 1 LSB | <= 1 LSB | 0 LSB | agreement | model, extracted layout and schematic |
-| power_analog | 75.9 uW at tt | <= 130 uW with the counter | | channel_full | extracted layout and schematic |
-| power_counter | 43.45 uW | <= 130 uW with the analog | | counter_flow | routed netlist, typical Liberty |
-| column power (goal) | 119.4 uW | <= 130 uW | 10.6 uW | channel_full, counter_flow | as above |
+| codes_m2 (M = 2, 96-count reset and 128-count signal windows) | 0.65 / 0.46 / 0.84 / 0.48 LSB | <= 2 LSB | 1.16 LSB | channel_m2 | extracted layout and schematic, logic live |
+| codes_full (M = 1, full swing) | 0.42 LSB at tt | <= 2 LSB | 1.58 LSB | channel_full | extracted layout and schematic, logic live |
+| model_dnl (from transition levels) | 0.0027 / 0.0038 / 0.0034 / 0.0017 LSB | <= 0.5 LSB | 0.496 LSB | model | model |
+| model_inl (from transition levels) | 0.191 / 0.216 / 0.201 / 0.115 LSB | <= 1 LSB | 0.784 LSB | model | model |
+| model_noise_ratio (M = 4 against M = 1) | 0.525 / 0.536 / 0.524 / 0.524 | <= 0.6 | 0.064 | model | model |
+| model_dr (stretch, M = 4) | 71.55 / 72.23 / 71.69 / 70.47 dB | >= 72 dB | -1.53 dB | model | model |
+| agreement (codes, model against transistors) | 0 / 1 / 0 / 0 LSB | <= 1 LSB | 0 LSB | agreement | model, extracted layout and schematic |
+| power_analog | 76.4 uW at tt | <= 130 uW with the counter | | channel_full | extracted layout and schematic |
+| power_counter | 50.27 uW | <= 130 uW with the analog | | counter_flow | routed netlist, typical Liberty |
+| column power (goal) | 126.7 uW | <= 130 uW | 3.3 uW | channel_full, counter_flow | as above |
 | route_violations | 0 | 0 | | counter_flow | routed netlist |
-| setup slack, slow / fast Liberty | 4.22 / 4.82 ns | >= 0 (5 % derate) | 4.22 ns | counter_flow | routed netlist |
-| hold slack, slow / fast Liberty | 0.14 / 0.08 ns | >= 0 (5 % derate) | 0.08 ns | counter_flow | routed netlist |
+| setup slack, slow / fast Liberty | 3.72 / 4.57 ns | >= 0 (5 % derate) | 3.72 ns | counter_flow | routed netlist |
+| hold slack, slow / fast Liberty | 0.04 / 0.06 ns | >= 0 (5 % derate) | 0.04 ns | counter_flow | routed netlist |
 | logic_failures, logic_modes | 0 failures, 5 modes | 0, >= 5 | | logic_bench | RTL on the model's edges |
 | reset_unknown | 0 | 0 | | logic_reset | RTL |
+
+The specification's codes_m2 row names 64-count reset ramps. The channel's reset
+windows are 96 counts, so that the trip reference d clears a dark pixel with the
+whole offset and a reset crossing with the whole offset the other way still lands
+inside its window (datasheet section "Dark pixel and the trip reference"); the
+row's limit is unchanged.
 
 The project's own rows, the budgets of the plan and the cases of its reviews:
 
 | row | figure, tt / ss_cold / ss_hot / ff_hot | limit | bench | source |
 |---|---|---|---|---|
-| trip_reference (d) | 32.71 / 30.97 / 32.60 / 34.84 counts | 28-36 | channel_m2 | extracted layout and schematic |
-| decision_delay | 52.1 / 48.2 / 58.7 / 57.1 ns | <= 60 ns | cmp_delay | extracted layout |
-| recovery | 78.7 / 73.0 / 98.9 / 86.4 ns | <= 100 ns | cmp_delay | extracted layout |
+| trip_reference (d) | 58.23 / 56.49 / 58.13 / 60.36 counts | 54-62 | channel_m2 | extracted layout and schematic |
+| dark_pixel (a dark pixel raised by 8 mV, unquantized) | 0.018 / 0.017 / 0.019 / 0.022 LSB; its crossing 32.7 / 29.1 / 31.4 / 37.5 counts into the window | <= 0.5 LSB | channel_m2 | extracted layout and schematic |
+| decision_delay | 51.9 / 48.1 / 58.6 / 56.9 ns | <= 60 ns | cmp_delay | extracted layout |
+| recovery | 74.7 / 69.1 / 93.7 / 82.8 ns | <= 100 ns | cmp_delay | extracted layout |
 | stage2_tau | 32.1 / 30.7 / 39.7 / 33.0 ns | 25-45 ns | cmp_delay | extracted layout |
 | alpha | 0.437 / 0.442 / 0.442 / 0.431 | >= 0.4 | cmp_delay | extracted layout |
-| droop (A - B over 93 us, M = 16 hold) | -0.0031 / -0.0061 / 0.0020 / 0.0010 LSB | within 0.25 LSB | offset | extracted layout |
-| kick_shift | 0.119 / 0.094 / 0.100 / 0.149 LSB | <= 0.2 LSB | cmp_kick | extracted layout |
-| ramp_restart | 0.0056 / 0.0018 / 0.0030 / 0.0105 LSB | <= 0.1 LSB | ramp | schematic |
-| ramp_disturbance | 0.391 / 0.360 / 0.296 / 0.255 LSB | <= 0.5 LSB | ramp | schematic, extracted replicas |
-| colsink_margin | 0.36 / 0.37 / 0.31 / 0.35 V | >= 0.15 V | colsink | schematic |
-| colsink_current | 0.17 / 0.08 / 0.06 / 0.54 % | <= 1 % | colsink | schematic |
+| droop (A - B over 93 us, M = 16 hold) | -0.0020 / -0.0061 / 0.0000 / 0.0031 LSB | within 0.25 LSB | offset | extracted layout |
+| kick_shift | 0.119 / 0.094 / 0.100 / 0.148 LSB | <= 0.2 LSB | cmp_kick | extracted layout |
+| ramp_restart | 0.0057 / 0.0017 / 0.0030 / 0.0106 LSB | <= 0.1 LSB | ramp | schematic |
+| ramp_disturbance | 0.383 / 0.359 / 0.290 / 0.230 LSB | <= 0.5 LSB | ramp | schematic, extracted replicas |
+| ramp_drift (slope change over an M = 16 row, at full scale) | 0.0077 / 0.0050 / 0.0005 / 0.0109 LSB | <= 0.25 LSB | ramp_drift | schematic, extracted live and replica columns |
+| colsink_margin | 0.36 / 0.36 / 0.31 / 0.36 V | >= 0.15 V | colsink | schematic |
+| colsink_current | 0.17 / 0.08 / 0.07 / 0.54 % | <= 1 % | colsink | schematic |
 | ls_down_edge | 0.15 / 0.26 / 0.23 / 0.12 ns | <= 1 ns | level_shift | schematic |
-| agreement_fraction (crossings, unquantized) | 0.080 / 0.152 / 0.120 / 0.093 LSB | <= 0.5 LSB | agreement | model, extracted layout and schematic |
-| routed_logic | 0 failures | 0 | counter_flow | routed netlist |
+| agreement_fraction (crossings, unquantized) | 0.096 / 0.094 / 0.089 / 0.074 LSB | <= 0.5 LSB | agreement | model, extracted layout and schematic |
+| transition_resolution (bisection bracket of model_dnl and model_inl) | 0.000488 LSB at every corner | <= 0.001 LSB | model | model |
+| routed_logic | 0 failures | 0 | counter_flow | routed netlist, zero delay |
+| timed_logic_slow, timed_logic_fast | 0 failures of 128 results, each | 0 | counter_flow | routed netlist with SDF at the slow (maxima) and fast (minima) Liberty |
+| max_transition, max_capacitance, max_fanout, slow and fast Liberty | 0 each | 0 | counter_flow | routed netlist |
 
-A clean clone's .ci/run at ab68104 (53 minutes on 8 cores, exit 0, a long M = 16
-transistor run sharing the machine) ended with SIGNOFF PASS for the comparator (DRC,
-LVS, delay_spread on the extracted core at four corners, the planted layout fault
-caught) and SIGNOFF PASS for pier_slope (40 of 40 spec items, the column power
-goal, and 3 of 3 planted faults caught: fault_circuit by colsink_current at
-2.40-3.83 %, fault_circuit_model by model_inl at 3.56-3.94 LSB, fault_logic by
-logic_failures at 16). The stretch row model_dr is printed as missed at tt, ss_hot
-and ff_hot and fails nothing. The run before it, at ca19662 with the same design,
-gave the same figures and failed only on the ramp fault's patch (note "Planted
-fault: the ramp patch no longer applied").
+A clean clone's .ci/run at 4a85151 (76 minutes on 8 cores, exit 0, empty HOME, with
+the M = 16 transistor run sharing the machine) ended with SIGNOFF PASS for the
+comparator (DRC, LVS, delay_spread on the extracted core at four corners, the
+planted layout fault caught) and SIGNOFF PASS for pier_slope (51 of 51 spec items,
+the column power goal at 126.7 uW, and 3 of 3 planted faults caught: fault_circuit
+by colsink_current at 2.40-3.83 %, fault_circuit_model by model_inl at 2.23-2.63
+LSB, fault_logic by logic_failures at 16). The stretch row model_dr is printed as
+missed at tt, ss_hot and ff_hot and fails nothing.
 
 The benches' times in that run (wall time of each run folder, one ngspice thread a
 run, the runs sharing 8 cores; from the folders' file times):
 
 | bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| agreement | 1419 s | 1909 s | 1409 s | 1568 s |
-| channel_full | 1342 s | | | |
-| channel_m2 | 800 s | 1153 s | 765 s | 868 s |
-| model | 243 s | 285 s | 235 s | 224 s |
-| cmp_delay | 113 s | 151 s | 111 s | 117 s |
-| cmp_kick | 111 s | 142 s | 97 s | 105 s |
-| ramp | 43 s | 45 s | 42 s | 43 s |
-| counter_flow | 128 s (no corner) | | | |
-| level_shift | 16 s | 17 s | 13 s | 16 s |
-| offset (30 samples each at tt, ss_cold, ff_hot) | 5-8 s a sample | | | |
+| agreement | 1926 s | 2507 s | 1865 s | 1967 s |
+| channel_full | 1472 s | | | |
+| ramp_drift | 1073 s | 1164 s | 1007 s | 1035 s |
+| channel_m2 | 923 s | 1267 s | 903 s | 972 s |
+| model | 428 s | 568 s | 432 s | 431 s |
+| cmp_delay | 170 s | 281 s | 171 s | 183 s |
+| cmp_kick | 105 s | 148 s | 106 s | 99 s |
+| ramp | 43 s | 47 s | 41 s | 43 s |
+| counter_flow | 156 s (no corner) | | | |
+| level_shift | 21 s | 19 s | 19 s | 16 s |
+| offset (30 samples each at tt, ss_cold, ff_hot) | 6-7 s a sample | | | |
 | noise, az_loops, colsink, logic_bench, logic_reset | 5 s or less | | | |
 
-The faults' reruns took 468 s (fault_circuit_model: the model bench at four
-corners), 5 s (fault_logic) and 3 s (fault_circuit: the colsink bench at four
-corners); the spec check took 2424 s of the run and the comparator's sign-off
-about 2 minutes.
-
+The spec check took 3260 s of the run, the faults' reruns 918 s, and the
+comparator's sign-off about 4 minutes.
 
 Datasheets: doc/datasheet.md (the channel), doc/comparator.md, doc/ramp.md,
 doc/logic.md, and the model's reference doc/model.md; the review table:
@@ -150,7 +154,7 @@ block is sized against these units:
 | line | unit device | used by |
 |---|---|---|
 | vbn | gate of an NMOS unit, sg13_hv_nmos W=2u L=2u | column sinks |
-| vbnc | cascode gate for NMOS units, bottom unit at a Vds of about 0.25 V | column sinks |
+| vbnc | cascode gate for NMOS units, bottom unit at a Vds of about 0.25 V; driven by 16 units (16 uA) | column sinks |
 | vbp | gate of a PMOS unit, sg13_hv_pmos W=4u L=2u | ramp source |
 | vbpc | cascode gate for PMOS units, bottom unit at a Vsd of about 0.3 V | ramp cascode |
 | vbt | PMOS unit, a line of its own | the 256 preamp tails |
@@ -159,7 +163,11 @@ block is sized against these units:
 The column lines vbn, vbt and vb2 each have their own diode, so that the
 columns' edges on one line do not reach the ramp's source or another line. The
 lines to the columns (vbn, vbnc, vbt, vb2) run across all 256 (about 5 mm of
-Metal2), and each is modelled as 0.5 pF at the bias end.
+Metal2), and each is modelled as 0.5 pF at the bias end. vbnc runs 16 times the
+unit current, because the pixel transfer steps every column line at once and the
+256 cascodes' gate-drain capacitance kicks that line: at 1 uA it was still
+recovering in the signal windows and moved the column lines by up to 0.34 mV (note
+"Agreement at ss_hot: the vbnc line's slow recovery from the pixel transfer").
 
 | block | ports, in order | function |
 |---|---|---|

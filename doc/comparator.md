@@ -103,7 +103,7 @@ the bias block (note "Replicas with the drawn core: the vb2 line kicked by 255 t
 ## Figures
 
 Every figure here is from `signoff run signoff/pier_slope.toml` in the clean-clone
-CI run at ab68104, on the drawn core's extracted netlist with the column's load,
+CI run at 4a85151, on the drawn core's extracted netlist with the column's load,
 except cmp_load, which CI does not run: its figures are from `signoff sim
 signoff/pier_slope.toml cmp_load --corner tt` at 2fb272d. The channel's figures
 and limits are in the channel's datasheet (doc/datasheet.md).
@@ -116,15 +116,16 @@ reset; each level's crossing count is printed beside its delay):
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
 | alpha_ramp (ramp to A) | 0.437 | 0.442 | 0.442 | 0.431 | >= 0.4 |
-| delay_ns (decision delay, at the ls_down output) | 52.1 | 48.2 | 58.7 | 57.1 | <= 60 |
-| spread_ns (after a full-height ramp) | 0.04 | 0.04 | 0.04 | 0.61 | <= 1.5 |
-| spread1_ns (after the 96-clock reset ramp) | 0.02 | 0.02 | 0.02 | 0.31 | |
-| recovery_ns | 78.7 | 73.0 | 98.9 | 86.4 | <= 100 |
+| delay_ns (decision delay, at the ls_down output) | 51.9 | 48.1 | 58.6 | 56.9 | <= 60 |
+| spread_ns (after a full-height ramp) | 0.06 | 0.07 | 0.08 | 0.68 | <= 1.5 |
+| spread1_ns (after the 96-clock reset ramp) | 0.03 | 0.03 | 0.03 | 0.34 | |
+| recovery_ns (worst level: the darkest) | 74.7 | 69.1 | 93.7 | 82.8 | <= 100 |
 | tau_ns (stage2) | 32.1 | 30.7 | 39.7 | 33.0 | 25-45 |
 | tau_pre_ns (preamp) | 25.9 | 24.1 | 29.9 | 28.4 | |
 | gain_preamp | 13.6 | 13.2 | 13.8 | 13.8 | |
 | gain_stage2 | 51.3 | 54.7 | 51.6 | 46.3 | |
-| off_mv (static trip against d, nominal) | -0.27 | -2.00 | -2.00 | 2.04 | |
+| off_mv (static trip against d, nominal) | -0.23 | -2.03 | -2.04 | 1.95 | |
+| cross_count_k1 (darkest level, counts into the window) | 21.3 | 21.3 | 21.3 | 21.3 | |
 
 az_loops (loop gain by double injection at each auto-zero switch):
 
@@ -142,25 +143,25 @@ the offset row's 30 fixed-seed samples are in the channel's datasheet):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| offset_mv | -0.55 | -2.02 | -2.08 | 1.83 | |
-| droop_lsb_93us | -0.0031 | -0.0061 | 0.0020 | 0.0010 | within 0.25 |
+| offset_mv | -0.56 | -2.02 | -2.08 | 1.83 | |
+| droop_lsb_93us | -0.0020 | -0.0061 | 0.0000 | 0.0031 | within 0.25 |
 
 noise (an estimate from .noise of column and comparator, one reset-minus-signal
 result at M = 1):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| input_uv | 330.8 | 299.2 | 362.1 | 373.6 | <= 400 |
-| one_sample_uv | 242.2 | 219.5 | 266.0 | 273.1 | |
-| flicker_share | 0.155 | 0.164 | 0.168 | 0.145 | |
+| input_uv | 330.6 | 299.1 | 361.7 | 373.2 | <= 400 |
+| one_sample_uv | 242.0 | 219.3 | 265.7 | 272.8 | |
+| flicker_share | 0.157 | 0.165 | 0.169 | 0.146 | |
 
 cmp_kick (a live column tripping 1, 2, 4, 8, 16 and 32 counts after 255 extracted
 replica columns, against the same column tripping before them):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| kick_shift_lsb (worst spacing) | 0.119 | 0.094 | 0.100 | 0.149 | <= 0.2 |
-| vb2_dip_mv | 0.53 | 0.45 | 0.45 | 0.62 | |
+| kick_shift_lsb (worst spacing) | 0.119 | 0.094 | 0.100 | 0.148 | <= 0.2 |
+| vb2_dip_mv | 0.56 | 0.48 | 0.48 | 0.65 | |
 
 cmp_load at tt: ramp load 103.5 fF while az1 holds A, 60.8 fF just
 before a trip and 61.6 fF just after; charge step at the trip -0.0018 fC;
@@ -183,7 +184,7 @@ select, colsink, 2 pF line) and the comparator sit at their trip operating point
 with az1 and az2 low, and each auto-zero loop and FD are closed at DC only,
 through noiseless 1 TH inductors. The output noise density, over the squared gain
 from the column line to the output at 10 kHz, is weighted by the
-reset-minus-signal transfer 4 sin^2(pi f dT), with dT = 850 clocks (7.1 us,
+reset-minus-signal transfer 4 sin^2(pi f dT), with dT = 881 clocks (7.3 us,
 mid-scale at M = 1). The auto-zero kT/C is sampled before both samples of a row
 and cancels in the result, so it is not counted. flicker_share is the 1/f part of
 the result's variance, K/f with K taken at 10 kHz above the white floor read at

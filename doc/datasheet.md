@@ -82,7 +82,7 @@ for one clock only, so res must then be captured in that clock.
 ## Figures
 
 Every figure below comes from `signoff run signoff/pier_slope.toml` in the
-clean-clone CI run at ab68104 unless another run is named. Sources: the extracted
+clean-clone CI run at 4a85151 unless another run is named. Sources: the extracted
 layout for the comparator core (every comparator bench and every live and replica
 column simulates the drawn core's extracted netlist), the schematic (transistors of
 ip/ with junction areas and estimated wire loads) for the other analog blocks, the
@@ -96,32 +96,32 @@ the worst corner.
 | ss_hot | slow | 3.0 V | 1.08 V | 85 C | worst case |
 | ff_hot | fast | 3.6 V | 1.32 V | 85 C | best case |
 
-doc/crossings.md adds the specification's crossings (`make crossings` at ee8f35e,
-the design of this run; every row held at every crossing).
+doc/crossings.md adds the specification's crossings (`make crossings`, outside
+CI, on the design of this run).
 
 | row | figure, tt / ss_cold / ss_hot / ff_hot | limit | margin at the worst corner | bench | source |
 |---|---|---|---|---|---|
-| ramp_inl | 0.095 / 0.098 / 0.087 / 0.090 mV | <= 0.5 mV | 0.402 mV | ramp | schematic |
-| ramp_current | 0.089 / 0.086 / 0.089 / 0.092 % | <= 0.4 % | 0.308 % | ramp | schematic |
-| ramp_span_top | 2.238 / 2.234 / 2.236 / 2.245 V | <= 2.3 V | 0.055 V | ramp | schematic |
-| delay_spread | 0.04 / 0.04 / 0.04 / 0.61 ns | <= 1.5 ns | 0.89 ns | cmp_delay | extracted layout |
-| offset (\|mean\| + 3 sigma, 30 fixed seeds) | mean +- 3 sigma -1.15 to 0.04 mV at tt, -2.43 to -1.61 mV at ss_cold, 1.03 to 2.61 mV at ff_hot | <= 8 mV | 5.39 mV | offset | extracted layout |
-| noise (estimate from .noise, column and comparator, M = 1) | 330.8 / 299.2 / 362.1 / 373.6 uV | <= 400 uV | 26.4 uV | noise | extracted layout and schematic |
+| ramp_inl | 0.092 / 0.096 / 0.084 / 0.086 mV | <= 0.5 mV | 0.404 mV | ramp | schematic |
+| ramp_current | 0.073 / 0.072 / 0.075 / 0.073 % | <= 0.4 % | 0.325 % | ramp | schematic |
+| ramp_span_top | 2.263 / 2.256 / 2.258 / 2.273 V | <= 2.3 V | 0.027 V | ramp | schematic |
+| delay_spread | 0.06 / 0.07 / 0.08 / 0.68 ns | <= 1.5 ns | 0.82 ns | cmp_delay | extracted layout |
+| offset (\|mean\| + 3 sigma, 30 fixed seeds) | mean +- 3 sigma -1.15 to 0.04 mV at tt, -2.43 to -1.61 mV at ss_cold, 1.03 to 2.60 mV at ff_hot | <= 8 mV | 5.40 mV | offset | extracted layout |
+| noise (estimate from .noise, column and comparator, M = 1) | 330.6 / 299.1 / 361.7 / 373.2 uV | <= 400 uV | 26.8 uV | noise | extracted layout and schematic |
 | pm_preamp | 89.2 / 91.2 / 91.5 / 87.1 deg | >= 60 deg | 27.1 deg | az_loops | extracted layout |
 | pm_stage2 | 96.9 / 96.7 / 99.7 / 96.7 deg | >= 60 deg | 36.7 deg | az_loops | extracted layout |
-| codes_m2 (M = 2, 64- and 128-count windows) | 0.34 / 0.88 / 0.57 / 0.52 LSB | <= 2 LSB | 1.12 LSB | channel_m2 | extracted layout and schematic, logic live |
-| codes_full (M = 1, full swing) | 0.66 LSB at tt | <= 2 LSB | 1.34 LSB | channel_full | extracted layout and schematic, logic live |
-| model_dnl | 0.0618 / 0.0617 / 0.0618 / 0.0620 LSB | <= 0.5 LSB | 0.438 LSB | model | model |
-| model_inl | 0.271 / 0.292 / 0.262 / 0.201 LSB | <= 1 LSB | 0.708 LSB | model | model |
-| model_noise_ratio (M = 4 against M = 1) | 0.526 / 0.518 / 0.529 / 0.526 | <= 0.6 | 0.071 | model | model |
-| model_dr (stretch, M = 4) | 71.47 / 72.51 / 71.63 / 70.48 dB | >= 72 dB | -1.52 dB | model | model |
-| agreement (codes, model against transistors) | 1 / 1 / 0 / 1 LSB | <= 1 LSB | 0 LSB | agreement | model, extracted layout and schematic |
-| power_analog | 75.9 uW at tt | <= 130 uW with the counter | | channel_full | extracted layout and schematic |
-| power_counter | 43.45 uW | <= 130 uW with the analog | | counter_flow | routed netlist, typical Liberty |
-| column power (goal) | 119.4 uW | <= 130 uW | 10.6 uW | channel_full, counter_flow | as above |
+| codes_m2 (M = 2, 96-count reset and 128-count signal windows) | 0.65 / 0.46 / 0.84 / 0.48 LSB | <= 2 LSB | 1.16 LSB | channel_m2 | extracted layout and schematic, logic live |
+| codes_full (M = 1, full swing) | 0.42 LSB at tt | <= 2 LSB | 1.58 LSB | channel_full | extracted layout and schematic, logic live |
+| model_dnl (from transition levels) | 0.0027 / 0.0038 / 0.0034 / 0.0017 LSB | <= 0.5 LSB | 0.496 LSB | model | model |
+| model_inl (from transition levels) | 0.191 / 0.216 / 0.201 / 0.115 LSB | <= 1 LSB | 0.784 LSB | model | model |
+| model_noise_ratio (M = 4 against M = 1) | 0.525 / 0.536 / 0.524 / 0.524 | <= 0.6 | 0.064 | model | model |
+| model_dr (stretch, M = 4) | 71.55 / 72.23 / 71.69 / 70.47 dB | >= 72 dB | -1.53 dB | model | model |
+| agreement (codes, model against transistors) | 0 / 1 / 0 / 0 LSB | <= 1 LSB | 0 LSB | agreement | model, extracted layout and schematic |
+| power_analog | 76.4 uW at tt | <= 130 uW with the counter | | channel_full | extracted layout and schematic |
+| power_counter | 50.27 uW | <= 130 uW with the analog | | counter_flow | routed netlist, typical Liberty |
+| column power (goal) | 126.7 uW | <= 130 uW | 3.3 uW | channel_full, counter_flow | as above |
 | route_violations | 0 | 0 | | counter_flow | routed netlist |
-| setup slack, slow / fast Liberty | 4.22 / 4.82 ns | >= 0 (5 % derate) | 4.22 ns | counter_flow | routed netlist |
-| hold slack, slow / fast Liberty | 0.14 / 0.08 ns | >= 0 (5 % derate) | 0.08 ns | counter_flow | routed netlist |
+| setup slack, slow / fast Liberty | 3.72 / 4.57 ns | >= 0 (5 % derate) | 3.72 ns | counter_flow | routed netlist |
+| hold slack, slow / fast Liberty | 0.04 / 0.06 ns | >= 0 (5 % derate) | 0.04 ns | counter_flow | routed netlist |
 | logic_failures, logic_modes | 0 failures, 5 modes | 0, >= 5 | | logic_bench | RTL on the model's edges |
 | reset_unknown | 0 | 0 | | logic_reset | RTL |
 
@@ -129,20 +129,25 @@ The project's own rows, the budgets of the plan and the cases of its reviews:
 
 | row | figure, tt / ss_cold / ss_hot / ff_hot | limit | bench | source |
 |---|---|---|---|---|
-| trip_reference (d) | 32.71 / 30.97 / 32.60 / 34.84 counts | 28-36 | channel_m2 | extracted layout and schematic |
-| decision_delay | 52.1 / 48.2 / 58.7 / 57.1 ns | <= 60 ns | cmp_delay | extracted layout |
-| recovery | 78.7 / 73.0 / 98.9 / 86.4 ns | <= 100 ns | cmp_delay | extracted layout |
+| trip_reference (d) | 58.23 / 56.49 / 58.13 / 60.36 counts | 54-62 | channel_m2 | extracted layout and schematic |
+| dark_pixel (a dark pixel raised by 8 mV, unquantized) | 0.018 / 0.017 / 0.019 / 0.022 LSB; its crossing 32.7 / 29.1 / 31.4 / 37.5 counts into the window | <= 0.5 LSB | channel_m2 | extracted layout and schematic |
+| decision_delay | 51.9 / 48.1 / 58.6 / 56.9 ns | <= 60 ns | cmp_delay | extracted layout |
+| recovery | 74.7 / 69.1 / 93.7 / 82.8 ns | <= 100 ns | cmp_delay | extracted layout |
 | stage2_tau | 32.1 / 30.7 / 39.7 / 33.0 ns | 25-45 ns | cmp_delay | extracted layout |
 | alpha | 0.437 / 0.442 / 0.442 / 0.431 | >= 0.4 | cmp_delay | extracted layout |
-| droop (A - B over 93 us, M = 16 hold) | -0.0031 / -0.0061 / 0.0020 / 0.0010 LSB | within 0.25 LSB | offset | extracted layout |
-| kick_shift | 0.119 / 0.094 / 0.100 / 0.149 LSB | <= 0.2 LSB | cmp_kick | extracted layout |
-| ramp_restart | 0.0056 / 0.0018 / 0.0030 / 0.0105 LSB | <= 0.1 LSB | ramp | schematic |
-| ramp_disturbance | 0.391 / 0.360 / 0.296 / 0.255 LSB | <= 0.5 LSB | ramp | schematic, extracted replicas |
-| colsink_margin | 0.36 / 0.37 / 0.31 / 0.35 V | >= 0.15 V | colsink | schematic |
-| colsink_current | 0.17 / 0.08 / 0.06 / 0.54 % | <= 1 % | colsink | schematic |
+| droop (A - B over 93 us, M = 16 hold) | -0.0020 / -0.0061 / 0.0000 / 0.0031 LSB | within 0.25 LSB | offset | extracted layout |
+| kick_shift | 0.119 / 0.094 / 0.100 / 0.148 LSB | <= 0.2 LSB | cmp_kick | extracted layout |
+| ramp_restart | 0.0057 / 0.0017 / 0.0030 / 0.0106 LSB | <= 0.1 LSB | ramp | schematic |
+| ramp_disturbance | 0.383 / 0.359 / 0.290 / 0.230 LSB | <= 0.5 LSB | ramp | schematic, extracted replicas |
+| ramp_drift (slope change over an M = 16 row, at full scale) | 0.0077 / 0.0050 / 0.0005 / 0.0109 LSB | <= 0.25 LSB | ramp_drift | schematic, extracted live and replica columns |
+| colsink_margin | 0.36 / 0.36 / 0.31 / 0.36 V | >= 0.15 V | colsink | schematic |
+| colsink_current | 0.17 / 0.08 / 0.07 / 0.54 % | <= 1 % | colsink | schematic |
 | ls_down_edge | 0.15 / 0.26 / 0.23 / 0.12 ns | <= 1 ns | level_shift | schematic |
-| agreement_fraction (crossings, unquantized) | 0.080 / 0.152 / 0.120 / 0.093 LSB | <= 0.5 LSB | agreement | model, extracted layout and schematic |
-| routed_logic | 0 failures | 0 | counter_flow | routed netlist |
+| agreement_fraction (crossings, unquantized) | 0.096 / 0.094 / 0.089 / 0.074 LSB | <= 0.5 LSB | agreement | model, extracted layout and schematic |
+| transition_resolution (bisection bracket of model_dnl and model_inl) | 0.000488 LSB at every corner | <= 0.001 LSB | model | model |
+| routed_logic | 0 failures | 0 | counter_flow | routed netlist, zero delay |
+| timed_logic_slow, timed_logic_fast | 0 failures of 128 results, each | 0 | counter_flow | routed netlist with SDF at the slow (maxima) and fast (minima) Liberty |
+| max_transition, max_capacitance, max_fanout, slow and fast Liberty | 0 each | 0 | counter_flow | routed netlist |
 
 The stretch row model_dr is met where it reads 72 dB or more and fails nothing
 where it does not.
@@ -155,12 +160,12 @@ swing are their inverse. The least n_sig that still converts the whole swing is
 d + (1.0 V + 8 mV) / (volts per count) + 1, rounded up: the trip reference, the
 swing, an offset at its 8 mV limit and the synchroniser's clock.
 
-| corner | volts per count | counts across 1.0 V | d (channel_m2) | least n_sig | margin at n_sig = 1344 |
+| corner | volts per count | counts across 1.0 V | d (channel_m2) | least n_sig | margin at n_sig = 1360 |
 |---|---|---|---|---|---|
-| tt | 0.976 mV | 1024 | 32.71 | 1067 | 277 counts |
-| ss_cold | 0.874 mV | 1144 | 30.97 | 1186 | 158 counts |
-| ss_hot | 0.868 mV | 1152 | 32.60 | 1195 | 149 counts |
-| ff_hot | 1.100 mV | 909 | 34.84 | 953 | 391 counts |
+| tt | 0.976 mV | 1024 | 58.23 | 1092 | 268 counts |
+| ss_cold | 0.874 mV | 1144 | 56.49 | 1211 | 149 counts |
+| ss_hot | 0.868 mV | 1152 | 58.13 | 1220 | 140 counts |
+| ff_hot | 1.100 mV | 909 | 60.36 | 979 | 381 counts |
 
 ## Timing behind the comparator's budgets
 
@@ -169,8 +174,8 @@ ss_hot they have little margin. The constraints they protect are looser.
 
 | row | worst figure | limit | constraint behind it | figure against it | margin |
 |---|---|---|---|---|---|
-| decision_delay | 58.7 ns (ss_hot) | 60 ns | the reset crossing (d, which includes the decision delay, the largest offset of the offset rows and the synchroniser's clock) must fall inside the 64-count reset window | 38.2 counts (ff_hot: d 34.84, offset 2.61 mV as 2.4 counts, 1 clock) | 25.8 counts (215 ns) |
-| recovery | 98.9 ns (ss_hot) | 100 ns | the comparator must read low again within the 32-clock (266.7 ns) ramp reset, because a window arms only after it has seen the comparator low | 98.9 ns (ss_hot) | 168 ns |
+| decision_delay | 58.6 ns (ss_hot) | 60 ns | the reset crossing (d, which includes the decision delay, the largest offset of the offset rows and the synchroniser's clock) must fall inside the 96-count reset window | 63.7 counts (ff_hot: d 60.36, offset 2.60 mV as 2.4 counts, 1 clock) | 32.3 counts (269 ns) |
+| recovery | 93.7 ns (ss_hot) | 100 ns | the comparator must read low again within the 32-clock (266.7 ns) ramp reset, because a window arms only after it has seen the comparator low | 93.7 ns (ss_hot, the darkest level, a column 31 mV above its reset level) | 173 ns |
 
 The decision delay itself is common to the reset and signal samples and cancels in
 the result. What matters to the code is its spread over the pixel range
@@ -191,32 +196,37 @@ passives). A real pixel's dark level follows its own transfer-gate feedthrough.
 The trip reference d must clear the darkest crossing with room for the comparator
 to settle after the ramp reset: the highest dark level (22 mV), the whole 8 mV
 offset of the specification and 1 mV of noise (three sigma), 36 counts at the
-slowest ramp, plus about 9 counts of ramp for the comparator to settle and its
-decision delay (6-7 counts). d is therefore set to about 56 counts (az2 released
-50 clocks into the pre-ramp), and the reset window is 96 counts so that a reset
-crossing with the whole offset the other way stays inside it.
+slowest ramp, plus the counts the comparator needs to settle and its decision
+delay (6-7 counts). d is therefore about 59 counts (az2 released 53 clocks into the
+pre-ramp). The darkest level then crosses 21 counts into the window, where its
+delay is within 0.1 ns of full scale's and its recovery through the ramp reset
+(93.7 ns at ss_hot) stays inside the recovery row's 100 ns. The reset window is 96
+counts so that a reset crossing with the whole offset the other way stays inside
+it.
 
 The project row dark_pixel converts a dark pixel whose column is raised by the
 whole 8 mV (channel_m2's first column) and holds its unquantized result, the
 signal less the reset crossing in counts, within 0.5 LSB of its step over the
 volts per count. Its signal crossing, printed as dark_room_counts, is the room
-left between the window's opening and the darkest crossing. From `signoff sim
-signoff/pier_slope.toml channel_m2 --corner C` at 57985ac (extracted core,
-schematic elsewhere, logic live):
+left between the window's opening and the darkest crossing. From the CI run at
+4a85151 (extracted core, schematic elsewhere, logic live):
 
 | corner | d | dark column raised by 8 mV: step | its crossing (room) | error, unquantized | code error |
 |---|---|---|---|---|---|
-| tt | 55.26 | -24.9 mV | 29.75 counts | 0.027 LSB | 0.46 LSB |
-| ss_cold | 53.51 | -24.0 mV | 26.13 counts | 0.027 LSB | 0.41 LSB |
-| ss_hot | 55.14 | -23.2 mV | 28.40 counts | 0.033 LSB | 0.23 LSB |
-| ff_hot | 57.39 | -25.2 mV | 34.51 counts | 0.030 LSB | 0.09 LSB |
-| ff, 3.0 V, -20 C, fast passives | 53.50 | -29.2 mV | 26.61 counts | 0.024 LSB | 0.08 LSB |
+| tt | 58.23 | -24.9 mV | 32.68 counts | 0.018 LSB | 0.44 LSB |
+| ss_cold | 56.49 | -24.0 mV | 29.05 counts | 0.017 LSB | 0.46 LSB |
+| ss_hot | 58.13 | -23.3 mV | 31.35 counts | 0.019 LSB | 0.20 LSB |
+| ff_hot | 60.36 | -25.2 mV | 37.46 counts | 0.022 LSB | 0.08 LSB |
 
-The code error is the count's quantization of two whole-count samples. cmp_delay's
-darkest level is a column 31 mV above its reset level, which crosses about 18 counts
-into the window on the bench's ideal ramp. Its decision delay stays within the
-delay_spread row with the other seven levels (delay against the crossing's count in
-plots/cmp_delay.png).
+The code error is the count's quantization of two whole-count samples. At ff,
+3.0 V, -20 C with fast passives (outside the four corners), where the bench
+pixel's dark level is highest, the first cut of this timing (d about 56 counts, at
+57985ac) converted the raised dark column, 29.2 mV above its reset level, 26.6
+counts into its window with an unquantized error of 0.024 LSB (note "Dark pixel:
+room between the darkest crossing and the window's opening"). cmp_delay's darkest
+level is a column 31 mV above its reset level, which crosses 21.3 counts into the
+window on the bench's ideal ramp; the delay against each level's crossing count is
+in plots/cmp_delay.png.
 
 ## Noise
 
@@ -234,14 +244,17 @@ part of the noise row. The model carries it in its read noise.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| column and comparator (noise row), uV | 330.8 | 299.2 | 362.1 | 373.6 |
-| ramp, dark, uV | 24.2 | 21.4 | 21.0 | 27.2 |
-| ramp, mid-scale, uV | 286 (214) | 259 (192) | 259 (193) | 313 (235) |
-| ramp, full scale, uV | 531 (370) | 482 (334) | 480 (335) | 578 (405) |
-| model read noise, M = 1, LSB | 0.520 | 0.523 | 0.571 | 0.518 |
-| model read noise, M = 4, LSB | 0.273 | 0.271 | 0.302 | 0.272 |
+| column and comparator (noise row), uV | 330.6 | 299.1 | 361.7 | 373.2 |
+| ramp, dark, uV | 38.5 | 34.1 | 33.5 | 43.2 |
+| ramp, mid-scale, uV | 289 (218) | 261 (196) | 261 (197) | 316 (240) |
+| ramp, full scale, uV | 533 (373) | 483 (337) | 482 (338) | 580 (408) |
+| model read noise, M = 1, LSB | 0.516 | 0.523 | 0.573 | 0.520 |
+| model read noise, M = 4, LSB | 0.271 | 0.280 | 0.300 | 0.273 |
 
-From mid-scale up the ramp's row noise is above the column's own. Cutting it (a
+The ramp's row noise at dark grew from about 24 uV with d at 32 counts to 34-43 uV
+with d at about 59, because a dark pixel's reset and signal crossings now come about 59 counts into
+their ramps. From mid-scale up the ramp's row noise is above the
+column's own. Cutting it (a
 sampled ramp bias, held through each ramp) is outside this design.
 
 The model's read noise is the rms over 256 dark levels spread evenly across one
@@ -256,20 +269,24 @@ the comparator's and the ramp's noise fall more slowly with M.
 
 ## Linearity
 
-The ramp's INL over its 1.0 V span is at most 0.098 mV (about
-0.10 LSB). The model's code density over the swing, 16 levels per LSB at
-M = 1 without noise, gives the DNL and INL rows above. The model leaves out the
-comparators' mismatch and the columns' kick through the bias lines, which the
-transistor benches bound (offset, kick_shift).
+The ramp's INL over its 1.0 V span is at most 0.096 mV (about
+0.10 LSB). The model's DNL and INL rows above come from its code transition
+levels over the swing at M = 1 without noise, each found by bisection on the
+column's step to 1/2000 of the mean code width (0.000488 LSB, printed as
+transition_resolution_lsb and held within 0.001 LSB), against the endpoint line.
+The model carries the kick of the other columns' trips on each comparator
+(cmp_kick) and leaves out the comparators' mismatch, which the offset bench
+bounds.
 
 ![ramp INL](plots/ramp_inl.png)
 
 ![model DNL and INL at tt](plots/model_linearity.png)
 
-Decision delay against the pixel level, after a full-height ramp (cmp_delay, four
-corners):
+Decision delay against the ramp crossing's count in the window, from the darkest
+crossing (a column 31 mV above its reset level) to full scale, after a
+full-height ramp (cmp_delay, four corners):
 
-![decision delay against level](plots/cmp_delay.png)
+![decision delay against the crossing count](plots/cmp_delay.png)
 
 ## Inputs out of range
 
@@ -313,15 +330,20 @@ every clock (a pixel beyond full scale), from counter_flow.
 | block | power at tt | source |
 |---|---|---|
 | pixel source follower and column sink (the sink's 5.14 uA from vdd) | 16.9 uW | colsink bench, schematic |
-| comparator and ls_down (the column's share less the above) | 58.0 uW | channel_full, extracted layout and schematic |
-| shared blocks (bias, ramp, ls_up drivers), over 256 | 0.96 uW | channel_full |
-| analog, per column | 75.9 uW | channel_full |
-| counter | 43.45 uW | counter_flow, routed netlist |
-| column | 119.4 uW, goal 130 uW | |
+| comparator and ls_down (the column's share less the above) | 58.4 uW | channel_full, extracted layout and schematic |
+| shared blocks (bias, ramp, ls_up drivers), over 256 | 1.17 uW | channel_full |
+| analog, per column | 76.4 uW | channel_full |
+| counter | 50.27 uW | counter_flow, routed netlist |
+| column | 126.7 uW, goal 130 uW | |
 
-The counter averages 37.7 uW over an M = 1 row and 42.1 uW over an M = 16 row,
+The counter averages 44.4 uW over an M = 1 row and 48.9 uW over an M = 16 row,
 every window counted in full. Both are below the figure above because the counter
-idles between windows (doc/logic.md).
+idles between windows (doc/logic.md). The counter's flip-flops are the plain ones
+of the stock mapping. The scan flop sg13g2_sdfrbpq_1 read 43.45 uW on the same
+flow, but only because its Liberty CLK pin has no internal-power group for the
+functional toggle states (D != Q with SCE low), so OpenSTA falls back to a lower
+group; it was dropped (note "Counter power read low on the scan flop"). The plan's
+45 uW counter budget is missed, and the column keeps 3.3 uW of the 130.
 
 ## Comparison with the reference paper
 
@@ -351,8 +373,8 @@ which. Here n_sig is an input, so a shorter signal window trades swing for row t
 
 | plot | content | run | source |
 |---|---|---|---|
-| plots/ramp_inl.png | ramp deviation from its endpoint line over the 1.0 V span, four corners | ramp bench, CI run at ab68104 (`make plots`) | schematic |
-| plots/cmp_delay.png | decision delay against the column's fall, four corners | cmp_delay, CI run at ab68104 (`make plots`) | extracted layout |
+| plots/ramp_inl.png | ramp deviation from its endpoint line over the 1.0 V span, four corners | ramp bench, CI run at 4a85151 (`make plots`) | schematic |
+| plots/cmp_delay.png | decision delay against the ramp crossing's count in the window, four corners | cmp_delay, CI run at 4a85151 (`make plots`) | extracted layout |
 | plots/model_linearity.png | model DNL and INL at tt | model bench at tt at 2fb272d (`make model-plots`) | model |
 | plots/model_noise.png | model read noise against M at tt, with the paper's two points | as above | model |
 | plots/comparator_layout.png | the drawn comparator core, 82.3 x 70.2 um | layout/comparator.py (`make plots`) | layout |

@@ -124,57 +124,55 @@ tests/cases/model_* (make model_tests).
 
 ## Figures
 
-At the typical corner, commit ea6869e: the model rows from `signoff sim
-signoff/pier_slope.toml model --corner tt`, the agreement from `signoff sim
-signoff/pier_slope.toml agreement --corner tt` (the model, and the channel on
-transistors with the extracted comparator core). The other corners have not been
-run with this model. The datasheet's model plots (plots/model_linearity.png, DNL
-and INL from the transition levels, and plots/model_noise.png) are from `make
-model-plots` at ea6869e, on the model at tt.
+From `signoff run signoff/pier_slope.toml` in the clean-clone CI run at 4a85151:
+the model rows from the model bench, the agreement from the agreement bench (the
+model, and the channel on transistors with the extracted comparator core), each at
+the four corners. The datasheet's model plots (plots/model_linearity.png, DNL and
+INL from the transition levels, and plots/model_noise.png) are from `make
+model-plots`, on the model at tt (datasheet, section Plots, names the run).
 
-| figure | tt | limit |
-|---|---|---|
-| model.dnl_lsb (code) | 0.0032 (1012) | <= 0.5 |
-| model.inl_lsb (transition) | 0.2129 (504) | <= 1 |
-| model.transition_resolution_lsb | 0.000488 | <= 0.001 (project row) |
-| model.lsb_mv (mean code width) | 0.9764 | |
-| model.noise_m1_lsb (spread over dark levels) | 0.518 (0.000-0.833) | |
-| model.noise_m4_lsb (spread) | 0.274 (0.116-0.438) | |
-| model.noise_ratio_m4 (two standard errors) | 0.529 (0.015) | <= 0.6 |
-| model.dr_m4_db | 71.45 | >= 72 (stretch) |
-| model.count_mv | 0.976 | |
-| cmp_kick.kick_lsb_per_column | -0.000380 | |
-| level_shift.count_boundary_ns (cell 0.076, release 0.152) | 0.228 | |
-| agreement.code_diff_lsb | 1 | <= 1 |
-| agreement.fraction_diff_lsb | 0.413 | <= 0.5 (project row) |
+| figure | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|
+| model.dnl_lsb (code) | 0.0027 (936) | 0.0038 (1030) | 0.0034 (1080) | 0.0017 (824) | <= 0.5 |
+| model.inl_lsb (transition) | 0.1907 (516) | 0.2158 (575) | 0.2005 (565) | 0.1150 (455) | <= 1 |
+| model.transition_resolution_lsb | 0.000488 | 0.000488 | 0.000488 | 0.000488 | <= 0.001 (project row) |
+| model.lsb_mv (mean code width) | 0.9764 | 0.8740 | 0.8684 | 1.0998 | |
+| model.noise_m1_lsb | 0.516 | 0.523 | 0.573 | 0.520 | |
+| model.noise_m4_lsb | 0.271 | 0.280 | 0.300 | 0.273 | |
+| model.noise_ratio_m4 | 0.525 | 0.536 | 0.524 | 0.524 | <= 0.6 |
+| model.dr_m4_db | 71.55 | 72.23 | 71.69 | 70.47 | >= 72 (stretch) |
+| cmp_kick.kick_lsb_per_column | -0.000380 | -0.000298 | -0.000300 | -0.000482 | |
+| level_shift.count_boundary_ns | 0.227 | 0.366 | 0.342 | 0.162 | |
+| agreement.code_diff_lsb | 0 | 1 | 0 | 0 | <= 1 |
+| agreement.fraction_diff_lsb | 0.096 | 0.094 | 0.089 | 0.074 | <= 0.5 (project row) |
 
-The agreement run's crossings, in counts from each window's opening
+The agreement run's crossings at tt, in counts from each window's opening
 (transistors / model):
 
-| live column | step (mV) | reset crossing | signal crossing | signal less reset | code |
-|---|---|---|---|---|---|
-| 1 | -17.1 | 32.708 / 32.690 | 15.037 / 14.957 | -17.671 / -17.733 (-0.062) | -17 / -18 |
-| 2 | 310.8 | 32.708 / 32.690 | 351.047 / 350.616 | 318.339 / 317.926 (-0.413) | 319 / 318 |
-| 3 | 640.7 | 32.708 / 32.690 | 688.894 / 688.558 | 656.186 / 655.869 (-0.317) | 656 / 656 |
-| 4 | 977.8 | 32.708 / 32.690 | 1034.120 / 1033.922 | 1001.412 / 1001.232 (-0.180) | 1002 / 1001 |
+| live column | reset crossing | signal crossing | signal less reset | code |
+|---|---|---|---|---|
+| 1 | 58.228 / 58.178 | 40.596 / 40.564 | -17.632 / -17.614 (+0.018) | -18 / -18 |
+| 2 | 58.228 / 58.178 | 376.362 / 376.239 | 318.134 / 318.061 (-0.073) | 318 / 318 |
+| 3 | 58.228 / 58.178 | 714.327 / 714.182 | 656.099 / 656.003 (-0.096) | 656 / 656 |
+| 4 | 58.228 / 58.178 | 1059.590 / 1059.525 | 1001.362 / 1001.347 (-0.015) | 1001 / 1001 |
 
-The model's signal crossings are early by 0.08 to 0.43 count, most where the
-replica groups trip (counts 50 to 350). The columns are given their levels before
-the windows, and on transistors every column line falls within the signal window
-as the other columns trip (What the model leaves out, below).
+ss_cold's code difference of 1 is column 2, whose signal less reset crossing lies
+0.005 count from a count boundary on transistors (346.505 against 346.438 on the
+model).
 
 ## What the model leaves out
 
 The model gives each column one level per half-row, the level it settles to before
-the window opens. On transistors the column lines move within a signal window,
-alike in every column, as the other columns trip: their mean over the window lies
-117 to 123 uV below their level before it at tt, and most of the fall comes while
-the replica groups trip (note "Agreement: the column lines move within a window").
+the window opens. On transistors each column line also sits about 0.1 mV above
+that level while a ramp runs, pulled through its Cp by the summing node, alike in
+the reset and signal windows, so it cancels in the result. Before the vbnc line was
+driven by 16 units it did not: the pixel transfer kicked that shared cascode line,
+which was still recovering in the signal windows, and the model's signal crossings
+came 0.16-0.56 count early (agreement_fraction 0.61 LSB at ss_hot; note
+"Agreement at ss_hot: the vbnc line's slow recovery from the pixel transfer").
 The kick that the model carries is the cmp_kick bench's, whose live columns are
 driven from stiff sources, so it holds the kick through the comparator's shared
-bias lines (about 0.1 LSB for 255 columns, towards an earlier trip) but not a
-movement of the column line itself. That movement acts towards a later trip, so the
-model's signal crossings come early.
+bias lines (about 0.1 LSB for 255 columns, towards an earlier trip).
 
 Mismatch of the comparators is not modelled. The model's time starts at the ramp
 bench's release edge at the ls_up input. On the channel that edge comes through

@@ -11,7 +11,7 @@ Ports, in order: `ramp vrst ramp_rst vbp vbpc vdd vss`.
 All figures below are from the transistor schematic (sg13_hv devices, cap_cmim,
 junction areas on every MOS, 1 pF estimated wire load), bench `ramp`
 (benches/ramp.sp), all four corners, in `signoff run signoff/pier_slope.toml` of
-the clean-clone CI run at ab68104.
+the clean-clone CI run at 4a85151.
 The ramp's load is one live comparator and the other 255 columns as one replica
 group (comparator_rep mult=255) that auto-zeroes in the first reset and trips
 past the span top in the first full ramp and mid-span in the second. Nothing here
@@ -37,27 +37,27 @@ over their limits, and a trip disturbance of 3.75 LSB at tt
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot | limit / target |
 |---|---|---|---|---|---|---|
-| inl_mv | mV | 0.095 | 0.098 | 0.087 | 0.090 | <= 0.5 (locked), 0.3 target |
-| current_change_pct | % | 0.089 | 0.086 | 0.089 | 0.092 | <= 0.4 (locked), 0.25 target |
-| span_top_v | V | 2.238 | 2.234 | 2.236 | 2.245 | <= 2.3 (locked) |
-| trip_disturbance_lsb (255 trips mid-span) | LSB | 0.391 | 0.360 | 0.296 | 0.255 | <= 0.5 (project row) |
-| reset_residue_lsb | LSB | 0.0056 | 0.0018 | 0.0030 | 0.0105 | <= 0.1 (project row) |
-| d_counts (live comparator's trip after the reset window's release) | counts | 32.690 | 30.979 | 32.648 | 34.817 | |
-| trip_lead_counts (replicas' trip to the disturbance's measuring point) | counts | 514.4 | 456.0 | 450.4 | 569.8 | |
+| inl_mv | mV | 0.092 | 0.096 | 0.084 | 0.086 | <= 0.5 (locked), 0.3 target |
+| current_change_pct | % | 0.073 | 0.072 | 0.075 | 0.073 | <= 0.4 (locked), 0.25 target |
+| span_top_v | V | 2.263 | 2.256 | 2.258 | 2.273 | <= 2.3 (locked) |
+| trip_disturbance_lsb (255 trips mid-span) | LSB | 0.383 | 0.359 | 0.290 | 0.230 | <= 0.5 (project row) |
+| reset_residue_lsb | LSB | 0.0057 | 0.0017 | 0.0030 | 0.0106 | <= 0.1 (project row) |
+| d_counts (live comparator's trip after the reset window's release) | counts | 58.178 | 56.463 | 58.132 | 60.312 | |
+| trip_lead_counts (replicas' trip to the disturbance's measuring point) | counts | 515.9 | 457.6 | 451.9 | 571.4 | |
 | slope_v_per_ms | V/ms | 117.15 | 104.88 | 104.20 | 131.94 | 117.2 at tt |
 | ramp_current_ua | uA | 64.97 | 63.91 | 63.54 | 65.96 | |
 | ramp_cap_pf | pF | 554.6 | 609.4 | 609.8 | 499.9 | |
-| ramp_top_v (after 1360 clocks) | V | 2.519 | 2.381 | 2.374 | 2.684 | past the span top |
-| top_current_change_pct (span bottom to ramp top) | % | 0.085 | 0.083 | 0.090 | 0.088 | no compliance loss |
-| source_vsd_v (span bottom) | V | 0.257 | 0.233 | 0.288 | 0.287 | about 0.3 |
-| cascode_vsd_top_v (span top) | V | 0.811 | 0.539 | 0.483 | 1.077 | |
+| ramp_top_v (after 1360 clocks) | V | 2.534 | 2.395 | 2.388 | 2.701 | past the span top |
+| top_current_change_pct (span bottom to ramp top) | % | 0.069 | 0.069 | 0.076 | 0.070 | no compliance loss |
+| source_vsd_v (span bottom) | V | 0.256 | 0.232 | 0.287 | 0.285 | about 0.3 |
+| cascode_vsd_top_v (span top) | V | 0.787 | 0.517 | 0.461 | 1.049 | |
 | vrst_held_v (ramp line at release) | V | 1.207 | 1.207 | 1.208 | 1.208 | 1.20 + drops |
-| settle_ns (full ramp to 0.1 LSB) | ns | 103.9 | 134.3 | 174.8 | 91.6 | <= 266.7 (32 clocks) |
-| settle_margin_ns | ns | 162.8 | 132.3 | 91.9 | 175.1 | >= 0 |
-| reset_tau_ns | ns | 9.76 | 11.82 | 15.91 | 8.80 | |
+| settle_ns (full ramp to 0.1 LSB) | ns | 105.6 | 134.1 | 174.1 | 92.8 | <= 266.7 (32 clocks) |
+| settle_margin_ns | ns | 161.1 | 132.6 | 92.5 | 173.8 | >= 0 |
+| reset_tau_ns | ns | 9.78 | 11.84 | 15.92 | 8.80 | |
 | reset_path_ohm (switch + path) | ohm | 17.6 | 19.4 | 26.1 | 17.6 | <= 130 |
-| vrst_pad_sag_uv (during a full ramp) | uV | 78.6 | 77.3 | 76.9 | 79.8 | |
-| vrst_pad_return_uv (pad back after the dump) | uV | 1.18 | 1.26 | 1.26 | 1.10 | |
+| vrst_pad_sag_uv (during a full ramp) | uV | 79.5 | 78.2 | 77.7 | 80.7 | |
+| vrst_pad_return_uv (pad back after the dump) | uV | 1.19 | 1.27 | 1.27 | 1.11 | |
 
 A current that changes linearly over the span gives an INL of (dI/I) x 1.0 V / 8,
 so the 0.5 mV INL limit and the 0.4% current-change limit are one requirement.
@@ -135,20 +135,18 @@ the ramp's own start and slope explain (ramp_part_counts_N) and the rest
 (cmp_part_counts_N).
 
 Figures from the schematic of ramp and bias with the extracted comparator core in
-the live and replica columns, `signoff sim signoff/pier_slope.toml ramp_drift
---corner CORNER --out build/rd_CORNER` at 29e1ba0, one thread, 13.0 minutes at
-ff_hot and 13.1 at tt with the two runs sharing the machine. The other
-two corners have not been run.
+the live and replica columns, `signoff run signoff/pier_slope.toml` in the
+clean-clone CI run at 4a85151 (1007-1164 s a corner on one thread):
 
-| figure | unit | tt | ff_hot | limit |
-|---|---|---|---|---|
-| slope_drift_lsb (worst full ramp against the first) | LSB | 0.0082 | 0.0117 | <= 0.25 (project row ramp_drift) |
-| slope_change_lsb (full ramp 16 against 1) | LSB | -0.0082 | -0.0117 | |
-| start_change_lsb (full ramp 16 against 1) | LSB | +0.0077 | +0.0079 | |
-| pad_change_uv (vrst pad before ramp 16 against ramp 1) | uV | +5.7 | +5.8 | |
-| vbpc_change_uv (vdd - vbpc before ramp 16 against ramp 1) | uV | +13145 | +16391 | |
-| cross_change_counts_1 / _2 / _3 (dark, mid, near full) | counts | +0.109 / +0.084 / -0.004 | +0.108 / -0.118 / -0.331 | |
-| ramp_part_counts_1 / _2 / _3 | counts | -0.007 / -0.003 / +0.000 | -0.006 / -0.001 / +0.003 | |
+| figure | unit | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| slope_drift_lsb (worst full ramp against the first) | LSB | 0.0077 | 0.0050 | 0.0005 | 0.0109 | <= 0.25 (project row ramp_drift) |
+| slope_change_lsb (full ramp 16 against 1) | LSB | -0.0077 | -0.0049 | +0.0005 | -0.0109 | |
+| start_change_lsb (full ramp 16 against 1) | LSB | +0.0078 | +0.0075 | +0.0080 | +0.0084 | |
+| pad_change_uv (vrst pad before ramp 16 against ramp 1) | uV | +5.8 | +5.8 | +5.7 | +5.9 | |
+| vbpc_change_uv (vdd - vbpc before ramp 16 against ramp 1) | uV | +13305 | +10974 | +11612 | +16588 | |
+| cross_change_counts_1 / _2 / _3 (dark, mid, near full) | counts | +0.099 / +0.056 / -0.009 | +0.084 / +0.200 / +0.016 | +0.084 / +0.151 / +0.012 | +0.091 / -0.137 / -0.345 | |
+| ramp_part_counts_1 / _2 / _3 | counts | -0.007 / -0.004 / -0.000 | -0.008 / -0.005 / -0.003 | -0.009 / -0.009 / -0.010 | -0.007 / -0.002 / +0.002 | |
 
 The whole slope change is a step between the first full ramp and the second.
 The reset drops the ramp by about 1.3 V in a few tens of ns, which kicks vbpc
@@ -165,15 +163,16 @@ node leaks through its off auto-zero switch while the column waits below its tri
 At tt about 0.005 count a ramp remains in the dark and mid-scale columns, which
 ideal auto-zero switches do not remove and which has not been traced. Against the
 first pair of crossings alone, the M = 16 result (mean signal less mean reset
-crossing) moves by +0.05 / -0.09 / -0.20 count at ff_hot and +0.05 / +0.01 /
--0.04 count at tt (dark, mid, near full). The bench prints the crossings, and no
+crossing) moved by +0.05 / -0.09 / -0.20 count at ff_hot and +0.05 / +0.01 /
+-0.04 count at tt (dark, mid, near full) in the runs at 29e1ba0, before the row
+timing moved to d of about 59 counts. The bench prints the crossings, and no
 row holds them.
 
 ## vrst specification
 
 | item | value |
 |---|---|
-| level | 1.20 V nominal; span top = vrst + 32 LSB + 1.0 V <= 2.3 V needs vrst <= 1.268 V at the ramp line |
+| level | 1.20 V nominal; span top = vrst + d (50-67 LSB over the corners, at most 65 mV) + 1.0 V <= 2.3 V needs vrst <= 1.235 V at the ramp line |
 | current | sinks the ramp current on average at all times (64-66 uA over the corners, 75 uA allowed), plus the reset dump: up to 840 pC in a few tens of ns after a full ramp |
 | decoupling | external ceramic capacitor, at least 10 uF effective at 1.2 V, at the vrst pad to the analog ground (ESR <= 0.1 ohm) |
 | source impedance | the reference behind the capacitor: <= 100 ohm at DC; no bandwidth asked of it, so a buffer or a filtered divider will do. Its drop (at most 7.5 mV at 75 uA) is a fixed offset of vrst |
