@@ -132,8 +132,10 @@ The same run checks the routed counter's function in two ways:
   warning, or when no routed res changes later than its clock edge (delays not in
   force). A run cut by the bench's watchdog (200 000 clocks) counts one failure.
 
-Figures of `signoff sim signoff/pier_slope.toml counter_flow --out build/cf` at
-f40914c (routed netlist, extracted parasitics, power at the typical Liberty):
+Figures of the counter_flow bench in `signoff run signoff/pier_slope.toml` of the
+clean-clone CI run at 4a85151 (routed netlist, extracted parasitics, power at the
+typical Liberty; the same as `signoff sim` at f40914c but for the power, 50.31,
+44.48 and 48.92 uW there with the earlier row timing):
 
 | figure | value |
 |---|---|
@@ -141,9 +143,9 @@ f40914c (routed netlist, extracted parasitics, power at the typical Liberty):
 | setup slack, slow / fast Liberty | 3.72 / 4.57 ns |
 | hold slack, slow / fast Liberty | 0.04 / 0.06 ns |
 | maximum transition, capacitance and fanout violations, slow / fast Liberty | 0, 0, 0 / 0, 0, 0 |
-| power counting every clock (power_uw) | 50.31 uW (sequential 32.1, clock 12.7, combinational 5.5) |
-| power, M = 1 row average, full windows | 44.48 uW |
-| power, M = 16 row average, full windows | 48.92 uW |
+| power counting every clock (power_uw) | 50.27 uW |
+| power, M = 1 row average, full windows | 44.36 uW |
+| power, M = 16 row average, full windows | 48.94 uW |
 | pins reached by the activity | 367 of 367 |
 | routed self-check, zero delay | 129 passed, 0 failed |
 | timed self-check, slow Liberty maxima | 128 results, 0 failures |
