@@ -8,8 +8,9 @@
 #
 #   make setup    check the tools, install what is missing (scripts/setup.sh)
 #   make cosim    Verilated shared objects for ngspice's d_cosim device:
-#                 build/cosim/channel_logic_n4.so (four live columns)
-#   make rows     rewrite the channel decks' generated shell, benches/lib/row4*.sp
+#                 build/cosim/channel_logic_n4.so and _n5.so (four and five
+#                 live columns)
+#   make rows     rewrite the channel decks' generated shell, benches/lib/row[45]*.sp
 #   make layout   the comparator core's GDS from layout/comparator.py (build/gds/)
 #   make model    the Verilated channel model and its bench top (build/model/),
 #                 which the model and agreement benches run
@@ -41,7 +42,7 @@ YOSYS       ?= yosys
 NGSPICE     ?= ngspice
 SIGNOFF     ?= signoff
 JOBS        ?= 1
-COSIM_N     := 4
+COSIM_N     := 4 5
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BUILD := build
@@ -64,6 +65,7 @@ cosim: $(COSIM_SO)
 rows:
 	python3 benches/lib/gen_row.py $(ROW_N) benches/lib/row$(ROW_N)_read.sp > benches/lib/row$(ROW_N).sp
 	python3 benches/lib/gen_row.py $(ROW_N) benches/lib/row$(ROW_N)x2_read.sp 2 > benches/lib/row$(ROW_N)x2.sp
+	python3 benches/lib/gen_row.py 5 benches/lib/row5_read.sp > benches/lib/row5.sp
 
 # The comparator core, drawn by a klayout.db script from the kit's PCells.
 PYTHON_EXE ?= python3
@@ -157,7 +159,7 @@ logic_demo: $(BUILD)/cosim/channel_logic_n4.so
 # the generators tests/gen_*_cases.py): each prints case_result = pass or fail.
 MEASURE_CASES := $(wildcard tests/cases/row_measure_*.sp tests/cases/ramp_noise_*.sp tests/cases/delay_measure_*.sp tests/cases/offset_measure_*.sp tests/cases/agreement_levels_*.sp tests/cases/window_crossings_*.sp \
   tests/cases/ramp_measure_*.sp tests/cases/noise_measure_*.sp tests/cases/cmp_load_measure_*.sp \
-  tests/cases/az_loops_measure_*.sp tests/cases/colsink_measure_*.sp tests/cases/cmp_kick_measure_*.sp tests/cases/level_shift_measure_*.sp \
+  tests/cases/az_loops_measure_*.sp tests/cases/colsink_measure_*.sp tests/cases/cmp_kick_measure_*.sp tests/cases/level_shift_measure_*.sp tests/cases/column_power_measure_*.sp \
   tests/cases/ramp_drift_measure_*.sp)
 measure_tests:
 	@mkdir -p $(BUILD)/sim

@@ -54,7 +54,20 @@ while k lt 8
   echo "replica $&kk: colr_v = $&a cols_v = $&b"
   let k = k + 1
 end
-let levels_ok = replicas_ok & before_ok
+* live columns beyond the converting ones (the list beyond, if the deck sets
+* it), each named col<k>: their window means
+let beyond_ok = 1
+if $?beyond
+  foreach c $beyond
+    let r = -1
+    let s = -1
+    meas tran r avg v($c) from=$&ta_r to=$&tb_r
+    meas tran s avg v($c) from=$&ta_s to=$&tb_s
+    let beyond_ok = beyond_ok & (r gt 0) & (s gt 0)
+    echo "beyond $c: colr_v = $&r cols_v = $&s"
+  end
+end
+let levels_ok = replicas_ok & before_ok & beyond_ok
 if levels_ok lt 0.5
   echo "agreement levels: a column's or a replica group's level could not be read"
 end
