@@ -16,6 +16,11 @@ Vpt pt 0 0
 Xp col fd0 fd0 pr pt vdd 0 pixel
 Lfd fd0 xp.fd 1e12
 Xs col vbn vbnc 0 colsink
+* The other 255 columns' sinks: their gates are most of vbn's and vbnc's load
+* (about 16 pF), which filters the bias noise that reaches this sink. Their
+* column line follows this one's level, so they sit at its operating point.
+Xsr rcol vbn vbnc 0 colsink_rep mult=255
+Ercol rcol 0 col 0 1
 * comparator with both auto-zero switches off
 Vaz1 az1 0 0
 Vaz2 az2 0 0
@@ -30,6 +35,8 @@ L1 xc.a xc.pout 1e12
 L2 xc.b xc.xpre.ob 1e12
 L3 xc.xst2.g out 1e12
 .include $ROOT/benches/lib/pixel.sp
+* replica sinks, from make replica
+.include $ROOT/build/bench/column_rep.sp
 
 * ramp generator on the same bias lines, its output held at mid-span by a
 * source that carries its current and noise
