@@ -7,7 +7,7 @@ benches and waveforms (L1-L9). D1-D4 were found on the drawn comparator core, an
 C1-C11 at the review of the drawn core, for the tolerances, the counter, the model
 and its agreement; C3b was found while building the agreement. E1-E4 were found
 while writing the known-answer tests of the benches' measurements and in a text
-pass of ip/. P1-P13 were found at the review of the built specification; P6-P12
+pass of ip/. P1-P14 were found at the review of the built specification; P6-P12
 belong to the work beyond it and are listed as open. Each finding is listed with its severity, the fix
 or the reason for none, and the run or test that covers it. Figures come from the
 transistor schematics of ip/ through ``signoff sim signoff/pier_slope.toml BENCH
@@ -298,3 +298,8 @@ in the order tt / ss_cold / ss_hot / ff_hot.
      - high
      - d moved to about 59 counts: az1 and az2 fall 48 and 53 clocks into a 68-clock pre-ramp, the reset windows are 96 counts and the full n_sig is 1360. cmp_delay reaches the darkest crossing (a column 31 mV above reset) and prints each level's crossing count; channel_m2's first column is a dark pixel raised by 8 mV, and the project row dark_pixel holds its unquantized result within 0.5 LSB. The specification's codes_m2 row names 64-count reset ramps; the channel's reset windows are now 96 counts, because 64 cannot hold a reset crossing with +8 mV of offset and the darkest crossing with -8 mV with room for the comparator to settle (about 64 counts of spread at the slowest ramp). The row's limit is unchanged.
      - rows dark_pixel and trip_reference (54-62) at every corner, cmp_delay spread with the darkest level, channel_m2 at ff, 3.0 V, -20 C, fast passives (dark_error 0.024 LSB, outside CI); datasheet section "Dark pixel and the trip reference"; note "Dark pixel: room between the darkest crossing and the window's opening"
+   * - P14
+     - A bright column drew 139.6 uW at tt: below its trip the mirror carried the whole tail twice.
+     - medium
+     - Limiters cap both mirror legs; a cascode keeps their kick off vb2.
+     - channel_full's worst column, cmp_kick

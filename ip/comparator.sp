@@ -4,6 +4,8 @@ XCR a ramp cap_cmim w=8u l=8u
 XCP a col cap_cmim w=8u l=8u
 XCB1 b vss cap_cmim w=8u l=8u
 XCB2 b vss cap_cmim w=8u l=8u
-XPRE a b pout az1 vbt vdd vss preamp
-XST2 pout out az2 vb2 vdd vss stage2
+* lb: stage2's local load gate, which also sets the preamp's limiters;
+* vc2: the preamp's cascode gate, also the gate of stage2's cascode
+XPRE a b pout az1 vbt lb vc2 vdd vss preamp
+XST2 pout out az2 vb2 lb vc2 vdd vss stage2
 .ends comparator

@@ -1,4 +1,4 @@
-.subckt preamp a b out az1 vbt vdd vss
+.subckt preamp a b out az1 vbt lb vc2 vdd vss
 * tail: 6 uA, 6 PMOS units on vbt, under a cascode (gate vc2). The tail node t
 * follows the inputs (it drops ~0.4 V at a 1.0 V pixel transfer and rises
 * ~0.1 V at a trip), and without the cascode the tail's gate-drain overlap
@@ -29,9 +29,18 @@ XM3A da da vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 XM5 pm da vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * PMOS 1:1 mirror of A's current into out: W/L = 0.25 at 3 uA, strong
 * inversion (low gm per uA, little noise current; out stays 1 V below pm, so
-* headroom is free); small gates keep its pole high
-XM8 pm pm vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM7 out pm vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* headroom is free); small gates keep its pole high against the limiters'
+* degeneration
+XM8 pm pm x8 vdd sg13_hv_pmos w=0.7u l=2.8u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XM7 out pm x7 vdd sg13_hv_pmos w=0.7u l=2.8u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+* limiters: equal PMOS sources above m8 and m7 on stage2's local load gate
+* lb, each capped at 4.0 uA (1.2 times A's share at balance, tt). Below its
+* trip A takes the whole tail, and the plain mirror drew it twice more for as
+* long as a bright column waits; capped, both legs carry 4.0 uA there. Near
+* balance both sit in triode at one drop, so the mirror stays 1:1.
+* W/L 5.4 against lb's diode (W/L 2 at 1.3 uA); L = 1u for a flat cap.
+XML8 x8 lb vdd vdd sg13_hv_pmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+XML7 x7 lb vdd vdd sg13_hv_pmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
 
 * tail cascode gate: 0.125 uA (1/8 unit on vbt) into two stacked NMOS diodes
 * (vcas ~0.55 V, wide, weak inversion). vc2 ~1.25 V puts t0 ~0.9 V below vdd,

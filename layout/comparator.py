@@ -18,8 +18,10 @@ DEVICE = {
     "XM4":   ("nmos", 3.5,  4.0,  1, "pout", "ob",   "vss"),
     "XM5":   ("nmos", 4.0,  4.0,  1, "pm",   "da",   "vss"),
     "XM6":   ("nmos", 0.5,  4.0,  1, "pout", "pout", "vss"),
-    "XM8":   ("pmos", 1.0,  4.0,  1, "pm",   "pm",   "vdd"),
-    "XM7":   ("pmos", 1.0,  4.0,  1, "pout", "pm",   "vdd"),
+    "XM8":   ("pmos", 0.7,  2.8,  1, "pm",   "pm",   "x8"),
+    "XM7":   ("pmos", 0.7,  2.8,  1, "pout", "pm",   "x7"),
+    "XML8":  ("pmos", 5.4,  1.0,  1, "x8",   "lb",   "vdd"),
+    "XML7":  ("pmos", 5.4,  1.0,  1, "x7",   "lb",   "vdd"),
     "XMVP":  ("pmos", 1.0,  4.0,  1, "vc2",  "vbt",  "vdd"),
     "XMVN2": ("nmos", 2.0,  1.0,  1, "vc2",  "vc2",  "vcas"),
     "XMVN":  ("nmos", 8.0,  1.0,  2, "vcas", "vcas", "vss"),
@@ -29,22 +31,24 @@ DEVICE = {
     "XM2N":  ("nmos", 0.8,  0.9,  1, "out",  "g",    "vss"),
     "XM2P":  ("pmos", 8.0,  2.0,  2, "out",  "lb",   "vdd"),
     "XM2R":  ("pmos", 4.0,  2.0,  1, "lb",   "lb",   "vdd"),
-    "XM2S":  ("nmos", 2.0,  2.0,  1, "lb",   "vb2",  "vss"),
+    "XM2S":  ("nmos", 2.4,  2.0,  1, "lbs",  "vb2",  "vss"),
+    "XM2C":  ("nmos", 2.0,  1.0,  1, "lb",   "vc2",  "lbs"),
     "XS2":   ("nmos", 0.3,  0.45, 1, "g",    "az2",  "out"),
 }
 
 # rows, left to right: a device name, a gap (um), or a matched group
-PMOS_ROW = ["XMVP", 1.0, "XMT", 1.0, "XMTC", 8.5, "pair", 8.5, "XM8", 1.0, "XM7", 1.0,
-            "XM2R", 1.0, "XM2P"]
+PMOS_ROW = ["XMVP", 1.0, "XMT", 1.0, "XMTC", 8.5, "pair", 8.5, "XML8", 1.0, "XM8", 1.0,
+            "XM7", 1.0, "XML7", 1.0, "XM2R", 1.0, "XM2P"]
 NMOS_ROW = ["XMVN", 1.0, "XMVN2", 1.0, "XMCL", 1.0, "XM5", 1.0, "XSA", 1.0, "loads",
-            1.0, "XSB", 1.0, "XM4", 1.0, "XM6", 1.0, "XS2", 1.0, "XM2N", 1.0, "XM2S"]
+            1.0, "XSB", 1.0, "XM4", 1.0, "XM6", 1.0, "XS2", 1.0, "XM2N", 1.0, "XM2C", 1.0,
+            "XM2S"]
 
 # channel tracks (Metal2), top to bottom; a and b first, so that their gate stubs are
 # short beside the pair's drain and tail stubs, with empty slots beside them; out and
 # vb2 last, so that stage2's output stubs are short beside g's (Miller) and XM2S's
-# gate stub is short beside the local load gate lb
-TRACKS = ["a", "", "b", "", "vdd", "vbt", "t0", "vc2", "t", "da", "ob", "pm", "lb", "vcas",
-          "pout", "", "g", "", "az1", "az2", "vb2", "out"]
+# gate stub is short
+TRACKS = ["a", "", "b", "", "vdd", "vbt", "t0", "vc2", "t", "da", "ob", "x8", "pm", "x7",
+          "lb", "lbs", "vcas", "pout", "", "g", "", "az1", "az2", "vb2", "out"]
 
 # unit capacitor array, one core row A B G G B A in a ring of dummies: (column, row) ->
 # top plate, bottom plate. The row is mirror-symmetric, so b sees the ramp and the column

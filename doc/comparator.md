@@ -8,8 +8,11 @@ swings 0..vdd.
 
 Ports, in order:
 - `comparator ramp col out az1 az2 vbt vb2 vdd vss`
-- `preamp a b out az1 vbt vdd vss`
-- `stage2 in out az2 vb2 vdd vss`
+- `preamp a b out az1 vbt lb vc2 vdd vss`
+- `stage2 in out az2 vb2 lb vc2 vdd vss`
+
+lb (stage2's local load gate, which also sets the preamp's limiters) and vc2 (the
+preamp's cascode gate, which also holds stage2's cascode) are internal to the core.
 
 az1 and az2 are 0/vdd levels, high = auto-zero. vbt is the bias block's PMOS unit
 line (W=4u L=2u at 1 uA); vb2 its NMOS unit line (W=2u L=2u at 1 uA), which sets
@@ -31,12 +34,17 @@ Figures). Nothing here comes from the model.
   summing node's device stays saturated however far below its trip A sits, and
   its drain moves little at a trip. B's diode is mirrored 7/8 into the output as
   a sink, A's through two 1:1 mirrors as a source, with a 1/8 diode on the
-  output: gain about 12, output pole about 12 ns on the schematic (about 30 ns drawn), so the preamp stays linear near
+  output. Two equal PMOS limiters above the PMOS mirror's legs, on stage2's local
+  load gate, cap each leg at about 4.0 uA: below its trip A takes the whole tail,
+  which the mirror would otherwise draw twice more for as long as a bright column
+  waits. Near balance both limiters sit in triode at one drop, so the mirror stays
+  1:1. With the output diode the preamp has gain about 12, output pole about 12 ns on the schematic (about 30 ns drawn), so the preamp stays linear near
   every crossing and every crossing sees the same trajectory. The preamp inverts
   (out falls as A rises) and stage2 inverts again. A's drain is a fixed diode,
   so out can kick A only through the off az1 switch.
-- Stage2: NMOS common source with a 2 uA PMOS load mirrored from the column's own
-  diode (1 uA from an NMOS unit on vb2); its output node (ro of both devices and
+- Stage2: NMOS common source with a 2.6 uA PMOS load mirrored from the column's own
+  diode (1.3 uA from an NMOS on vb2 under a cascode, which keeps the limiters'
+  kick on the diode's gate off the shared vb2); its output node (ro of both devices and
   about 14 fF) sets the band limit, tau about 30 ns.
 - The summing node is back at its auto-zero level at every trip, whatever the pixel
   level: the delay is the same from dark to full scale.
@@ -48,15 +56,16 @@ Figures). Nothing here comes from the model.
 | XCR, XCP, XCB1, XCB2 | cap_cmim 8u x 8u (~97 fF) each | equal units: trip when ramp rise = column fall; Cb = Cr + Cp matches A's injection, kT/C and leakage; alpha 0.48 on the schematic, 0.43-0.44 drawn |
 | preamp XMT tail | W=24u L=2u (6 units) on vbt | 6 uA |
 | XMA, XMB pair | W=6u L=0.5u, bulk on the tail node | W/L = 12 for white noise against the six load devices; 3 um2 of gate keeps the ramp-side load swing at a trip small (note "Preamp: the summing-node device in triode far below its trip") |
-| XM3A, XM5 / XM8, XM7 (A side) | NMOS diode + 1:1 mirror W=4u L=4u; PMOS diode + 1:1 mirror W=1u L=4u | each input drain on an NMOS diode, so A's device stays saturated over A's swing (note "Preamp: the summing-node device in triode far below its trip"); A's current reaches out through two 1:1 mirrors |
+| XM3A, XM5 / XM8, XM7 (A side) | NMOS diode + 1:1 mirror W=4u L=4u; PMOS diode + 1:1 mirror W=0.7u L=2.8u | each input drain on an NMOS diode, so A's device stays saturated over A's swing (note "Preamp: the summing-node device in triode far below its trip"); A's current reaches out through two 1:1 mirrors; the PMOS pair's small gates keep the pm node fast under the limiters' drop |
+| XML8, XML7 limiters | PMOS W=5.4u L=1u each, gates on lb | 4.0 uA each at tt (W/L 5.4 against lb's diode, W/L 2 at 1.3 uA), 1.2 times A's share at balance (3.35 uA): below its trip the mirror's legs carry 4.0 uA instead of the whole tail (note "Column power: a bright column drew 139.6 uW against 130"); L = 1u for a flat cap |
 | XM3 / XM4 / XM6 load | W=4u / 3.5u / 0.5u, L=4u | B diode, 7/8 mirror, 1/8 output diode: gm-defined output, gain 11.6-12.1; low gm against the pair (noise) |
 | XMVP, XMVN2, XMVN | PMOS W=1u L=4u on vbt (0.125 uA) into two stacked NMOS diodes (W=2u L=1u, W=8u L=1u) | vc2 ~1.25 V for the tail cascode and the clamp |
 | XMCL clamp | NMOS W=2u L=0.5u, gate on vc2 | holds the preamp output at 0.46 V after a trip (tt, scratch run of cmp_delay on the extracted core; note "Stage2 gate pulled below ground after a trip"); off near a trip; small, because its junction on the preamp output slows the recovery (note "Recovery: the trip level and the preamp's clamp") |
 | XSA, XSB az1 switches | NMOS W=0.3u L=0.45u | minimum charge, equal on A and B |
 | stage2 XCH1, XCH2 hold cap | 2 x cap_cmim 8u x 8u (~195 fF) | az2 charge and any gate leakage divided by C |
-| XM2N | NMOS W=0.8u L=0.9u | W/L about 1 at 2 uA; L sets ro, so gain ~50 and tau 26-40 ns over the corners and crossings; small Miller load on the preamp |
-| XM2P | PMOS W=8u L=2u (2 units) on the local gate lb | 2 uA load |
-| XM2R, XM2S | PMOS diode W=4u L=2u (1 unit) on lb; NMOS W=2u L=2u (1 unit) on vb2 | the column's own load reference at 1 uA: the load's gate-drain kick at each edge lands on lb, not on a line shared by 256 columns (note "Stage2 load kicks the vb2 line") |
+| XM2N | NMOS W=0.8u L=0.9u | W/L about 1 at 2.6 uA; L sets ro, so gain ~50 and tau 26-41 ns over the corners and crossings; small Miller load on the preamp |
+| XM2P | PMOS W=8u L=2u (2 units) on the local gate lb | 2.6 uA load |
+| XM2R, XM2S, XM2C | PMOS diode W=4u L=2u (1 unit) on lb; NMOS W=2.4u L=2u on vb2 under an NMOS cascode W=2u L=1u on vc2 | the column's own load reference at 1.3 uA: the load's gate-drain kick at each edge and the limiters' at each trip land on lb, not on a line shared by 256 columns (note "Stage2 load kicks the vb2 line"); the cascode holds m2s's drain at 0.45 V, so lb's swing stays off vb2 (kick_shift 1.26 LSB at ff_hot without it); W = 2.4u for the current at that drain voltage (stage2_tau at ss_hot) |
 | XS2 az2 switch | NMOS W=0.3u L=0.45u | minimum charge on the stage2 gate |
 | Cw_* | 0.5-2 fF plain C | estimated wire loads |
 
@@ -228,4 +237,4 @@ vb2, then vbt, by 1 mV after the auto-zero and give the trip shift per mV
   past it (from the pair's gate-source capacitance, bootstrapped far below the
   trip and half as much near it); the ramp is sized against it (ip/ramp.sp).
 - The preamp draws 0.125 uA more from vbt's mirror for its tail cascode gate, and
-  stage2 1 uA from vb2's for its own load reference.
+  stage2 1.3 uA from vb2's for its own load reference.
