@@ -108,7 +108,9 @@ XGI4 cmpg4 lsg4 vddl 0 sg13g2_buf_1 m=61
 .save v(ramp) v(rr_l) v(vrst_ext) i(vm) v(vbp) v(vbpc) v(vdd) v(vddl)
 .save v(lsl1) v(lsl2) v(lsl3) v(xl1.a) v(xl1.b) v(xl2.a) v(xl2.b) v(xl3.a) v(xl3.b)
 
-.tran 1n {t_end} 0 4n
+* steps of at most 2 ns: at 4 ns the step control lost ramp_rst's ls_up latch at
+* a ramp's release (note "Ramp drift bench: time step too small at ff_hot")
+.tran 1n {t_end} 0 2n
 
 .control
 run
