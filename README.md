@@ -11,11 +11,13 @@ logic on 1.08-1.32 V, from -20 to 85 C.
 Every analog block is hand-written transistors, the logic is synthesisable
 SystemVerilog run live in ngspice through d_cosim and Verilator, and the whole
 channel converts at every corner. The comparator core (preamp, stage2 and their
-capacitors) is drawn by layout/comparator.py (82.3 x 70.2 um, 5782 um2,
+capacitors) is drawn by layout/comparator.py (82.3 x 71.8 um, 5905 um2,
 doc/plots/comparator_layout.png), and every bench of it simulates its extracted
 netlist, the replica columns of the benches too. The counter goes through the stock
 OpenROAD flow (flow/counter_flow.sh) and draws 50.3 uW on plain flip-flops
-counting every clock at 120 MHz, so the column stays inside 130 uW. A real-number SystemVerilog model of
+counting every clock at 120 MHz, so the column stays inside 130 uW: 128.7 uW at tt
+for the column that draws the most, a pixel beyond full scale (channel_full and
+counter_flow, CI run at 6dd6b95). A real-number SystemVerilog model of
 the channel (doc/model.md) takes its parameters from the block benches at each
 corner, drives the same sequencer and counters, and is compared with the
 transistors over the whole swing. The channel's datasheet is
@@ -42,7 +44,7 @@ doc/datasheet.md.
 The channel's datasheet, doc/datasheet.md, states every figure with its limit, its
 margin at the worst corner, its run and its source. The tables below follow it.
 Each figure is from `signoff run signoff/pier_slope.toml` in the clean-clone CI run
-at 4a85151. The comparator benches simulate the drawn core's extracted netlist
+at 6dd6b95. The comparator benches simulate the drawn core's extracted netlist
 (capacitance only), in the live columns and in the replica columns, and every
 other analog block is the transistor schematic of ip/ (sg13_hv devices, cap_cmim,
 the kit's junction areas, estimated wire loads). The model rows come from the
@@ -53,24 +55,24 @@ are in doc/crossings.md (make crossings, outside CI, on the extracted core).
 
 | row | figure, tt / ss_cold / ss_hot / ff_hot | limit | margin at the worst corner | bench | source |
 |---|---|---|---|---|---|
-| ramp_inl | 0.092 / 0.096 / 0.084 / 0.086 mV | <= 0.5 mV | 0.404 mV | ramp | schematic |
+| ramp_inl | 0.101 / 0.101 / 0.089 / 0.099 mV | <= 0.5 mV | 0.399 mV | ramp | schematic |
 | ramp_current | 0.073 / 0.072 / 0.075 / 0.073 % | <= 0.4 % | 0.325 % | ramp | schematic |
-| ramp_span_top | 2.263 / 2.256 / 2.258 / 2.273 V | <= 2.3 V | 0.027 V | ramp | schematic |
-| delay_spread | 0.06 / 0.07 / 0.08 / 0.68 ns | <= 1.5 ns | 0.82 ns | cmp_delay | extracted layout |
-| offset (\|mean\| + 3 sigma, 30 fixed seeds) | mean +- 3 sigma -1.15 to 0.04 mV at tt, -2.43 to -1.61 mV at ss_cold, 1.03 to 2.60 mV at ff_hot | <= 8 mV | 5.40 mV | offset | extracted layout |
-| noise (estimate from .noise, column and comparator, M = 1) | 330.6 / 299.1 / 361.7 / 373.2 uV | <= 400 uV | 26.8 uV | noise | extracted layout and schematic |
-| pm_preamp | 89.2 / 91.2 / 91.5 / 87.1 deg | >= 60 deg | 27.1 deg | az_loops | extracted layout |
-| pm_stage2 | 96.9 / 96.7 / 99.7 / 96.7 deg | >= 60 deg | 36.7 deg | az_loops | extracted layout |
-| codes_m2 (M = 2, 96-count reset and 128-count signal windows) | 0.65 / 0.46 / 0.84 / 0.48 LSB | <= 2 LSB | 1.16 LSB | channel_m2 | extracted layout and schematic, logic live |
-| codes_full (M = 1, full swing) | 0.42 LSB at tt | <= 2 LSB | 1.58 LSB | channel_full | extracted layout and schematic, logic live |
-| model_dnl (from transition levels) | 0.0027 / 0.0038 / 0.0034 / 0.0017 LSB | <= 0.5 LSB | 0.496 LSB | model | model |
-| model_inl (from transition levels) | 0.191 / 0.216 / 0.201 / 0.115 LSB | <= 1 LSB | 0.784 LSB | model | model |
-| model_noise_ratio (M = 4 against M = 1) | 0.525 / 0.536 / 0.524 / 0.524 | <= 0.6 | 0.064 | model | model |
-| model_dr (stretch, M = 4) | 71.55 / 72.23 / 71.69 / 70.47 dB | >= 72 dB | -1.53 dB | model | model |
-| agreement (codes, model against transistors) | 0 / 1 / 0 / 0 LSB | <= 1 LSB | 0 LSB | agreement | model, extracted layout and schematic |
-| power_analog | 76.4 uW at tt | <= 130 uW with the counter | | channel_full | extracted layout and schematic |
+| ramp_span_top | 2.263 / 2.256 / 2.258 / 2.272 V | <= 2.3 V | 0.028 V | ramp | schematic |
+| delay_spread | 0.04 / 0.06 / 0.06 / 0.45 ns | <= 1.5 ns | 1.05 ns | cmp_delay | extracted layout |
+| offset (\|mean\| + 3 sigma, 30 fixed seeds) | mean +- 3 sigma -1.29 to 0.04 mV at tt, -2.54 to -1.56 mV at ss_cold, 0.79 to 2.59 mV at ff_hot | <= 8 mV | 5.41 mV | offset | extracted layout |
+| noise (estimate from .noise, column and comparator, M = 1) | 324.4 / 293.7 / 353.3 / 366.0 uV | <= 400 uV | 34.0 uV | noise | extracted layout and schematic |
+| pm_preamp | 90.9 / 92.4 / 92.5 / 89.0 deg | >= 60 deg | 29.0 deg | az_loops | extracted layout |
+| pm_stage2 | 95.0 / 94.7 / 96.8 / 95.0 deg | >= 60 deg | 34.7 deg | az_loops | extracted layout |
+| codes_m2 (M = 2, 96-count reset and 128-count signal windows) | 0.65 / 0.54 / 0.80 / 0.48 LSB | <= 2 LSB | 1.20 LSB | channel_m2 | extracted layout and schematic, logic live |
+| codes_full (M = 1, full swing) | 0.41 LSB at tt | <= 2 LSB | 1.59 LSB | channel_full | extracted layout and schematic, logic live |
+| model_dnl (from transition levels) | 0.0032 / 0.0032 / 0.0028 / 0.0016 LSB | <= 0.5 LSB | 0.497 LSB | model | model |
+| model_inl (from transition levels) | 0.170 / 0.211 / 0.195 / 0.118 LSB | <= 1 LSB | 0.790 LSB | model | model |
+| model_noise_ratio (M = 4 against M = 1) | 0.515 / 0.528 / 0.515 / 0.520 | <= 0.6 | 0.072 | model | model |
+| model_dr (stretch, M = 4) | 71.68 / 72.45 / 71.77 / 70.65 dB | >= 72 dB | -1.35 dB | model | model |
+| agreement (codes, model against transistors) | 1 / 1 / 0 / 0 LSB (ss_cold from the CI run at 49f293f, the same circuits: at 6dd6b95 it ran past its time limit) | <= 1 LSB | 0 LSB | agreement | model, extracted layout and schematic |
+| power_analog | 78.5 uW at tt | <= 130 uW with the counter | | channel_full | extracted layout and schematic |
 | power_counter | 50.27 uW | <= 130 uW with the analog | | counter_flow | routed netlist, typical Liberty |
-| column power (goal) | 126.7 uW | <= 130 uW | 3.3 uW | channel_full, counter_flow | as above |
+| column power (goal) | 128.7 uW | <= 130 uW | 1.3 uW | channel_full, counter_flow | as above |
 | route_violations | 0 | 0 | | counter_flow | routed netlist |
 | setup slack, slow / fast Liberty | 3.72 / 4.57 ns | >= 0 (5 % derate) | 3.72 ns | counter_flow | routed netlist |
 | hold slack, slow / fast Liberty | 0.04 / 0.06 ns | >= 0 (5 % derate) | 0.04 ns | counter_flow | routed netlist |
@@ -87,55 +89,59 @@ The project's own rows, the budgets of the plan and the cases of its reviews:
 
 | row | figure, tt / ss_cold / ss_hot / ff_hot | limit | bench | source |
 |---|---|---|---|---|
-| trip_reference (d) | 58.23 / 56.49 / 58.13 / 60.36 counts | 54-62 | channel_m2 | extracted layout and schematic |
-| dark_pixel (a dark pixel raised by 8 mV, unquantized) | 0.018 / 0.017 / 0.019 / 0.022 LSB; its crossing 32.7 / 29.1 / 31.4 / 37.5 counts into the window | <= 0.5 LSB | channel_m2 | extracted layout and schematic |
-| decision_delay | 51.9 / 48.1 / 58.6 / 56.9 ns | <= 60 ns | cmp_delay | extracted layout |
-| recovery | 74.7 / 69.1 / 93.7 / 82.8 ns | <= 100 ns | cmp_delay | extracted layout |
-| stage2_tau | 32.1 / 30.7 / 39.7 / 33.0 ns | 25-45 ns | cmp_delay | extracted layout |
+| trip_reference (d) | 57.98 / 56.30 / 57.86 / 60.05 counts | 54-62 | channel_m2 | extracted layout and schematic |
+| dark_pixel (a dark pixel raised by 8 mV, unquantized) | 0.005 / 0.007 / 0.008 / 0.007 LSB; its crossing 32.4 / 28.8 / 31.1 / 37.1 counts into the window | <= 0.5 LSB | channel_m2 | extracted layout and schematic |
+| decision_delay | 50.7 / 46.8 / 57.0 / 55.8 ns | <= 60 ns | cmp_delay | extracted layout |
+| recovery | 69.6 / 64.3 / 87.7 / 77.3 ns | <= 100 ns | cmp_delay | extracted layout |
+| stage2_tau | 33.5 / 31.7 / 40.7 / 34.6 ns | 25-45 ns | cmp_delay | extracted layout |
 | alpha | 0.437 / 0.442 / 0.442 / 0.431 | >= 0.4 | cmp_delay | extracted layout |
-| droop (A - B over 93 us, M = 16 hold) | -0.0020 / -0.0061 / 0.0000 / 0.0031 LSB | within 0.25 LSB | offset | extracted layout |
-| kick_shift | 0.119 / 0.094 / 0.100 / 0.148 LSB | <= 0.2 LSB | cmp_kick | extracted layout |
-| ramp_restart | 0.0057 / 0.0017 / 0.0030 / 0.0106 LSB | <= 0.1 LSB | ramp | schematic |
-| ramp_disturbance | 0.383 / 0.359 / 0.290 / 0.230 LSB | <= 0.5 LSB | ramp | schematic, extracted replicas |
-| ramp_drift (slope change over an M = 16 row, at full scale) | 0.0077 / 0.0050 / 0.0005 / 0.0109 LSB | <= 0.25 LSB | ramp_drift | schematic, extracted live and replica columns |
+| droop (A - B over 93 us, M = 16 hold) | 0.0041 / 0.0010 / 0.0061 / 0.0102 LSB | within 0.25 LSB | offset | extracted layout |
+| kick_shift | 0.034 / 0.028 / 0.027 / 0.039 LSB | <= 0.2 LSB | cmp_kick | extracted layout |
+| ramp_restart | 0.0057 / 0.0017 / 0.0029 / 0.0110 LSB | <= 0.1 LSB | ramp | schematic |
+| ramp_disturbance | 0.355 / 0.336 / 0.267 / 0.222 LSB | <= 0.5 LSB | ramp | schematic, extracted replicas |
+| ramp_drift (slope change over an M = 16 row, at full scale) | 0.0077 / 0.0050 / 0.0005 / 0.0108 LSB | <= 0.25 LSB | ramp_drift | schematic, extracted live and replica columns |
 | colsink_margin | 0.36 / 0.36 / 0.31 / 0.36 V | >= 0.15 V | colsink | schematic |
 | colsink_current | 0.17 / 0.08 / 0.07 / 0.54 % | <= 1 % | colsink | schematic |
 | ls_down_edge | 0.15 / 0.26 / 0.23 / 0.12 ns | <= 1 ns | level_shift | schematic |
-| agreement_fraction (crossings, unquantized) | 0.096 / 0.094 / 0.089 / 0.074 LSB | <= 0.5 LSB | agreement | model, extracted layout and schematic |
+| agreement_fraction (crossings, unquantized) | 0.055 / 0.137 / 0.139 / 0.104 LSB (ss_cold at 49f293f, as above) | <= 0.5 LSB | agreement | model, extracted layout and schematic |
 | transition_resolution (bisection bracket of model_dnl and model_inl) | 0.000488 LSB at every corner | <= 0.001 LSB | model | model |
 | routed_logic | 0 failures | 0 | counter_flow | routed netlist, zero delay |
 | timed_logic_slow, timed_logic_fast | 0 failures of 128 results, each | 0 | counter_flow | routed netlist with SDF at the slow (maxima) and fast (minima) Liberty |
 | max_transition, max_capacitance, max_fanout, slow and fast Liberty | 0 each | 0 | counter_flow | routed netlist |
 
-A clean clone's .ci/run at 4a85151 (76 minutes on 8 cores, exit 0, empty HOME, with
-the M = 16 transistor run sharing the machine) ended with SIGNOFF PASS for the
-comparator (DRC, LVS, delay_spread on the extracted core at four corners, the
-planted layout fault caught) and SIGNOFF PASS for pier_slope (51 of 51 spec items,
-the column power goal at 126.7 uW, and 3 of 3 planted faults caught: fault_circuit
-by colsink_current at 2.40-3.83 %, fault_circuit_model by model_inl at 2.23-2.63
-LSB, fault_logic by logic_failures at 16). The stretch row model_dr is printed as
-missed at tt, ss_hot and ff_hot and fails nothing.
+A clean clone's .ci/run at 6dd6b95 (empty HOME, 8 cores) ended with SIGNOFF PASS
+for the comparator (DRC, LVS, delay_spread on the extracted core at four corners,
+the planted layout fault caught). For pier_slope 49 of 51 spec items passed, the
+column power goal among them at 128.7 uW; agreement and agreement_fraction had
+no value at ss_cold, because the agreement bench there ran past its 60-minute
+limit (note "Bench time-outs: agreement at ss_cold past 60 minutes"), so that run
+ended in error. Of the planted faults, fault_circuit was caught by colsink_current
+at 2.40-3.83 % and fault_logic by logic_failures at 16; fault_circuit_model's
+rerun had not ended when this was written. The stretch row model_dr is printed as missed at tt,
+ss_hot and ff_hot and fails nothing. The agreement bench may now take 90 minutes
+and ramp_drift 45 (3995532); a clean-clone run at that commit was started and had
+not finished when this was written.
 
 The benches' times in that run (wall time of each run folder, one ngspice thread a
 run, the runs sharing 8 cores; from the folders' file times):
 
 | bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| agreement | 1926 s | 2507 s | 1865 s | 1967 s |
-| channel_full | 1472 s | | | |
-| ramp_drift | 1073 s | 1164 s | 1007 s | 1035 s |
-| channel_m2 | 923 s | 1267 s | 903 s | 972 s |
-| model | 428 s | 568 s | 432 s | 431 s |
-| cmp_delay | 170 s | 281 s | 171 s | 183 s |
-| cmp_kick | 105 s | 148 s | 106 s | 99 s |
-| ramp | 43 s | 47 s | 41 s | 43 s |
-| counter_flow | 156 s (no corner) | | | |
-| level_shift | 21 s | 19 s | 19 s | 16 s |
-| offset (30 samples each at tt, ss_cold, ff_hot) | 6-7 s a sample | | | |
-| noise, az_loops, colsink, logic_bench, logic_reset | 5 s or less | | | |
+| agreement | 2236 s | past 3600 s (stopped) | 2169 s | 2315 s |
+| channel_full | 2010 s | | | |
+| ramp_drift | 1363 s | 1542 s | 1326 s | 1367 s |
+| channel_m2 | 1206 s | 1738 s | 1074 s | 1238 s |
+| model | 559 s | 925 s | 535 s | 526 s |
+| cmp_delay | 207 s | 543 s | 225 s | 218 s |
+| cmp_kick | 162 s | 188 s | 118 s | 119 s |
+| ramp | 64 s | 64 s | 63 s | 67 s |
+| counter_flow | 155 s (no corner) | | | |
+| level_shift | 19 s | 16 s | 17 s | 16 s |
+| offset (30 samples each at tt, ss_cold, ff_hot) | 5-6 s a sample | | | |
+| noise, az_loops, colsink, logic_bench, logic_reset | 8 s or less | | | |
 
-The spec check took 3260 s of the run, the faults' reruns 918 s, and the
-comparator's sign-off about 4 minutes.
+The spec check took 4753 s of the run and the comparator's sign-off about 8
+minutes.
 
 Datasheets: doc/datasheet.md (the channel), doc/comparator.md, doc/ramp.md,
 doc/logic.md, and the model's reference doc/model.md; the review table:
@@ -209,7 +215,7 @@ IHP SG13G2 kit under $PDK_ROOT), two commands do all the set-up and work:
   calls it.
 
 `make crossings` runs each block's shortest bench at the five crossings of the
-specification's ranges (benches/crossings.toml, outside CI, about 11 minutes) and
+specification's ranges (benches/crossings.toml, outside CI, about 25 minutes) and
 writes doc/crossings.md.
 
 Other targets: `make model` (the Verilated channel model and its bench top, which

@@ -73,7 +73,7 @@ Figures). Nothing here comes from the model.
 ## Drawn core
 
 layout/comparator.py draws the core from the kit's PCells with klayout.db
-(`make layout`, build/gds/comparator.gds): 82.3 x 70.2 um, 5782 um2 as signoff
+(`make layout`, build/gds/comparator.gds): 82.3 x 71.8 um, 5905 um2 as signoff
 reports it. DRC (kit deck) and LVS pass in `signoff run signoff/comparator.toml`.
 
 ![comparator layout](plots/comparator_layout.png)
@@ -102,9 +102,9 @@ wiring and g about 14 fF, so the preamp's pole is about twice as slow as on the
 schematic.
 
 At the crossings, cmp_delay by `signoff sim benches/crossings.toml cmp_delay
---corner C` (`make crossings` at ee8f35e, doc/crossings.md): tau_ns 25.96 at
-ff_cold_slow_passives (the lowest; min 25), and delay_ns 58.64 with recovery_ns
-98.94 at ss_hot_narrow_gap.
+--corner C` (`make crossings` at 49f293f, doc/crossings.md): tau_ns 27.53 at
+ff_cold_slow_passives (the lowest; min 25), and delay_ns 56.9 with recovery_ns
+87.79 at ss_hot_narrow_gap.
 
 The extraction couples each stage2's local load gate to vb2, so vb2 holds 9.8 pF in
 the bias block (note "Replicas with the drawn core: the vb2 line kicked by 255 trips").
@@ -112,9 +112,9 @@ the bias block (note "Replicas with the drawn core: the vb2 line kicked by 255 t
 ## Figures
 
 Every figure here is from `signoff run signoff/pier_slope.toml` in the clean-clone
-CI run at 4a85151, on the drawn core's extracted netlist with the column's load,
+CI run at 6dd6b95, on the drawn core's extracted netlist with the column's load,
 except cmp_load, which CI does not run: its figures are from `signoff sim
-signoff/pier_slope.toml cmp_load --corner tt` at 2fb272d. The channel's figures
+signoff/pier_slope.toml cmp_load --corner tt` on the design of that run. The channel's figures
 and limits are in the channel's datasheet (doc/datasheet.md).
 
 cmp_delay (eight columns on one ramp, from the darkest crossing, a column 31 mV
@@ -125,58 +125,59 @@ reset; each level's crossing count is printed beside its delay):
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
 | alpha_ramp (ramp to A) | 0.437 | 0.442 | 0.442 | 0.431 | >= 0.4 |
-| delay_ns (decision delay, at the ls_down output) | 51.9 | 48.1 | 58.6 | 56.9 | <= 60 |
-| spread_ns (after a full-height ramp) | 0.06 | 0.07 | 0.08 | 0.68 | <= 1.5 |
-| spread1_ns (after the 96-clock reset ramp) | 0.03 | 0.03 | 0.03 | 0.34 | |
-| recovery_ns (worst level: the darkest) | 74.7 | 69.1 | 93.7 | 82.8 | <= 100 |
-| tau_ns (stage2) | 32.1 | 30.7 | 39.7 | 33.0 | 25-45 |
-| tau_pre_ns (preamp) | 25.9 | 24.1 | 29.9 | 28.4 | |
-| gain_preamp | 13.6 | 13.2 | 13.8 | 13.8 | |
-| gain_stage2 | 51.3 | 54.7 | 51.6 | 46.3 | |
-| off_mv (static trip against d, nominal) | -0.23 | -2.03 | -2.04 | 1.95 | |
+| delay_ns (decision delay, at the ls_down output) | 50.7 | 46.8 | 57.0 | 55.8 | <= 60 |
+| spread_ns (after a full-height ramp) | 0.04 | 0.06 | 0.06 | 0.45 | <= 1.5 |
+| spread1_ns (after the 96-clock reset ramp) | 0.03 | 0.03 | 0.03 | 0.23 | |
+| recovery_ns (worst level: the darkest) | 69.6 | 64.3 | 87.7 | 77.3 | <= 100 |
+| tau_ns (stage2) | 33.5 | 31.7 | 40.7 | 34.6 | 25-45 |
+| tau_pre_ns (preamp) | 21.9 | 20.3 | 24.8 | 24.2 | |
+| gain_preamp | 13.5 | 13.2 | 13.7 | 13.8 | |
+| gain_stage2 | 51.1 | 54.5 | 51.3 | 46.2 | |
+| off_mv (static trip against d, nominal) | -0.33 | -2.06 | -2.08 | 1.79 | |
 | cross_count_k1 (darkest level, counts into the window) | 21.3 | 21.3 | 21.3 | 21.3 | |
 
 az_loops (loop gain by double injection at each auto-zero switch):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| pm_preamp_deg | 89.2 | 91.2 | 91.5 | 87.1 | >= 60 |
-| ugf_preamp_mhz | 7.52 | 7.24 | 6.02 | 7.62 | |
-| loop_preamp_db | 16.4 | 16.2 | 16.6 | 16.5 | |
-| pm_stage2_deg | 96.9 | 96.7 | 99.7 | 96.7 | >= 60 |
-| ugf_stage2_mhz | 29.3 | 30.5 | 22.1 | 27.9 | |
-| loop_stage2_db | 35.6 | 36.1 | 35.5 | 34.8 | |
+| pm_preamp_deg | 90.9 | 92.4 | 92.5 | 89.0 | >= 60 |
+| ugf_preamp_mhz | 7.34 | 7.05 | 5.82 | 7.45 | |
+| loop_preamp_db | 16.4 | 16.1 | 16.5 | 16.5 | |
+| pm_stage2_deg | 95.0 | 94.7 | 96.8 | 95.0 | >= 60 |
+| ugf_stage2_mhz | 30.6 | 32.0 | 23.6 | 29.0 | |
+| loop_stage2_db | 35.5 | 36.0 | 35.4 | 34.7 | |
 
 offset (nominal devices; the hold is in the tripped state, past a full-height ramp;
 the offset row's 30 fixed-seed samples are in the channel's datasheet):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| offset_mv | -0.56 | -2.02 | -2.08 | 1.83 | |
-| droop_lsb_93us | -0.0020 | -0.0061 | 0.0000 | 0.0031 | within 0.25 |
+| offset_mv | -0.64 | -2.05 | -2.11 | 1.66 | |
+| droop_lsb_93us | 0.0041 | 0.0010 | 0.0061 | 0.0102 | within 0.25 |
 
 noise (an estimate from .noise of column and comparator, one reset-minus-signal
 result at M = 1):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| input_uv | 330.6 | 299.1 | 361.7 | 373.2 | <= 400 |
-| one_sample_uv | 242.0 | 219.3 | 265.7 | 272.8 | |
-| flicker_share | 0.157 | 0.165 | 0.169 | 0.146 | |
+| input_uv | 324.4 | 293.7 | 353.3 | 366.0 | <= 400 |
+| one_sample_uv | 237.9 | 215.9 | 260.3 | 268.1 | |
+| flicker_share | 0.165 | 0.174 | 0.180 | 0.153 | |
 
 cmp_kick (a live column tripping 1, 2, 4, 8, 16 and 32 counts after 255 extracted
 replica columns, against the same column tripping before them):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| kick_shift_lsb (worst spacing) | 0.119 | 0.094 | 0.100 | 0.148 | <= 0.2 |
-| vb2_dip_mv | 0.56 | 0.48 | 0.48 | 0.65 | |
+| kick_shift_lsb (worst spacing) | 0.034 | 0.028 | 0.027 | 0.039 | <= 0.2 |
+| vb2_dip_mv | 0.18 | 0.15 | 0.15 | 0.21 | |
 
-cmp_load at tt: ramp load 103.5 fF while az1 holds A, 60.8 fF just
-before a trip and 61.6 fF just after; charge step at the trip -0.0018 fC;
-supply current 16.9 uA in auto-zero, 23.6 uA before a trip (A far below
-it: the A side's whole tail current through its mirrors) and 14.2 uA after
-it; trip shift -0.24 LSB per mV on vb2 and -0.20 LSB per mV on vbt.
+cmp_load at tt: ramp load
+103.5 fF while az1 holds A, 60.8 fF just before a trip and 61.6 fF just after;
+charge step at the trip -0.0017 fC; supply current 17.2 uA in auto-zero,
+18.4 uA before a trip (A far below it: the mirror's two legs at their limiters'
+4.0 uA) and 14.3 uA after it; charge into vb2 at a trip -0.014 fC; trip shift
+-0.23 LSB per mV on vb2 and -0.19 LSB per mV on vbt.
 
 ## How the benches measure
 
@@ -224,6 +225,8 @@ vb2, then vbt, by 1 mV after the auto-zero and give the trip shift per mV
 (dtrip_vb2_lsb_per_mv, dtrip_vbt_lsb_per_mv).
 
 ## Plots
+
+From the run folders of the CI run at 6dd6b95 (`make plots`), extracted core:
 
 - plots/cmp_sequence.png: two signal ramps with the eight outputs (tt), and the
   full-height ramp's reset followed by the dark crossings.

@@ -82,7 +82,7 @@ for one clock only, so res must then be captured in that clock.
 ## Figures
 
 Every figure below comes from `signoff run signoff/pier_slope.toml` in the
-clean-clone CI run at 4a85151 unless another run is named. Sources: the extracted
+clean-clone CI run at 6dd6b95 unless another run is named. Sources: the extracted
 layout for the comparator core (every comparator bench and every live and replica
 column simulates the drawn core's extracted netlist), the schematic (transistors of
 ip/ with junction areas and estimated wire loads) for the other analog blocks, the
@@ -101,24 +101,24 @@ CI, on the design of this run).
 
 | row | figure, tt / ss_cold / ss_hot / ff_hot | limit | margin at the worst corner | bench | source |
 |---|---|---|---|---|---|
-| ramp_inl | 0.092 / 0.096 / 0.084 / 0.086 mV | <= 0.5 mV | 0.404 mV | ramp | schematic |
+| ramp_inl | 0.101 / 0.101 / 0.089 / 0.099 mV | <= 0.5 mV | 0.399 mV | ramp | schematic |
 | ramp_current | 0.073 / 0.072 / 0.075 / 0.073 % | <= 0.4 % | 0.325 % | ramp | schematic |
-| ramp_span_top | 2.263 / 2.256 / 2.258 / 2.273 V | <= 2.3 V | 0.027 V | ramp | schematic |
-| delay_spread | 0.06 / 0.07 / 0.08 / 0.68 ns | <= 1.5 ns | 0.82 ns | cmp_delay | extracted layout |
-| offset (\|mean\| + 3 sigma, 30 fixed seeds) | mean +- 3 sigma -1.15 to 0.04 mV at tt, -2.43 to -1.61 mV at ss_cold, 1.03 to 2.60 mV at ff_hot | <= 8 mV | 5.40 mV | offset | extracted layout |
-| noise (estimate from .noise, column and comparator, M = 1) | 330.6 / 299.1 / 361.7 / 373.2 uV | <= 400 uV | 26.8 uV | noise | extracted layout and schematic |
-| pm_preamp | 89.2 / 91.2 / 91.5 / 87.1 deg | >= 60 deg | 27.1 deg | az_loops | extracted layout |
-| pm_stage2 | 96.9 / 96.7 / 99.7 / 96.7 deg | >= 60 deg | 36.7 deg | az_loops | extracted layout |
-| codes_m2 (M = 2, 96-count reset and 128-count signal windows) | 0.65 / 0.46 / 0.84 / 0.48 LSB | <= 2 LSB | 1.16 LSB | channel_m2 | extracted layout and schematic, logic live |
-| codes_full (M = 1, full swing) | 0.42 LSB at tt | <= 2 LSB | 1.58 LSB | channel_full | extracted layout and schematic, logic live |
-| model_dnl (from transition levels) | 0.0027 / 0.0038 / 0.0034 / 0.0017 LSB | <= 0.5 LSB | 0.496 LSB | model | model |
-| model_inl (from transition levels) | 0.191 / 0.216 / 0.201 / 0.115 LSB | <= 1 LSB | 0.784 LSB | model | model |
-| model_noise_ratio (M = 4 against M = 1) | 0.525 / 0.536 / 0.524 / 0.524 | <= 0.6 | 0.064 | model | model |
-| model_dr (stretch, M = 4) | 71.55 / 72.23 / 71.69 / 70.47 dB | >= 72 dB | -1.53 dB | model | model |
-| agreement (codes, model against transistors) | 0 / 1 / 0 / 0 LSB | <= 1 LSB | 0 LSB | agreement | model, extracted layout and schematic |
-| power_analog | 76.4 uW at tt | <= 130 uW with the counter | | channel_full | extracted layout and schematic |
+| ramp_span_top | 2.263 / 2.256 / 2.258 / 2.272 V | <= 2.3 V | 0.028 V | ramp | schematic |
+| delay_spread | 0.04 / 0.06 / 0.06 / 0.45 ns | <= 1.5 ns | 1.05 ns | cmp_delay | extracted layout |
+| offset (\|mean\| + 3 sigma, 30 fixed seeds) | mean +- 3 sigma -1.29 to 0.04 mV at tt, -2.54 to -1.56 mV at ss_cold, 0.79 to 2.59 mV at ff_hot | <= 8 mV | 5.41 mV | offset | extracted layout |
+| noise (estimate from .noise, column and comparator, M = 1) | 324.4 / 293.7 / 353.3 / 366.0 uV | <= 400 uV | 34.0 uV | noise | extracted layout and schematic |
+| pm_preamp | 90.9 / 92.4 / 92.5 / 89.0 deg | >= 60 deg | 29.0 deg | az_loops | extracted layout |
+| pm_stage2 | 95.0 / 94.7 / 96.8 / 95.0 deg | >= 60 deg | 34.7 deg | az_loops | extracted layout |
+| codes_m2 (M = 2, 96-count reset and 128-count signal windows) | 0.65 / 0.54 / 0.80 / 0.48 LSB | <= 2 LSB | 1.20 LSB | channel_m2 | extracted layout and schematic, logic live |
+| codes_full (M = 1, full swing) | 0.41 LSB at tt | <= 2 LSB | 1.59 LSB | channel_full | extracted layout and schematic, logic live |
+| model_dnl (from transition levels) | 0.0032 / 0.0032 / 0.0028 / 0.0016 LSB | <= 0.5 LSB | 0.497 LSB | model | model |
+| model_inl (from transition levels) | 0.170 / 0.211 / 0.195 / 0.118 LSB | <= 1 LSB | 0.790 LSB | model | model |
+| model_noise_ratio (M = 4 against M = 1) | 0.515 / 0.528 / 0.515 / 0.520 | <= 0.6 | 0.072 | model | model |
+| model_dr (stretch, M = 4) | 71.68 / 72.45 / 71.77 / 70.65 dB | >= 72 dB | -1.35 dB | model | model |
+| agreement (codes, model against transistors) | 1 / 1 / 0 / 0 LSB (ss_cold from the CI run at 49f293f, the same circuits: at 6dd6b95 it ran past its time limit) | <= 1 LSB | 0 LSB | agreement | model, extracted layout and schematic |
+| power_analog (the column that draws the most, a pixel beyond full scale) | 78.5 uW at tt | <= 130 uW with the counter | | channel_full | extracted layout and schematic |
 | power_counter | 50.27 uW | <= 130 uW with the analog | | counter_flow | routed netlist, typical Liberty |
-| column power (goal) | 126.7 uW | <= 130 uW | 3.3 uW | channel_full, counter_flow | as above |
+| column power (goal) | 128.7 uW | <= 130 uW | 1.3 uW | channel_full, counter_flow | as above |
 | route_violations | 0 | 0 | | counter_flow | routed netlist |
 | setup slack, slow / fast Liberty | 3.72 / 4.57 ns | >= 0 (5 % derate) | 3.72 ns | counter_flow | routed netlist |
 | hold slack, slow / fast Liberty | 0.04 / 0.06 ns | >= 0 (5 % derate) | 0.04 ns | counter_flow | routed netlist |
@@ -129,21 +129,21 @@ The project's own rows, the budgets of the plan and the cases of its reviews:
 
 | row | figure, tt / ss_cold / ss_hot / ff_hot | limit | bench | source |
 |---|---|---|---|---|
-| trip_reference (d) | 58.23 / 56.49 / 58.13 / 60.36 counts | 54-62 | channel_m2 | extracted layout and schematic |
-| dark_pixel (a dark pixel raised by 8 mV, unquantized) | 0.018 / 0.017 / 0.019 / 0.022 LSB; its crossing 32.7 / 29.1 / 31.4 / 37.5 counts into the window | <= 0.5 LSB | channel_m2 | extracted layout and schematic |
-| decision_delay | 51.9 / 48.1 / 58.6 / 56.9 ns | <= 60 ns | cmp_delay | extracted layout |
-| recovery | 74.7 / 69.1 / 93.7 / 82.8 ns | <= 100 ns | cmp_delay | extracted layout |
-| stage2_tau | 32.1 / 30.7 / 39.7 / 33.0 ns | 25-45 ns | cmp_delay | extracted layout |
+| trip_reference (d) | 57.98 / 56.30 / 57.86 / 60.05 counts | 54-62 | channel_m2 | extracted layout and schematic |
+| dark_pixel (a dark pixel raised by 8 mV, unquantized) | 0.005 / 0.007 / 0.008 / 0.007 LSB; its crossing 32.4 / 28.8 / 31.1 / 37.1 counts into the window | <= 0.5 LSB | channel_m2 | extracted layout and schematic |
+| decision_delay | 50.7 / 46.8 / 57.0 / 55.8 ns | <= 60 ns | cmp_delay | extracted layout |
+| recovery | 69.6 / 64.3 / 87.7 / 77.3 ns | <= 100 ns | cmp_delay | extracted layout |
+| stage2_tau | 33.5 / 31.7 / 40.7 / 34.6 ns | 25-45 ns | cmp_delay | extracted layout |
 | alpha | 0.437 / 0.442 / 0.442 / 0.431 | >= 0.4 | cmp_delay | extracted layout |
-| droop (A - B over 93 us, M = 16 hold) | -0.0020 / -0.0061 / 0.0000 / 0.0031 LSB | within 0.25 LSB | offset | extracted layout |
-| kick_shift | 0.119 / 0.094 / 0.100 / 0.148 LSB | <= 0.2 LSB | cmp_kick | extracted layout |
-| ramp_restart | 0.0057 / 0.0017 / 0.0030 / 0.0106 LSB | <= 0.1 LSB | ramp | schematic |
-| ramp_disturbance | 0.383 / 0.359 / 0.290 / 0.230 LSB | <= 0.5 LSB | ramp | schematic, extracted replicas |
-| ramp_drift (slope change over an M = 16 row, at full scale) | 0.0077 / 0.0050 / 0.0005 / 0.0109 LSB | <= 0.25 LSB | ramp_drift | schematic, extracted live and replica columns |
+| droop (A - B over 93 us, M = 16 hold) | 0.0041 / 0.0010 / 0.0061 / 0.0102 LSB | within 0.25 LSB | offset | extracted layout |
+| kick_shift | 0.034 / 0.028 / 0.027 / 0.039 LSB | <= 0.2 LSB | cmp_kick | extracted layout |
+| ramp_restart | 0.0057 / 0.0017 / 0.0029 / 0.0110 LSB | <= 0.1 LSB | ramp | schematic |
+| ramp_disturbance | 0.355 / 0.336 / 0.267 / 0.222 LSB | <= 0.5 LSB | ramp | schematic, extracted replicas |
+| ramp_drift (slope change over an M = 16 row, at full scale) | 0.0077 / 0.0050 / 0.0005 / 0.0108 LSB | <= 0.25 LSB | ramp_drift | schematic, extracted live and replica columns |
 | colsink_margin | 0.36 / 0.36 / 0.31 / 0.36 V | >= 0.15 V | colsink | schematic |
 | colsink_current | 0.17 / 0.08 / 0.07 / 0.54 % | <= 1 % | colsink | schematic |
 | ls_down_edge | 0.15 / 0.26 / 0.23 / 0.12 ns | <= 1 ns | level_shift | schematic |
-| agreement_fraction (crossings, unquantized) | 0.096 / 0.094 / 0.089 / 0.074 LSB | <= 0.5 LSB | agreement | model, extracted layout and schematic |
+| agreement_fraction (crossings, unquantized) | 0.055 / 0.137 / 0.139 / 0.104 LSB (ss_cold at 49f293f, as above) | <= 0.5 LSB | agreement | model, extracted layout and schematic |
 | transition_resolution (bisection bracket of model_dnl and model_inl) | 0.000488 LSB at every corner | <= 0.001 LSB | model | model |
 | routed_logic | 0 failures | 0 | counter_flow | routed netlist, zero delay |
 | timed_logic_slow, timed_logic_fast | 0 failures of 128 results, each | 0 | counter_flow | routed netlist with SDF at the slow (maxima) and fast (minima) Liberty |
@@ -162,10 +162,10 @@ swing, an offset at its 8 mV limit and the synchroniser's clock.
 
 | corner | volts per count | counts across 1.0 V | d (channel_m2) | least n_sig | margin at n_sig = 1360 |
 |---|---|---|---|---|---|
-| tt | 0.976 mV | 1024 | 58.23 | 1092 | 268 counts |
-| ss_cold | 0.874 mV | 1144 | 56.49 | 1211 | 149 counts |
-| ss_hot | 0.868 mV | 1152 | 58.13 | 1220 | 140 counts |
-| ff_hot | 1.100 mV | 909 | 60.36 | 979 | 381 counts |
+| tt | 0.976 mV | 1024 | 57.98 | 1092 | 268 counts |
+| ss_cold | 0.874 mV | 1144 | 56.30 | 1211 | 149 counts |
+| ss_hot | 0.868 mV | 1152 | 57.86 | 1220 | 140 counts |
+| ff_hot | 1.100 mV | 909 | 60.05 | 978 | 382 counts |
 
 ## Timing behind the comparator's budgets
 
@@ -174,8 +174,8 @@ ss_hot they have little margin. The constraints they protect are looser.
 
 | row | worst figure | limit | constraint behind it | figure against it | margin |
 |---|---|---|---|---|---|
-| decision_delay | 58.6 ns (ss_hot) | 60 ns | the reset crossing (d, which includes the decision delay, the largest offset of the offset rows and the synchroniser's clock) must fall inside the 96-count reset window | 63.7 counts (ff_hot: d 60.36, offset 2.60 mV as 2.4 counts, 1 clock) | 32.3 counts (269 ns) |
-| recovery | 93.7 ns (ss_hot) | 100 ns | the comparator must read low again within the 32-clock (266.7 ns) ramp reset, because a window arms only after it has seen the comparator low | 93.7 ns (ss_hot, the darkest level, a column 31 mV above its reset level) | 173 ns |
+| decision_delay | 57.0 ns (ss_hot) | 60 ns | the reset crossing (d, which includes the decision delay, the largest offset of the offset rows and the synchroniser's clock) must fall inside the 96-count reset window | 63.4 counts (ff_hot: d 60.05, offset 2.59 mV as 2.4 counts, 1 clock) | 32.6 counts (272 ns) |
+| recovery | 87.7 ns (ss_hot) | 100 ns | the comparator must read low again within the 32-clock (266.7 ns) ramp reset, because a window arms only after it has seen the comparator low | 87.7 ns (ss_hot, the darkest level, a column 31 mV above its reset level) | 179 ns |
 
 The decision delay itself is common to the reset and signal samples and cancels in
 the result. What matters to the code is its spread over the pixel range
@@ -209,14 +209,14 @@ whole 8 mV (channel_m2's first column) and holds its unquantized result, the
 signal less the reset crossing in counts, within 0.5 LSB of its step over the
 volts per count. Its signal crossing, printed as dark_room_counts, is the room
 left between the window's opening and the darkest crossing. From the CI run at
-4a85151 (extracted core, schematic elsewhere, logic live):
+6dd6b95 (extracted core, schematic elsewhere, logic live):
 
 | corner | d | dark column raised by 8 mV: step | its crossing (room) | error, unquantized | code error |
 |---|---|---|---|---|---|
-| tt | 58.23 | -24.9 mV | 32.68 counts | 0.018 LSB | 0.44 LSB |
-| ss_cold | 56.49 | -24.0 mV | 29.05 counts | 0.017 LSB | 0.46 LSB |
-| ss_hot | 58.13 | -23.3 mV | 31.35 counts | 0.019 LSB | 0.20 LSB |
-| ff_hot | 60.36 | -25.2 mV | 37.46 counts | 0.022 LSB | 0.08 LSB |
+| tt | 57.98 | -24.9 mV | 32.42 counts | 0.005 LSB | 0.44 LSB |
+| ss_cold | 56.30 | -24.0 mV | 28.84 counts | 0.007 LSB | 0.54 LSB |
+| ss_hot | 57.86 | -23.3 mV | 31.07 counts | 0.008 LSB | 0.80 LSB |
+| ff_hot | 60.05 | -25.2 mV | 37.14 counts | 0.007 LSB | 0.08 LSB |
 
 The code error is the count's quantization of two whole-count samples. At ff,
 3.0 V, -20 C with fast passives (outside the four corners), where the bench
@@ -244,14 +244,14 @@ part of the noise row. The model carries it in its read noise.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| column and comparator (noise row), uV | 330.6 | 299.1 | 361.7 | 373.2 |
-| ramp, dark, uV | 38.5 | 34.1 | 33.5 | 43.2 |
-| ramp, mid-scale, uV | 289 (218) | 261 (196) | 261 (197) | 316 (240) |
-| ramp, full scale, uV | 533 (373) | 483 (337) | 482 (338) | 580 (408) |
-| model read noise, M = 1, LSB | 0.516 | 0.523 | 0.573 | 0.520 |
-| model read noise, M = 4, LSB | 0.271 | 0.280 | 0.300 | 0.273 |
+| column and comparator (noise row), uV | 324.4 | 293.7 | 353.3 | 366.0 |
+| ramp, dark, uV | 40.3 | 35.7 | 35.1 | 45.2 |
+| ramp, mid-scale, uV | 289 (218) | 262 (196) | 262 (197) | 316 (240) |
+| ramp, full scale, uV | 533 (373) | 484 (337) | 482 (338) | 580 (409) |
+| model read noise, M = 1, LSB | 0.518 | 0.517 | 0.577 | 0.513 |
+| model read noise, M = 4, LSB | 0.267 | 0.273 | 0.297 | 0.267 |
 
-The ramp's row noise at dark grew from about 24 uV with d at 32 counts to 34-43 uV
+The ramp's row noise at dark grew from about 24 uV with d at 32 counts to 35-45 uV
 with d at about 59, because a dark pixel's reset and signal crossings now come about 59 counts into
 their ramps. From mid-scale up the ramp's row noise is above the
 column's own. Cutting it (a
@@ -260,8 +260,8 @@ sampled ramp bias, held through each ramp) is outside this design.
 The model's read noise is the rms over 256 dark levels spread evenly across one
 count, because a sample's noise is about a quarter of an LSB and the count's
 quantization depends on where the dark level falls within a count. At tt the
-model gives 0.520, 0.367, 0.266, 0.205 and 0.159 LSB at M = 1, 2, 4, 8 and 16 (`make model-plots`,
-24 seeded rows at each M on the parameters of a model bench run at tt at 2fb272d).
+model gives 0.518, 0.378, 0.268, 0.205 and 0.158 LSB at M = 1, 2, 4, 8 and 16 (`make model-plots`,
+24 seeded rows at each M on the parameters of a model bench run at tt at 6dd6b95).
 Above M = 4 the fall is slower than 1/sqrt(M), because the 1/f parts of the column's,
 the comparator's and the ramp's noise fall more slowly with M.
 
@@ -269,7 +269,7 @@ the comparator's and the ramp's noise fall more slowly with M.
 
 ## Linearity
 
-The ramp's INL over its 1.0 V span is at most 0.096 mV (about
+The ramp's INL over its 1.0 V span is at most 0.101 mV (about
 0.10 LSB). The model's DNL and INL rows above come from its code transition
 levels over the swing at M = 1 without noise, each found by bisection on the
 column's step to 1/2000 of the mean code width (0.000488 LSB, printed as
@@ -293,7 +293,7 @@ full-height ramp (cmp_delay, four corners):
 | input | what the counter sees | code (res / M) |
 |---|---|---|
 | signal level above the reset level by less than the trip reference | each signal sample crosses before the reset samples did | negative; the bench pixel's dark level, about 15-18 mV above its reset level, reads -17 / -20 / -19 / -15 (channel_full, tt / ss_cold / ss_hot / ff_hot) |
-| pixel beyond full scale | no crossing in a signal window, which then counts in full | n_sig less the mean reset count: about 1305 at tt with n_sig = 1360 |
+| pixel beyond full scale | no crossing in a signal window, which then counts in full | n_sig less the mean reset count: 1295 at tt with n_sig = 1360 (channel_full's fifth live column) |
 | column above its reset level by more than the trip reference (about 47-63 mV) | the comparator is high from the signal window's opening, so the window never arms and counts in full | the same as beyond full scale |
 | comparator that never trips | every window counts in full | n_sig - 96, 1264 with n_sig = 1360 |
 
@@ -322,19 +322,26 @@ of 0.25 LSB. The record, with its misses, is in notes/m16-ff-hot.md.
 
 ## Power
 
-Analog power is a live column's share of the supplies from start to done plus the
-shared blocks' share over 256, from the channel_full bench at tt (M = 1, full
-windows). The counter's is the routed netlist's at the typical Liberty, counting
-every clock (a pixel beyond full scale), from counter_flow.
+Analog power is the share of the live column that draws the most, a pixel beyond
+full scale (its comparator waits below its trip for the whole signal window), on
+its own supplies from start to done, plus the shared blocks' share over 256, from
+the channel_full bench at tt (M = 1, full windows). The counter's is the routed
+netlist's at the typical Liberty, counting every clock, from counter_flow.
 
 | block | power at tt | source |
 |---|---|---|
 | pixel source follower and column sink (the sink's 5.14 uA from vdd) | 16.9 uW | colsink bench, schematic |
-| comparator and ls_down (the column's share less the above) | 58.4 uW | channel_full, extracted layout and schematic |
+| comparator and ls_down (the column's share less the above) | 60.4 uW | channel_full, extracted layout and schematic |
 | shared blocks (bias, ramp, ls_up drivers), over 256 | 1.17 uW | channel_full |
-| analog, per column | 76.4 uW | channel_full |
+| analog, per column | 78.5 uW | channel_full |
 | counter | 50.27 uW | counter_flow, routed netlist |
-| column | 126.7 uW, goal 130 uW | |
+| column | 128.7 uW, goal 130 uW | |
+
+The live columns' shares from dark to beyond full scale (FD drops 0, 0.37, 0.74,
+1.12 and 1.45 V) are 67.5 / 70.2 / 72.7 / 75.3 / 77.3 uW: below its trip the
+comparator draws 18.4 uA, after it 14.3 uA and in auto-zero 17.2 uA (cmp_load at
+tt, `signoff sim` on the design of this run), so a brighter pixel, which trips
+later, draws more.
 
 The counter averages 44.4 uW over an M = 1 row and 48.9 uW over an M = 16 row,
 every window counted in full. Both are below the figure above because the counter
@@ -343,7 +350,7 @@ of the stock mapping. The scan flop sg13g2_sdfrbpq_1 read 43.45 uW on the same
 flow, but only because its Liberty CLK pin has no internal-power group for the
 functional toggle states (D != Q with SCE low), so OpenSTA falls back to a lower
 group; it was dropped (note "Counter power read low on the scan flop"). The plan's
-45 uW counter budget is missed, and the column keeps 3.3 uW of the 130.
+45 uW counter budget is missed, and the column keeps 1.3 uW of the 130.
 
 ## Comparison with the reference paper
 
@@ -373,11 +380,11 @@ which. Here n_sig is an input, so a shorter signal window trades swing for row t
 
 | plot | content | run | source |
 |---|---|---|---|
-| plots/ramp_inl.png | ramp deviation from its endpoint line over the 1.0 V span, four corners | ramp bench, CI run at 4a85151 (`make plots`) | schematic |
-| plots/cmp_delay.png | decision delay against the ramp crossing's count in the window, four corners | cmp_delay, CI run at 4a85151 (`make plots`) | extracted layout |
-| plots/model_linearity.png | model DNL and INL at tt | model bench at tt at 2fb272d (`make model-plots`) | model |
+| plots/ramp_inl.png | ramp deviation from its endpoint line over the 1.0 V span, four corners | ramp bench, CI run at 6dd6b95 (`make plots`) | schematic |
+| plots/cmp_delay.png | decision delay against the ramp crossing's count in the window, four corners | cmp_delay, CI run at 6dd6b95 (`make plots`) | extracted layout |
+| plots/model_linearity.png | model DNL and INL at tt | model bench at tt at 6dd6b95 (`make model-plots`) | model |
 | plots/model_noise.png | model read noise against M at tt, with the paper's two points | as above | model |
-| plots/comparator_layout.png | the drawn comparator core, 82.3 x 70.2 um | layout/comparator.py (`make plots`) | layout |
+| plots/comparator_layout.png | the drawn comparator core, 82.3 x 71.8 um | layout/comparator.py (`make plots`) | layout |
 
 doc/comparator.md, doc/ramp.md, doc/logic.md and doc/model.md are the blocks'
 datasheets, and doc/crossings.md holds the specification's crossings.

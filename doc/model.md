@@ -96,7 +96,7 @@ The seeds are fixed (xorshift64* per column and one for the ramp, Box-Muller).
 | bench | what it runs | figures |
 |---|---|---|
 | model (model/model_bench.py) | ramp, cmp_delay, offset, noise, cmp_kick and level_shift benches at the corner; then the model (model/tb_model.sv, 256 columns): the code transition levels over the 1.0 V swing at M = 1 with full windows and noise off, and 24 rows at M = 1 and at M = 4 with noise on, the 256 columns on a 16 x 16 grid of phases: a column's own offset spreads its reset crossing and its dark level its signal crossing evenly across one count | dnl_lsb, inl_lsb, transition_resolution_lsb, lsb_mv, noise_ratio_m4 with noise_ratio_error (two standard errors), the read noise at each M with its spread over the dark levels, dr_m4_db |
-| agreement (model/agreement_bench.py) | the same block benches; the channel on transistors as channel_full converts it (M = 1, full windows, the four live columns' pixel levels fixed in that deck, logic live); then the model, noise off, given each live column's level settled before its windows open (the mean over the 8 counts before the first reset window and before the first signal window), the other 252 columns at the replica groups' window means | code_diff_lsb, fraction_diff_lsb, and each live column's codes and crossing counts on both |
+| agreement (model/agreement_bench.py) | the same block benches; the channel on transistors as channel_full converts it (M = 1, full windows, the live columns' pixel levels fixed in that deck, logic live); then the model, noise off, given each of the first four live columns' level settled before its windows open (the mean over the 8 counts before the first reset window and before the first signal window), the fifth (beyond full scale) at its window means, and the other 251 columns at the replica groups' window means | code_diff_lsb, fraction_diff_lsb, and each live column's codes and crossing counts on both |
 | logic_bench (tests/logic_bench.sv) | the model with one stated parameter set (tests/cases/logic_params.txt) driving the sequencer and counters through every mode | failures, modes_checked |
 
 The signal window of both benches is the n_sig of benches/channel_full.sp, and the
@@ -124,7 +124,9 @@ tests/cases/model_* (make model_tests).
 
 ## Figures
 
-From `signoff run signoff/pier_slope.toml` in the clean-clone CI run at 4a85151:
+From `signoff run signoff/pier_slope.toml` in the clean-clone CI run at 6dd6b95,
+except the agreement at ss_cold, which ran past its time limit there and is from
+the CI run at 49f293f (the same circuits):
 the model rows from the model bench, the agreement from the agreement bench (the
 model, and the channel on transistors with the extracted comparator core), each at
 the four corners. The datasheet's model plots (plots/model_linearity.png, DNL and
@@ -133,32 +135,33 @@ model-plots`, on the model at tt (datasheet, section Plots, names the run).
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| model.dnl_lsb (code) | 0.0027 (936) | 0.0038 (1030) | 0.0034 (1080) | 0.0017 (824) | <= 0.5 |
-| model.inl_lsb (transition) | 0.1907 (516) | 0.2158 (575) | 0.2005 (565) | 0.1150 (455) | <= 1 |
+| model.dnl_lsb (code) | 0.0032 (990) | 0.0032 (975) | 0.0028 (975) | 0.0016 (792) | <= 0.5 |
+| model.inl_lsb (transition) | 0.1704 (525) | 0.2105 (570) | 0.1948 (575) | 0.1179 (464) | <= 1 |
 | model.transition_resolution_lsb | 0.000488 | 0.000488 | 0.000488 | 0.000488 | <= 0.001 (project row) |
-| model.lsb_mv (mean code width) | 0.9764 | 0.8740 | 0.8684 | 1.0998 | |
-| model.noise_m1_lsb | 0.516 | 0.523 | 0.573 | 0.520 | |
-| model.noise_m4_lsb | 0.271 | 0.280 | 0.300 | 0.273 | |
-| model.noise_ratio_m4 | 0.525 | 0.536 | 0.524 | 0.524 | <= 0.6 |
-| model.dr_m4_db | 71.55 | 72.23 | 71.69 | 70.47 | >= 72 (stretch) |
-| cmp_kick.kick_lsb_per_column | -0.000380 | -0.000298 | -0.000300 | -0.000482 | |
-| level_shift.count_boundary_ns | 0.227 | 0.366 | 0.342 | 0.162 | |
-| agreement.code_diff_lsb | 0 | 1 | 0 | 0 | <= 1 |
-| agreement.fraction_diff_lsb | 0.096 | 0.094 | 0.089 | 0.074 | <= 0.5 (project row) |
+| model.lsb_mv (mean code width) | 0.9763 | 0.8739 | 0.8684 | 1.0997 | |
+| model.noise_m1_lsb | 0.518 | 0.517 | 0.577 | 0.513 | |
+| model.noise_m4_lsb | 0.267 | 0.273 | 0.297 | 0.267 | |
+| model.noise_ratio_m4 | 0.515 | 0.528 | 0.515 | 0.520 | <= 0.6 |
+| model.dr_m4_db | 71.68 | 72.45 | 71.77 | 70.65 | >= 72 (stretch) |
+| cmp_kick.kick_lsb_per_column | -0.000084 | -0.000067 | -0.000061 | -0.000103 | |
+| level_shift.count_boundary_ns | 0.228 | 0.366 | 0.341 | 0.162 | |
+| agreement.code_diff_lsb | 1 | 1 | 0 | 0 | <= 1 |
+| agreement.fraction_diff_lsb | 0.055 | 0.137 | 0.139 | 0.104 | <= 0.5 (project row) |
 
 The agreement run's crossings at tt, in counts from each window's opening
 (transistors / model):
 
 | live column | reset crossing | signal crossing | signal less reset | code |
 |---|---|---|---|---|
-| 1 | 58.228 / 58.178 | 40.596 / 40.564 | -17.632 / -17.614 (+0.018) | -18 / -18 |
-| 2 | 58.228 / 58.178 | 376.362 / 376.239 | 318.134 / 318.061 (-0.073) | 318 / 318 |
-| 3 | 58.228 / 58.178 | 714.327 / 714.182 | 656.099 / 656.003 (-0.096) | 656 / 656 |
-| 4 | 58.228 / 58.178 | 1059.590 / 1059.525 | 1001.362 / 1001.347 (-0.015) | 1001 / 1001 |
+| 1 | 57.981 / 57.955 | 40.339 / 40.340 | -17.642 / -17.615 (+0.027) | -18 / -17 |
+| 2 | 57.981 / 57.955 | 376.125 / 376.054 | 318.144 / 318.099 (-0.045) | 318 / 319 |
+| 3 | 57.981 / 57.955 | 714.087 / 714.018 | 656.106 / 656.063 (-0.043) | 656 / 657 |
+| 4 | 57.981 / 57.955 | 1059.350 / 1059.379 | 1001.369 / 1001.424 (+0.055) | 1001 / 1002 |
 
-ss_cold's code difference of 1 is column 2, whose signal less reset crossing lies
-0.005 count from a count boundary on transistors (346.505 against 346.438 on the
-model).
+tt's code difference of 1, alike in the four columns, is the reset crossing's:
+0.026 count apart on the two sides, they fall either side of a count boundary,
+and a code moves in whole counts. ss_cold's is column 4 (signal less reset
+1100.612 against 1100.749 counts on the model).
 
 ## What the model leaves out
 
@@ -172,7 +175,7 @@ came 0.16-0.56 count early (agreement_fraction 0.61 LSB at ss_hot; note
 "Agreement at ss_hot: the vbnc line's slow recovery from the pixel transfer").
 The kick that the model carries is the cmp_kick bench's, whose live columns are
 driven from stiff sources, so it holds the kick through the comparator's shared
-bias lines (about 0.1 LSB for 255 columns, towards an earlier trip).
+bias lines (about 0.02 LSB for 255 columns, towards an earlier trip).
 
 Mismatch of the comparators is not modelled. The model's time starts at the ramp
 bench's release edge at the ls_up input. On the channel that edge comes through

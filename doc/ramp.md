@@ -11,7 +11,7 @@ Ports, in order: `ramp vrst ramp_rst vbp vbpc vdd vss`.
 All figures below are from the transistor schematic (sg13_hv devices, cap_cmim,
 junction areas on every MOS, 1 pF estimated wire load), bench `ramp`
 (benches/ramp.sp), all four corners, in `signoff run signoff/pier_slope.toml` of
-the clean-clone CI run at 4a85151.
+the clean-clone CI run at 6dd6b95.
 The ramp's load is one live comparator and the other 255 columns as one replica
 group (comparator_rep mult=255) that auto-zeroes in the first reset and trips
 past the span top in the first full ramp and mid-span in the second. Nothing here
@@ -37,13 +37,13 @@ over their limits, and a trip disturbance of 3.75 LSB at tt
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot | limit / target |
 |---|---|---|---|---|---|---|
-| inl_mv | mV | 0.092 | 0.096 | 0.084 | 0.086 | <= 0.5 (locked), 0.3 target |
+| inl_mv | mV | 0.101 | 0.101 | 0.089 | 0.099 | <= 0.5 (locked), 0.3 target |
 | current_change_pct | % | 0.073 | 0.072 | 0.075 | 0.073 | <= 0.4 (locked), 0.25 target |
-| span_top_v | V | 2.263 | 2.256 | 2.258 | 2.273 | <= 2.3 (locked) |
-| trip_disturbance_lsb (255 trips mid-span) | LSB | 0.383 | 0.359 | 0.290 | 0.230 | <= 0.5 (project row) |
-| reset_residue_lsb | LSB | 0.0057 | 0.0017 | 0.0030 | 0.0106 | <= 0.1 (project row) |
-| d_counts (live comparator's trip after the reset window's release) | counts | 58.178 | 56.463 | 58.132 | 60.312 | |
-| trip_lead_counts (replicas' trip to the disturbance's measuring point) | counts | 515.9 | 457.6 | 451.9 | 571.4 | |
+| span_top_v | V | 2.263 | 2.256 | 2.258 | 2.272 | <= 2.3 (locked) |
+| trip_disturbance_lsb (255 trips mid-span) | LSB | 0.355 | 0.336 | 0.267 | 0.222 | <= 0.5 (project row) |
+| reset_residue_lsb | LSB | 0.0057 | 0.0017 | 0.0029 | 0.0110 | <= 0.1 (project row) |
+| d_counts (live comparator's trip after the reset window's release) | counts | 57.955 | 56.284 | 57.880 | 60.029 | |
+| trip_lead_counts (replicas' trip to the disturbance's measuring point) | counts | 516.1 | 457.7 | 452.1 | 571.6 | |
 | slope_v_per_ms | V/ms | 117.15 | 104.88 | 104.20 | 131.94 | 117.2 at tt |
 | ramp_current_ua | uA | 64.97 | 63.91 | 63.54 | 65.96 | |
 | ramp_cap_pf | pF | 554.6 | 609.4 | 609.8 | 499.9 | |
@@ -52,10 +52,10 @@ over their limits, and a trip disturbance of 3.75 LSB at tt
 | source_vsd_v (span bottom) | V | 0.256 | 0.232 | 0.287 | 0.285 | about 0.3 |
 | cascode_vsd_top_v (span top) | V | 0.787 | 0.517 | 0.461 | 1.049 | |
 | vrst_held_v (ramp line at release) | V | 1.207 | 1.207 | 1.208 | 1.208 | 1.20 + drops |
-| settle_ns (full ramp to 0.1 LSB) | ns | 105.6 | 134.1 | 174.1 | 92.8 | <= 266.7 (32 clocks) |
-| settle_margin_ns | ns | 161.1 | 132.6 | 92.5 | 173.8 | >= 0 |
-| reset_tau_ns | ns | 9.78 | 11.84 | 15.92 | 8.80 | |
-| reset_path_ohm (switch + path) | ohm | 17.6 | 19.4 | 26.1 | 17.6 | <= 130 |
+| settle_ns (full ramp to 0.1 LSB) | ns | 105.5 | 133.7 | 174.2 | 92.1 | <= 266.7 (32 clocks) |
+| settle_margin_ns | ns | 161.2 | 133.0 | 92.4 | 174.6 | >= 0 |
+| reset_tau_ns | ns | 9.79 | 11.85 | 15.92 | 8.85 | |
+| reset_path_ohm (switch + path) | ohm | 17.7 | 19.4 | 26.1 | 17.7 | <= 130 |
 | vrst_pad_sag_uv (during a full ramp) | uV | 79.5 | 78.2 | 77.7 | 80.7 | |
 | vrst_pad_return_uv (pad back after the dump) | uV | 1.19 | 1.27 | 1.27 | 1.11 | |
 
@@ -136,17 +136,18 @@ the ramp's own start and slope explain (ramp_part_counts_N) and the rest
 
 Figures from the schematic of ramp and bias with the extracted comparator core in
 the live and replica columns, `signoff run signoff/pier_slope.toml` in the
-clean-clone CI run at 4a85151 (1007-1164 s a corner on one thread):
+clean-clone CI run at 6dd6b95 (1326-1543 s a corner on one thread, steps of at most
+2 ns):
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| slope_drift_lsb (worst full ramp against the first) | LSB | 0.0077 | 0.0050 | 0.0005 | 0.0109 | <= 0.25 (project row ramp_drift) |
-| slope_change_lsb (full ramp 16 against 1) | LSB | -0.0077 | -0.0049 | +0.0005 | -0.0109 | |
-| start_change_lsb (full ramp 16 against 1) | LSB | +0.0078 | +0.0075 | +0.0080 | +0.0084 | |
+| slope_drift_lsb (worst full ramp against the first) | LSB | 0.0077 | 0.0050 | 0.0005 | 0.0108 | <= 0.25 (project row ramp_drift) |
+| slope_change_lsb (full ramp 16 against 1) | LSB | -0.0076 | -0.0049 | +0.0005 | -0.0108 | |
+| start_change_lsb (full ramp 16 against 1) | LSB | +0.0079 | +0.0074 | +0.0080 | +0.0080 | |
 | pad_change_uv (vrst pad before ramp 16 against ramp 1) | uV | +5.8 | +5.8 | +5.7 | +5.9 | |
 | vbpc_change_uv (vdd - vbpc before ramp 16 against ramp 1) | uV | +13305 | +10974 | +11612 | +16588 | |
-| cross_change_counts_1 / _2 / _3 (dark, mid, near full) | counts | +0.099 / +0.056 / -0.009 | +0.084 / +0.200 / +0.016 | +0.084 / +0.151 / +0.012 | +0.091 / -0.137 / -0.345 | |
-| ramp_part_counts_1 / _2 / _3 | counts | -0.007 / -0.004 / -0.000 | -0.008 / -0.005 / -0.003 | -0.009 / -0.009 / -0.010 | -0.007 / -0.002 / +0.002 | |
+| cross_change_counts_1 / _2 / _3 (dark, mid, near full) | counts | +0.038 / +0.057 / -0.015 | +0.030 / +0.122 / +0.022 | +0.024 / +0.128 / +0.007 | +0.025 / -0.109 / -0.245 | |
+| ramp_part_counts_1 / _2 / _3 | counts | -0.007 / -0.004 / -0.000 | -0.008 / -0.005 / -0.003 | -0.009 / -0.009 / -0.010 | -0.006 / -0.002 / +0.003 | |
 
 The whole slope change is a step between the first full ramp and the second.
 The reset drops the ramp by about 1.3 V in a few tens of ns, which kicks vbpc
@@ -157,10 +158,10 @@ within the first counts of the ramp, so full ramps 2 to 16 share one slope withi
 vrst or no replicas leave it as it is (note "The drift of a long row is the
 comparator's, not the ramp's").
 
-The crossings move by more than the ramp explains, by up to a third of a count
+The crossings move by more than the ramp explains, by up to a quarter of a count
 near full scale at ff_hot. At ff_hot most of it is the comparator's: stage2's hold
 node leaks through its off auto-zero switch while the column waits below its trip.
-At tt about 0.005 count a ramp remains in the dark and mid-scale columns, which
+At tt about 0.003-0.004 count a ramp remains in the dark and mid-scale columns, which
 ideal auto-zero switches do not remove and which has not been traced. Against the
 first pair of crossings alone, the M = 16 result (mean signal less mean reset
 crossing) moved by +0.05 / -0.09 / -0.20 count at ff_hot and +0.05 / +0.01 /
@@ -218,6 +219,8 @@ so on). They are estimates from .noise, and their figures at every corner are in
 channel's datasheet (doc/datasheet.md, section Noise).
 
 ## Plots (bench ramp, all four corners)
+
+From the run folders of the CI run at 6dd6b95 (`make plots`), schematic:
 
 - plots/ramp_inl.png: deviation from the endpoint line over the span.
 - plots/ramp_reset.png: the reset after a full ramp, against 0.1 LSB and 32 clocks.
