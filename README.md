@@ -115,9 +115,9 @@ the planted layout fault caught). For pier_slope 49 of 51 spec items passed, the
 column power goal among them at 128.7 uW; agreement and agreement_fraction had
 no value at ss_cold, because the agreement bench there ran past its 60-minute
 limit (note "Bench time-outs: agreement at ss_cold past 60 minutes"), so that run
-ended in error. Of the planted faults, fault_circuit was caught by colsink_current
-at 2.40-3.83 % and fault_logic by logic_failures at 16; fault_circuit_model's
-rerun had not ended when this was written. The stretch row model_dr is printed as missed at tt,
+ended with SIGNOFF FAIL for pier_slope (exit 2). 3 of 3 planted faults were
+caught: fault_circuit by colsink_current at 2.40-3.83 %, fault_circuit_model by
+model_inl at 2.24-2.65 LSB, fault_logic by logic_failures at 16. The stretch row model_dr is printed as missed at tt,
 ss_hot and ff_hot and fails nothing. The agreement bench may now take 90 minutes
 and ramp_drift 45 (3995532); a clean-clone run at that commit was started and had
 not finished when this was written.
@@ -140,8 +140,8 @@ run, the runs sharing 8 cores; from the folders' file times):
 | offset (30 samples each at tt, ss_cold, ff_hot) | 5-6 s a sample | | | |
 | noise, az_loops, colsink, logic_bench, logic_reset | 8 s or less | | | |
 
-The spec check took 4753 s of the run and the comparator's sign-off about 8
-minutes.
+The spec check took 4753 s of the run, the faults' reruns 1434 s, and the
+comparator's sign-off about 8 minutes.
 
 Datasheets: doc/datasheet.md (the channel), doc/comparator.md, doc/ramp.md,
 doc/logic.md, and the model's reference doc/model.md; the review table:
