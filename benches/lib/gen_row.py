@@ -93,11 +93,14 @@ for g in range(1, GROUPS + 1):
     w("Xrp%d rcol%d fdrst rsig%d_n pix_rst pix_tx vddr 0 pixel_rep mult=%d" % (g, g, g, m))
 w("")
 w("* clock, reset and start")
-w("Vclk clk_s 0 PULSE(0 {vddl} 20n 0.3n 0.3n {tclk/2 - 0.3n} {tclk})")
-w("Rclk clk_s clk_a 100")
-w("* The clock drives no analog block, so no cell buffers it: each fast edge")
-w("* costs time steps. 3 fF is the logic's estimated input.")
-w("Cclk clk_a 0 3f")
+w("* The clock is a digital source: it drives no analog block, and an analog")
+w("* clock's edges cost most of the time steps. It runs from time zero, rising")
+w("* at 20.15 ns + k tclk (plus 10 ps).")
+w(".param clk_ph = {0.5 - 20.15n / tclk}")
+w("Vclkc clkc 0 1")
+w("aclk clkc clk clk120")
+w(".model clk120 d_osc cntl_array=[0 1] freq_array=[120e6 120e6] duty_cycle=0.5")
+w("+ init_phase={360 * (clk_ph - floor(clk_ph))} rise_delay=10p fall_delay=10p")
 w("Vrstn rstn_s 0 PWL(0 0 40n 0 40.5n {vddl})")
 w("Rrstn rstn_s rstn_a 1k")
 if ROWS == 1:
@@ -126,10 +129,10 @@ for i in range(N):
 w("+ ] logic_n%d" % N)
 w(".model to_d adc_bridge in_low={vddl/2} in_high={vddl/2 + 0.01} rise_delay=10p fall_delay=10p")
 w(".model to_a dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise=0.1n t_fall=0.1n")
-ain = ["clk_a", "rstn_a", "start_a", "m2_a", "m1_a", "m0_a"] + ["n%d_a" % k for k in range(NSIG_BITS - 1, -1, -1)]
+ain = ["rstn_a", "start_a", "m2_a", "m1_a", "m0_a"] + ["n%d_a" % k for k in range(NSIG_BITS - 1, -1, -1)]
 ain += ["cmp%d_a" % i for i in range(N, 0, -1)]
 w("ain [ " + " ".join(ain) + " ]")
-w("+ [ " + " ".join(ins) + " ] to_d")
+w("+ [ " + " ".join(ins[1:]) + " ] to_d")
 w("actl [ pix_rst_d pix_tx_d ramp_rst_d az1_d az2_d win inv done clr ]")
 w("+ [ pix_rst_a pix_tx_a ramp_rst_a az1_a az2_a win_a inv_a done_a clr_a ] to_a")
 w("* Gate each result bit with done before its bridge, as a readout reads after")
