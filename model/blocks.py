@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -102,7 +103,7 @@ def figures_of(text):
     return figures
 
 
-def simulate(name, deck, env, wanted, extra=()):
+def simulate(name, deck, env, wanted, extra=(), report=True):
     """Runs one deck in its own folder; returns its figures, every wanted one
     present and not the 9999 of a failed measurement."""
     folder = Path(env["SIGNOFF_DIR"]) / name
@@ -120,7 +121,8 @@ def simulate(name, deck, env, wanted, extra=()):
             fail("%s: no figure %s (%s/run.log)" % (name, figure, folder))
         if figures[figure] >= 9999:
             fail("%s: %s = 9999, its measurement failed" % (name, figure))
-    print("block run %s: %d figures (%s)" % (name, len(figures), folder / "run.log"))
+    if report:
+        print("block run %s: %d figures (%s)" % (name, len(figures), folder / "run.log"))
     return figures, text
 
 
@@ -159,11 +161,23 @@ def delay_levels(figures):
     return ["%s_k%d" % (kind, n) for n in range(1, count + 1) for kind in ("delay_ns", "step_v")]
 
 
+# Three ngspice runs at once, the longest first: the bench then takes about as
+# long as cmp_delay, each run on one thread.
+WORKERS = 3
+LONGEST_FIRST = ["cmp_delay", "cmp_kick", "ramp", "level_shift", "noise", "offset"]
+
+
 def model_parameters(env):
     """Runs the block benches at this corner and writes the model's parameter file."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = {bench: pool.submit(simulate, bench, "benches/%s.sp" % bench, env,
+                                   MODEL_FIGURES[bench], (), False)
+                for bench in LONGEST_FIRST}
     lines = []
     for bench, names in MODEL_FIGURES.items():
-        figures, _ = simulate(bench, "benches/%s.sp" % bench, env, names)
+        figures, _ = runs[bench].result()
+        print("block run %s: %d figures (%s)" % (bench, len(figures),
+                                                 Path(env["SIGNOFF_DIR"]) / bench / "run.log"))
         if bench == "cmp_delay":
             names = delay_levels(figures) + names
         lines.append("# %s bench at %s" % (bench, env["SIGNOFF_CORNER"]))

@@ -15,3 +15,8 @@ most.
 
 Fix: agreement may take 90 minutes and ramp_drift 45 (signoff/pier_slope.toml).
 No figure or limit changes with them.
+
+Later: with the channel decks' clock a digital source (note "Channel decks:
+the clock as a digital source") and the model's block benches three at a time
+(model/blocks.py), the agreement bench at tt took 820 s run alone, and its
+limit is 60 minutes again; ramp_drift keeps 45.
