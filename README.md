@@ -17,7 +17,7 @@ netlist, the replica columns of the benches too. The counter goes through the st
 OpenROAD flow (flow/counter_flow.sh) and draws 50.3 uW on plain flip-flops
 counting every clock at 120 MHz, so the column stays inside 130 uW: 128.7 uW at tt
 for the column that draws the most, a pixel beyond full scale (channel_full and
-counter_flow, CI run at 6dd6b95). A real-number SystemVerilog model of
+counter_flow, CI run at 87c9941). A real-number SystemVerilog model of
 the channel (doc/model.md) takes its parameters from the block benches at each
 corner, drives the same sequencer and counters, and is compared with the
 transistors over the whole swing. The channel's datasheet is
@@ -44,7 +44,7 @@ doc/datasheet.md.
 The channel's datasheet, doc/datasheet.md, states every figure with its limit, its
 margin at the worst corner, its run and its source. The tables below follow it.
 Each figure is from `signoff run signoff/pier_slope.toml` in the clean-clone CI run
-at 6dd6b95. The comparator benches simulate the drawn core's extracted netlist
+at 87c9941. The comparator benches simulate the drawn core's extracted netlist
 (capacitance only), in the live columns and in the replica columns, and every
 other analog block is the transistor schematic of ip/ (sg13_hv devices, cap_cmim,
 the kit's junction areas, estimated wire loads). The model rows come from the
@@ -63,13 +63,13 @@ are in doc/crossings.md (make crossings, outside CI, on the extracted core).
 | noise (estimate from .noise, column and comparator, M = 1) | 324.4 / 293.7 / 353.3 / 366.0 uV | <= 400 uV | 34.0 uV | noise | extracted layout and schematic |
 | pm_preamp | 90.9 / 92.4 / 92.5 / 89.0 deg | >= 60 deg | 29.0 deg | az_loops | extracted layout |
 | pm_stage2 | 95.0 / 94.7 / 96.8 / 95.0 deg | >= 60 deg | 34.7 deg | az_loops | extracted layout |
-| codes_m2 (M = 2, 96-count reset and 128-count signal windows) | 0.65 / 0.54 / 0.80 / 0.48 LSB | <= 2 LSB | 1.20 LSB | channel_m2 | extracted layout and schematic, logic live |
-| codes_full (M = 1, full swing) | 0.41 LSB at tt | <= 2 LSB | 1.59 LSB | channel_full | extracted layout and schematic, logic live |
+| codes_m2 (M = 2, 96-count reset and 128-count signal windows) | 0.66 / 0.58 / 0.79 / 0.48 LSB | <= 2 LSB | 1.21 LSB | channel_m2 | extracted layout and schematic, logic live |
+| codes_full (M = 1, full swing) | 0.80 LSB at tt | <= 2 LSB | 1.20 LSB | channel_full | extracted layout and schematic, logic live |
 | model_dnl (from transition levels) | 0.0032 / 0.0032 / 0.0028 / 0.0016 LSB | <= 0.5 LSB | 0.497 LSB | model | model |
 | model_inl (from transition levels) | 0.170 / 0.211 / 0.195 / 0.118 LSB | <= 1 LSB | 0.790 LSB | model | model |
 | model_noise_ratio (M = 4 against M = 1) | 0.515 / 0.528 / 0.515 / 0.520 | <= 0.6 | 0.072 | model | model |
 | model_dr (stretch, M = 4) | 71.68 / 72.45 / 71.77 / 70.65 dB | >= 72 dB | -1.35 dB | model | model |
-| agreement (codes, model against transistors) | 1 / 1 / 0 / 0 LSB (ss_cold from the CI run at 49f293f, the same circuits: at 6dd6b95 it ran past its time limit) | <= 1 LSB | 0 LSB | agreement | model, extracted layout and schematic |
+| agreement (codes, model against transistors) | 0 / 1 / 0 / 0 LSB | <= 1 LSB | 0 LSB | agreement | model, extracted layout and schematic |
 | power_analog | 78.5 uW at tt | <= 130 uW with the counter | | channel_full | extracted layout and schematic |
 | power_counter | 50.27 uW | <= 130 uW with the analog | | counter_flow | routed netlist, typical Liberty |
 | column power (goal) | 128.7 uW | <= 130 uW | 1.3 uW | channel_full, counter_flow | as above |
@@ -89,8 +89,8 @@ The project's own rows, the budgets of the plan and the cases of its reviews:
 
 | row | figure, tt / ss_cold / ss_hot / ff_hot | limit | bench | source |
 |---|---|---|---|---|
-| trip_reference (d) | 57.98 / 56.30 / 57.86 / 60.05 counts | 54-62 | channel_m2 | extracted layout and schematic |
-| dark_pixel (a dark pixel raised by 8 mV, unquantized) | 0.005 / 0.007 / 0.008 / 0.007 LSB; its crossing 32.4 / 28.8 / 31.1 / 37.1 counts into the window | <= 0.5 LSB | channel_m2 | extracted layout and schematic |
+| trip_reference (d) | 57.98 / 56.29 / 57.85 / 60.06 counts | 54-62 | channel_m2 | extracted layout and schematic |
+| dark_pixel (a dark pixel raised by 8 mV, unquantized) | 0.006 / 0.006 / 0.009 / 0.005 LSB; its crossing 32.4 / 28.9 / 31.1 / 37.1 counts into the window | <= 0.5 LSB | channel_m2 | extracted layout and schematic |
 | decision_delay | 50.7 / 46.8 / 57.0 / 55.8 ns | <= 60 ns | cmp_delay | extracted layout |
 | recovery | 69.6 / 64.3 / 87.7 / 77.3 ns | <= 100 ns | cmp_delay | extracted layout |
 | stage2_tau | 33.5 / 31.7 / 40.7 / 34.6 ns | 25-45 ns | cmp_delay | extracted layout |
@@ -103,45 +103,47 @@ The project's own rows, the budgets of the plan and the cases of its reviews:
 | colsink_margin | 0.36 / 0.36 / 0.31 / 0.36 V | >= 0.15 V | colsink | schematic |
 | colsink_current | 0.17 / 0.08 / 0.07 / 0.54 % | <= 1 % | colsink | schematic |
 | ls_down_edge | 0.15 / 0.26 / 0.23 / 0.12 ns | <= 1 ns | level_shift | schematic |
-| agreement_fraction (crossings, unquantized) | 0.055 / 0.137 / 0.139 / 0.104 LSB (ss_cold at 49f293f, as above) | <= 0.5 LSB | agreement | model, extracted layout and schematic |
+| agreement_fraction (crossings, unquantized) | 0.053 / 0.145 / 0.139 / 0.106 LSB | <= 0.5 LSB | agreement | model, extracted layout and schematic |
 | transition_resolution (bisection bracket of model_dnl and model_inl) | 0.000488 LSB at every corner | <= 0.001 LSB | model | model |
 | routed_logic | 0 failures | 0 | counter_flow | routed netlist, zero delay |
 | timed_logic_slow, timed_logic_fast | 0 failures of 128 results, each | 0 | counter_flow | routed netlist with SDF at the slow (maxima) and fast (minima) Liberty |
 | max_transition, max_capacitance, max_fanout, slow and fast Liberty | 0 each | 0 | counter_flow | routed netlist |
 
-A clean clone's .ci/run at 6dd6b95 (empty HOME, 8 cores) ended with SIGNOFF PASS
-for the comparator (DRC, LVS, delay_spread on the extracted core at four corners,
-the planted layout fault caught). For pier_slope 49 of 51 spec items passed, the
-column power goal among them at 128.7 uW; agreement and agreement_fraction had
-no value at ss_cold, because the agreement bench there ran past its 60-minute
-limit (note "Bench time-outs: agreement at ss_cold past 60 minutes"), so that run
-ended with SIGNOFF FAIL for pier_slope (exit 2). 3 of 3 planted faults were
-caught: fault_circuit by colsink_current at 2.40-3.83 %, fault_circuit_model by
-model_inl at 2.24-2.65 LSB, fault_logic by logic_failures at 16. The stretch row model_dr is printed as missed at tt,
-ss_hot and ff_hot and fails nothing. The agreement bench may now take 90 minutes
-and ramp_drift 45 (3995532); a clean-clone run at that commit was started and had
-not finished when this was written.
+A clean clone's .ci/run at 87c9941 (empty HOME, 8 cores) ran 3608 s and ended
+with exit 0: SIGNOFF PASS for the comparator (DRC, LVS, delay_spread on the
+extracted core at four corners, the planted layout fault caught) and SIGNOFF PASS
+for pier_slope, 51 of 51 spec items, the column power goal at 128.7 uW, 3 of 3
+planted faults caught: fault_circuit by colsink_current at 2.40-3.83 %,
+fault_circuit_model by model_inl at 2.24-2.65 LSB, fault_logic by logic_failures at
+16. The stretch row model_dr is printed as missed at tt, ss_hot and ff_hot and
+fails nothing; signoff/pending is empty. The commits after it change README and
+doc/ only.
 
-The benches' times in that run (wall time of each run folder, one ngspice thread a
-run, the runs sharing 8 cores; from the folders' file times):
+The benches' times in that run (from each run folder's first and last file, one
+ngspice thread a run, the runs sharing 8 cores; the model and agreement benches
+run their block benches three at a time):
 
 | bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| agreement | 2236 s | past 3600 s (stopped) | 2169 s | 2315 s |
-| channel_full | 2010 s | | | |
-| ramp_drift | 1363 s | 1542 s | 1326 s | 1367 s |
-| channel_m2 | 1206 s | 1738 s | 1074 s | 1238 s |
-| model | 559 s | 925 s | 535 s | 526 s |
-| cmp_delay | 207 s | 543 s | 225 s | 218 s |
-| cmp_kick | 162 s | 188 s | 118 s | 119 s |
-| ramp | 64 s | 64 s | 63 s | 67 s |
-| counter_flow | 155 s (no corner) | | | |
-| level_shift | 19 s | 16 s | 17 s | 16 s |
-| offset (30 samples each at tt, ss_cold, ff_hot) | 5-6 s a sample | | | |
-| noise, az_loops, colsink, logic_bench, logic_reset | 8 s or less | | | |
+| agreement | 860 s | 1413 s | 825 s | 791 s |
+| ramp_drift | 1198 s | 1304 s | 1140 s | 1138 s |
+| channel_full | 668 s | | | |
+| channel_m2 | 430 s | 702 s | 385 s | 429 s |
+| model | 266 s | 658 s | 341 s | 346 s |
+| cmp_delay | 173 s | 499 s | 169 s | 167 s |
+| cmp_kick | 148 s | 194 s | 137 s | 121 s |
+| ramp | 39 s | 44 s | 39 s | 52 s |
+| counter_flow | 158 s (no corner) | | | |
+| level_shift | 15 s | 15 s | 14 s | 15 s |
+| offset (30 samples each at tt, ss_cold, ff_hot) | 5-7 s a sample | | | |
+| noise, az_loops, colsink, logic_bench, logic_reset | 6 s or less | | | |
 
-The spec check took 4753 s of the run, the faults' reruns 1434 s, and the
-comparator's sign-off about 8 minutes.
+The spec check took 2279 s of the run (ramp_drift at ss_cold ended last), the
+faults' reruns 700 s, and the comparator's sign-off about 8 minutes. The channel
+decks' clock is a digital source since 4f27cde; with the analog clock before it,
+the CI run at 6dd6b95 took 2011 s for channel_full and ran past the agreement
+bench's 60 minutes at ss_cold (notes "Channel decks: the clock as a digital
+source" and "Bench time-outs: agreement at ss_cold past 60 minutes").
 
 Datasheets: doc/datasheet.md (the channel), doc/comparator.md, doc/ramp.md,
 doc/logic.md, and the model's reference doc/model.md; the review table:
@@ -206,7 +208,7 @@ Yosys, OpenROAD with the stock flow under $FLOW_HOME, the `signoff` command and 
 IHP SG13G2 kit under $PDK_ROOT), two commands do all the set-up and work:
 
 - `make demo`: the main job. Set-up, build, then one conversion of the whole channel
-  on transistors at the typical corner (bench channel_full, about 20 minutes),
+  on transistors at the typical corner (bench channel_full, about 7 minutes),
   printing each live column's result, code, expected code and error.
 - `make test`: set-up, build, the unit tests (logic self-check in Icarus and
   Verilator, reset test in Icarus, the d_cosim demonstration, known-answer cases of
@@ -221,7 +223,7 @@ writes doc/crossings.md.
 Other targets: `make model` (the Verilated channel model and its bench top, which
 the model and agreement benches run), `make logic_bench` (the logic's self-check on
 the model's comparator edges), `make tolerance-check` (channel_m2 at tt at the
-sign-off's reltol 1e-4 and at 1e-5, two runs at once, about 20 minutes, their
+sign-off's reltol 1e-4 and at 1e-5, two runs at once, their
 crossings compared; recorded in notes/, outside CI), `make cosim` (Verilated logic for d_cosim), `make replica` (the
 replica groups' netlist, built from `signoff extract` of the drawn core), `make rows` (the channel decks' generated shell),
 `make synth` (Yosys, generic cells), `make counter_flow` (the counter through the

@@ -67,7 +67,6 @@ Figures). Nothing here comes from the model.
 | XM2P | PMOS W=8u L=2u (2 units) on the local gate lb | 2.6 uA load |
 | XM2R, XM2S, XM2C | PMOS diode W=4u L=2u (1 unit) on lb; NMOS W=2.4u L=2u on vb2 under an NMOS cascode W=2u L=1u on vc2 | the column's own load reference at 1.3 uA: the load's gate-drain kick at each edge and the limiters' at each trip land on lb, not on a line shared by 256 columns (note "Stage2 load kicks the vb2 line"); the cascode holds m2s's drain at 0.45 V, so lb's swing stays off vb2 (kick_shift 1.26 LSB at ff_hot without it); W = 2.4u for the current at that drain voltage (stage2_tau at ss_hot) |
 | XS2 az2 switch | NMOS W=0.3u L=0.45u | minimum charge on the stage2 gate |
-| Cw_* | 0.5-2 fF plain C | estimated wire loads |
 
 
 ## Drawn core

@@ -82,7 +82,7 @@ for one clock only, so res must then be captured in that clock.
 ## Figures
 
 Every figure below comes from `signoff run signoff/pier_slope.toml` in the
-clean-clone CI run at 6dd6b95 unless another run is named. Sources: the extracted
+clean-clone CI run at 87c9941 unless another run is named. Sources: the extracted
 layout for the comparator core (every comparator bench and every live and replica
 column simulates the drawn core's extracted netlist), the schematic (transistors of
 ip/ with junction areas and estimated wire loads) for the other analog blocks, the
@@ -109,13 +109,13 @@ CI, on the design of this run).
 | noise (estimate from .noise, column and comparator, M = 1) | 324.4 / 293.7 / 353.3 / 366.0 uV | <= 400 uV | 34.0 uV | noise | extracted layout and schematic |
 | pm_preamp | 90.9 / 92.4 / 92.5 / 89.0 deg | >= 60 deg | 29.0 deg | az_loops | extracted layout |
 | pm_stage2 | 95.0 / 94.7 / 96.8 / 95.0 deg | >= 60 deg | 34.7 deg | az_loops | extracted layout |
-| codes_m2 (M = 2, 96-count reset and 128-count signal windows) | 0.65 / 0.54 / 0.80 / 0.48 LSB | <= 2 LSB | 1.20 LSB | channel_m2 | extracted layout and schematic, logic live |
-| codes_full (M = 1, full swing) | 0.41 LSB at tt | <= 2 LSB | 1.59 LSB | channel_full | extracted layout and schematic, logic live |
+| codes_m2 (M = 2, 96-count reset and 128-count signal windows) | 0.66 / 0.58 / 0.79 / 0.48 LSB | <= 2 LSB | 1.21 LSB | channel_m2 | extracted layout and schematic, logic live |
+| codes_full (M = 1, full swing) | 0.80 LSB at tt | <= 2 LSB | 1.20 LSB | channel_full | extracted layout and schematic, logic live |
 | model_dnl (from transition levels) | 0.0032 / 0.0032 / 0.0028 / 0.0016 LSB | <= 0.5 LSB | 0.497 LSB | model | model |
 | model_inl (from transition levels) | 0.170 / 0.211 / 0.195 / 0.118 LSB | <= 1 LSB | 0.790 LSB | model | model |
 | model_noise_ratio (M = 4 against M = 1) | 0.515 / 0.528 / 0.515 / 0.520 | <= 0.6 | 0.072 | model | model |
 | model_dr (stretch, M = 4) | 71.68 / 72.45 / 71.77 / 70.65 dB | >= 72 dB | -1.35 dB | model | model |
-| agreement (codes, model against transistors) | 1 / 1 / 0 / 0 LSB (ss_cold from the CI run at 49f293f, the same circuits: at 6dd6b95 it ran past its time limit) | <= 1 LSB | 0 LSB | agreement | model, extracted layout and schematic |
+| agreement (codes, model against transistors) | 0 / 1 / 0 / 0 LSB | <= 1 LSB | 0 LSB | agreement | model, extracted layout and schematic |
 | power_analog (the column that draws the most, a pixel beyond full scale) | 78.5 uW at tt | <= 130 uW with the counter | | channel_full | extracted layout and schematic |
 | power_counter | 50.27 uW | <= 130 uW with the analog | | counter_flow | routed netlist, typical Liberty |
 | column power (goal) | 128.7 uW | <= 130 uW | 1.3 uW | channel_full, counter_flow | as above |
@@ -129,8 +129,8 @@ The project's own rows, the budgets of the plan and the cases of its reviews:
 
 | row | figure, tt / ss_cold / ss_hot / ff_hot | limit | bench | source |
 |---|---|---|---|---|
-| trip_reference (d) | 57.98 / 56.30 / 57.86 / 60.05 counts | 54-62 | channel_m2 | extracted layout and schematic |
-| dark_pixel (a dark pixel raised by 8 mV, unquantized) | 0.005 / 0.007 / 0.008 / 0.007 LSB; its crossing 32.4 / 28.8 / 31.1 / 37.1 counts into the window | <= 0.5 LSB | channel_m2 | extracted layout and schematic |
+| trip_reference (d) | 57.98 / 56.29 / 57.85 / 60.06 counts | 54-62 | channel_m2 | extracted layout and schematic |
+| dark_pixel (a dark pixel raised by 8 mV, unquantized) | 0.006 / 0.006 / 0.009 / 0.005 LSB; its crossing 32.4 / 28.9 / 31.1 / 37.1 counts into the window | <= 0.5 LSB | channel_m2 | extracted layout and schematic |
 | decision_delay | 50.7 / 46.8 / 57.0 / 55.8 ns | <= 60 ns | cmp_delay | extracted layout |
 | recovery | 69.6 / 64.3 / 87.7 / 77.3 ns | <= 100 ns | cmp_delay | extracted layout |
 | stage2_tau | 33.5 / 31.7 / 40.7 / 34.6 ns | 25-45 ns | cmp_delay | extracted layout |
@@ -143,7 +143,7 @@ The project's own rows, the budgets of the plan and the cases of its reviews:
 | colsink_margin | 0.36 / 0.36 / 0.31 / 0.36 V | >= 0.15 V | colsink | schematic |
 | colsink_current | 0.17 / 0.08 / 0.07 / 0.54 % | <= 1 % | colsink | schematic |
 | ls_down_edge | 0.15 / 0.26 / 0.23 / 0.12 ns | <= 1 ns | level_shift | schematic |
-| agreement_fraction (crossings, unquantized) | 0.055 / 0.137 / 0.139 / 0.104 LSB (ss_cold at 49f293f, as above) | <= 0.5 LSB | agreement | model, extracted layout and schematic |
+| agreement_fraction (crossings, unquantized) | 0.053 / 0.145 / 0.139 / 0.106 LSB | <= 0.5 LSB | agreement | model, extracted layout and schematic |
 | transition_resolution (bisection bracket of model_dnl and model_inl) | 0.000488 LSB at every corner | <= 0.001 LSB | model | model |
 | routed_logic | 0 failures | 0 | counter_flow | routed netlist, zero delay |
 | timed_logic_slow, timed_logic_fast | 0 failures of 128 results, each | 0 | counter_flow | routed netlist with SDF at the slow (maxima) and fast (minima) Liberty |
@@ -209,14 +209,14 @@ whole 8 mV (channel_m2's first column) and holds its unquantized result, the
 signal less the reset crossing in counts, within 0.5 LSB of its step over the
 volts per count. Its signal crossing, printed as dark_room_counts, is the room
 left between the window's opening and the darkest crossing. From the CI run at
-6dd6b95 (extracted core, schematic elsewhere, logic live):
+87c9941 (extracted core, schematic elsewhere, logic live):
 
 | corner | d | dark column raised by 8 mV: step | its crossing (room) | error, unquantized | code error |
 |---|---|---|---|---|---|
-| tt | 57.98 | -24.9 mV | 32.42 counts | 0.005 LSB | 0.44 LSB |
-| ss_cold | 56.30 | -24.0 mV | 28.84 counts | 0.007 LSB | 0.54 LSB |
-| ss_hot | 57.86 | -23.3 mV | 31.07 counts | 0.008 LSB | 0.80 LSB |
-| ff_hot | 60.05 | -25.2 mV | 37.14 counts | 0.007 LSB | 0.08 LSB |
+| tt | 57.98 | -24.95 mV | 32.42 counts | 0.006 LSB | 0.56 LSB |
+| ss_cold | 56.29 | -23.96 mV | 28.88 counts | 0.006 LSB | 0.58 LSB |
+| ss_hot | 57.85 | -23.26 mV | 31.07 counts | 0.009 LSB | 0.79 LSB |
+| ff_hot | 60.06 | -25.19 mV | 37.15 counts | 0.005 LSB | 0.08 LSB |
 
 The code error is the count's quantization of two whole-count samples. At ff,
 3.0 V, -20 C with fast passives (outside the four corners), where the bench

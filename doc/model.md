@@ -124,9 +124,7 @@ tests/cases/model_* (make model_tests).
 
 ## Figures
 
-From `signoff run signoff/pier_slope.toml` in the clean-clone CI run at 6dd6b95,
-except the agreement at ss_cold, which ran past its time limit there and is from
-the CI run at 49f293f (the same circuits):
+From `signoff run signoff/pier_slope.toml` in the clean-clone CI run at 87c9941:
 the model rows from the model bench, the agreement from the agreement bench (the
 model, and the channel on transistors with the extracted comparator core), each at
 the four corners. The datasheet's model plots (plots/model_linearity.png, DNL and
@@ -145,23 +143,25 @@ model-plots`, on the model at tt (datasheet, section Plots, names the run).
 | model.dr_m4_db | 71.68 | 72.45 | 71.77 | 70.65 | >= 72 (stretch) |
 | cmp_kick.kick_lsb_per_column | -0.000084 | -0.000067 | -0.000061 | -0.000103 | |
 | level_shift.count_boundary_ns | 0.228 | 0.366 | 0.341 | 0.162 | |
-| agreement.code_diff_lsb | 1 | 1 | 0 | 0 | <= 1 |
-| agreement.fraction_diff_lsb | 0.055 | 0.137 | 0.139 | 0.104 | <= 0.5 (project row) |
+| agreement.code_diff_lsb | 0 | 1 | 0 | 0 | <= 1 |
+| agreement.fraction_diff_lsb | 0.053 | 0.145 | 0.139 | 0.106 | <= 0.5 (project row) |
 
 The agreement run's crossings at tt, in counts from each window's opening
 (transistors / model):
 
 | live column | reset crossing | signal crossing | signal less reset | code |
 |---|---|---|---|---|
-| 1 | 57.981 / 57.955 | 40.339 / 40.340 | -17.642 / -17.615 (+0.027) | -18 / -17 |
-| 2 | 57.981 / 57.955 | 376.125 / 376.054 | 318.144 / 318.099 (-0.045) | 318 / 319 |
-| 3 | 57.981 / 57.955 | 714.087 / 714.018 | 656.106 / 656.063 (-0.043) | 656 / 657 |
-| 4 | 57.981 / 57.955 | 1059.350 / 1059.379 | 1001.369 / 1001.424 (+0.055) | 1001 / 1002 |
+| 1 | 57.978 / 57.955 | 40.339 / 40.343 | -17.639 / -17.612 (+0.027) | -17 / -17 |
+| 2 | 57.978 / 57.955 | 376.120 / 376.052 | 318.142 / 318.097 (-0.045) | 319 / 319 |
+| 3 | 57.978 / 57.955 | 714.078 / 714.013 | 656.100 / 656.058 (-0.042) | 657 / 657 |
+| 4 | 57.978 / 57.955 | 1059.350 / 1059.380 | 1001.372 / 1001.425 (+0.053) | 1002 / 1002 |
 
-tt's code difference of 1, alike in the four columns, is the reset crossing's:
-0.026 count apart on the two sides, they fall either side of a count boundary,
-and a code moves in whole counts. ss_cold's is column 4 (signal less reset
-1100.612 against 1100.749 counts on the model).
+The reset crossings, 0.023 count apart on the two sides, lie near a count
+boundary, and both are now counted alike. Before
+the channel decks' clock became a digital source, the transistors counted it
+one count later and every code at tt differed by 1 (note "Channel decks: the
+clock as a digital source"). ss_cold's difference of 1 is column 4 (signal less
+reset 1100.621 against 1100.766 counts on the model).
 
 ## What the model leaves out
 
