@@ -116,8 +116,8 @@ for pier_slope, 51 of 51 spec items, the column power goal at 128.7 uW, 3 of 3
 planted faults caught: fault_circuit by colsink_current at 2.40-3.83 %,
 fault_circuit_model by model_inl at 2.24-2.65 LSB, fault_logic by logic_failures at
 16. The stretch row model_dr is printed as missed at tt, ss_hot and ff_hot and
-fails nothing; signoff/pending is empty. The commits after it change README and
-doc/ only.
+fails nothing; signoff/pending is empty. The commits after it change README,
+doc/ and notes/ only.
 
 The benches' times in that run (from each run folder's first and last file, one
 ngspice thread a run, the runs sharing 8 cores; the model and agreement benches

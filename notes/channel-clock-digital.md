@@ -14,11 +14,12 @@ ps), and the steps take several points to grow back.
 Fix: the clock is an XSPICE d_osc at 120 MHz that drives the logic's clock
 input directly (benches/lib/gen_row.py, make rows); it rises at 20.15 ns +
 k tclk plus 10 ps, where the analog clock crossed half swing, and runs from
-time zero. The same 3 us stretch: 4894 points, 108 s. channel_full at tt,
-`signoff sim ... --corner tt` alone: 405 s; channel_m2 at tt: 319 s.
+time zero. The same 3 us stretch: 4894 points, 108 s. channel_full and
+channel_m2 at tt, `signoff sim ... --corner tt`, the two at once: 405 s and
+319 s.
 
-What moved (channel_full and channel_m2 at tt, old run from the CI at
-6dd6b95, new from the runs above):
+What moved at tt (old: the CI run at 6dd6b95; new: the two runs above and an
+agreement run at tt, all on the decks of 4f27cde):
 
 | figure | analog clock | digital clock |
 |---|---|---|
@@ -36,6 +37,7 @@ crossing lies 0.978 count into its window, 0.02 count (180 ps) before a
 clock edge. With the analog clock, the logic saw each edge at the first time
 point after the source crossed half swing, 0 to 150 ps late depending on
 where the steps fell, so the edges that start the windows and the edge that
-counts the reset crossing did not lag alike. The digital clock has no such
-lag; the model, which places its count boundary from the level_shift bench,
+counts the reset crossing did not lag alike. That is the cause as far as
+these runs show: the lag itself was not measured edge by edge. The digital
+clock has no such lag; the model, which places its count boundary from the level_shift bench,
 already gave the codes the transistors now give.
